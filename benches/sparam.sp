@@ -3,20 +3,26 @@
 .include spice/krivane.spice
 
 * ----------------------------------------------------------------------------
-* supplies and bias
+* Supplies and bias
 * ----------------------------------------------------------------------------
-vcc   vcc   0   {vdd}
-vccm  vcc   vcc_pa  0
-vccb  vcc   vcc_bl  0
-ir1a  vcc   iref1a  400u
-ir2a  vcc   iref2a  400u
-ir1b  vcc   iref1b  400u
-ir2b  vcc   iref2b  400u
-ven   enl   0   {vlogic}
-ren   enl   en  500
+* Each PA is fed through 200 pH and 0.5 ohm, the source impedance that the
+* vcc pin is specified against.
+vsup  vsup  0      {vdd}
+lsa   vsup  vfa    200p
+rsa   vfa   vsa    0.5
+vcca  vsa   vcc_pa 0
+lsb   vsup  vfb    200p
+rsb   vfb   vsb    0.5
+vccb  vsb   vcc_bl 0
+ir1a  vsup  iref1a 1m
+ir2a  vsup  iref2a 400u
+ir1b  vsup  iref1b 1m
+ir2b  vsup  iref2b 400u
+ven   enl   0      {vlogic}
+ren   enl   en     500
 
 * ----------------------------------------------------------------------------
-* staggered PA, ports 1 to 4 behind 50 ohm
+* Staggered PA, ports 1 to 4 behind 50 ohm
 * ----------------------------------------------------------------------------
 va1  a1  0  dc 0 ac 0
 va2  a2  0  dc 0 ac 0
@@ -29,7 +35,7 @@ ra4  a4  pa4  50
 xpa  pa1 pa2 pa3 pa4 vcc_pa 0 iref1a iref2a en krivane
 
 * ----------------------------------------------------------------------------
-* synchronously tuned baseline
+* Synchronously tuned baseline
 * ----------------------------------------------------------------------------
 vb1  b1  0  dc 0 ac 0
 vb2  b2  0  dc 0 ac 0
@@ -41,69 +47,29 @@ rb3  b3  pb3  50
 rb4  b4  pb4  50
 xbl  pb1 pb2 pb3 pb4 vcc_bl 0 iref1b iref2b en krivane f1=60g f2=60g f3=60g
 
+* ----------------------------------------------------------------------------
+* One port driven at a time, 2 V EMF so the incident wave is 1
+* ----------------------------------------------------------------------------
 .control
 set wr_vecnames
 set wr_singlescale
 op
-alter va1 ac = 2
-alter vb1 ac = 2
-ac lin 219 1g 110g
-let p1 = v(pa1)
-let p2 = v(pa2)
-let p3 = v(pa3)
-let p4 = v(pa4)
-wrdata sp1.txt p1 p2 p3 p4
-let p1 = v(pb1)
-let p2 = v(pb2)
-let p3 = v(pb3)
-let p4 = v(pb4)
-wrdata bl1.txt p1 p2 p3 p4
-alter va1 ac = 0
-alter vb1 ac = 0
-alter va2 ac = 2
-alter vb2 ac = 2
-ac lin 219 1g 110g
-let p1 = v(pa1)
-let p2 = v(pa2)
-let p3 = v(pa3)
-let p4 = v(pa4)
-wrdata sp2.txt p1 p2 p3 p4
-let p1 = v(pb1)
-let p2 = v(pb2)
-let p3 = v(pb3)
-let p4 = v(pb4)
-wrdata bl2.txt p1 p2 p3 p4
-alter va2 ac = 0
-alter vb2 ac = 0
-alter va3 ac = 2
-alter vb3 ac = 2
-ac lin 219 1g 110g
-let p1 = v(pa1)
-let p2 = v(pa2)
-let p3 = v(pa3)
-let p4 = v(pa4)
-wrdata sp3.txt p1 p2 p3 p4
-let p1 = v(pb1)
-let p2 = v(pb2)
-let p3 = v(pb3)
-let p4 = v(pb4)
-wrdata bl3.txt p1 p2 p3 p4
-alter va3 ac = 0
-alter vb3 ac = 0
-alter va4 ac = 2
-alter vb4 ac = 2
-ac lin 219 1g 110g
-let p1 = v(pa1)
-let p2 = v(pa2)
-let p3 = v(pa3)
-let p4 = v(pa4)
-wrdata sp4.txt p1 p2 p3 p4
-let p1 = v(pb1)
-let p2 = v(pb2)
-let p3 = v(pb3)
-let p4 = v(pb4)
-wrdata bl4.txt p1 p2 p3 p4
-alter va4 ac = 0
-alter vb4 ac = 0
+foreach port 1 2 3 4
+  alter va$port ac = 2
+  alter vb$port ac = 2
+  ac lin 219 1g 110g
+  let p1 = v(pa1)
+  let p2 = v(pa2)
+  let p3 = v(pa3)
+  let p4 = v(pa4)
+  wrdata sp{$port}.txt p1 p2 p3 p4
+  let p1 = v(pb1)
+  let p2 = v(pb2)
+  let p3 = v(pb3)
+  let p4 = v(pb4)
+  wrdata bl{$port}.txt p1 p2 p3 p4
+  alter va$port ac = 0
+  alter vb$port ac = 0
+end
 .endc
 .end

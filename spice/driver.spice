@@ -2,61 +2,82 @@
 * driver.spice  npn13G2 cascode driver with beta-helper bias
 * ============================================================================
 
-.subckt driver out_p out_n in_p in_n bias cb emit ref hb vcc gnd en
+.subckt driver out_p out_n in_p in_n bias cb_p cb_n emit_p emit_n ref hb vcc gnd en
 
 * ----------------------------------------------------------------------------
-* RF core
+* RF pair
 * ----------------------------------------------------------------------------
+XQ1     mid_p   in_p    ex_p    gnd  npn13G2 Nx=4        $ 4 mA, near peak fT
+XRE1    ex_p    emit_p  gnd     rppd w=9u l=0.5u b=0      $ 22 ohm degeneration sets the gain
+XQ3     out_p   cb_p    mid_p   gnd  npn13G2 Nx=4        $ matches lower device
 
-* lower pair
-XQ1  mid_p  in_p   emit   gnd  npn13G2  Nx=4
-XQ2  mid_n  in_n   emit   gnd  npn13G2  Nx=4
+XQ2     mid_n   in_n    ex_n    gnd  npn13G2 Nx=4        $ 4 mA, near peak fT
+XRE2    ex_n    emit_n  gnd     rppd w=9u l=0.5u b=0      $ 22 ohm degeneration sets the gain
+XQ4     out_n   cb_n    mid_n   gnd  npn13G2 Nx=4        $ matches lower device
 
-* cascode pair
-XQ3  out_p  cb     mid_p  gnd  npn13G2  Nx=4
-XQ4  out_n  cb     mid_n  gnd  npn13G2  Nx=4
+* ----------------------------------------------------------------------------
+* Gain-setting loads
+* ----------------------------------------------------------------------------
+XRIN    in_p    in_n    gnd     rppd w=1u l=0.5u b=0      $ 200 ohm across the X1 secondary
+XROUT   out_p   out_n   gnd     rppd w=1u l=1u   b=0      $ 330 ohm across the X2 primary
 
 * ----------------------------------------------------------------------------
 * Beta-helper mirror
 * ----------------------------------------------------------------------------
-
-XQ5  ref    bias   ref_e  gnd  npn13G2  Nx=1
-XR1  ref_e  emit   gnd  rppd  w=8u    l=0.5u
-XQ6  vcc    hb     bias   gnd  npn13G2  Nx=1
+* The reference runs at the RF devices' current density, one quarter of their
+* area, with a replica of their degeneration raised to offset its own heating
+* at a VCE of two VBE.
+XQREF   ref     bias    ref_ex  gnd  npn13G2 Nx=1        $ one quarter of an RF device
+XRREF   ref_ex  gnd     gnd     rppd w=2.1u l=0.5u b=0    $ 95 ohm, 4x degeneration plus heating offset
+XQHLP   vcc     hb      bias    gnd  npn13G2 Nx=1        $ carries bleed plus base currents
 
 * bleed
-XR2  bias   bleed  gnd  rppd  w=0.5u  l=16u
-XM1  bleed  en     emit   gnd  sg13_hv_nmos  w=2u  l=0.45u  ng=1  as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u
+XRBLD   bias    bleed   gnd     rppd w=1u l=1.5u b=0      $ 460 ohm, sets about 100 uA
+XQBLD   bleed   bleed   gnd     gnd  npn13G2 Nx=1        $ mirrors the off-state trickle at 1:8
 
-* compensation
-XC1  ref    emit   cap_cmim  w=30u  l=30u
-
-* trickle
-XR3  vcc    ref    gnd  rhigh  w=0.5u  l=400u
-XR4  vcc    bias   gnd  rhigh  w=0.5u  l=400u
+* loop compensation
+XCREF   ref     ref_rc  cap_cmim w=40u l=40u              $ 2.4 pF dominant pole
+XRREFC  ref_rc  gnd     gnd     rppd w=2u l=1.5u b=0      $ 230 ohm zero for phase margin
 
 * ----------------------------------------------------------------------------
-* Enable
+* Enable and trickle
 * ----------------------------------------------------------------------------
+XRINV   vcc     en_b    gnd     rhigh w=0.5u l=67u b=0    $ 200 kohm, 12 uA with en high
+XMINV   en_b    en      gnd     gnd  sg13_hv_nmos w=2u l=0.45u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                     $ pulls en_b low at 1.08 V
+XMOFF   ref     en_b    gnd     gnd  sg13_hv_nmos w=8u l=0.45u ng=2
++ as=2.72p ad=2.72p ps=17.36u pd=17.36u                   $ sinks the 1 mA reference
 
-XR5  vcc    en_b   gnd  rhigh  w=0.5u  l=80u
-XM2  en_b   en     gnd    gnd  sg13_hv_nmos  w=2u  l=0.45u  ng=1  as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u
-XM3  ref    en_b   emit   gnd  sg13_hv_nmos  w=4u  l=0.45u  ng=1  as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u
+* A trickle of a few microamperes is kept in every state because the
+* self-heating HBT model stalls when a run starts from zero current.
+XRTRB   vcc     bias    gnd     rhigh w=0.5u l=338u b=0   $ 1 Mohm, trickle with en low
+XRTRR   vcc     ref     gnd     rhigh w=0.5u l=338u b=0   $ 1 Mohm, trickle with no reference
 
 * ----------------------------------------------------------------------------
 * Cascode base
 * ----------------------------------------------------------------------------
+* Each half's cascode base is fed through its own resistor, so the halves meet
+* only at the follower and each keeps its own bypass outside the block.
+XRCB1   vcc     cb_ref  gnd     rhigh w=0.5u l=5u   b=0   $ 15 kohm feed
+XRCB2   cb_ref  cb_mul  gnd     rhigh w=0.5u l=3.75u b=0  $ 11 kohm, vcc share of cb
+XQMUL   cb_mul  cb_mb   gnd     gnd  npn13G2 Nx=1        $ VBE multiplier
+XRMUA   cb_mul  cb_mb   gnd     rhigh w=0.5u l=60u  b=0   $ 178 kohm upper leg, cb near 1.6 V
+XRMUB   cb_mb   gnd     gnd     rhigh w=0.5u l=25u  b=0   $ 75 kohm lower leg
+XQFOL   vcc     cb_ref  cb_dc   gnd  npn13G2 Nx=4        $ low VBE at 0.1 to 0.35 mA
+XRFOL   cb_dc   gnd     gnd     rhigh w=1u l=4.8u  b=0    $ 7 kohm, 200 uA pull-down
+XRCBP   cb_dc   cb_p    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, p half feed
+XRCBN   cb_dc   cb_n    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, n half feed
 
-XR6  vcc    cb_b   gnd  rppd  w=0.5u  l=10u
-XQ7  cb_b   cb_b   stack  gnd  npn13G2  Nx=1
-XQ8  stack  stack  cb_r   gnd  npn13G2  Nx=1
-XR7  cb_r   emit   gnd  rppd  w=0.5u  l=30u
-XQ9  vcc    cb_b   cb     gnd  npn13G2  Nx=2
-XR8  cb     emit   gnd  rppd  w=0.5u  l=14u
-
-* wire load estimate
-Cw1  bias   gnd  5f
-Cw2  cb     gnd  5f
-Cw3  ref    gnd  3f
+* ----------------------------------------------------------------------------
+* Wire load estimate
+* ----------------------------------------------------------------------------
+CWBIAS  bias    gnd     5f
+CWCBP   cb_p    gnd     3f
+CWCBN   cb_n    gnd     3f
+CWREF   ref     gnd     2f
+CWOUTP  out_p   gnd     3f
+CWOUTN  out_n   gnd     3f
+CWINP   in_p    gnd     3f
+CWINN   in_n    gnd     3f
 
 .ends driver

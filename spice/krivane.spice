@@ -6,12 +6,16 @@
 * scale by (60 GHz / f)^2 from their 60 GHz values, which moves its resonance
 * with the device capacitance to f. The synchronously tuned baseline is this
 * subcircuit with f1 = f2 = f3 = 60g.
+*
+* The strap, emitter-return and feed estimates are instance parameters, so the
+* sweeps outside CI can move them without editing this file.
 
 .subckt krivane in_p in_n out_p out_n vcc gnd iref1 iref2 en
 + f1=54g f2=58g f3=64g
++ lstrap=10p rstrap=0.2 lemit=10p remit=0.3 lfeed=50p rfeed=0.2
 
 * ----------------------------------------------------------------------------
-* transformer values at 60 GHz
+* Transformer values at 60 GHz
 * ----------------------------------------------------------------------------
 .param lp1_60 = 150p   ls1_60 = 150p
 .param lp2_60 = 300p   ls2_60 = 120p
@@ -27,59 +31,93 @@
 .param rdc3p = 0.56   rdc3s = 0.45
 
 * ----------------------------------------------------------------------------
-* lumped estimates that extraction cannot give
-* ----------------------------------------------------------------------------
-.param lstrap = 30p    rstrap = 0.3
-.param lemit  = 10p    remit  = 0.5
-
-* ----------------------------------------------------------------------------
-* input transformer
+* Input transformer
 * ----------------------------------------------------------------------------
 X1 in_p in_n gnd drv_in_p drv_in_n bias1 gnd xfmr
 + lp={lp1_60*tune1} ls={ls1_60*tune1} rdcp={rdc1p} rdcs={rdc1s}
 + cww=15f csubp=4f csubs=8f
 
 * ----------------------------------------------------------------------------
-* driver
+* Driver
 * ----------------------------------------------------------------------------
-Xdrv drv_out_p drv_out_n drv_in_p drv_in_n bias1 cb1 emit1 iref1 iref1 vcc gnd en
-+ driver
+Xdrv drv_out_p drv_out_n drv_in_p drv_in_n bias1 cb1_p cb1_n emit1_p emit1_n
++ iref1 iref1 vcc gnd en driver
 
-* cascode-base bypass with its strap
-Lcb1  cb1    cb1s   {lstrap}
-Rcb1  cb1s   cb1m   {rstrap}
-Xcb1  cb1m   gnd    gnd  cap_rfcmim w=30e-6 l=30e-6
+* cascode-base straps and local bypasses
+Lcb1p  cb1_p   cb1p_s  {lstrap}
+Rcb1p  cb1p_s  cb1p_b  {rstrap}
+Xcb1pa cb1p_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb1pb cb1p_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb1pc cb1p_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb1pd cb1p_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Lcb1n  cb1_n   cb1n_s  {lstrap}
+Rcb1n  cb1n_s  cb1n_b  {rstrap}
+Xcb1na cb1n_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb1nb cb1n_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb1nc cb1n_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb1nd cb1n_b  gnd  gnd  cap_rfcmim w=14u l=14u
 
-* emitter return
-Le1   emit1  emit1r {lemit}
-Re1   emit1r gnd    {remit}
+* emitter returns
+Le1p   emit1_p e1p_r   {lemit}
+Re1p   e1p_r   gnd     {remit}
+Le1n   emit1_n e1n_r   {lemit}
+Re1n   e1n_r   gnd     {remit}
 
 * ----------------------------------------------------------------------------
-* interstage transformer
+* Interstage transformer
 * ----------------------------------------------------------------------------
-X2 drv_out_p drv_out_n vcc out_in_p out_in_n bias2 gnd xfmr
+X2 drv_out_p drv_out_n tap2 out_in_p out_in_n bias2 gnd xfmr
 + lp={lp2_60*tune2} ls={ls2_60*tune2} rdcp={rdc2p} rdcs={rdc2s}
 + cww=15f csubp=4f csubs=8f
 
-* ----------------------------------------------------------------------------
-* output stage
-* ----------------------------------------------------------------------------
-Xout out_col_p out_col_n out_in_p out_in_n bias2 cb2 emit2 iref2 iref2 vcc gnd en
-+ output_core
-
-* cascode-base bypass with its strap
-Lcb2  cb2    cb2s   {lstrap}
-Rcb2  cb2s   cb2m   {rstrap}
-Xcb2  cb2m   gnd    gnd  cap_rfcmim w=30e-6 l=30e-6
-
-* emitter return
-Le2   emit2  emit2r {lemit}
-Re2   emit2r gnd    {remit}
+* damped tap bypass and supply feed
+XRt2   tap2    tap2_d  gnd  rppd w=20u l=0.25u b=0
+Xct2a  tap2_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Xct2b  tap2_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Xct2c  tap2_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Xct2d  tap2_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Lf2    tap2    tap2_f  {lfeed}
+Rf2    tap2_f  vcc     {rfeed}
 
 * ----------------------------------------------------------------------------
-* output transformer
+* Output stage
 * ----------------------------------------------------------------------------
-X3 out_col_p out_col_n vcc out_p out_n gnd gnd xfmr
+Xout out_col_p out_col_n out_in_p out_in_n bias2 cb2_p cb2_n emit2_p emit2_n
++ iref2 iref2 vcc gnd en output_core
+
+* cascode-base straps and local bypasses
+Lcb2p  cb2_p   cb2p_s  {lstrap}
+Rcb2p  cb2p_s  cb2p_b  {rstrap}
+Xcb2pa cb2p_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb2pb cb2p_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb2pc cb2p_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb2pd cb2p_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Lcb2n  cb2_n   cb2n_s  {lstrap}
+Rcb2n  cb2n_s  cb2n_b  {rstrap}
+Xcb2na cb2n_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb2nb cb2n_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb2nc cb2n_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb2nd cb2n_b  gnd  gnd  cap_rfcmim w=14u l=14u
+
+* emitter returns
+Le2p   emit2_p e2p_r   {lemit}
+Re2p   e2p_r   gnd     {remit}
+Le2n   emit2_n e2n_r   {lemit}
+Re2n   e2n_r   gnd     {remit}
+
+* ----------------------------------------------------------------------------
+* Output transformer
+* ----------------------------------------------------------------------------
+X3 out_col_p out_col_n tap3 out_p out_n gnd gnd xfmr
 + lp={lp3_60*tune3} ls={ls3_60*tune3} rdcp={rdc3p} rdcs={rdc3s}
 + cww=20f csubp=4f csubs=10f
+
+* damped tap bypass and supply feed
+XRt3   tap3    tap3_d  gnd  rppd w=20u l=0.25u b=0
+Xct3a  tap3_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Xct3b  tap3_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Xct3c  tap3_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Xct3d  tap3_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Lf3    tap3    tap3_f  {lfeed}
+Rf3    tap3_f  vcc     {rfeed}
 .ends krivane

@@ -2,37 +2,37 @@
 * output_core.spice  npn13G2 cascode output stage with ballast bias
 * ============================================================================
 
-.subckt output_core out_p out_n in_p in_n bias cb emit ref hb vcc gnd en
+.subckt output_core out_p out_n in_p in_n bias cb_p cb_n emit_p emit_n ref hb vcc gnd en
 
 * ----------------------------------------------------------------------------
 * RF cells, p side
 * ----------------------------------------------------------------------------
 XQLP1   mid_p1  in_p    ex_p1   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
-XRBP1   ex_p1   emit    gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCP1   out_p   cb      mid_p1  gnd  npn13G2 Nx=4        $ matches lower device
+XRBP1   ex_p1   emit_p  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
+XQCP1   out_p   cb_p    mid_p1  gnd  npn13G2 Nx=4        $ matches lower device
 
 XQLP2   mid_p2  in_p    ex_p2   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
-XRBP2   ex_p2   emit    gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCP2   out_p   cb      mid_p2  gnd  npn13G2 Nx=4        $ matches lower device
+XRBP2   ex_p2   emit_p  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
+XQCP2   out_p   cb_p    mid_p2  gnd  npn13G2 Nx=4        $ matches lower device
 
 XQLP3   mid_p3  in_p    ex_p3   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
-XRBP3   ex_p3   emit    gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCP3   out_p   cb      mid_p3  gnd  npn13G2 Nx=4        $ matches lower device
+XRBP3   ex_p3   emit_p  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
+XQCP3   out_p   cb_p    mid_p3  gnd  npn13G2 Nx=4        $ matches lower device
 
 * ----------------------------------------------------------------------------
 * RF cells, n side
 * ----------------------------------------------------------------------------
 XQLN1   mid_n1  in_n    ex_n1   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
-XRBN1   ex_n1   emit    gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCN1   out_n   cb      mid_n1  gnd  npn13G2 Nx=4        $ matches lower device
+XRBN1   ex_n1   emit_n  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
+XQCN1   out_n   cb_n    mid_n1  gnd  npn13G2 Nx=4        $ matches lower device
 
 XQLN2   mid_n2  in_n    ex_n2   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
-XRBN2   ex_n2   emit    gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCN2   out_n   cb      mid_n2  gnd  npn13G2 Nx=4        $ matches lower device
+XRBN2   ex_n2   emit_n  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
+XQCN2   out_n   cb_n    mid_n2  gnd  npn13G2 Nx=4        $ matches lower device
 
 XQLN3   mid_n3  in_n    ex_n3   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
-XRBN3   ex_n3   emit    gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCN3   out_n   cb      mid_n3  gnd  npn13G2 Nx=4        $ matches lower device
+XRBN3   ex_n3   emit_n  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
+XQCN3   out_n   cb_n    mid_n3  gnd  npn13G2 Nx=4        $ matches lower device
 
 * ----------------------------------------------------------------------------
 * Beta-helper mirror
@@ -41,18 +41,18 @@ XQCN3   out_n   cb      mid_n3  gnd  npn13G2 Nx=4        $ matches lower device
 * its replica ballast is raised from 20 to 31 ohm to offset its own heating at
 * a VCE of two VBE. This keeps the RF pair at 24 times the reference current.
 XQREF   ref     bias    ref_ex  gnd  npn13G2 Nx=1        $ one quarter of a cell
-XRREF   ref_ex  emit    gnd     rppd w=6.5u l=0.5u b=0    $ 31 ohm, 4x cell ballast plus heating offset
+XRREF   ref_ex  gnd     gnd     rppd w=6.5u l=0.5u b=0    $ 31 ohm, 4x cell ballast plus heating offset
 XQHLP   vcc     hb      bias    gnd  npn13G2 Nx=1        $ carries bleed plus base currents
 
 * bleed
 * The bleed is a diode-connected device rather than a plain resistor, so with
 * en low it mirrors the bias-line trickle into the RF cells at a fixed ratio.
 XRBLD   bias    bleed   gnd     rppd w=1u l=1.5u b=0      $ 460 ohm, sets about 100 uA
-XQBLD   bleed   bleed   emit    gnd  npn13G2 Nx=1        $ 1:24 against the RF units
+XQBLD   bleed   bleed   gnd     gnd  npn13G2 Nx=1        $ 1:24 against the RF units
 
 * loop compensation
 XCREF   ref     ref_rc  cap_cmim w=40u l=40u              $ 2.4 pF dominant pole
-XRREFC  ref_rc  emit    gnd     rppd w=2u l=1.5u b=0      $ 230 ohm zero for phase margin
+XRREFC  ref_rc  gnd     gnd     rppd w=2u l=1.5u b=0      $ 230 ohm zero for phase margin
 
 * ----------------------------------------------------------------------------
 * Enable and trickle
@@ -60,7 +60,7 @@ XRREFC  ref_rc  emit    gnd     rppd w=2u l=1.5u b=0      $ 230 ohm zero for pha
 XRINV   vcc     en_b    gnd     rhigh w=0.5u l=67u b=0    $ 200 kohm, 12 uA with en high
 XMINV   en_b    en      gnd     gnd  sg13_hv_nmos w=2u l=0.45u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                     $ pulls en_b low at 1.08 V
-XMOFF   ref     en_b    emit    gnd  sg13_hv_nmos w=4u l=0.45u ng=2
+XMOFF   ref     en_b    gnd     gnd  sg13_hv_nmos w=4u l=0.45u ng=2
 + as=1.36p ad=1.36p ps=9.36u pd=9.36u                     $ sinks the reference current
 
 * A trickle of a few microamperes is kept in every state because the
@@ -72,21 +72,26 @@ XRTRR   vcc     ref     gnd     rhigh w=0.5u l=338u b=0   $ 1 Mohm, trickle with
 * Cascode base
 * ----------------------------------------------------------------------------
 * The follower base is held by a VBE multiplier in series with a resistor, so
-* it follows part of the VBE shift and still clears vcc at slow_cold.
+* it follows part of the VBE shift and still clears vcc at slow_cold. Each
+* half's cascode base has its own feed resistor and its own bypass outside.
 XRCB1   vcc     cb_ref  gnd     rhigh w=0.5u l=5u   b=0   $ 15 kohm feed
 XRCB2   cb_ref  cb_mul  gnd     rhigh w=0.5u l=3.75u b=0  $ 11 kohm, vcc share of cb
 XQMUL   cb_mul  cb_mb   gnd     gnd  npn13G2 Nx=1        $ VBE multiplier
 XRMUA   cb_mul  cb_mb   gnd     rhigh w=0.5u l=44u  b=0   $ 131 kohm upper leg
 XRMUB   cb_mb   gnd     gnd     rhigh w=0.5u l=25u  b=0   $ 75 kohm lower leg
-XQFOL   vcc     cb_ref  cb      gnd  npn13G2 Nx=4        $ low VBE at 0.1 to 0.35 mA
-XRFOL   cb      gnd     gnd     rhigh w=1u l=4.8u  b=0    $ 7 kohm, 200 uA pull-down
+XQFOL   vcc     cb_ref  cb_dc   gnd  npn13G2 Nx=4        $ low VBE at 0.1 to 0.35 mA
+XRFOL   cb_dc   gnd     gnd     rhigh w=1u l=4.8u  b=0    $ 7 kohm, 200 uA pull-down
+XRCBP   cb_dc   cb_p    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, p half feed
+XRCBN   cb_dc   cb_n    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, n half feed
 
 * ----------------------------------------------------------------------------
 * Wire load estimate
 * ----------------------------------------------------------------------------
 CWBIAS  bias    gnd     5f
-CWCB    cb      gnd     5f
-CWEMIT  emit    gnd     5f
+CWCBP   cb_p    gnd     3f
+CWCBN   cb_n    gnd     3f
+CWEMP   emit_p  gnd     3f
+CWEMN   emit_n  gnd     3f
 CWREF   ref     gnd     2f
 CWOUTP  out_p   gnd     3f
 CWOUTN  out_n   gnd     3f
