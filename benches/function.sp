@@ -1,34 +1,42 @@
-* function.sp  transient gain at 60 GHz, -20 dBm, en raised in the run
+* function.sp  transient gain and spurs at 60 GHz, -20 dBm
 .include spice/xfmr.spice
 .include spice/krivane.spice
 
 * ----------------------------------------------------------------------------
-* supplies, bias and enable
+* Supply, bias and enable
 * ----------------------------------------------------------------------------
-vcc   vcc   0       {vdd}
-vccm  vcc   vcc_pa  0
-ir1   vcc   iref1   400u
-ir2   vcc   iref2   400u
-ven   enl   0       pulse(0 {vlogic} 1n 100p 100p 1u 2u)
-ren   enl   en      500
+vsup  vsup  0      {vdd}
+lsup  vsup  vf     200p
+rsup  vf    vs     0.5
+vcc   vs    vcc_pa 0
+ir1   vsup  iref1  1m
+ir2   vsup  iref2  400u
+ven   enl   0      pulse(0 {vlogic} 1n 100p 100p 1u 2u)
+ren   enl   en     500
 
 * ----------------------------------------------------------------------------
-* drive, -20 dBm available, switched on at 37 ns
+* Drive, -20 dBm available from 100 ohm, on at 27 ns
 * ----------------------------------------------------------------------------
-.param amp = 44.72m
-vsp   es_p  0  sin(0 {amp} 60g 37n)
-vsn   es_n  0  sin(0 {-amp} 60g 37n)
-rsp   es_p  in_p  50
-rsn   es_n  in_n  50
-rlp   out_p 0  50
-rln   out_n 0  50
+* The drive starts 13 ns before the end, so both gain windows and the spur
+* record lie on steady drive.
+.param amp   = 44.72m
+.param t_rf  = 27n
+.param t_end = 40n
+vsp   es_p  0      sin(0 {amp} 60g {t_rf})
+vsn   es_n  0      sin(0 {-amp} 60g {t_rf})
+rsp   es_p  in_p   50
+rsn   es_n  in_n   50
+rlp   out_p 0      50
+rln   out_n 0      50
 xpa   in_p in_n out_p out_n vcc_pa 0 iref1 iref2 en krivane
 
 .control
 set wr_vecnames
 set wr_singlescale
-save es_p es_n out_p out_n
-tran 0.5p 50n 36n 0.5p
-wrdata function.txt es_p es_n out_p out_n
+save es_p es_n out_p out_n xpa.out_col_p xpa.out_col_n
+tran 0.5p 40n 26.5n 0.5p
+let col_p = v(xpa.out_col_p)
+let col_n = v(xpa.out_col_n)
+wrdata function.txt es_p es_n out_p out_n col_p col_n
 .endc
 .end

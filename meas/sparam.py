@@ -89,6 +89,12 @@ def figures(frequency, s):
     k_diff, mu_diff = rollett(sdd)
     k_common, mu_common = rollett(scc)
     peak, low, high = bandwidth(frequency, s21)
+
+    # mu is near 1 wherever the transformers pass nothing, so it is also
+    # taken over the band in which the PA has gain
+    gaining = s21 > 0
+    if not np.any(gaining):
+        raise MeasError("Sdd21 never exceeds 0 dB")
     return {
         "s21_60g_db":    at(frequency, s21, 60e9),
         "band_droop_db": s21.max() - band(frequency, s21, 56e9, 64e9).min(),
@@ -97,6 +103,8 @@ def figures(frequency, s):
         "k_common_min":  k_common.min(),
         "mu_diff_min":   mu_diff.min(),
         "mu_common_min": mu_common.min(),
+        "mu_diff_gain_min": mu_diff[gaining].min(),
+        "mu_common_gain_min": mu_common[gaining].min(),
         "sdd11_max_db":  band(frequency, db(sdd[:, 0, 0]), 57e9, 63e9).max(),
         "scc21_max_db":  db(scc[:, 1, 0]).max(),
         "peak_ghz":      peak / 1e9,

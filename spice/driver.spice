@@ -8,18 +8,18 @@
 * RF pair
 * ----------------------------------------------------------------------------
 XQ1     mid_p   in_p    ex_p    gnd  npn13G2 Nx=4        $ 4 mA, near peak fT
-XRE1    ex_p    emit_p  gnd     rppd w=9u l=0.5u b=0      $ 22 ohm degeneration sets the gain
+XRE1    ex_p    emit_p  gnd     rppd w=20u l=0.5u b=0     $ 10 ohm degeneration sets the gain
 XQ3     out_p   cb_p    mid_p   gnd  npn13G2 Nx=4        $ matches lower device
 
 XQ2     mid_n   in_n    ex_n    gnd  npn13G2 Nx=4        $ 4 mA, near peak fT
-XRE2    ex_n    emit_n  gnd     rppd w=9u l=0.5u b=0      $ 22 ohm degeneration sets the gain
+XRE2    ex_n    emit_n  gnd     rppd w=20u l=0.5u b=0     $ 10 ohm degeneration sets the gain
 XQ4     out_n   cb_n    mid_n   gnd  npn13G2 Nx=4        $ matches lower device
 
 * ----------------------------------------------------------------------------
 * Gain-setting loads
 * ----------------------------------------------------------------------------
 XRIN    in_p    in_n    gnd     rppd w=1u l=0.5u b=0      $ 200 ohm across the X1 secondary
-XROUT   out_p   out_n   gnd     rppd w=1u l=1u   b=0      $ 330 ohm across the X2 primary
+XROUT   out_p   out_n   gnd     rppd w=1u l=1.5u b=0      $ 460 ohm across the X2 primary
 
 * ----------------------------------------------------------------------------
 * Beta-helper mirror
@@ -28,7 +28,7 @@ XROUT   out_p   out_n   gnd     rppd w=1u l=1u   b=0      $ 330 ohm across the X
 * area, with a replica of their degeneration raised to offset its own heating
 * at a VCE of two VBE.
 XQREF   ref     bias    ref_ex  gnd  npn13G2 Nx=1        $ one quarter of an RF device
-XRREF   ref_ex  gnd     gnd     rppd w=2.1u l=0.5u b=0    $ 95 ohm, 4x degeneration plus heating offset
+XRREF   ref_ex  gnd     gnd     rppd w=4.35u l=0.5u b=0   $ 46 ohm, 4x degeneration plus heating offset
 XQHLP   vcc     hb      bias    gnd  npn13G2 Nx=1        $ carries bleed plus base currents
 
 * bleed

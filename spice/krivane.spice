@@ -8,18 +8,21 @@
 * subcircuit with f1 = f2 = f3 = 60g.
 *
 * The strap, emitter-return and feed estimates are instance parameters, so the
-* sweeps outside CI can move them without editing this file.
+* sweeps outside CI can move them without editing this file. The strap is 5 pH
+* a half because the bypass sits on both sides of each cascode device. At
+* 20 pH the output half's cascode emitters turn negative near 66 GHz at
+* fast_cold, and twice the estimate must still leave them positive.
 
 .subckt krivane in_p in_n out_p out_n vcc gnd iref1 iref2 en
-+ f1=54g f2=58g f3=64g
-+ lstrap=10p rstrap=0.2 lemit=10p remit=0.3 lfeed=50p rfeed=0.2
++ f1=80g f2=46g f3=70g
++ lstrap=5p rstrap=0.1 lemit=10p remit=0.3 lfeed=50p rfeed=0.2 wdamp=50u
 
 * ----------------------------------------------------------------------------
 * Transformer values at 60 GHz
 * ----------------------------------------------------------------------------
-.param lp1_60 = 150p   ls1_60 = 150p
-.param lp2_60 = 300p   ls2_60 = 120p
-.param lp3_60 = 400p   ls3_60 = 170p
+.param lp1_60 = 458.5p ls1_60 = 458.5p
+.param lp2_60 = 321.2p ls2_60 = 128.5p
+.param lp3_60 = 454.4p ls3_60 = 193.1p
 .param tune1  = {(60g/f1)**2}
 .param tune2  = {(60g/f2)**2}
 .param tune3  = {(60g/f3)**2}
@@ -43,19 +46,33 @@ X1 in_p in_n gnd drv_in_p drv_in_n bias1 gnd xfmr
 Xdrv drv_out_p drv_out_n drv_in_p drv_in_n bias1 cb1_p cb1_n emit1_p emit1_n
 + iref1 iref1 vcc gnd en driver
 
-* cascode-base straps and local bypasses
+* cascode-base straps, local bypasses and dampers
 Lcb1p  cb1_p   cb1p_s  {lstrap}
 Rcb1p  cb1p_s  cb1p_b  {rstrap}
-Xcb1pa cb1p_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb1pb cb1p_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb1pc cb1p_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb1pd cb1p_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb1pa cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1pb cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1pc cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1pd cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1pe cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1pf cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1pg cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1ph cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+XRd1p  cb1p_b  cb1p_d  gnd  rppd w={wdamp} l=0.25u b=0
+Xcd1pa cb1p_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Xcd1pb cb1p_d  gnd  gnd  cap_rfcmim w=20u l=20u
 Lcb1n  cb1_n   cb1n_s  {lstrap}
 Rcb1n  cb1n_s  cb1n_b  {rstrap}
-Xcb1na cb1n_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb1nb cb1n_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb1nc cb1n_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb1nd cb1n_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb1na cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1nb cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1nc cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1nd cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1ne cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1nf cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1ng cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb1nh cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+XRd1n  cb1n_b  cb1n_d  gnd  rppd w={wdamp} l=0.25u b=0
+Xcd1na cb1n_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Xcd1nb cb1n_d  gnd  gnd  cap_rfcmim w=20u l=20u
 
 * emitter returns
 Le1p   emit1_p e1p_r   {lemit}
@@ -85,19 +102,33 @@ Rf2    tap2_f  vcc     {rfeed}
 Xout out_col_p out_col_n out_in_p out_in_n bias2 cb2_p cb2_n emit2_p emit2_n
 + iref2 iref2 vcc gnd en output_core
 
-* cascode-base straps and local bypasses
+* cascode-base straps, local bypasses and dampers
 Lcb2p  cb2_p   cb2p_s  {lstrap}
 Rcb2p  cb2p_s  cb2p_b  {rstrap}
-Xcb2pa cb2p_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb2pb cb2p_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb2pc cb2p_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb2pd cb2p_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb2pa cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2pb cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2pc cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2pd cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2pe cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2pf cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2pg cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2ph cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
+XRd2p  cb2p_b  cb2p_d  gnd  rppd w={wdamp} l=0.25u b=0
+Xcd2pa cb2p_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Xcd2pb cb2p_d  gnd  gnd  cap_rfcmim w=20u l=20u
 Lcb2n  cb2_n   cb2n_s  {lstrap}
 Rcb2n  cb2n_s  cb2n_b  {rstrap}
-Xcb2na cb2n_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb2nb cb2n_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb2nc cb2n_b  gnd  gnd  cap_rfcmim w=14u l=14u
-Xcb2nd cb2n_b  gnd  gnd  cap_rfcmim w=14u l=14u
+Xcb2na cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2nb cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2nc cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2nd cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2ne cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2nf cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2ng cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+Xcb2nh cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
+XRd2n  cb2n_b  cb2n_d  gnd  rppd w={wdamp} l=0.25u b=0
+Xcd2na cb2n_d  gnd  gnd  cap_rfcmim w=20u l=20u
+Xcd2nb cb2n_d  gnd  gnd  cap_rfcmim w=20u l=20u
 
 * emitter returns
 Le2p   emit2_p e2p_r   {lemit}
