@@ -3,23 +3,29 @@
 # =============================================================================
 
 PYTHON  ?= python3
+CONFIG  := signoff/krivane.toml
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := sparam function
+BENCHES := sparam negres function idle loop enable pcomp imbalance
 
-.PHONY: all typical test check
+.PHONY: all typical test check negres
 
 all: typical
 
-# typical corner, each built bench
+# -----------------------------------------------------------------------------
+# Typical corner, each built bench
+# -----------------------------------------------------------------------------
 typical:
 	@for bench in $(BENCHES); do \
-		signoff sim signoff/krivane.toml $$bench --corner tt || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
+# -----------------------------------------------------------------------------
+# Unit tests, then every configuration
+# -----------------------------------------------------------------------------
+# Configurations are the files that are not locked limits.
 test:
 	$(PYTHON) -m pytest -q tests
 
-# unit tests, then every configuration; signoff files are those with an include
 check: test
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -28,3 +34,10 @@ check: test
 	done; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# -----------------------------------------------------------------------------
+# Runs outside CI, results recorded in doc/
+# -----------------------------------------------------------------------------
+# Cascode-emitter real part at fast_cold, strap 5 to 30 pH, damper in and out
+negres:
+	signoff sim $(CONFIG) negres --corner fast_cold

@@ -15,6 +15,7 @@ HIGH = 200e9
 GUARD = 0.5e9
 SLICES = 4
 STEADY_DB = 0.5
+PADDING = 8
 
 
 def resample(time, values, start, stop):
@@ -28,10 +29,15 @@ def resample(time, values, start, stop):
 
 
 def lines(samples):
-    """Peak amplitude of each line, Blackman-Harris window."""
+    """Peak amplitude of each line, Blackman-Harris window.
+
+    The transform is zero-padded eightfold, so a line between bins loses
+    no more than a few hundredths of a dB to scalloping.
+    """
     window = blackmanharris(len(samples))
-    spectrum = 2 * np.abs(np.fft.rfft((samples - samples.mean()) * window)) / window.sum()
-    return np.fft.rfftfreq(len(samples), STEP), spectrum
+    count = PADDING * len(samples)
+    spectrum = 2 * np.abs(np.fft.rfft((samples - samples.mean()) * window, count)) / window.sum()
+    return np.fft.rfftfreq(count, STEP), spectrum
 
 
 def carrier_amplitude(frequency, spectrum, carrier):

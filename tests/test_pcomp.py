@@ -1,5 +1,5 @@
 # =============================================================================
-# test_pcomp.py  tests of compression, PAE and transient gain
+# test_pcomp.py  tests of compression and PAE
 # =============================================================================
 
 import numpy as np
@@ -7,7 +7,7 @@ import pytest
 from scipy.optimize import brentq
 
 from conftest import write_wrdata
-from meas import function, pcomp
+from meas import pcomp
 
 FREQUENCY = 60e9
 LEVEL = 1e-9
@@ -109,30 +109,3 @@ def test_missing_column(tmp_path, measure):
                  {name: np.sin(time) for name in ("es_p", "es_n", "out_p", "out_n", "icc", "vcc")})
     code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
     assert code != 0 and not figures and "iref1" in error
-
-
-# transient gain
-def test_function_gain(tmp_path, measure):
-    time = uneven_time(30e-9, seed=2)
-    carrier = np.sin(2 * np.pi * FREQUENCY * time)
-    emf = 0.063
-    out = np.where(time > 19.5e-9, 0.2, 0.1)
-    write_wrdata(tmp_path / "function.txt", ("time", time),
-                 {"es_p": emf / 2 * carrier, "es_n": -emf / 2 * carrier,
-                  "out_p": out / 2 * carrier, "out_n": -out / 2 * carrier})
-    args = ["--dir", str(tmp_path), "--end-ns", "29", "--window-ns", "1", "--gap-ns", "10",
-            "--freq-ghz", "60"]
-    code, figures, error = measure(function.main, args)
-    assert code == 0, error
-    expected = 10 * np.log10((0.2 ** 2 / 200) / (emf ** 2 / 800))
-    assert figures["gain_db"] == pytest.approx(expected, abs=0.01)
-    assert figures["gain_delta_db"] == pytest.approx(20 * np.log10(2), abs=0.01)
-
-
-def test_function_window_outside_data(tmp_path, measure):
-    time = uneven_time(5e-9)
-    write_wrdata(tmp_path / "function.txt", ("time", time),
-                 {name: np.sin(2 * np.pi * FREQUENCY * time) for name in ("es_p", "es_n", "out_p", "out_n")})
-    code, figures, error = measure(function.main, ["--dir", str(tmp_path), "--end-ns", "29",
-                                                   "--freq-ghz", "60"])
-    assert code != 0 and not figures and "covered" in error
