@@ -2,13 +2,22 @@
 Krivane design review results
 =============================
 
-The plan was reviewed against the specification before design work. The
-table gives each failing case found, its severity, the fix taken and the run
-or test that covers it. Entries whose covering run is not built yet are
-listed in signoff/pending.
+The plan was reviewed against the specification before design work, and the
+first transistor-level cut and the revised plan were reviewed again. The table
+gives each failing case, its severity, the fix taken and the run or test that
+covers it. Benches named here are those of signoff/krivane.toml and run at
+every corner of the specification in ``signoff run``; runs outside CI are
+make targets. A case whose covering run is not built yet stands in
+signoff/pending.
+
+1. Plan
+=======
+
+The first review read the plan alone and worked cases by hand.
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 8 32 30
 
    * - Failing case
      - Severity
@@ -16,36 +25,36 @@ listed in signoff/pending.
      - Covered by
    * - Output power and PAE did not close at slow_hot (4.1 to 6.6 dBm, 4 to 8.2 %)
      - high
-     - Output stage worked back from PAE: three Nx = 4 cells a side, about 200 ohm differential load, X3 with its own Lp and Ls
-     - pcomp at slow_hot with a 180 to 400 ohm load sweep (not built yet)
+     - Output stage worked back from PAE: three Nx = 4 cells a side in deep class AB, about 200 ohm differential load, X3 with its own Lp and Ls
+     - pcomp bench at slow_hot (rows p1db_out, pae_p1db); the 180 to 400 ohm load sweep in doc/pcomp_sweeps.md
    * - X3 at 1:1 could not step 100 ohm up to the collector load
      - high
      - Every transformer has its own primary and secondary inductance
-     - xfmr unit test of loss and presented impedance (not built yet)
+     - tests/test_xfmr.py (Q, coupling and best loss of the model)
    * - Beta-helper loop with 1 to 4 degrees of margin and one-sided drive
      - high
      - Bleed at the helper emitter and compensation at the reference node
-     - loop bench at every corner and per-stage overshoot in the enable bench (not built yet)
+     - loop bench (row bias_loop_margin) and the per-stage overshoot of the enable bench (row bias_loop_overshoot)
    * - Capacitance-only extraction removes the inductance that sets stability
      - high
-     - Cascode-base bypass strap and emitter return kept as lumped estimates in the top netlist
-     - sparam at fast_cold with strap and return swept (not run yet)
+     - Strap, emitter-return and feed estimates kept as lumped elements in the top netlist, outside the blocks
+     - sparam and negres benches; strap and return sweeps outside CI (not run yet)
    * - Common-mode instability invisible to K
      - medium to high
-     - Current kicks at internal nodes with a ring-down row of 1 ns
-     - idle bench (not built yet)
+     - Current kicks at internal nodes, difference and mean of each pair watched for 3 ns, ring-down row of 1 ns
+     - idle bench (row ringdown) and the shared-strap fault
    * - Breakdown check could not fail and the cascode-base network was one-sided
      - medium
-     - Cascode-base follower with a pull-down that sources and sinks base current
-     - pcomp printing cascode base current and voltage (not built yet)
+     - Cascode-base follower with a 200 uA pull-down that sources and sinks base current
+     - pcomp bench printing cascode-base current and voltage and peak VCE and VCB at every level
    * - Staggered resonances too sharp for the corner shift
      - medium
-     - Loaded Q at or below 2.5 at every node, stagger skewed against the tilt
-     - sparam at every corner (runs; gain_flatness missed at fast_cold and slow_hot)
+     - Gain set by degeneration and resistive loading, so every node has a low loaded Q; stagger skewed upward
+     - sparam bench (row gain_flatness); inductance scaled by 0.93 and 1.07 outside CI (not run yet)
    * - Function bench ended before the bias settled
      - medium
-     - About 50 ns run with two gain windows 10 ns apart
-     - function bench (not built yet)
+     - en raised at 1 ns, drive from 27 to 40 ns, two gain windows 10 ns apart
+     - function bench (row function_settled, at most 0.1 dB between the windows)
    * - CPU budget and mirror-ratio fault caught on the wrong row
      - medium
      - Short block sweeps and a row on the model's own P1dB
@@ -60,5 +69,85 @@ listed in signoff/pending.
      - tests/test_idle.py on a resistor network with known currents
    * - Driver sized for too little drive
      - medium
-     - Driver P1dB at least 3 dB above the drive needed at the output P1dB
-     - pcomp printing driver swing and compression (not built yet)
+     - Driver at about 4 mA a side, its own P1dB above the drive that the output stage needs
+     - pcomp bench printing driver swing and compression at every level
+
+2. First cut
+============
+
+The second review read the first transistor-level cut as at a design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first cut oscillates in common mode at tt with no drive (2.4 V peak to peak at 60 GHz in the output collector mean, shared 30 pH strap, ideal supply)
+     - high
+     - Cascode bases split by half, each with a 5 pH strap estimate to its own damped local bypass; damped bypass and feed estimate at each collector tap; every bench feeds vcc through 200 pH and 0.5 ohm
+     - idle bench (row ringdown), function bench (row spur), shared-strap fault; the reproduction is recorded in doc/notes.md
+   * - Gain read from the 60 GHz line while a 58.2 GHz line stood 2 dB below the carrier
+     - high
+     - Spur figure over the differential output, the output mean and the collector mean
+     - function bench (row spur, -40 dBc)
+   * - Gain set by gm (21 to 39 dB over the corners, differential K of -0.03 at fast_cold)
+     - high
+     - Driver degeneration of 10 ohm and resistive loads across the X1 secondary and X2 primary
+     - sparam bench (rows s21_60g, gain_flatness, k_diff); degeneration sweep in doc/notes.md
+   * - Input return loss of 1.3 to 2.5 dB
+     - medium
+     - 200 ohm across the driver bases and X1 recalibrated against the new driver input
+     - sparam bench (stretch row input_match, -4.8 to -6.2 dB)
+   * - The stagger gave almost no bandwidth (0.47 GHz at tt)
+     - medium
+     - Transformer values calibrated so that 60 GHz means a node resonance at 60 GHz, stagger at 80, 46 and 70 GHz
+     - sparam bench (bw_gain_ghz, 11 to 12.6 GHz) with the baseline's droop printed beside the staggered one
+   * - Cascode-base and emitter inductance absent from the differential mode
+     - high
+     - Cascode bases and emitter returns are block ports a half, each with its own estimate
+     - negres bench (row emitter_real_part); sparam at fast_cold with the straps at 10 and 20 pH, recorded in doc/notes.md
+   * - Ring-down probed only virtual grounds
+     - high
+     - Difference and mean of each p/n pair at the bases, cascode emitters, collectors and outputs
+     - idle bench; tests/test_idle.py with a slow differential decay that must fail
+   * - Common-mode stability shown only with an ideal supply
+     - high
+     - Damped tap bypasses, 50 pH feed estimates, 200 pH and 0.5 ohm at the vcc pin in every bench
+     - every bench; feed sweep from 0 to 1 nH outside CI (not run yet)
+
+3. Revised plan
+===============
+
+The third review read the revised plan against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A gain window of 14 to 20 dB could not be met over temperature
+     - high
+     - No upper gain bound; Sdd21 at least 13 dB at slow_hot, K well above 1 at fast_cold with the straps at twice their estimate
+     - sparam bench; degeneration sweep at slow_hot and fast_cold in doc/notes.md
+   * - Gain setting at the output stage would cost P1dB and PAE
+     - high
+     - All gain setting in the driver; the output stage keeps only its ballast and emitter return
+     - pcomp bench at slow_hot; the output-stage variant in doc/pcomp_sweeps.md
+   * - A carrier switched on inside a short record fails the spur row
+     - medium to high
+     - 13 ns of drive with both gain windows and the spur record inside it, Blackman-Harris window, lines within 0.5 GHz of 60 GHz and its harmonics left out, and a record whose carrier moves by more than 0.5 dB is refused
+     - tests/test_function.py (a clean tone gated on reads below -60 dBc, a record across the gate is refused); function bench
+   * - The ring-down figure could pass a growing oscillation
+     - high
+     - At least 3 ns a kick, ring-down as the last time above 40 dB below the peak, fitted Q printed
+     - tests/test_idle.py (a tone growing from 55 dB down must fail); idle bench
+   * - Damping the bypass does not remove the negative resistance
+     - medium
+     - Strap estimate lowered to 5 pH a half by placing bypass on both sides of each device; the damper stays for the strap resonance (Q 1.4 with it, 12 without)
+     - negres bench (row emitter_real_part at every corner, with and without the damper)

@@ -11,10 +11,14 @@ SETTLE_WINDOW = 20e-9
 BAND = 0.05
 
 
-def rising_edge(time, en, near):
-    threshold = (en.min() + en.max()) / 2
+def half_swing(en):
     if en.max() - en.min() <= 0:
         raise MeasError("en does not move")
+    return (en.min() + en.max()) / 2
+
+
+def rising_edge(time, en, near):
+    threshold = half_swing(en)
     rising = np.nonzero((en[:-1] < threshold) & (en[1:] >= threshold))[0]
     if len(rising) == 0:
         raise MeasError("en never rises through half its swing")
@@ -58,6 +62,11 @@ def main(argv=None):
 
     stop = args.en_fall_ns * 1e-9
     edge = rising_edge(time, en, args.en_rise_ns * 1e-9)
+
+    # the edge times are given twice, in the deck and here, so check they agree
+    held = (time > edge) & (time <= stop)
+    if np.any(en[held] < half_swing(en)):
+        raise MeasError("en falls before --en-fall-ns, the deck and the edge times disagree")
     settled = mean(time, icc, stop - SETTLE_WINDOW, stop)
     if settled == 0:
         raise MeasError("settled icc is zero")

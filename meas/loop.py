@@ -25,10 +25,13 @@ def margin(frequency, gain):
         raise MeasError("low-frequency loop gain is not positive, probe reversed or positive feedback")
     magnitude = np.abs(gain)
     phase = np.unwrap(np.angle(gain))
-    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if len(crossings) == 0:
-        if magnitude[0] < 1:
-            raise MeasError(f"loop gain {magnitude[0]:.3g} below 1 with no crossing, margin undefined")
+
+    # a gain resting near 1 can cross more than once, and each crossing counts
+    above = magnitude >= 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0 and magnitude[0] < 1:
+        raise MeasError(f"loop gain {magnitude[0]:.3g} below 1 with no crossing, margin undefined")
+    if above[-1]:
         raise MeasError("loop gain does not fall to 1 within the sweep")
     results = []
     for index in crossings:

@@ -25,10 +25,12 @@ XROUT   out_p   out_n   gnd     rppd w=1u l=1.5u b=0      $ 460 ohm across the X
 * Beta-helper mirror
 * ----------------------------------------------------------------------------
 * The reference runs at the RF devices' current density, one quarter of their
-* area, with a replica of their degeneration raised to offset its own heating
-* at a VCE of two VBE.
-XQREF   ref     bias    ref_ex  gnd  npn13G2 Nx=1        $ one quarter of an RF device
-XRREF   ref_ex  gnd     gnd     rppd w=4.35u l=0.5u b=0   $ 46 ohm, 4x degeneration plus heating offset
+* area, with a replica of their degeneration. A collector resistor holds its
+* VCE near the RF pair's, because a reference at two VBE heats more and
+* overshoots the stage current by 10% at fast_cold as it warms after en.
+XRCOL   ref     ref_c   gnd     rppd w=1u l=3u b=0        $ 850 ohm, reference VCE near the RF pair's
+XQREF   ref_c   bias    ref_ex  gnd  npn13G2 Nx=1        $ one quarter of an RF device
+XRREF   ref_ex  gnd     gnd     rppd w=5.2u l=0.5u b=0    $ 39 ohm, 4x degeneration less heating offset
 XQHLP   vcc     hb      bias    gnd  npn13G2 Nx=1        $ carries bleed plus base currents
 
 * bleed

@@ -43,8 +43,11 @@ X1 in_p in_n gnd drv_in_p drv_in_n bias1 gnd xfmr
 * ----------------------------------------------------------------------------
 * Driver
 * ----------------------------------------------------------------------------
+* The 0 V source closes the mirror loop from the reference pin to the helper
+* base, and is where the loop bench breaks it.
+Vhb1 iref1 hb1 0
 Xdrv drv_out_p drv_out_n drv_in_p drv_in_n bias1 cb1_p cb1_n emit1_p emit1_n
-+ iref1 iref1 vcc gnd en driver
++ iref1 hb1 vcc gnd en driver
 
 * cascode-base straps, local bypasses and dampers
 Lcb1p  cb1_p   cb1p_s  {lstrap}
@@ -99,8 +102,9 @@ Rf2    tap2_f  vcc     {rfeed}
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
+Vhb2 iref2 hb2 0
 Xout out_col_p out_col_n out_in_p out_in_n bias2 cb2_p cb2_n emit2_p emit2_n
-+ iref2 iref2 vcc gnd en output_core
++ iref2 hb2 vcc gnd en output_core
 
 * cascode-base straps, local bypasses and dampers
 Lcb2p  cb2_p   cb2p_s  {lstrap}

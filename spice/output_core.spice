@@ -37,11 +37,13 @@ XQCN3   out_n   cb_n    mid_n3  gnd  npn13G2 Nx=4        $ matches lower device
 * ----------------------------------------------------------------------------
 * Beta-helper mirror
 * ----------------------------------------------------------------------------
-* The reference is one quarter of a cell at about the same current density, and
-* its replica ballast is raised from 20 to 31 ohm to offset its own heating at
-* a VCE of two VBE. This keeps the RF pair at 24 times the reference current.
-XQREF   ref     bias    ref_ex  gnd  npn13G2 Nx=1        $ one quarter of a cell
-XRREF   ref_ex  gnd     gnd     rppd w=6.5u l=0.5u b=0    $ 31 ohm, 4x cell ballast plus heating offset
+* The reference is one quarter of a cell at about the same current density. A
+* collector resistor holds its VCE near the cells', because a reference at two
+* VBE heats more, and its replica ballast is raised from 20 to 23 ohm for what
+* heating is left. This keeps the RF pair near 24 times the reference current.
+XRCOL   ref     ref_c   gnd     rppd w=1u l=7u b=0        $ 1.9 kohm, reference VCE near the cells'
+XQREF   ref_c   bias    ref_ex  gnd  npn13G2 Nx=1        $ one quarter of a cell
+XRREF   ref_ex  gnd     gnd     rppd w=8.7u l=0.5u b=0    $ 23 ohm, 4x cell ballast plus heating offset
 XQHLP   vcc     hb      bias    gnd  npn13G2 Nx=1        $ carries bleed plus base currents
 
 * bleed

@@ -57,3 +57,19 @@ def test_unsettled_current_fails(tmp_path, measure):
     code, figures, error = measure(enable.main, ["--dir", str(tmp_path), "--en-rise-ns", "100",
                                                  "--en-fall-ns", "150"])
     assert code != 0 and not figures and "settled" in error
+
+
+def test_early_fall_fails(tmp_path, measure):
+    # en falls at 400 ns while the post step is told 600 ns
+    write(tmp_path)
+    path = tmp_path / "enable.txt"
+    lines = path.read_text().splitlines()
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        if float(fields[0]) > 400e-9:
+            fields[1] = f"{0.0: .10e}"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    code, figures, error = measure(enable.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code != 0 and not figures and "en falls" in error

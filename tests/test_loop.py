@@ -2,6 +2,7 @@
 # test_loop.py  tests of the Tian probe loop gain and margins
 # =============================================================================
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -13,7 +14,8 @@ from scipy.optimize import brentq
 from meas import loop
 from meas.cli import MeasError
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def closed_form(frequency, gain, pole1, pole2, rin=10e3, cin=0.1e-12, rout=1e3):
@@ -57,6 +59,53 @@ def test_low_gain_without_crossing_fails():
         loop.margin(frequency, closed_form(frequency, 0.5, 1e6, 1e8))
 
 
+def shelf_loop(phases):
+    """Loop gain resting near 1, crossing down, up and down again.
+
+    log10 |T| and the phase are piecewise linear in log10 f with knots on the
+    sweep points, so the interpolated crossings are exact. The phase is held
+    flat at each crossing, at the given value in degrees.
+    """
+    frequency = np.logspace(3, 11, 801)
+    decade = np.log10(frequency)
+    knots = [3.0, 8.0, 8.5, 9.0, 10.0, 11.0]
+    levels = [2.0, 0.13, -0.07, 0.09, -1.0, -2.0]
+    crossings = [8.0 + 0.5 * 0.13 / 0.2, 8.5 + 0.5 * 0.07 / 0.16, 9.0 + 0.09 / 1.09]
+    phase_knots, phase_values = [3.0], [0.0]
+    for crossing, phase in zip(crossings, phases):
+        phase_knots += [round(crossing - 0.05, 2), round(crossing + 0.05, 2)]
+        phase_values += [phase, phase]
+    phase_knots.append(11.0)
+    phase_values.append(-180.0)
+    magnitude = 10 ** np.interp(decade, knots, levels)
+    phase = np.radians(np.interp(decade, phase_knots, phase_values))
+    return frequency, magnitude * np.exp(1j * phase), [10 ** c for c in crossings]
+
+
+@pytest.mark.parametrize("phases, worst", [((-60, -140, -90), 1), ((-60, -100, -150), 2)])
+def test_every_unity_crossing_counts(phases, worst):
+    frequency, gain, crossings = shelf_loop(phases)
+    (pm, crossing), t0 = loop.margin(frequency, gain)
+    assert pm == pytest.approx(180 + phases[worst], abs=1e-6)
+    assert crossing == pytest.approx(crossings[worst], rel=1e-6)
+    assert t0 == pytest.approx(40, abs=1e-6)
+
+
+def test_gain_ending_above_one_fails():
+    frequency, gain, _ = shelf_loop((-60, -100, -150))
+    with pytest.raises(MeasError):
+        loop.margin(frequency[:601], gain[:601])
+
+
+def test_thermal_sign_artefact_fails():
+    # linearised self-heating flips the sign below the thermal corner
+    frequency = np.logspace(3, 11, 801)
+    healthy = closed_form(frequency, 100, 1e6, 1e10)
+    artefact = healthy * (1 - 2 / (1 + 1j * frequency / 30e6))
+    with pytest.raises(MeasError):
+        loop.margin(frequency, artefact)
+
+
 def test_known_loop_in_ngspice(tmp_path, measure):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -74,3 +123,13 @@ def test_known_loop_in_ngspice(tmp_path, measure):
     assert figures["fc1_ghz"] == pytest.approx(crossing1 / 1e9, rel=0.01)
     assert figures["fc2_ghz"] == pytest.approx(crossing2 / 1e9, rel=0.01)
     assert figures["t0_1_db"] == pytest.approx(20 * np.log10(100 * 10 / 11), abs=0.01)
+
+
+def test_loop_lists_every_hbt():
+    deck = (ROOT / "benches/loop.sp").read_text()
+    lists = dict((instance, set(devices.split())) for devices, instance in re.findall(
+        r"^foreach device ([^\n]+)\n\s*altermod xpa\.(\w+)\.\$device:npn13g2_nx_vbic", deck, re.M))
+    for instance, block in (("xdrv", "driver"), ("xout", "output_core")):
+        text = (ROOT / f"spice/{block}.spice").read_text()
+        devices = {name.lower() for name in re.findall(r"^(X\w+)\s.*\snpn13G2\s", text, re.M)}
+        assert devices and lists.get(instance) == devices

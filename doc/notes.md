@@ -1,24 +1,84 @@
-# Design notes
+# Krivane design notes
 
-## 1. Excess gain and corner instability
+Each note gives a failure met during design, its cause and its fix, with the runs behind it. All figures are from the schematic. Scratch runs outside signoff used the same corner header, start-up file and cells that `signoff sim` writes.
 
-The first staggered netlist gives 31.9 dB of Sdd21 at 60 GHz at tt (sparam bench, schematic). At fast_cold the lowest differential K falls to -0.03 and the band droop reaches 7.9 dB. The cause is that both cascodes give far more gain than the 10 dB row needs, so every tuned node is sharp and the reverse isolation is too small at the corners. The fix is to trade gain for lower loaded Q (smaller devices or lower winding inductance at the base nodes) and to recheck K with the strap estimate. It is not made yet.
+## 1. Common-mode oscillation of the first cut
 
-## 2. Driver bias in the first cut
+The first cut tied both halves' cascode bases to one node with a shared 30 pH strap, and its benches drove vcc from an ideal source. Transient runs at tt with en raised at 0.1 ns, no drive, 16 ns at a 0.25 ps step gave the results below (scratch ngspice runs of the first-cut netlist).
 
-The first driver cut carries 3.8 mA in its RF pair against 5 mA (a stand-alone operating-point run of the driver schematic at tt, outside signoff), because a resistor in the reference emitter raises the mirror ratio only partly. With en low a resistor from vcc holds the bias line at 0.8 V once the bleed is switched off, so about 0.9 mA still flows. The fix is to remove that resistor and keep a weak bleed that stays on when the stage is disabled. It is not made yet.
+| Case | Collector mean of the output stage | CPU |
+|---|---|---|
+| ideal vcc, shared 30 pH strap | 0.88 V peak to peak at 9 ns, 2.4 to 2.6 V from 10 ns, line at 60.0 GHz | 47 s |
+| ideal vcc, shared 1 pH strap | below 0.5 mV peak to peak, decaying | 30 s |
+| vcc through 200 pH and 0.5 ohm, 30 pH, 100 fC kick into vcc at 12 ns | 247 mV peak, -61 dB at 0.2 ns, -134 dB at 0.5 ns | 29 s |
+| vcc through 200 pH and 0.5 ohm, 1 pH, same kick | 245 mV peak, -72 dB at 0.2 ns, -144 dB at 0.5 ns | 30 s |
 
-## 3. Output-stage mirror replica
+In common mode both halves' base currents share the strap, so each half sees twice its inductance, and the inductive base turns into a negative resistance at the cascode emitters. The collectors' common-mode tank, closed by the zero-impedance tap, sets the frequency. K_common was 2255 at tt because the loop closes inside the core. The fix splits the cascode bases and emitter returns by half, gives each half its own strap estimate and damped local bypass, puts a damped bypass and a 50 pH feed estimate at each collector tap, and feeds the vcc pin of every bench through 200 pH and 0.5 ohm. The idle bench's ring-down row and the shared-strap fault now guard it.
 
-The output mirror reference sits at about 1.6 V of VCE and heats more than the RF cells, so a replica ballast scaled exactly by the area ratio gave only 22 times the reference current. The replica was raised from 20 ohm to 31 ohm, which brings the stage to 9.7 mA at tt with 400 uA of reference (a stand-alone operating-point run of the output_core schematic, outside signoff).
+## 2. Gain set by gm in the first cut
 
-## 4. CPU time per bench
+The first cut gave 31.9 dB of Sdd21 at tt and 21.1 to 38.6 dB over the corners, with differential K of -0.03 at fast_cold. Both cascodes ran on high-impedance tuned loads, so the gain followed gm over temperature and every node was sharp. The driver now carries 10 ohm of degeneration a half, 200 ohm across its bases and 460 ohm across its collectors, and the output stage keeps only its ballast and emitter return. The sparam bench then gives 13.4 dB at slow_hot and 23.3 dB at fast_cold.
 
-The CPU time of one corner, read from the runs of `signoff sim` at tt, is given below.
+The degeneration was swept with its mirror replica tracking (scratch runs of the sparam bench, straps at 5 pH unless stated). The table gives the figures.
 
-| Bench | CPU per corner |
-|---|---|
-| sparam | about 2 s |
-| function | about 156 s |
+| Degeneration | Sdd21 slow_hot | Droop slow_hot | Sdd21 fast_cold | K_diff fast_cold | K_diff fast_cold, 10 pH straps | mu_diff in the gain band, fast_cold |
+|---|---|---|---|---|---|---|
+| 5 ohm | 14.57 dB | 1.50 dB | 25.07 dB | 337 | 141 | 1.035 |
+| 7.5 ohm | 13.99 dB | 1.39 dB | 24.16 dB | 365 | 152 | 1.036 |
+| 10 ohm | 13.42 dB | 1.31 dB | 23.30 dB | 394 | 164 | 1.037 |
+| 15 ohm | 12.36 dB | 1.18 dB | 21.76 dB | 455 | 189 | 1.040 |
+| 20 ohm | 11.40 dB | 1.08 dB | 20.43 dB | 519 | 214 | 1.043 |
 
-A whole `signoff run` of both benches at four corners took 3.7 minutes of wall time on eight cores, with the planted fault.
+10 ohm is the value kept, the lowest that holds 13 dB at slow_hot with the 460 ohm collector load. The mu figure stays near 1.04 at every value, because it is set at the lower edge of the gain band (about 25 GHz), where both ports reflect almost all power. K is above 140 everywhere.
+
+## 3. Differential negative resistance at the output cascode
+
+With the cascode bases split, the first strap estimate of 10 pH a half reached its bypass of four 14 um cap_rfcmim, which carry about 16 pH each of their own feed inductance. With the straps at twice the estimate (20 pH), differential K at fast_cold fell to -86 between 55 and 76 GHz and Sdd22 rose above 0 dB (scratch sparam run). A probe of one output cell's emitter missed this, because one cell's base current alone flows in the strap, while in operation the three cells of a half share it. Driving the three emitters of a half together showed -3.8 ohm at 66 GHz with 20 pH.
+
+More capacitors or a damper do not clear it (eight 10 um caps gave -2.1 ohm at 20 pH, and a damper moved it by 0.6 ohm). The strap estimate was lowered to 5 pH and 0.1 ohm a half, by placing the bypass on both sides of each cascode device, with eight 10 um cap_rfcmim a half and a damper of 2.7 ohm and 1.2 pF. The damper brings the strap and bypass resonance from a Q of 12 to 1.4. The negres bench (`make negres` at fast_cold, and at every corner in signoff run) gives the lowest real part from 1 to 150 GHz in the table.
+
+| Strap a half | Driver, damped | Output half, damped | Output half, no damper |
+|---|---|---|---|
+| 5 pH | 11.6 ohm | 5.6 ohm | 5.9 ohm |
+| 10 pH | 10.2 ohm | 4.1 ohm | 4.0 ohm |
+| 20 pH | 6.2 ohm | -1.6 ohm | -2.2 ohm |
+| 30 pH | 0.7 ohm | -13.6 ohm | -15.5 ohm |
+
+At twice the estimate the output half keeps 3.9 ohm at fast_cold and 5.5 to 8.0 ohm at the other corners. This is quiescent only, because an AC run linearises around the operating point. The case under drive is not run yet.
+
+## 4. Stagger and transformer calibration
+
+After the gain was set, the response peaked at 64 GHz at tt and 69 GHz at fast_cold, because the labels f1, f2 and f3 no longer matched the node resonances of the changed devices. Each transformer's 60 GHz values were then calibrated so that the node it tunes (driver bases, output bases, output collectors) has zero-phase differential impedance at 60 GHz at tt, in four iterations of a scratch impedance probe. Stagger points chosen inside 56 to 64 GHz then gave no 3 dB bandwidth over the synchronous baseline and a worst droop of 2.9 dB. The X1 node is loaded to a Q near 1 by the 200 ohm across the driver bases, so its point matters little, and the best response needed the points spread wider. A search over the four corners chose 80, 46 and 70 GHz, which give a worst droop of 1.31 dB (slow_hot) and 11.1 to 12.6 GHz of bandwidth gained (sparam bench).
+
+## 5. Driver bias
+
+The first driver carried 3.8 mA against 5 mA in its RF pair and about 0.9 mA with en low, because a resistor from vcc held the bias line up once the bleed was switched off. The driver now copies the output stage's mirror: a quarter-size reference at the RF devices' current density with a 46 ohm replica of their degeneration, a diode-connected bleed that stays on, and a switch that sinks the 1 mA reference with en low. It carries 3.86 mA a side at tt and 3.76 to 3.92 mA at the other corners (operating point of the PA, scratch run). With en low the vcc pin draws 0.5 mA at tt, most of it the two cascode-base networks (initial transient solution of the function bench).
+
+## 6. Output-stage mirror replica
+
+The output mirror reference sits at about 1.6 V of VCE and heats more than the RF cells, so a replica ballast scaled exactly by the area ratio gave only 22 times the reference current. The replica was raised from 20 ohm to 31 ohm. With the emitter returns split, the replica returns straight to ground and the RF cells through 0.3 ohm, which leaves 4.72 mA a half at tt and 4.65 to 4.79 mA at the other corners (operating point of the PA, scratch run), about 5% under the budget.
+
+## 7. Interstage-retune fault context
+
+Recalibrating the transformers changed the lines around the fault's hunk, so the planted patch no longer matched. It was written again against the present netlist. On a patched copy the sparam bench gives a droop of 4.79 dB at tt, 6.95 dB at fast_cold and 3.68 dB at slow_cold, against the 3 dB row.
+
+## 8. AC analysis of the self-heating HBT
+
+ngspice linearises the self-heating npn13G2 with wrong thermal terms. One npn13G2 (Nx = 1) at 1 mA and 1.7 V at tt has an output conductance of +180 uS from a DC sweep and +196 uS from a 10 mV transient step after 200 ns, but -105 uS from AC at 1 Hz and from .tf. The transconductance is 20.5 mS from the DC sweep and 12.6 mS from AC. With self-heating off, AC and DC agree. Below the thermal corner of about 15 to 30 MHz, every AC result of a heated HBT is therefore wrong, and the error can reverse a sign. The first loop run read a low-frequency loop gain of -115 and was rejected by the sign check of meas/loop.py.
+
+The loop bench raises the thermal capacitance of every HBT to 1 F before its AC runs. The heated operating point is unchanged, and the AC is isothermal about it, which equals the true response above about 100 MHz. Both loops cross unity between 0.7 and 15 GHz, so the margin is taken where the AC is correct. The low-frequency loop gain that the bench prints (t0_1_db, t0_2_db) is the isothermal one. A test checks that every HBT of both blocks is in the bench's lists. The loop is broken at a 0 V source that the top places between each reference pin and its helper base.
+
+## 9. Bias overshoot after en rises
+
+After en rises, the collector current of each stage overshoots and decays with a time constant of about 13 ns, without ringing. The overshoot is thermal. Each mirror reference sits at about 1.7 V of VCE, more than twice the VCE of the RF devices, so it heats more and more slowly than they do. Until it is warm its VBE is high, and the bias line sits high. A scratch run with the thermal capacitance of both references raised to 1 nF (so they stay cold through the run) brought the overshoot at fast_cold from 10.2 % to 0.3 %.
+
+The overshoot is largest at the cold corners, where VT is smallest and a given VBE shift moves the current most, and it misses the 10 % row at fast_cold (driver 10.2 %, output stage 9.1 %). A resistor in series with each reference collector brings its VCE down to that of the RF devices (850 ohm in the driver, 1.9 kohm in the output stage), and the replica ballast is then lowered to keep the stage currents (driver 46 ohm to 39 ohm, output stage 31 ohm to 23 ohm). The loop and enable benches gave the results below (signoff sim at each corner, the figures before the fix from a netlist that copied the top with the loop opened), with the stage currents at every corner within 0.7 % of their values before.
+
+| Corner | Overshoot before (%) | Overshoot after (%) | Turn-on before (ns) | Turn-on after (ns) | Lower margin before (deg) | Lower margin after (deg) |
+|---|---|---|---|---|---|---|
+| tt | 7.7 | 2.4 | 17.1 | 10.3 | 110 | 98 |
+| slow_hot | 5.6 | 1.1 | 9.5 | 10.1 | 117 | 105 |
+| slow_cold | 8.6 | 3.2 | 20.1 | 12.3 | 107 | 93 |
+| fast_cold | 10.2 | 4.1 | 20.7 | 9.8 | 107 | 94 |
+
+The fix is in both blocks. After it, signoff sim gave 4.09 % at fast_cold and 2.40 % at tt for the overshoot, and 93.8 and 97.7 degrees for the lower margin.
