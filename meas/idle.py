@@ -1,78 +1,211 @@
 # =============================================================================
-# idle.py  quiescent power and bias ring-down
+# idle.py  quiescent power and ring-down after current kicks
 # =============================================================================
 
-import sys
-
 import numpy as np
-from scipy.signal import butter, sosfiltfilt
+from scipy.signal import butter, hilbert, sosfiltfilt
 
 from meas.cli import MeasError, emit, folder, load, parser, real, run
 from meas.dcpower import COLUMNS, dc_power
-from meas.wave import mean, uniform
+from meas.wave import clean, covered, mean, uniform
 
-STEP = 0.2e-12
-CORNER = 10e9
-DEPTH = 100.0
-TAIL = 0.1
-FLOOR = 1e-6
-
-
-def ringdown(time, values, kick, window):
-    """Time from the kick until the high-passed signal stays 40 dB below its peak."""
-    grid, segment = uniform(time, values, kick, kick + window, STEP)
-    segment = segment - segment[0]
-    sections = butter(2, CORNER, btype="highpass", fs=1 / STEP, output="sos")
-    magnitude = np.abs(sosfiltfilt(sections, segment))
-    peak = magnitude.max()
-    if peak < FLOOR:
-        print(f"note: no response above {FLOOR:g} after the kick at {kick * 1e9:g} ns",
-              file=sys.stderr)
-        return 0.0, True
-    last = np.nonzero(magnitude >= peak / DEPTH)[0][-1]
-
-    # the last tenth of the segment must be quiet, because a steady sine
-    # dips below any threshold at its zero crossings
-    if grid[last] > kick + (1 - TAIL) * window:
-        return window, False
-    return grid[last + 1] - kick, True
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+GRID          = 0.25e-12     # analysis grid, s
+MAX_STEP      = 0.3e-12      # coarsest simulator step allowed in a window, s
+MIN_WINDOW    = 3e-9         # shortest watch after a kick, s
+CORNER        = 10e9         # high-pass corner, Hz
+ORDER         = 2            # Butterworth order of each filter pass
+LEAD          = 0.5e-9       # filtered stretch before the kick, s
+QUIET_GAP     = 0.1e-9       # end of that stretch before the kick, s
+DEPTH_DB      = 40.0         # ring-down depth below the peak
+REACH_SPAN    = 3e-12        # the kicked node must move within this, s
+REACH_MIN     = 0.1e-3       # and by at least this, V
+FLOOR         = 1e-8         # smallest response that is judged, V
+MIN_SPAN      = 0.2e-9       # shortest stretch for the strongest line, s
+DRIFT         = 1e-3         # largest icc change across the supply window
+RESERVED      = ("ns", "q", "ghz")
 
 
+# -----------------------------------------------------------------------------
+# Kicks
+# -----------------------------------------------------------------------------
+def kick_list(text):
+    """Parse NODE:NS pairs, for example drv_in_p:4,cb1_p:7.5."""
+    kicks = []
+    for item in text.split(","):
+        node, _, when = item.strip().partition(":")
+        try:
+            kicks.append((node, float(when) * 1e-9))
+        except ValueError:
+            raise MeasError(f"bad kick {item!r}, NODE:NS expected") from None
+        if not node:
+            raise MeasError(f"bad kick {item!r}, no node")
+    times = [when for _, when in kicks]
+    if times != sorted(times):
+        raise MeasError("kicks are not in time order")
+    return kicks
+
+
+def reach(time, values, kick):
+    """Move of the kicked node within REACH_SPAN of the kick start."""
+    time, values = clean(time, values)
+    covered(time, kick, kick + REACH_SPAN)
+    inside = (time >= kick) & (time <= kick + REACH_SPAN)
+    before = np.interp(kick, time, values)
+    return np.max(np.abs(values[inside] - before))
+
+
+def check_step(time, start, stop):
+    time, _ = clean(time, time)
+    inside = time[(time >= start) & (time <= stop)]
+    if len(inside) < 2 or np.max(np.diff(inside)) > MAX_STEP * (1 + 1e-6):
+        raise MeasError(f"simulator step in {start * 1e9:.4g}..{stop * 1e9:.4g} ns exceeds "
+                        f"{MAX_STEP * 1e12:g} ps, numerical damping would hide ringing")
+
+
+# -----------------------------------------------------------------------------
+# Ring-down
+# -----------------------------------------------------------------------------
+def response(time, values, kick, window):
+    """High-passed response and envelope after a kick, and the level before it."""
+    start = max(kick - LEAD, time[0])
+    grid, segment = uniform(time, values, start, kick + window, GRID)
+    segment = segment - np.interp(kick, grid, segment)
+    sections = butter(ORDER, CORNER, btype="highpass", fs=1 / GRID, output="sos")
+    filtered = sosfiltfilt(sections, segment)
+
+    # zero padding keeps the circular Hilbert transform from folding the
+    # end of the window onto its start
+    padded = np.concatenate((filtered, np.zeros_like(filtered)))
+    envelope = np.abs(hilbert(padded))[:len(filtered)]
+    after = grid >= kick - GRID / 2
+    before = grid <= kick - QUIET_GAP
+    carried = np.max(np.abs(filtered[before])) if np.any(before) else 0.0
+    return grid[after] - kick, filtered[after], envelope[after], carried
+
+
+def ringdown(delay, filtered, envelope):
+    """Time of the last sample above the threshold, and the end level in dB."""
+    # the peak is read on the signal, because the envelope of a ring that
+    # starts abruptly spikes at its start
+    peak = np.max(np.abs(filtered))
+    above = np.nonzero(envelope >= peak * 10 ** (-DEPTH_DB / 20))[0]
+    end_db = 20 * np.log10(max(envelope[-1], 1e-300) / peak)
+    return delay[above[-1]], end_db
+
+
+def strongest_line(filtered):
+    """Frequency of the largest spectral line above the high-pass corner."""
+    count = len(filtered)
+    size = 1 << int(np.ceil(np.log2(count * 16)))
+    spectrum = np.abs(np.fft.rfft(filtered * np.hanning(count), size))
+    lowest = int(np.ceil(CORNER * size * GRID))
+    index = lowest + int(np.argmax(spectrum[lowest:-1]))
+
+    # parabolic interpolation on the log magnitude
+    left, centre, right = np.log(spectrum[index - 1:index + 2] + 1e-300)
+    curvature = left - 2 * centre + right
+    shift = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
+    shift = min(max(shift, -0.5 if index > lowest else 0.0), 0.5)
+    return (index + shift) / (size * GRID)
+
+
+def decay_fit(delay, filtered, envelope, duration):
+    """Q and frequency of the mode that remains in the late half of the ring-down."""
+    late = (delay >= duration / 2) & (delay <= duration)
+    if np.count_nonzero(late) < 8:
+        raise MeasError("ring-down too short to fit a decay")
+
+    # a short ring-down holds too few periods to show its line
+    span = (delay >= duration / 2) & (delay <= max(duration, duration / 2 + MIN_SPAN))
+    frequency = strongest_line(filtered[span])
+    slope = np.polyfit(delay[late], np.log(envelope[late]), 1)[0]
+    if slope == 0:
+        raise MeasError("envelope is exactly flat, no Q can be fitted")
+    return -np.pi * frequency / slope, frequency
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
 def main(argv=None):
     arguments = parser("quiescent power and ring-down")
     arguments.add_argument("--from-ns", type=float, required=True)
     arguments.add_argument("--to-ns", type=float, required=True)
-    arguments.add_argument("--kicks-ns", required=True)
+    arguments.add_argument("--kicks", required=True)
     arguments.add_argument("--window-ns", type=float, required=True)
     args = arguments.parse_args(argv)
-    try:
-        kicks = [float(text) * 1e-9 for text in args.kicks_ns.split(",")]
-    except ValueError:
-        raise MeasError(f"bad kick list {args.kicks_ns}") from None
+    kicks = kick_list(args.kicks)
+    window = args.window_ns * 1e-9
+    if window < MIN_WINDOW * (1 - 1e-9):
+        raise MeasError(f"window {args.window_ns:g} ns is shorter than {MIN_WINDOW * 1e9:g} ns")
+    for (_, first), (_, second) in zip(kicks, kicks[1:]):
+        if second < first + window:
+            raise MeasError("a kick falls inside the window of the one before")
 
-    data = load(folder(args), "idle.txt", COLUMNS, "time")
+    kicked = [f"k_{node}" for node, _ in kicks]
+    data = load(folder(args), "idle.txt", COLUMNS + tuple(kicked), "time")
     time = real(data, "time")
-    start, stop, window = args.from_ns * 1e-9, args.to_ns * 1e-9, args.window_ns * 1e-9
-    result = [("pdc_mw", dc_power(data, start, stop) * 1e3),
-              ("icc_ma", mean(time, real(data, "icc"), start, stop) * 1e3)]
 
-    # ring-down, worst over kicks
+    # quiescent supply
+    start, stop = args.from_ns * 1e-9, args.to_ns * 1e-9
+    if stop > kicks[0][1]:
+        raise MeasError("the supply window reaches into the first kick")
+    icc = real(data, "icc")
+    middle = (start + stop) / 2
+    early, late = mean(time, icc, start, middle), mean(time, icc, middle, stop)
+    if abs(late - early) > DRIFT * abs(late):
+        raise MeasError(f"icc moves from {early * 1e3:.5g} to {late * 1e3:.5g} mA "
+                        "across the supply window, the bias has not settled")
+    figures = [("pdc_mw", dc_power(data, start, stop) * 1e3),
+               ("icc_ma", mean(time, icc, start, stop) * 1e3)]
+
+    # each kick moves its own node
+    for (node, kick), column in zip(kicks, kicked):
+        check_step(time, kick, kick + window)
+        move = reach(time, real(data, column), kick)
+        if move < REACH_MIN:
+            raise MeasError(f"the kick at {kick * 1e9:g} ns moves {node} by only "
+                            f"{move * 1e3:.3g} mV, it does not reach the node")
+        figures.append((f"kick_{node}_mv", move * 1e3))
+
+    # ring-down of every signal after every kick
     signals = [name for name in data if name.startswith("r_")]
     if not signals:
         raise MeasError("idle.txt has no r_ column")
-    worst, settled = 0.0, True
+    worst = None
     for name in signals:
         label = name[2:]
-        if label in ("ns", "settled"):
+        if label in RESERVED:
             raise MeasError(f"column {name} clashes with a figure name")
-        times = []
-        for kick in kicks:
-            duration, quiet = ringdown(time, real(data, name), kick, window)
-            times.append(duration)
-            settled = settled and quiet
-        result.append((f"ringdown_{label}", max(times) * 1e9))
-        worst = max(worst, max(times))
-    emit(result + [("ringdown_ns", worst * 1e9), ("ringdown_settled", int(settled))])
+        values = real(data, name)
+        longest = None
+        for index, (_, kick) in enumerate(kicks):
+            delay, filtered, envelope, carried = response(time, values, kick, window)
+
+            # After a later kick, a response that does not stand 40 dB clear
+            # of what the signal carried before it would time the earlier
+            # tail, which the earlier window has judged. Activity before the
+            # first kick is the circuit's own, so that window is always judged.
+            peak = np.max(np.abs(filtered))
+            if peak < FLOOR or (index > 0 and peak < carried * 10 ** (DEPTH_DB / 20)):
+                continue
+            duration, end_db = ringdown(delay, filtered, envelope)
+            if longest is None or duration > longest:
+                longest = duration
+            if worst is None or (duration, end_db) > worst[0]:
+                worst = ((duration, end_db), delay, filtered, envelope)
+        if longest is None:
+            raise MeasError(f"{name} does not respond to any kick")
+        figures.append((f"ringdown_{label}", longest * 1e9))
+
+    (duration, _), delay, filtered, envelope = worst
+    quality, frequency = decay_fit(delay, filtered, envelope, duration)
+    figures += [("ringdown_ns", duration * 1e9), ("ringdown_q", quality),
+                ("ringdown_ghz", frequency * 1e-9)]
+    emit(figures)
 
 
 if __name__ == "__main__":

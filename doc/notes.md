@@ -82,3 +82,7 @@ The overshoot is largest at the cold corners, where VT is smallest and a given V
 | fast_cold | 10.2 | 4.1 | 20.7 | 9.8 | 107 | 94 |
 
 The fix is in both blocks. After it, signoff sim gave 4.09 % at fast_cold and 2.40 % at tt for the overshoot, and 93.8 and 97.7 degrees for the lower margin.
+
+## 10. Shared cascode-base strap with the damped bypass
+
+The planted fault that joins the output stage's cascode bases on one node behind one 30 pH strap was first written into the present bypass (both halves' caps and dampers merged). The idle bench then read 0.273 ns at tt (a common-mode mode at 64 GHz with a Q of 12) and 0.584 ns at fast_cold (66 GHz, Q 26), so the 1 ns row passes and the fault is not caught. The damped bypass and the fed taps keep the mode's Q below the roughly 40 that the row needs. Written as the first cut had it, behind one undamped 30 um cap_rfcmim, the same slip rings at 57.8 GHz with a Q of 148 and reads the whole 3.5 ns window at tt. Both forms are planted faults, and the first one stands in signoff/pending as not caught.
