@@ -24,7 +24,6 @@ REACH_SPAN    = 3e-12        # the kicked node must move within this, s
 REACH_MIN     = 0.1e-3       # and by at least this, V
 FLOOR         = 1e-8         # smallest response that is judged, V
 MIN_SPAN      = 0.2e-9       # shortest stretch for the strongest line, s
-DRIFT         = 1e-3         # largest icc change across the supply window
 RESERVED      = ("ns", "q", "ghz")
 
 
@@ -156,11 +155,14 @@ def main(argv=None):
     icc = real(data, "icc")
     middle = (start + stop) / 2
     early, late = mean(time, icc, start, middle), mean(time, icc, middle, stop)
-    if abs(late - early) > DRIFT * abs(late):
-        raise MeasError(f"icc moves from {early * 1e3:.5g} to {late * 1e3:.5g} mA "
-                        "across the supply window, the bias has not settled")
+    if late == 0:
+        raise MeasError("no supply current in the supply window")
+
+    # A drifting supply is printed, not refused, so that a PA which oscillates
+    # on its own still reads its ring-down. A row holds the drift.
     figures = [("pdc_mw", dc_power(data, start, stop) * 1e3),
-               ("icc_ma", mean(time, icc, start, stop) * 1e3)]
+               ("icc_ma", mean(time, icc, start, stop) * 1e3),
+               ("icc_drift_pct", abs(late - early) / abs(late) * 100)]
 
     # each kick moves its own node
     for (node, kick), column in zip(kicks, kicked):

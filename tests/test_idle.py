@@ -245,8 +245,16 @@ def test_overlapping_windows_fail(tmp_path, measure):
     assert "inside the window" in fails(measure, tmp_path, args(window="4"))
 
 
-def test_unsettled_supply_fails(tmp_path, measure):
+def test_unsettled_supply_is_printed(tmp_path, measure):
     # icc creeping by 5 % over the record, 0.5 % between the window halves
     creep = {"icc": lambda t: 0.025 * (1 + 0.05 * t / END)}
     write_idle(tmp_path, {"r_vb1": lambda t: ringing(t, KICKS[0], 60e9, 10)}, supply=creep)
-    assert "settled" in fails(measure, tmp_path)
+    code, figures, error = measure(idle.main, ["--dir", str(tmp_path)] + args())
+    assert code == 0, error
+    # the mean of a linear creep over each half sits at the half's middle
+    early = 1 + 0.05 * 1.0e-9 / END
+    late = 1 + 0.05 * 2.0e-9 / END
+    assert figures["icc_drift_pct"] == pytest.approx((late - early) / late * 100, rel=0.02)
+    assert "ringdown_ns" in figures
+
+
