@@ -10,9 +10,9 @@ lsup  vsup  vf     200p
 rsup  vf    vs     0.5
 vcc   vs    vcc_pa 0
 vr1   vsup  r1s    0
-ir1   r1s   iref1  1m
+ir1   r1s   iref1  {iref_driver}
 vr2   vsup  r2s    0
-ir2   r2s   iref2  400u
+ir2   r2s   iref2  {iref_output}
 ven   enl   0      {vlogic}
 ren   enl   en     500
 

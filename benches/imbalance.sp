@@ -9,8 +9,8 @@ vsup  vsup  0      {vdd}
 lsup  vsup  vf     200p
 rsup  vf    vs     0.5
 vcc   vs    vcc_pa 0
-ir1   vsup  iref1  1m
-ir2   vsup  iref2  400u
+ir1   vsup  iref1  {iref_driver}
+ir2   vsup  iref2  {iref_output}
 ven   enl   0      {vlogic}
 ren   enl   en     500
 

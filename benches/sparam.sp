@@ -14,10 +14,10 @@ vcca  vsa   vcc_pa 0
 lsb   vsup  vfb    200p
 rsb   vfb   vsb    0.5
 vccb  vsb   vcc_bl 0
-ir1a  vsup  iref1a 1m
-ir2a  vsup  iref2a 400u
-ir1b  vsup  iref1b 1m
-ir2b  vsup  iref2b 400u
+ir1a  vsup  iref1a {iref_driver}
+ir2a  vsup  iref2a {iref_output}
+ir1b  vsup  iref1b {iref_driver}
+ir2b  vsup  iref2b {iref_output}
 ven   enl   0      {vlogic}
 ren   enl   en     500
 

@@ -1,19 +1,43 @@
 # =============================================================================
-# pcomp.py  stepped-amplitude compression and PAE
+# pcomp.py  stepped-amplitude compression, PAE and device stress
 # =============================================================================
 
 import numpy as np
 
 from meas.cli import MeasError, emit, folder, load, parser, real, run
 from meas.dcpower import COLUMNS as DC_COLUMNS, dc_power
-from meas.wave import dbm, extreme, gain, mean
+from meas.spectrum import spur_dbc
+from meas.wave import covered, dbm, extreme, gain, mean, phasor
 
 WINDOW = 0.5e-9
-COLUMNS = ("es_p", "es_n", "out_p", "out_n") + DC_COLUMNS
+BVCEO = 1.4
+BVCBO = 3.8
+SIDES = ("p", "n")
+CELLS = (1, 2, 3)
+
+# -----------------------------------------------------------------------------
+# Devices by class, as (collector, emitter, base) columns
+# -----------------------------------------------------------------------------
+CLASSES = {
+    "drv_lo":  [(f"drv_mid_{side}", f"drv_ex_{side}", f"drv_base_{side}") for side in SIDES],
+    "drv_cas": [(f"drv_col_{side}", f"drv_mid_{side}", f"cb1_{side}") for side in SIDES],
+    "out_lo":  [(f"out_mid_{side}{cell}", f"out_ex_{side}{cell}", f"out_base_{side}")
+                for side in SIDES for cell in CELLS],
+    "out_cas": [(f"out_col_{side}", f"out_mid_{side}{cell}", f"cb2_{side}")
+                for side in SIDES for cell in CELLS],
+}
+CASCODE_BASES = ("cb1_p", "cb1_n", "cb2_p", "cb2_n")
+NODES = sorted({name for devices in CLASSES.values() for device in devices for name in device}
+               | {"tap3", "icol_p", "icol_n", "i_out", "i_drv"})
+
+COLUMNS = ("es_p", "es_n", "out_p", "out_n") + DC_COLUMNS + tuple(NODES)
 EXTRAS = {"avg_": mean, "pk_": lambda t, x, a, b: extreme(t, x, a, b, np.max),
           "mn_": lambda t, x, a, b: extreme(t, x, a, b, np.min)}
 
 
+# -----------------------------------------------------------------------------
+# Compression and PAE
+# -----------------------------------------------------------------------------
 def levels(data, count, length, start, frequency):
     if length < WINDOW:
         raise MeasError("level shorter than the 0.5 ns window")
@@ -25,7 +49,8 @@ def levels(data, count, length, start, frequency):
     return np.array(rows)
 
 
-def compression(rows):
+def crossing(rows):
+    """Level below the 1 dB point and the share of the step to it."""
     pin_db = np.array([dbm(value) for value in rows[:, 0]])
     pout_db = np.array([dbm(value) for value in rows[:, 1]])
     if np.any(np.diff(pin_db) <= 0):
@@ -36,14 +61,144 @@ def compression(rows):
         raise MeasError(f"gain never falls 1 dB (largest drop {drop.max():.3f} dB)")
     upper = beyond[0]
     lower = upper - 1
-    share = (1 - drop[lower]) / (drop[upper] - drop[lower])
-    pin = pin_db[lower] + share * (pin_db[upper] - pin_db[lower])
-    pout = pin + pout_db[0] - pin_db[0] - 1
-    pdc = rows[lower, 2] + share * (rows[upper, 2] - rows[lower, 2])
+    return lower, (1 - drop[lower]) / (drop[upper] - drop[lower])
+
+
+def at_point(values, lower, share):
+    return values[lower] + share * (values[lower + 1] - values[lower])
+
+
+def compression(rows):
+    lower, share = crossing(rows)
+    pin_db = np.array([dbm(value) for value in rows[:, 0]])
+    pin = at_point(pin_db, lower, share)
+    pout = pin + dbm(rows[0, 1]) - pin_db[0] - 1
+    pdc = at_point(rows[:, 2], lower, share)
     pae = (10 ** (pout / 10) - 10 ** (pin / 10)) * 1e-3 / pdc * 100
     return pout, pin, pae, pdc
 
 
+# -----------------------------------------------------------------------------
+# Driver swing, tap drop and cascode bases
+# -----------------------------------------------------------------------------
+def driver(data, count, length, start, frequency):
+    """Peak differential collector swing and gain of the driver at each level."""
+    time = data["time"]
+    swing, ratio = [], []
+    for level in range(count):
+        stop = start + (level + 1) * length
+        collector = phasor(time, data["drv_col_p"] - data["drv_col_n"], stop - WINDOW, stop, frequency)
+        base = phasor(time, data["drv_base_p"] - data["drv_base_n"], stop - WINDOW, stop, frequency)
+        if abs(base) == 0:
+            raise MeasError(f"no drive at the driver bases at level {level}")
+        swing.append(abs(collector))
+        ratio.append(abs(collector) / abs(base))
+    table = []
+    for level in range(count):
+        table += [(f"drv_swing_l{level}", swing[level]),
+                  (f"drv_comp_l{level}_db", 20 * np.log10(ratio[level] / ratio[0]))]
+    return table
+
+
+def bias(data, count, length, start):
+    time = data["time"]
+    table = []
+    for level in range(count):
+        stop = start + (level + 1) * length
+        drop = mean(time, data["vcc"] - data["tap3"], stop - WINDOW, stop)
+        table.append((f"tap3_drop_l{level}_mv", drop * 1e3))
+        for name in CASCODE_BASES:
+            table.append((f"{name}_l{level}_v", mean(time, data[name], stop - WINDOW, stop)))
+    return table
+
+
+def idle(data, start):
+    """Supply current just before the drive, and its drift over the undriven stretch."""
+    time = data["time"]
+    if start < 2 * WINDOW:
+        raise MeasError("undriven stretch shorter than two 0.5 ns windows")
+    first = mean(time, data["icc"], time[0], time[0] + WINDOW)
+    last = mean(time, data["icc"], start - WINDOW, start)
+    if last <= 0:
+        raise MeasError("no supply current before the drive")
+    return [("icc_idle_ma", last * 1e3), ("idle_drift_pct", (last - first) / last * 100)]
+
+
+# -----------------------------------------------------------------------------
+# Output collectors and supply split
+# -----------------------------------------------------------------------------
+def collectors(data, count, length, start, frequency):
+    """Per level: collector swing, fundamental and average collector current a
+    side, and the supply current split into output stage, driver and the rest."""
+    time = data["time"]
+    other = data["icc"] + data["iref1"] + data["iref2"] - data["i_out"] - data["i_drv"]
+    rows = []
+    for level in range(count):
+        first, stop = start + (level + 1) * length - WINDOW, start + (level + 1) * length
+        swing = abs(phasor(time, data["out_col_p"] - data["out_col_n"], first, stop, frequency))
+        i1 = abs(phasor(time, data["icol_p"] - data["icol_n"], first, stop, frequency)) / 2
+        i0 = mean(time, data["icol_p"] + data["icol_n"], first, stop) / 2
+        if i0 <= 0:
+            raise MeasError(f"no output collector current at level {level}")
+        rows.append((swing, i1 * 1e3, i0 * 1e3, i1 / i0,
+                     mean(time, data["i_out"], first, stop) * 1e3,
+                     mean(time, data["i_drv"], first, stop) * 1e3,
+                     mean(time, other, first, stop) * 1e3))
+    names = (("col_swing", "_v"), ("col_i1", "_ma"), ("col_i0", "_ma"), ("col_i1_i0", ""),
+             ("iout", "_ma"), ("idrv", "_ma"), ("iother", "_ma"))
+    return {name: np.array(values) for name, values in zip(names, zip(*rows))}
+
+
+# -----------------------------------------------------------------------------
+# Device stress
+# -----------------------------------------------------------------------------
+def stress(data, count, length, start):
+    """Peak VCE and VCB, and lowest VCE, of each class over each whole level."""
+    time = data["time"]
+    classes = {name: ([data[collector] - data[emitter] for collector, emitter, _ in devices],
+                      [data[collector] - data[base] for collector, _, base in devices])
+               for name, devices in CLASSES.items()}
+    table, worst_vce, worst_vcb = [], -np.inf, -np.inf
+    for level in range(count):
+        first, stop = start + level * length, start + (level + 1) * length
+        covered(time, first, stop)
+        inside = (time >= first) & (time <= stop)
+        for name, (vce, vcb) in classes.items():
+            vce_pk = max(value[inside].max() for value in vce)
+            vce_mn = min(value[inside].min() for value in vce)
+            vcb_pk = max(value[inside].max() for value in vcb)
+            table += [(f"vce_{name}_pk_l{level}", vce_pk), (f"vce_{name}_mn_l{level}", vce_mn),
+                      (f"vcb_{name}_pk_l{level}", vcb_pk)]
+            worst_vce, worst_vcb = max(worst_vce, vce_pk), max(worst_vcb, vcb_pk)
+    return [("bvceo_margin_v", BVCEO - worst_vce), ("bvcbo_margin_v", BVCBO - worst_vcb)] + table
+
+
+# -----------------------------------------------------------------------------
+# Spurs
+# -----------------------------------------------------------------------------
+def spurs(data, count, length, start, frequency):
+    """Largest spur under the top level.
+
+    The record runs from the start of the top level's 0.5 ns window to the end
+    of the data, so the bench holds the top level long enough (at least 8 ns)
+    for the Blackman-Harris window to resolve the 0.5 GHz guard. It is taken
+    on the differential output, the output mean and the output-collector mean,
+    each against the 60 GHz line of the differential output.
+    """
+    time = data["time"]
+    first = start + count * length - WINDOW
+    signals = {"diff": data["out_p"] - data["out_n"],
+               "mean": (data["out_p"] + data["out_n"]) / 2,
+               "col":  (data["out_col_p"] + data["out_col_n"]) / 2}
+    found = spur_dbc(time, signals["diff"], signals, frequency, first, time[-1])
+    worst = max(found, key=lambda name: found[name][0])
+    return ([("spur_dbc", found[worst][0]), ("spur_ghz", found[worst][1] / 1e9)]
+            + [(f"spur_{name}_dbc", value[0]) for name, value in found.items()])
+
+
+# -----------------------------------------------------------------------------
+# Entry
+# -----------------------------------------------------------------------------
 def main(argv=None):
     arguments = parser("compression figures at one frequency")
     arguments.add_argument("--levels", type=int, required=True)
@@ -57,8 +212,8 @@ def main(argv=None):
     data = load(folder(args), "pcomp.txt", COLUMNS, "time")
     for name in ("time",) + COLUMNS:
         real(data, name)
-    length, start = args.level_ns * 1e-9, args.start_ns * 1e-9
-    rows = levels(data, args.levels, length, start, args.freq_ghz * 1e9)
+    length, start, frequency = args.level_ns * 1e-9, args.start_ns * 1e-9, args.freq_ghz * 1e9
+    rows = levels(data, args.levels, length, start, frequency)
 
     # per level and extra columns
     table = []
@@ -73,16 +228,33 @@ def main(argv=None):
                     stop = start + (level + 1) * length
                     table.append((f"{name[len(prefix):]}_l{level}",
                                   function(data["time"], values, stop - WINDOW, stop)))
+    table += driver(data, args.levels, length, start, frequency)
+    table += bias(data, args.levels, length, start)
+    output = collectors(data, args.levels, length, start, frequency)
+    for (name, unit), values in output.items():
+        table += [(f"{name}_l{level}{unit}", value) for level, value in enumerate(values)]
     summary = [("psat_dbm", max(dbm(value) for value in rows[:, 1])),
                ("gain_lin_db", dbm(rows[0, 1]) - dbm(rows[0, 0]))]
+    summary += idle(data, start) + stress(data, args.levels, length, start)
 
+    # a failed part still prints the others before the run fails
+    errors = []
     try:
         p1db, pin, pae, pdc = compression(rows)
-    except MeasError:
-        emit(summary + table)
-        raise
-    emit([("p1db_dbm", p1db), ("pin_p1db_dbm", pin), ("pae_p1db_pct", pae),
-          ("pdc_p1db_mw", pdc * 1e3)] + summary + table)
+        lower, share = crossing(rows)
+        summary = [("p1db_dbm", p1db), ("pin_p1db_dbm", pin), ("pae_p1db_pct", pae),
+                   ("pdc_p1db_mw", pdc * 1e3)] + summary
+        summary += [(f"{name}_p1db{unit}", at_point(values, lower, share))
+                    for (name, unit), values in output.items()]
+    except MeasError as error:
+        errors.append(str(error))
+    try:
+        summary += spurs(data, args.levels, length, start, frequency)
+    except MeasError as error:
+        errors.append(f"spurs: {error}")
+    emit(summary + table)
+    if errors:
+        raise MeasError("; ".join(errors))
 
 
 if __name__ == "__main__":

@@ -13,6 +13,11 @@
 * 20 pH the output half's cascode emitters turn negative near 66 GHz at
 * fast_cold, and twice the estimate must still leave them positive.
 
+* reference currents the IP is specified with, sourced into iref1 and iref2
+* from vcc at every corner
+.param iref_driver = 1m
+.param iref_output = 600u
+
 .subckt krivane in_p in_n out_p out_n vcc gnd iref1 iref2 en
 + f1=80g f2=46g f3=70g
 + lstrap=5p rstrap=0.1 lemit=10p remit=0.3 lfeed=50p rfeed=0.2 wdamp=50u

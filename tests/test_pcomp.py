@@ -1,5 +1,5 @@
 # =============================================================================
-# test_pcomp.py  tests of compression and PAE
+# test_pcomp.py  tests of compression, PAE, stress and spurs
 # =============================================================================
 
 import numpy as np
@@ -16,6 +16,7 @@ LEVELS = 25
 VSAT = 0.5
 X0 = 0.05
 VCC = 2.5
+HOLD = 8.5e-9
 
 
 def uneven_time(stop, seed=1):
@@ -24,9 +25,9 @@ def uneven_time(stop, seed=1):
     return time[time <= stop + 2e-12]
 
 
-def stepped(folder):
+def stepped(folder, hold=HOLD, lines=(), drop=()):
     """Differential sine with tanh envelope compression, unity small-signal voltage gain."""
-    time = uneven_time(START + LEVELS * LEVEL)
+    time = uneven_time(START + LEVELS * LEVEL + hold)
     level = np.clip(np.floor((time - START) / LEVEL), 0, LEVELS - 1)
     x = X0 * 10 ** (level / 20)
     emf = x * VSAT
@@ -45,9 +46,123 @@ def stepped(folder):
         "avg_vb": np.where(late, 0.8 + 0.01 * level, 0.0),
         "pk_swing": np.where(late, 0.9 + 0.01 * level, 2.0),
     }
+    columns.update(nodes(time, level, late))
+
+    # lines of the spur tests, under the held top level only
+    held = time > START + LEVELS * LEVEL
+    for name, frequency, dbc in lines:
+        amplitude = VSAT * np.tanh(X0 * 10 ** ((LEVELS - 1) / 20)) * 10 ** (dbc / 20)
+        line = np.where(held, amplitude * np.sin(2 * np.pi * frequency * time + 1.1), 0.0)
+        if name == "diff":
+            columns["out_p"] = columns["out_p"] + line / 2
+            columns["out_n"] = columns["out_n"] - line / 2
+        elif name == "mean":
+            columns["out_p"] = columns["out_p"] + line
+            columns["out_n"] = columns["out_n"] + line
+        else:
+            columns["out_col_p"] = columns["out_col_p"] + line
+            columns["out_col_n"] = columns["out_col_n"] + line
+
+    for name in drop:
+        del columns[name]
     write_wrdata(folder / "pcomp.txt", ("time", time), columns)
     levels = X0 * 10 ** (np.arange(LEVELS) / 20)
     return levels, levels * VSAT
+
+
+# -----------------------------------------------------------------------------
+# Driver and output-stage nodes with known swings
+# -----------------------------------------------------------------------------
+# Every node is a DC value plus a 60 GHz sine, so each VCE and VCB peak is the
+# DC difference plus the magnitude of the phasor difference. The p and n sides
+# and the output cells take turns at the worst value from level to level.
+def sine(time, amplitude, phase):
+    return amplitude * np.sin(2 * np.pi * FREQUENCY * time + phase)
+
+
+def swings(k):
+    base = 0.02 * 10 ** (k / 20)
+    drive = {"base": base, "col": 8 * base / (1 + 0.02 * k),
+             "a_p": 0.10 + 0.01 * k if k % 2 == 0 else 0.05,
+             "a_n": 0.05 if k % 2 == 0 else 0.12 + 0.01 * k,
+             "hot": ("p", 3) if k % 2 == 0 else ("n", 2), "g_hot": 0.25 + 0.005 * k,
+             "out": 0.4 + 0.05 * k,
+             "cb1_p": 1.56 - 0.002 * k, "cb1_n": 1.55 - 0.002 * k,
+             "cb2_p": 1.43 - 0.001 * k - 0.01 * (k % 2), "cb2_n": 1.42 - 0.001 * k + 0.01 * (k % 2)}
+    return drive
+
+
+def cell(drive, side, number, early):
+    if (side, number) == drive["hot"]:
+        return drive["g_hot"] * (1.2 if early else 1.0)
+    return 0.05 + 0.01 * number
+
+
+def nodes(time, level, late):
+    k = level.astype(int)
+    table = [swings(value) for value in range(LEVELS)]
+    drive = {name: np.array([row[name] for row in table])[k] for name in table[0] if name != "hot"}
+    hot_side = np.array([row["hot"][0] for row in table])[k]
+    hot_number = np.array([row["hot"][1] for row in table])[k]
+    base = np.where(late, drive["base"], 1.3 * drive["base"])
+    collector = np.where(late, drive["col"], 0.7 * drive["col"])
+    columns = {"tap3": np.where(late, VCC - (0.002 + 0.0005 * k), VCC - 0.05),
+               "i_out": np.where(late, 0.010 + 0.0004 * k, 0.03), "i_drv": 0.008 + 0.0002 * k}
+    i0, i1 = currents(k)
+    boost = np.where(late, 1.0, 1.5)
+    columns["icol_p"] = boost * (i0 + sine(time, i1, 0.7))
+    columns["icol_n"] = boost * (i0 - sine(time, i1, 0.7))
+    for side, sign in (("p", 1), ("n", -1)):
+        columns[f"drv_base_{side}"] = 0.9 + sign * sine(time, base / 2, 0.3)
+        columns[f"drv_ex_{side}"] = np.full_like(time, 0.05)
+        columns[f"drv_mid_{side}"] = 0.75 + sine(time, drive[f"a_{side}"], 1.0)
+        columns[f"drv_col_{side}"] = 2.4 + sign * sine(time, collector / 2, 2.0)
+        columns[f"out_base_{side}"] = np.full_like(time, 0.85)
+        columns[f"out_col_{side}"] = 2.3 + sign * sine(time, drive["out"] / 2, 2.5)
+        for name in ("cb1", "cb2"):
+            columns[f"{name}_{side}"] = drive[f"{name}_{side}"]
+        for number in (1, 2, 3):
+            hot = (hot_side == side) & (hot_number == number)
+            amplitude = np.where(hot, np.where(late, 1.0, 1.2) * drive["g_hot"], 0.05 + 0.01 * number)
+            columns[f"out_ex_{side}{number}"] = np.full_like(time, 0.01)
+            columns[f"out_mid_{side}{number}"] = 0.65 + sine(time, amplitude, 0.5)
+    return columns
+
+
+def currents(k):
+    return 0.005 + 0.0005 * k, 0.004 + 0.0006 * k
+
+
+def expected_stress(k):
+    drive = swings(k)
+    rotate = lambda amplitude, phase: amplitude * np.exp(1j * phase)
+    figures = {}
+
+    # driver, early and late parts of the level
+    lower, cascode_vce, cascode_vcb = [], [], []
+    for side, sign in (("p", 1), ("n", -1)):
+        a = drive[f"a_{side}"]
+        for base in (drive["base"], 1.3 * drive["base"]):
+            lower.append(-0.15 + abs(rotate(a, 1.0) - sign * rotate(base / 2, 0.3)))
+        for collector in (drive["col"], 0.7 * drive["col"]):
+            cascode_vce.append(abs(sign * rotate(collector / 2, 2.0) - rotate(a, 1.0)))
+        cascode_vcb.append(2.4 - drive[f"cb1_{side}"] + drive["col"] / 2)
+    widest = max(drive["a_p"], drive["a_n"])
+    figures["drv_lo"] = (0.70 + widest, 0.70 - widest, max(lower))
+    figures["drv_cas"] = (1.65 + max(cascode_vce), 1.65 - max(cascode_vce), max(cascode_vcb))
+
+    # output stage
+    g_max = 1.2 * drive["g_hot"]
+    cascode_vce, cascode_vcb = [], []
+    for side, sign in (("p", 1), ("n", -1)):
+        for number in (1, 2, 3):
+            for early in (False, True):
+                g = cell(drive, side, number, early)
+                cascode_vce.append(abs(sign * rotate(drive["out"] / 2, 2.5) - rotate(g, 0.5)))
+        cascode_vcb.append(2.3 - drive[f"cb2_{side}"] + drive["out"] / 2)
+    figures["out_lo"] = (0.64 + g_max, 0.64 - g_max, -0.2 + g_max)
+    figures["out_cas"] = (1.65 + max(cascode_vce), 1.65 - max(cascode_vce), max(cascode_vcb))
+    return figures
 
 
 ARGS = ["--levels", str(LEVELS), "--level-ns", "1", "--start-ns", "2", "--freq-ghz", "60"]
@@ -109,3 +224,102 @@ def test_missing_column(tmp_path, measure):
                  {name: np.sin(time) for name in ("es_p", "es_n", "out_p", "out_n", "icc", "vcc")})
     code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
     assert code != 0 and not figures and "iref1" in error
+
+
+def test_missing_node_column(tmp_path, measure):
+    stepped(tmp_path, drop=("out_mid_n3",))
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code != 0 and not figures and "out_mid_n3" in error
+
+
+# stress, driver, tap and cascode bases
+def test_stress_driver_and_bias(tmp_path, measure):
+    stepped(tmp_path)
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code == 0, error
+
+    # a sampled sine can read up to 2.6 % of its amplitude low at 1.2 ps steps
+    worst_vce, worst_vcb = -np.inf, -np.inf
+    for k in range(LEVELS):
+        for name, (vce_pk, vce_mn, vcb_pk) in expected_stress(k).items():
+            assert figures[f"vce_{name}_pk_l{k}"] == pytest.approx(vce_pk, abs=0.03)
+            assert figures[f"vce_{name}_mn_l{k}"] == pytest.approx(vce_mn, abs=0.03)
+            assert figures[f"vcb_{name}_pk_l{k}"] == pytest.approx(vcb_pk, abs=0.03)
+            worst_vce, worst_vcb = max(worst_vce, vce_pk), max(worst_vcb, vcb_pk)
+    assert figures["bvceo_margin_v"] == pytest.approx(1.4 - worst_vce, abs=0.03)
+    assert figures["bvcbo_margin_v"] == pytest.approx(3.8 - worst_vcb, abs=0.03)
+
+    # driver swing and compression against the first level
+    for k in range(LEVELS):
+        drive = swings(k)
+        assert figures[f"drv_swing_l{k}"] == pytest.approx(drive["col"], rel=1e-3)
+        assert figures[f"drv_comp_l{k}_db"] == pytest.approx(-20 * np.log10(1 + 0.02 * k), abs=0.01)
+        assert figures[f"tap3_drop_l{k}_mv"] == pytest.approx(2 + 0.5 * k, abs=0.05)
+        for name in ("cb1_p", "cb1_n", "cb2_p", "cb2_n"):
+            assert figures[f"{name}_l{k}_v"] == pytest.approx(drive[name], abs=1e-4)
+    assert figures["drv_comp_l24_db"] < -3
+
+    # the undriven stretch carries the early current of the fixture
+    assert figures["icc_idle_ma"] == pytest.approx(50, abs=1e-3)
+    assert figures["idle_drift_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["spur_dbc"] < -80
+
+
+def test_collectors_and_supply_split(tmp_path, measure):
+    stepped(tmp_path)
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code == 0, error
+    ratio = []
+    for k in range(LEVELS):
+        i0, i1 = currents(k)
+        ratio.append(i1 / i0)
+        assert figures[f"col_swing_l{k}_v"] == pytest.approx(swings(k)["out"], rel=1e-3)
+        assert figures[f"col_i1_l{k}_ma"] == pytest.approx(i1 * 1e3, rel=1e-3)
+        assert figures[f"col_i0_l{k}_ma"] == pytest.approx(i0 * 1e3, rel=1e-3)
+        assert figures[f"col_i1_i0_l{k}"] == pytest.approx(i1 / i0, rel=1e-3)
+        assert figures[f"iout_l{k}_ma"] == pytest.approx(10 + 0.4 * k, abs=0.03)
+        assert figures[f"idrv_l{k}_ma"] == pytest.approx(8 + 0.2 * k, abs=0.01)
+        assert figures[f"iother_l{k}_ma"] == pytest.approx(23 + 0.5 * k - 18 - 0.6 * k, abs=0.06)
+
+    # at the compression point, between the two levels around it
+    level = np.interp(figures["pin_p1db_dbm"], [figures[f"pin_l{k}_dbm"] for k in range(LEVELS)],
+                      np.arange(LEVELS))
+    assert 5 < level < LEVELS - 1
+    assert figures["iout_p1db_ma"] == pytest.approx(10 + 0.4 * level, abs=0.03)
+    assert figures["idrv_p1db_ma"] == pytest.approx(8 + 0.2 * level, abs=0.01)
+    assert figures["col_i1_i0_p1db"] == pytest.approx(np.interp(level, np.arange(LEVELS), ratio), rel=1e-3)
+    assert figures["col_swing_p1db_v"] == pytest.approx(0.4 + 0.05 * level, rel=1e-3)
+
+
+def test_idle_drift_sign():
+    time = np.linspace(0, 3e-9, 3001)
+    data = {"time": time, "icc": 0.02 + 0.001 * time / 1e-9}
+    figures = dict(pcomp.idle(data, 3e-9))
+    assert figures["icc_idle_ma"] == pytest.approx(22.75, abs=1e-6)
+    assert figures["idle_drift_pct"] == pytest.approx((22.75 - 20.25) / 22.75 * 100, abs=1e-4)
+    with pytest.raises(pcomp.MeasError):
+        pcomp.idle(data, 0.8e-9)
+
+
+# spurs under the held top level
+@pytest.mark.parametrize("lines, worst, ghz", [
+    ((("diff", 47.3e9, -45), ("col", 31.0e9, -38), ("mean", 83.7e9, -42)), -38, 31.0),
+    ((("diff", 47.3e9, -30), ("col", 31.0e9, -50), ("mean", 83.7e9, -42)), -30, 47.3),
+])
+def test_spurs(tmp_path, measure, lines, worst, ghz):
+    # a harmonic, a line below 1 GHz and one above 200 GHz lie outside the search
+    ignored = (("diff", 120e9, -15), ("diff", 0.3e9, -10), ("diff", 230e9, -10))
+    stepped(tmp_path, lines=lines + ignored)
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code == 0, error
+    for name, _, dbc in lines:
+        assert figures[f"spur_{name}_dbc"] == pytest.approx(dbc, abs=1)
+    assert figures["spur_dbc"] == pytest.approx(worst, abs=1)
+    assert figures["spur_ghz"] == pytest.approx(ghz, abs=0.15)
+
+
+def test_short_hold_fails_but_prints(tmp_path, measure):
+    stepped(tmp_path, hold=2e-9)
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code != 0 and "too short" in error
+    assert "p1db_dbm" in figures and "spur_dbc" not in figures

@@ -86,3 +86,26 @@ The fix is in both blocks. After it, signoff sim gave 4.09 % at fast_cold and 2.
 ## 10. Shared cascode-base strap with the damped bypass
 
 The planted fault that joins the output stage's cascode bases on one node behind one 30 pH strap was first written into the present bypass (both halves' caps and dampers merged). The idle bench then read 0.273 ns at tt (a common-mode mode at 64 GHz with a Q of 12) and 0.584 ns at fast_cold (66 GHz, Q 26), so the 1 ns row passes and the fault is not caught. The damped bypass and the fed taps keep the mode's Q below the roughly 40 that the row needs. Written as the first cut had it, behind one undamped 30 um cap_rfcmim, the same slip rings at 57.8 GHz with a Q of 148 and reads the whole 3.5 ns window at tt. Both forms are planted faults, and the first one stands in signoff/pending as not caught.
+
+## 11. Output power at slow_hot
+
+The pcomp bench misses both power rows at slow_hot on the schematic: P1dB is 5.10 dBm against 6 dBm and PAE at P1dB is 5.73 % against 8 %, with a Psat of 10.81 dBm (`signoff sim ... pcomp --corner slow_hot`). At tt the same bench gives 7.49 dBm and 9.22 %. The gain sags from the lowest levels on, while the driver has compressed by only 0.12 dB at the 1 dB point and the output collectors still swing only 1.91 V peak differential. The output stage's current rises from 9.6 mA to only 12.1 mA at P1dB, with a fundamental of 6.9 mA a side against the 11 mA of the power budget. The load sweep and the gain-placement variants in doc/pcomp_sweeps.md show that the load cannot close the rows and that gain setting must stay in the driver, so the output stage's current is the lever left. The attempts on it are in note 12.
+
+The output cascode stands at about 1.9 V of VCE at idle, above BVCEO (1.4 V), which its low-impedance base allows. At the +3 dBm top level its peak VCB reaches 3.88 V at tt and about 4.6 V at fast_cold, beyond BVCBO (3.8 V), so the absolute maximum input power must be stated below that level.
+
+## 12. CPU time per bench and corner
+
+The time of each run of the whole `signoff run signoff/krivane.toml` on eight cores is given below, taken from the timestamps of its deck and its log in build/signoff/krivane/spec (each run is one ngspice thread). The run took 8.3 minutes of wall time and 34 minutes of CPU with the faults, before the pcomp bench was added. The pcomp times are single runs of `signoff sim` (CPU from /usr/bin/time).
+
+| Bench | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| sparam | 6 s | 50 s | 2 s | 4 s |
+| negres | 4 s | 31 s | 3 s | 3 s |
+| loop | 3 s | 12 s | 2 s | 2 s |
+| enable | 3 s | 6 s | 3 s | 3 s |
+| function | 278 s | 314 s | 131 s | 131 s |
+| idle | 133 s | 184 s | 62 s | 63 s |
+| pcomp | 141 s | 84 s | 116 s | 173 s |
+| imbalance | under 1 s a sample, 20 samples at tt | | | |
+
+The slow_hot runs spend most of their time in the first operating point.
