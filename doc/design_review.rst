@@ -26,7 +26,7 @@ The first review read the plan alone and worked cases by hand.
    * - Output power and PAE did not close at slow_hot (4.1 to 6.6 dBm, 4 to 8.2 %)
      - high
      - Output stage worked back from PAE: three Nx = 4 cells a side in deep class AB, about 200 ohm differential load, X3 with its own Lp and Ls
-     - pcomp bench at slow_hot (rows p1db_out, pae_p1db); the 180 to 400 ohm load sweep in doc/pcomp_sweeps.md
+     - pcomp bench at slow_hot (rows p1db_out, pae_p1db, met at 7.75 dBm and 8.58 % with a 600 uA output reference); the load sweep in doc/pcomp_sweeps.md, which found 180 to 230 ohm out of reach at k = 0.74
    * - X3 at 1:1 could not step 100 ohm up to the collector load
      - high
      - Every transformer has its own primary and secondary inductance
@@ -70,7 +70,7 @@ The first review read the plan alone and worked cases by hand.
    * - Driver sized for too little drive
      - medium
      - Driver at about 4 mA a side, its own P1dB above the drive that the output stage needs
-     - pcomp bench printing driver swing and compression at every level
+     - pcomp bench printing driver swing and compression at every level (0.12 dB of driver compression at the output's 1 dB point, slow_hot, 400 uA output reference)
 
 2. First cut
 ============

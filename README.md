@@ -1,6 +1,6 @@
 # Krivane
 
-Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are then tuned to staggered node resonances of 80, 46 and 70 GHz at tt, and the product of their responses stays within 3 dB from 56 to 64 GHz at every corner, 11 to 12.6 GHz wider than the same netlist with every transformer retuned to 60 GHz. An enable pin (en, 1.2 V logic) turns both stages on and off.
+Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are then tuned to staggered node resonances of 80, 46 and 70 GHz at tt, and the product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 10.6 to 13.3 GHz wider than the same netlist with every transformer retuned to 60 GHz. An enable pin (en, 1.2 V logic) turns both stages on and off.
 
 ```
             iref1   en                      iref2   en
@@ -21,25 +21,32 @@ Each half's cascode base reaches its own damped local bypass through a 5 pH stra
 
 ## 1. Status and results
 
-The design is a first cut that is quiet with and without drive at every corner run so far. The table below gives the worst and best figures over the four corners of the specification (tt, slow_hot, slow_cold, fast_cold), from the benches of `signoff sim` on the schematic, since no block is drawn yet. Rows without a bench, and rows still missed, stand in signoff/pending with their best figures. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
+The design is a first cut on the schematic, since no block is drawn yet. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, all from one whole `signoff run signoff/krivane.toml` on the schematic. The model row, the drawn core and the runs outside CI stand in signoff/pending. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
 
 | Figure | Worst (corner) | Best (corner) | Limit | Status |
 |---|---|---|---|---|
-| Sdd21 at 60 GHz (dB) | 13.4 (slow_hot) | 23.3 (fast_cold) | at least 10 | met |
-| Gain droop, 56 to 64 GHz (dB) | 1.31 (slow_hot) | 0.37 (tt) | at most 3 | met |
-| Lowest differential K, 1 to 110 GHz | 316 (slow_cold) | 486 (slow_hot) | above 1 | met |
-| Lowest common-mode K, 1 to 110 GHz | 9813 (fast_cold) | 85967 (slow_hot) | above 1 | met |
-| Bandwidth gained over the baseline (GHz) | 11.1 (fast_cold) | 12.6 (slow_hot) | stretch | printed |
-| Droop, 54 to 66 GHz (dB) | 1.99 (slow_hot) | 0.77 (tt) | stretch, at most 3 | met |
-| Highest Sdd11, 57 to 63 GHz (dB) | -4.98 (fast_cold) | -6.18 (slow_hot) | goal -8 | missed |
-| Transient gain at 60 GHz, -20 dBm (dB) | 13.2 (slow_hot) | 22.9 (fast_cold) | at least 10 | met at tt, slow_hot, fast_cold |
-| Largest spur beside the carrier (dBc) | -86.0 (fast_cold) | -92.7 (tt) | at most -40 | met at tt, slow_hot, fast_cold |
-| Lower phase margin of the mirror loops (deg) | 93.8 (fast_cold) | 97.7 (tt) | at least 45 | met at tt, fast_cold |
-| Bias overshoot after en (%) | 4.09 (fast_cold) | 2.40 (tt) | at most 10 | met at tt, fast_cold |
-| Cascode-emitter real part, straps at twice the estimate (ohm) | 3.9 (fast_cold) | 8.0 (slow_hot) | above 0 | met |
-| Output imbalance, 20 mismatch samples at tt | 0.013 dB, 1.08 deg | | stretch, 0.5 dB and 5 deg | met |
+| Sdd21 at 60 GHz (dB) | 14.49 (slow_hot) | 24.52 (fast_cold) | at least 10 | met |
+| Gain droop, 56 to 64 GHz (dB) | 1.36 (slow_hot) | 0.40 (tt) | at most 3 | met |
+| Output P1dB at 60 GHz (dBm) | 7.75 (slow_hot) | 9.91 (fast_cold) | at least 6 at slow_hot | met |
+| PAE at P1dB (%) | 8.58 (slow_hot) | 12.57 (fast_cold) | at least 8 at slow_hot | met |
+| Lowest differential K, 1 to 110 GHz | 275 (slow_cold) | 447 (slow_hot) | above 1 | met |
+| Lowest common-mode K, 1 to 110 GHz | 9391 (fast_cold) | 81023 (slow_hot) | above 1 | met |
+| Quiescent DC power (mW) | 61.4 (tt) | | at most 80 at tt | met |
+| Model P1dB against transistors (dB) | | | at most 1 | not built |
+| Transient gain at 60 GHz, -20 dBm (dB) | 14.29 (slow_hot) | 24.28 (fast_cold) | at least 10 | met |
+| Lower phase margin of the mirror loops (deg) | 93.4 (slow_cold) | 104.6 (slow_hot) | at least 45 | met |
+| Bias overshoot after en (%) | 3.92 (fast_cold) | 1.14 (slow_hot) | at most 10 | met |
+| Turn-on time (ns) | 8.58 (slow_cold) | 6.81 (fast_cold) | at most 200 | met |
+| Psat (dBm) | 11.21 (slow_hot) | 14.40 (fast_cold) | stretch, at least 10 | met |
+| Droop, 54 to 66 GHz (dB) | 2.06 (slow_hot) | 0.82 (tt) | stretch, at most 3 | met |
+| Highest Sdd11, 57 to 63 GHz (dB) | -4.97 (fast_cold) | -6.19 (slow_hot) | goal -8 | missed |
+| Bandwidth gained over the baseline (GHz) | 10.55 (fast_cold) | 13.28 (slow_hot) | stretch | printed |
+| Output imbalance, 20 mismatch samples at tt | 0.020 dB, 1.61 deg | | stretch, 0.5 dB and 5 deg | met |
+| Ring-down after a kick, no drive (ns) | 0.214 (slow_hot) | 0.151 (slow_cold) | project, at most 1 | met |
+| Largest spur beside the carrier (dBc) | -69.9 (slow_hot) | -92.9 (fast_cold) | project, at most -40 | met |
+| Cascode-emitter real part, straps at twice the estimate (ohm) | 2.56 (fast_cold) | 5.98 (slow_hot) | project, above 0 | met |
 
-The sparam, negres and imbalance figures come from one `signoff sim` run at each corner, the others from the runs named in doc/notes.md. The whole sign-off, with every corner, is the figure of record.
+P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal. The PAE margin at slow_hot is 0.58 points, and the 16 ns record outside CI that must confirm it is not run yet. The output reference is 600 uA and the driver reference 1 mA at every corner.
 
 ## 2. Commands
 

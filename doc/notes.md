@@ -17,9 +17,9 @@ In common mode both halves' base currents share the strap, so each half sees twi
 
 ## 2. Gain set by gm in the first cut
 
-The first cut gave 31.9 dB of Sdd21 at tt and 21.1 to 38.6 dB over the corners, with differential K of -0.03 at fast_cold. Both cascodes ran on high-impedance tuned loads, so the gain followed gm over temperature and every node was sharp. The driver now carries 10 ohm of degeneration a half, 200 ohm across its bases and 460 ohm across its collectors, and the output stage keeps only its ballast and emitter return. The sparam bench then gives 13.4 dB at slow_hot and 23.3 dB at fast_cold.
+The first cut gave 31.9 dB of Sdd21 at tt and 21.1 to 38.6 dB over the corners, with differential K of -0.03 at fast_cold. Both cascodes ran on high-impedance tuned loads, so the gain followed gm over temperature and every node was sharp. The driver now carries 10 ohm of degeneration a half, 200 ohm across its bases and 460 ohm across its collectors, and the output stage keeps only its ballast and emitter return. The sparam bench then gave 13.4 dB at slow_hot and 23.3 dB at fast_cold with the 400 uA output reference of that time, and the whole signoff run gives 14.5 and 24.5 dB with the present 600 uA (note 11).
 
-The degeneration was swept with its mirror replica tracking (scratch runs of the sparam bench, straps at 5 pH unless stated). The table gives the figures.
+The degeneration was swept with its mirror replica tracking (scratch runs of the sparam bench with the 400 uA output reference, straps at 5 pH unless stated). The table gives the figures.
 
 | Degeneration | Sdd21 slow_hot | Droop slow_hot | Sdd21 fast_cold | K_diff fast_cold | K_diff fast_cold, 10 pH straps | mu_diff in the gain band, fast_cold |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ More capacitors or a damper do not clear it (eight 10 um caps gave -2.1 ohm at 2
 | 20 pH | 6.2 ohm | -1.6 ohm | -2.2 ohm |
 | 30 pH | 0.7 ohm | -13.6 ohm | -15.5 ohm |
 
-At twice the estimate the output half keeps 3.9 ohm at fast_cold and 5.5 to 8.0 ohm at the other corners. This is quiescent only, because an AC run linearises around the operating point. The case under drive is not run yet.
+These figures are from the 400 uA output reference. With the present 600 uA, the whole signoff run gives 2.56 ohm at twice the estimate at fast_cold and 4.2 to 6.0 ohm at the other corners, and K_diff at fast_cold with both straps at 10 pH is 126 (scratch sparam run). This is quiescent only, because an AC run linearises around the operating point. The case under drive is not run yet.
 
 ## 4. Stagger and transformer calibration
 
@@ -56,7 +56,7 @@ The first driver carried 3.8 mA against 5 mA in its RF pair and about 0.9 mA wit
 
 ## 6. Output-stage mirror replica
 
-The output mirror reference sits at about 1.6 V of VCE and heats more than the RF cells, so a replica ballast scaled exactly by the area ratio gave only 22 times the reference current. The replica was raised from 20 ohm to 31 ohm. With the emitter returns split, the replica returns straight to ground and the RF cells through 0.3 ohm, which leaves 4.72 mA a half at tt and 4.65 to 4.79 mA at the other corners (operating point of the PA, scratch run), about 5% under the budget.
+The output mirror reference sits at about 1.6 V of VCE and heats more than the RF cells, so a replica ballast scaled exactly by the area ratio gave only 22 times the reference current. The replica was raised from 20 ohm to 31 ohm. With the emitter returns split, the replica returns straight to ground and the RF cells through 0.3 ohm, which left 4.72 mA a half at tt with the 400 uA reference of that time (operating point of the PA, scratch run), about 5% under the budget. The reference is now 600 uA (note 11).
 
 ## 7. Interstage-retune fault context
 
@@ -85,11 +85,24 @@ The fix is in both blocks. After it, signoff sim gave 4.09 % at fast_cold and 2.
 
 ## 10. Shared cascode-base strap with the damped bypass
 
-The planted fault that joins the output stage's cascode bases on one node behind one 30 pH strap was first written into the present bypass (both halves' caps and dampers merged). The idle bench then read 0.273 ns at tt (a common-mode mode at 64 GHz with a Q of 12) and 0.584 ns at fast_cold (66 GHz, Q 26), so the 1 ns row passes and the fault is not caught. The damped bypass and the fed taps keep the mode's Q below the roughly 40 that the row needs. Written as the first cut had it, behind one undamped 30 um cap_rfcmim, the same slip rings at 57.8 GHz with a Q of 148 and reads the whole 3.5 ns window at tt. Both forms are planted faults, and the first one stands in signoff/pending as not caught.
+The planted fault that joins the output stage's cascode bases on one node behind one 30 pH strap was first written into the present bypass (both halves' caps and dampers merged). With the 400 uA output reference of that time, the idle bench read 0.273 ns at tt (a common-mode mode at 64 GHz with a Q of 12) and 0.584 ns at fast_cold (66 GHz, Q 26), so the 1 ns row passed and the fault was not caught. Written as the first cut had it, behind one undamped 30 um cap_rfcmim, the same slip rang at 57.8 GHz with a Q of 148 and read the whole 3.5 ns window at tt. Both forms are planted faults. With the 600 uA output reference, the whole `signoff run` catches both, as the table shows.
+
+| Fault | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| shared_strap (undamped) | 3.5 ns, Q -320 at 56.4 GHz | 0.62 ns | 3.5 ns, Q -164 | 3.5 ns, Q -21208 at 60.2 GHz |
+| shared_strap_damped | 0.35 ns | 0.24 ns | 0.31 ns | 2.13 ns, Q 95 at 65.0 GHz |
 
 ## 11. Output power at slow_hot
 
-The pcomp bench misses both power rows at slow_hot on the schematic: P1dB is 5.10 dBm against 6 dBm and PAE at P1dB is 5.73 % against 8 %, with a Psat of 10.81 dBm (`signoff sim ... pcomp --corner slow_hot`). At tt the same bench gives 7.49 dBm and 9.22 %. The gain sags from the lowest levels on, while the driver has compressed by only 0.12 dB at the 1 dB point and the output collectors still swing only 1.91 V peak differential. The output stage's current rises from 9.6 mA to only 12.1 mA at P1dB, with a fundamental of 6.9 mA a side against the 11 mA of the power budget. The load sweep and the gain-placement variants in doc/pcomp_sweeps.md show that the load cannot close the rows and that gain setting must stay in the driver, so the output stage's current is the lever left. The attempts on it are in note 12.
+The pcomp bench misses both power rows at slow_hot on the schematic: P1dB is 5.10 dBm against 6 dBm and PAE at P1dB is 5.73 % against 8 %, with a Psat of 10.81 dBm (`signoff sim ... pcomp --corner slow_hot`). At tt the same bench gives 7.49 dBm and 9.22 %. The gain sags from the lowest levels on, while the driver has compressed by only 0.12 dB at the 1 dB point and the output collectors still swing only 1.91 V peak differential. The output stage's current rises from 9.6 mA to only 12.1 mA at P1dB, with a fundamental of 6.9 mA a side against the 11 mA of the power budget. The load sweep and the gain-placement variants in doc/pcomp_sweeps.md show that the load cannot close the rows and that gain setting must stay in the driver, so the output stage's current is the lever left. The output reference was then raised, with these results at slow_hot (`signoff sim ... pcomp --corner slow_hot` in scratch copies).
+
+| Output reference | P1dB | PAE at P1dB | Psat | Supply at idle | Result |
+|---|---|---|---|---|---|
+| 400 uA | 5.10 dBm | 5.73 % | 10.81 dBm | 18.3 mA | both rows missed |
+| 600 uA | 7.75 dBm | 8.58 % | 11.21 dBm | 23.6 mA | both rows met |
+| 800 uA | | | | | no run: the first time point of the transient failed to converge in the driver's reference transistor |
+
+The output reference is now 600 uA at every corner. The PAE margin is 0.58 points, and the 1.5 ns levels are partly isothermal, which the review put at about 0.4 points of optimism, so the 16 ns record outside CI must confirm it.
 
 The output cascode stands at about 1.9 V of VCE at idle, above BVCEO (1.4 V), which its low-impedance base allows. At the +3 dBm top level its peak VCB reaches 3.88 V at tt and about 4.6 V at fast_cold, beyond BVCBO (3.8 V), so the absolute maximum input power must be stated below that level.
 
