@@ -108,17 +108,21 @@ The output cascode stands at about 1.9 V of VCE at idle, above BVCEO (1.4 V), wh
 
 ## 12. CPU time per bench and corner
 
-The time of each run of the whole `signoff run signoff/krivane.toml` on eight cores is given below, taken from the timestamps of its deck and its log in build/signoff/krivane/spec (each run is one ngspice thread). The run took 8.3 minutes of wall time and 34 minutes of CPU with the faults, before the pcomp bench was added. The pcomp times are single runs of `signoff sim` (CPU from /usr/bin/time).
+The time of each run of the CI run on a clean clone (`bash .ci/run` with an empty HOME, eight cores) is given below, taken from the timestamps of each run's deck and log in build/signoff/krivane/spec. Each run is one ngspice thread, so these are close to its CPU time, and they include the wait for a free core. The whole CI run, with the unit tests and the three faults, took about 10 minutes of wall time, while one more scratch run shared the machine.
 
 | Bench | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sparam | 6 s | 50 s | 2 s | 4 s |
-| negres | 4 s | 31 s | 3 s | 3 s |
-| loop | 3 s | 12 s | 2 s | 2 s |
-| enable | 3 s | 6 s | 3 s | 3 s |
-| function | 278 s | 314 s | 131 s | 131 s |
-| idle | 133 s | 184 s | 62 s | 63 s |
-| pcomp | 141 s | 84 s | 116 s | 173 s |
+| sparam | 6 s | 70 s | 4 s | 4 s |
+| negres | 5 s | 23 s | 3 s | 3 s |
+| loop | 3 s | 8 s | 2 s | 2 s |
+| enable | 6 s | 9 s | 3 s | 4 s |
+| function | 296 s | 352 s | 134 s | 138 s |
+| idle | 148 s | 197 s | 61 s | 61 s |
+| pcomp | 134 s | 106 s | 125 s | 189 s |
 | imbalance | under 1 s a sample, 20 samples at tt | | | |
 
-The slow_hot runs spend most of their time in the first operating point.
+The slow_hot runs spend most of their time in the first operating point, and function at slow_hot is the longest chain. function and idle exceed their planned 240 s and 160 s at tt and slow_hot.
+
+## 13. Lines from the time step in the function bench
+
+The whole signoff run showed the largest spur at slow_hot at -69.9 dBc, a comb of lines at multiples of 15 GHz (a quarter of the carrier) from -70 to -85 dBc in the differential output. The same bench at slow_hot with the maximum step halved from 0.5 ps to 0.25 ps (scratch copy, `signoff sim ... function --corner slow_hot`) gives -93.0 dBc with no comb, and 14.44 dB of gain against 14.29 dB. The comb is therefore the solver's step pattern, and the 0.5 ps step reads the gain about 0.15 dB low at slow_hot. The bench keeps 0.5 ps to hold its CPU time, because both of its rows keep more than 4 dB and 29 dB of margin.
