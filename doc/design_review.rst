@@ -8,7 +8,8 @@ gives each failing case, its severity, the fix taken and the run or test that
 covers it. Benches named here are those of signoff/krivane.toml and run at
 every corner of the specification in ``signoff run``; runs outside CI are
 make targets. A case whose covering run is not built yet stands in
-signoff/pending.
+signoff/pending. Figures are from the schematic, from the whole ``signoff
+run`` unless a row names another run.
 
 1. Plan
 =======
@@ -100,11 +101,11 @@ The second review read the first transistor-level cut as at a design review.
    * - Input return loss of 1.3 to 2.5 dB
      - medium
      - 200 ohm across the driver bases and X1 recalibrated against the new driver input
-     - sparam bench (stretch row input_match, -4.8 to -6.2 dB)
+     - sparam bench (stretch row input_match, -4.97 to -6.19 dB over the corners, still short of the -8 dB goal and listed in signoff/pending)
    * - The stagger gave almost no bandwidth (0.47 GHz at tt)
      - medium
      - Transformer values calibrated so that 60 GHz means a node resonance at 60 GHz, stagger at 80, 46 and 70 GHz
-     - sparam bench (bw_gain_ghz, 11 to 12.6 GHz) with the baseline's droop printed beside the staggered one
+     - sparam bench (bw_gain_ghz, 10.6 to 13.3 GHz over the corners) with the baseline's droop printed beside the staggered one
    * - Cascode-base and emitter inductance absent from the differential mode
      - high
      - Cascode bases and emitter returns are block ports a half, each with its own estimate

@@ -1,6 +1,6 @@
 # Krivane
 
-Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are then tuned to staggered node resonances of 80, 46 and 70 GHz at tt, and the product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 10.6 to 13.3 GHz wider than the same netlist with every transformer retuned to 60 GHz. An enable pin (en, 1.2 V logic) turns both stages on and off.
+Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are then tuned to staggered node resonances of 80, 46 and 70 GHz at tt (a scratch impedance probe of the schematic, doc/notes.md), and the product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 10.6 to 13.3 GHz wider than the same netlist with every transformer retuned to 60 GHz (whole signoff run, schematic). An enable pin (en, 1.2 V logic) turns both stages on and off.
 
 ```
             iref1   en                      iref2   en

@@ -81,7 +81,7 @@ The overshoot is largest at the cold corners, where VT is smallest and a given V
 | slow_cold | 8.6 | 3.2 | 20.1 | 12.3 | 107 | 93 |
 | fast_cold | 10.2 | 4.1 | 20.7 | 9.8 | 107 | 94 |
 
-The fix is in both blocks. After it, signoff sim gave 4.09 % at fast_cold and 2.40 % at tt for the overshoot, and 93.8 and 97.7 degrees for the lower margin.
+The fix is in both blocks. After it, signoff sim gave 4.09 % at fast_cold and 2.40 % at tt for the overshoot, and 93.8 and 97.7 degrees for the lower margin, with the 400 uA output reference of that time. With the present 600 uA the whole signoff run gives 3.92 % at fast_cold and 93.4 degrees at slow_cold at worst (schematic).
 
 ## 10. Shared cascode-base strap with the damped bypass
 
