@@ -7,30 +7,30 @@
 * ----------------------------------------------------------------------------
 * RF cells, p side
 * ----------------------------------------------------------------------------
-XQLP1   mid_p1  in_p    ex_p1   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
+XQLP1   mid_p1  in_p    ex_p1   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
 XRBP1   ex_p1   emit_p  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
 XQCP1   out_p   cb_p    mid_p1  gnd  npn13G2 Nx=4        $ matches lower device
 
-XQLP2   mid_p2  in_p    ex_p2   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
+XQLP2   mid_p2  in_p    ex_p2   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
 XRBP2   ex_p2   emit_p  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
 XQCP2   out_p   cb_p    mid_p2  gnd  npn13G2 Nx=4        $ matches lower device
 
-XQLP3   mid_p3  in_p    ex_p3   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
+XQLP3   mid_p3  in_p    ex_p3   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
 XRBP3   ex_p3   emit_p  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
 XQCP3   out_p   cb_p    mid_p3  gnd  npn13G2 Nx=4        $ matches lower device
 
 * ----------------------------------------------------------------------------
 * RF cells, n side
 * ----------------------------------------------------------------------------
-XQLN1   mid_n1  in_n    ex_n1   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
+XQLN1   mid_n1  in_n    ex_n1   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
 XRBN1   ex_n1   emit_n  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
 XQCN1   out_n   cb_n    mid_n1  gnd  npn13G2 Nx=4        $ matches lower device
 
-XQLN2   mid_n2  in_n    ex_n2   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
+XQLN2   mid_n2  in_n    ex_n2   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
 XRBN2   ex_n2   emit_n  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
 XQCN2   out_n   cb_n    mid_n2  gnd  npn13G2 Nx=4        $ matches lower device
 
-XQLN3   mid_n3  in_n    ex_n3   gnd  npn13G2 Nx=4        $ 1.7 mA idle, 8.4 mA peak under ikf
+XQLN3   mid_n3  in_n    ex_n3   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
 XRBN3   ex_n3   emit_n  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
 XQCN3   out_n   cb_n    mid_n3  gnd  npn13G2 Nx=4        $ matches lower device
 

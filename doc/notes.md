@@ -56,7 +56,7 @@ The first driver carried 3.8 mA against 5 mA in its RF pair and about 0.9 mA wit
 
 ## 6. Output-stage mirror replica
 
-The output mirror reference sits at about 1.6 V of VCE and heats more than the RF cells, so a replica ballast scaled exactly by the area ratio gave only 22 times the reference current. The replica was raised from 20 ohm to 31 ohm. With the emitter returns split, the replica returns straight to ground and the RF cells through 0.3 ohm, which left 4.72 mA a half at tt with the 400 uA reference of that time (operating point of the PA, scratch run), about 5% under the budget. The reference is now 600 uA (note 11).
+The output mirror reference sits at about 1.6 V of VCE and heats more than the RF cells, so a replica ballast scaled exactly by the area ratio gave only 22 times the reference current. The replica was raised from 20 ohm to 31 ohm. With the emitter returns split, the replica returns straight to ground and the RF cells through 0.3 ohm, which left 4.72 mA a half at tt with the 400 uA reference of that time (operating point of the PA, scratch run), about 5% under the budget. The reference is now 600 uA (note 11), which gives 7.25 mA a half at tt and 7.43 mA at slow_hot (same scratch operating point).
 
 ## 7. Interstage-retune fault context
 
