@@ -125,4 +125,4 @@ The slow_hot runs spend most of their time in the first operating point, and fun
 
 ## 13. Lines from the time step in the function bench
 
-The whole signoff run showed the largest spur at slow_hot at -69.9 dBc, a comb of lines at multiples of 15 GHz (a quarter of the carrier) from -70 to -85 dBc in the differential output. The same bench at slow_hot with the maximum step halved from 0.5 ps to 0.25 ps (scratch copy, `signoff sim ... function --corner slow_hot`) gives -93.0 dBc with no comb, and 14.44 dB of gain against 14.29 dB. The comb is therefore the solver's step pattern, and the 0.5 ps step reads the gain about 0.15 dB low at slow_hot. The bench keeps 0.5 ps to hold its CPU time, because both of its rows keep more than 4 dB and 29 dB of margin.
+The whole signoff run showed the largest spur at slow_hot at -69.9 dBc, a comb of lines at multiples of 15 GHz (a quarter of the carrier) from -70 to -85 dBc in the differential output. The same bench at slow_hot with the maximum step halved from 0.5 ps to 0.25 ps (scratch copy, `signoff sim ... function --corner slow_hot`) gives -93.0 dBc with no comb, and 14.44 dB of gain against 14.29 dB. The comb is therefore the solver's step pattern, and the 0.5 ps step reads the gain about 0.15 dB low at slow_hot. At tt the whole run showed sidebands at 60 GHz plus and minus 5.55 GHz at -82 dBc. The same 0.25 ps run at tt reads -93.0 dBc with no sidebands and 20.49 dB of gain against 20.42 dB, so those lines are the step's too. The bench keeps 0.5 ps to hold its CPU time, because both of its rows keep more than 4 dB and 29 dB of margin.
