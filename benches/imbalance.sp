@@ -29,6 +29,11 @@ xpa   in_p in_n out_p out_n vcc_pa 0 iref1 iref2 en krivane
 set wr_vecnames
 set wr_singlescale
 op
+
+* output stage idle current through its own tap feed
+let iq_out_ma = -1000 * l.xpa.lf3#branch
+print iq_out_ma
+
 ac lin 21 55g 65g
 wrdata imb.txt out_p out_n
 .endc

@@ -2,6 +2,8 @@
 # pcomp.py  stepped-amplitude compression, PAE and device stress
 # =============================================================================
 
+import os
+
 import numpy as np
 
 from meas.cli import MeasError, emit, folder, load, parser, real, run
@@ -14,6 +16,15 @@ BVCEO = 1.4
 BVCBO = 3.8
 SIDES = ("p", "n")
 CELLS = (1, 2, 3)
+
+# npn13G2 Nx=4 model values and the unit cell's ballast
+KELVIN = 273.15
+BOLTZMANN_Q = 8.617333e-5
+RTH = 3.26e3
+EA = 1.056
+XIS = 2.30
+NF = 1.018
+BALLAST = 5.0
 
 # -----------------------------------------------------------------------------
 # Devices by class, as (collector, emitter, base) columns
@@ -174,6 +185,46 @@ def stress(data, count, length, start):
 
 
 # -----------------------------------------------------------------------------
+# Electrothermal loop gain of a unit cell
+# -----------------------------------------------------------------------------
+def thermal(data, count, length, start, ambient):
+    """Loop gain |dVBE/dT| Rth VCE IC / (NF VT) / (1 + gm R) of the worst lower
+    device at each level, from its averages over the level's window.
+
+    dVBE/dT at constant IC is (VBE - EA - XIS VT) / T for the VBIC saturation
+    current law, taken at the junction temperature that Rth VCE IC gives.
+    """
+    time = data["time"]
+    table, worst = [], []
+    for level in range(count):
+        first, stop = start + (level + 1) * length - WINDOW, start + (level + 1) * length
+        current = mean(time, data["icol_p"] + data["icol_n"], first, stop) / 2 / len(CELLS)
+        if current <= 0:
+            raise MeasError(f"no output cell current at level {level}")
+        gains = []
+        for side in SIDES:
+            for cell in CELLS:
+                vce = mean(time, data[f"out_mid_{side}{cell}"] - data[f"out_ex_{side}{cell}"], first, stop)
+                vbe = mean(time, data[f"out_base_{side}"] - data[f"out_ex_{side}{cell}"], first, stop)
+                junction = ambient + KELVIN + RTH * vce * current
+                thermal_voltage = BOLTZMANN_Q * junction
+                slope = (vbe - EA - XIS * thermal_voltage) / junction
+                gm = current / (NF * thermal_voltage)
+                gains.append(abs(slope) * RTH * vce * gm / (1 + gm * BALLAST))
+        worst.append(max(gains))
+        table.append((f"etherm_gain_l{level}", worst[-1]))
+    return [("etherm_gain_top", worst[-1]), ("etherm_gain_max", max(worst))] + table
+
+
+def ambient_temperature(value):
+    if value is not None:
+        return value
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise MeasError("no temperature: give --temp-c or run under signoff")
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
+# -----------------------------------------------------------------------------
 # Spurs
 # -----------------------------------------------------------------------------
 def spurs(data, count, length, start, frequency):
@@ -205,7 +256,9 @@ def main(argv=None):
     arguments.add_argument("--level-ns", type=float, required=True)
     arguments.add_argument("--start-ns", type=float, required=True)
     arguments.add_argument("--freq-ghz", type=float, required=True)
+    arguments.add_argument("--temp-c", type=float)
     args = arguments.parse_args(argv)
+    ambient = ambient_temperature(args.temp_c)
     if args.levels < 2:
         raise MeasError("at least two levels are needed")
 
@@ -236,6 +289,7 @@ def main(argv=None):
     summary = [("psat_dbm", max(dbm(value) for value in rows[:, 1])),
                ("gain_lin_db", dbm(rows[0, 1]) - dbm(rows[0, 0]))]
     summary += idle(data, start) + stress(data, args.levels, length, start)
+    summary += thermal(data, args.levels, length, start, ambient)
 
     # a failed part still prints the others before the run fails
     errors = []

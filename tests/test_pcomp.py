@@ -165,7 +165,7 @@ def expected_stress(k):
     return figures
 
 
-ARGS = ["--levels", str(LEVELS), "--level-ns", "1", "--start-ns", "2", "--freq-ghz", "60"]
+ARGS = ["--levels", str(LEVELS), "--level-ns", "1", "--start-ns", "2", "--freq-ghz", "60", "--temp-c", "125"]
 
 
 def test_stepped_compression(tmp_path, measure):
@@ -201,7 +201,7 @@ def test_stepped_compression(tmp_path, measure):
 def test_never_compressed_fails_but_prints_levels(tmp_path, measure):
     stepped(tmp_path)
     args = ["--dir", str(tmp_path), "--levels", "5", "--level-ns", "1", "--start-ns", "2",
-            "--freq-ghz", "60"]
+            "--freq-ghz", "60", "--temp-c", "125"]
     code, figures, error = measure(pcomp.main, args)
     assert code != 0 and "1 dB" in error
     assert "p1db_dbm" not in figures and "pin_l4_dbm" in figures
@@ -323,3 +323,62 @@ def test_short_hold_fails_but_prints(tmp_path, measure):
     code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
     assert code != 0 and "too short" in error
     assert "p1db_dbm" in figures and "spur_dbc" not in figures
+
+
+# -----------------------------------------------------------------------------
+# Electrothermal loop gain
+# -----------------------------------------------------------------------------
+def expected_thermal(vce, vbe, current, ambient):
+    junction = ambient + 273.15 + 3260.0 * vce * current
+    vt = 8.617333e-5 * junction
+    slope = (1.056 + 2.30 * vt - vbe) / junction
+    gm = current / (1.018 * vt)
+    return slope * 3260.0 * vce * gm / (1 + 5.0 * gm)
+
+
+def thermal_data(hot):
+    """Two levels of 1 ns from 1 ns; the hot cell has 1.2 V of VCE, the rest 0.8 V."""
+    time = np.linspace(0, 3e-9, 3001)
+    level = np.clip(np.floor((time - 1e-9) / 1e-9), 0, 1).astype(int)
+    data = {"time": time,
+            "icol_p": np.where(level == 0, 6e-3, 12e-3) * np.ones_like(time),
+            "icol_n": np.where(level == 0, 6e-3, 12e-3) * np.ones_like(time)}
+    for side in ("p", "n"):
+        data[f"out_base_{side}"] = np.full_like(time, 0.86)
+        for number in (1, 2, 3):
+            data[f"out_ex_{side}{number}"] = np.full_like(time, 0.02)
+            vce = np.where(np.array([entry == (side, number) for entry in hot])[level], 1.2, 0.8)
+            data[f"out_mid_{side}{number}"] = 0.02 + vce
+    return data
+
+
+def test_thermal_known_answer():
+    hot = [("p", 2), ("n", 3)]
+    figures = dict(pcomp.thermal(thermal_data(hot), 2, 1e-9, 1e-9, 125.0))
+    first = expected_thermal(1.2, 0.84, 2e-3, 125.0)
+    second = expected_thermal(1.2, 0.84, 4e-3, 125.0)
+    assert figures["etherm_gain_l0"] == pytest.approx(first, rel=1e-3)
+    assert figures["etherm_gain_l1"] == pytest.approx(second, rel=1e-3)
+    assert figures["etherm_gain_top"] == pytest.approx(second, rel=1e-3)
+    assert figures["etherm_gain_max"] == pytest.approx(max(first, second), rel=1e-3)
+    assert 0.05 < second < 1.0
+
+
+def test_thermal_worst_cell_either_side():
+    for hot in ([("p", 1), ("n", 2)], [("n", 3), ("p", 3)]):
+        figures = dict(pcomp.thermal(thermal_data(hot), 2, 1e-9, 1e-9, 125.0))
+        assert figures["etherm_gain_l0"] == pytest.approx(expected_thermal(1.2, 0.84, 2e-3, 125.0), rel=1e-3)
+
+
+def test_thermal_colder_is_lower():
+    hot = [("p", 2), ("n", 3)]
+    hot_figure = dict(pcomp.thermal(thermal_data(hot), 2, 1e-9, 1e-9, 125.0))["etherm_gain_top"]
+    cold_figure = dict(pcomp.thermal(thermal_data(hot), 2, 1e-9, 1e-9, -40.0))["etherm_gain_top"]
+    assert cold_figure > hot_figure
+
+
+def test_thermal_needs_temperature(tmp_path, measure, monkeypatch):
+    stepped(tmp_path)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    code, _, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS[:-2])
+    assert code != 0 and "temperature" in error
