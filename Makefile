@@ -7,7 +7,7 @@ CONFIG  := signoff/krivane.toml
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam negres function idle loop enable pcomp imbalance
 
-.PHONY: all typical test check negres
+.PHONY: all typical test check negres layout layout-plot
 
 all: typical
 
@@ -26,7 +26,7 @@ typical:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -41,3 +41,29 @@ check: test
 # Cascode-emitter real part at fast_cold, strap 5 to 30 pH, damper in and out
 negres:
 	signoff sim $(CONFIG) negres --corner fast_cold
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+# output_core is drawn by Magic from the kit's PCells. Magic starts from the
+# kit's start-up file only, so nothing is read from HOME.
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT     := build/layout
+
+layout: $(LAYOUT)/output_core.gds
+
+$(LAYOUT)/devices.gds: layout/devices.py
+	@mkdir -p $(LAYOUT)
+	$(PYTHON_EXE) layout/devices.py $@
+
+# Magic exits normally after a script error, so the GDS is removed first and
+# looked for afterwards.
+$(LAYOUT)/output_core.gds: layout/output_core.tcl $(LAYOUT)/devices.gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/output_core.tcl \
+		> $(LAYOUT)/output_core.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(LAYOUT)/output_core.log; exit 1; }
+
+layout-plot: $(LAYOUT)/output_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/output_core_layout.png
