@@ -86,18 +86,4 @@ XRFOL   cb_dc   gnd     gnd     rhigh w=1u l=4.8u  b=0    $ 7 kohm, 200 uA pull-
 XRCBP   cb_dc   cb_p    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, p half feed
 XRCBN   cb_dc   cb_n    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, n half feed
 
-* ----------------------------------------------------------------------------
-* Wire load estimate
-* ----------------------------------------------------------------------------
-CWBIAS  bias    gnd     5f
-CWCBP   cb_p    gnd     3f
-CWCBN   cb_n    gnd     3f
-CWEMP   emit_p  gnd     3f
-CWEMN   emit_n  gnd     3f
-CWREF   ref     gnd     2f
-CWOUTP  out_p   gnd     3f
-CWOUTN  out_n   gnd     3f
-CWINP   in_p    gnd     3f
-CWINN   in_n    gnd     3f
-
 .ends output_core
