@@ -92,13 +92,27 @@ foreach xc {-28 -70 -112} {
     # lower collector to cascode emitter
     mirror m2   [expr {$xc - 1.4}] 6.62 [expr {$xc + 1.4}] 13.2
     mirror via1 [expr {$xc - 1.4}] 6.62 [expr {$xc + 1.4}] 7.5
+
+    # base and collector up to the Metal4 busses, clear of the emitter links
+    mirror m1 [expr {$xc - 3.7}] 14.72 [expr {$xc + 3.7}] 15.9
+    foreach offset {-2.8 2.8} {
+        set x1 [expr {$xc + $offset - 0.8}]
+        set x2 [expr {$xc + $offset + 0.8}]
+        mirror m1 $x1 3.4 $x2 4.48
+        foreach layer {via1 via2 via3} {
+            mirror $layer $x1 3.4 $x2 4.4
+            mirror $layer $x1 14.9 $x2 15.9
+        }
+    }
 }
 
 # busses
+# The signal busses are narrow Metal4, so they add little capacitance to the
+# tuned nodes of X2 and X3. Emitter returns and cascode bases stay on Metal1.
+mirror m4 -115.6 3.4 -24.4 4.4
+mirror m4 -115.6 14.9 -24.4 15.9
 mirror m1 -134 -2.4  -8 -0.13
-mirror m1 -134  2.6  -8  4.48
 mirror m1 -140 10.5  -8 12.68
-mirror m1 -134 14.72 -8 17.2
 drop cb_p -139 11.6
 drop cb_n  139 11.6
 
@@ -264,10 +278,10 @@ proc port {name layer x y} {
     box $x $y $x $y
     label $name FreeSans 0.5 0 0 0 c $layer
 }
-port out_p  m1 -71 16.0
-port out_n  m1  71 16.0
-port in_p   m1 -71 3.2
-port in_n   m1  71 3.2
+port out_p  m4 -71 15.4
+port out_n  m4  71 15.4
+port in_p   m4 -71 3.9
+port in_n   m4  71 3.9
 port cb_p   m1 -71 11.2
 port cb_n   m1  71 11.2
 port emit_p m1 -71 -1.3
