@@ -290,6 +290,14 @@ foreach net {bias ref hb vcc gnd en} {
     port $net m3 [expr {$start($net) + 1.0}] $track($net)
 }
 
+# Inner nets of the unit cells keep their schematic names for the benches' probes.
+foreach xc {-28 -70 -112} cell {1 2 3} {
+    port ex_p$cell  m2 $xc 2.0
+    port ex_n$cell  m2 [expr {-$xc}] 2.0
+    port mid_p$cell m2 $xc 10.0
+    port mid_n$cell m2 [expr {-$xc}] 10.0
+}
+
 select top cell
 puts "output_core [box values]"
 gds write build/layout/output_core.gds
