@@ -40,20 +40,32 @@ proc pair {cell x y} {
 }
 
 # -----------------------------------------------------------------------------
+# Current density
+# -----------------------------------------------------------------------------
+# Every segment that carries the cells' DC is drawn at 1 mA per um of width or
+# less on Metal1 to Metal5, for about 4 mA a cell at full drive. Each bus label
+# sits on the middle cell, so a bus segment carries one cell at most.
+set link     4.4    ;# emitter and cascode links, one cell
+set strap    2.2    ;# ballast top strap, half a cell each way from the link
+set collect  4.4    ;# collector bus, one cell
+set emitter  6.3    ;# emitter bus, one and a half cells beside the label
+
+# -----------------------------------------------------------------------------
 # Channel tracks
 # -----------------------------------------------------------------------------
 # Every bias net has one Metal3 track in the channel under the RF cells.
 # Pins reach their track by a Metal2 riser, and tap refuses a riser that
 # overlaps another net's.
 set nets {gnd bias ref cb_p cb_n vcc hb en en_b ref_rc bleed cb_ref cb_mul cb_mb cb_dc}
+set top [expr {-0.13 - $emitter - 2.0}]
 set index 0
 foreach net $nets {
-    set track($net) [expr {-4.4 - 1.6 * $index}]
+    set track($net) [expr {$top - 1.6 * $index}]
     set span($net) {}
     incr index
 }
 set risers {}
-set row [expr {-4.4 - 1.6 * ($index - 1) - 1.9}]
+set row [expr {$top - 1.6 * ($index - 1) - 1.9}]
 
 proc tap {net x y} {
     global track span risers
@@ -80,38 +92,53 @@ proc drop {net x y} {
 # -----------------------------------------------------------------------------
 # RF unit cells, p half mirrored into n half
 # -----------------------------------------------------------------------------
-foreach xc {-28 -70 -112} {
+set half [expr {$link / 2}]
+set cells {-28 -70 -112}
+foreach xc $cells {
     pair rppd_ballast [expr {$xc - 20}] 0
     pair npn4 [expr {$xc - 2.775}] 5.5
     pair npn4 [expr {$xc - 2.775}] 13.7
 
     # emitter to ballast
-    mirror m2   [expr {$xc - 1.4}] 0.68 [expr {$xc + 1.4}] 5.0
-    mirror via1 [expr {$xc - 1.4}] 0.68 [expr {$xc + 1.4}] 1.5
+    # The strap runs the whole top contact, so the contact's thin Metal1
+    # carries no current along the resistor.
+    mirror m2   [expr {$xc - 19.9}] 0.68 [expr {$xc + 19.9}] [expr {0.68 + $strap}]
+    mirror via1 [expr {$xc - 19.9}] 0.68 [expr {$xc + 19.9}] 1.5
+    mirror m2   [expr {$xc - $half}] 0.68 [expr {$xc + $half}] 5.0
 
-    # lower collector to cascode emitter
-    mirror m2   [expr {$xc - 1.4}] 6.62 [expr {$xc + 1.4}] 13.2
-    mirror via1 [expr {$xc - 1.4}] 6.62 [expr {$xc + 1.4}] 7.5
+    # lower collector to cascode emitter, cuts across the whole collector
+    mirror via1 [expr {$xc - 3.7}] 6.62 [expr {$xc + 3.7}] 7.5
+    mirror m2   [expr {$xc - $half}] 6.62 [expr {$xc + $half}] 13.2
 
-    # base and collector up to the Metal4 busses, clear of the emitter links
-    mirror m1 [expr {$xc - 3.7}] 14.72 [expr {$xc + 3.7}] 15.9
-    foreach offset {-2.8 2.8} {
-        set x1 [expr {$xc + $offset - 0.8}]
-        set x2 [expr {$xc + $offset + 0.8}]
-        mirror m1 $x1 3.4 $x2 4.48
+    # base up to the input bus, clear of the emitter link
+    foreach side {-1 1} {
+        set x1 [expr {$xc + $side * ($half + 0.3)}]
+        set x2 [expr {$xc + $side * 3.6}]
+        set left [expr {min($x1, $x2)}]
+        set right [expr {max($x1, $x2)}]
+        mirror m1 $left 3.4 $right 4.48
         foreach layer {via1 via2 via3} {
-            mirror $layer $x1 3.4 $x2 4.4
-            mirror $layer $x1 14.9 $x2 15.9
+            mirror $layer $left 3.4 $right 4.4
         }
+    }
+
+    # collector up to the output bus
+    mirror m1 [expr {$xc - 3.7}] 14.72 [expr {$xc + 3.7}] 15.9
+    foreach layer {via1 via2 via3} {
+        mirror $layer [expr {$xc - $half}] 14.9 [expr {$xc + $half}] 15.9
     }
 }
 
 # busses
-# The signal busses are narrow Metal4, so they add little capacitance to the
-# tuned nodes of X2 and X3. Emitter returns and cascode bases stay on Metal1.
-mirror m4 -115.6 3.4 -24.4 4.4
-mirror m4 -115.6 14.9 -24.4 15.9
-mirror m1 -134 -2.4  -8 -0.13
+# The collector bus is Metal4 over the top of the cascode devices, clear of
+# the cascode bases. Metal5 and TopMetal1 extract higher here, because of
+# their via pads and thicker fringe. The input bus carries base current only
+# and stays narrow.
+set first [expr {[lindex $cells end] - 3.7}]
+set last  [expr {[lindex $cells 0] + 3.7}]
+mirror m4 $first 14.9 $last [expr {14.9 + $collect}]
+mirror m4 $first 3.4  $last 4.4
+mirror m1 -134 [expr {-0.13 - $emitter}] -8 -0.13
 mirror m1 -140 10.5  -8 12.68
 drop cb_p -139 11.6
 drop cb_n  139 11.6
@@ -271,27 +298,33 @@ foreach net $nets {
     set high [expr {[tcl::mathfunc::max {*}$span($net)] + 0.4}]
     rect m3 $low [expr {$track($net) - 0.4}] $high [expr {$track($net) + 0.4}]
     set start($net) $low
+    set end($net) $high
 }
+
+# The ground track gathers the reference, bleed and cascode-base currents,
+# about 1 mA in all, so it is widened into the free space above it.
+rect m3 $start(gnd) [expr {$track(gnd) - 0.4}] $end(gnd) [expr {$track(gnd) + 1.2}]
 foreach via $vias { box {*}[lrange $via 1 4]; paint [lindex $via 0] }
 
 proc port {name layer x y} {
     box $x $y $x $y
     label $name FreeSans 0.5 0 0 0 c $layer
 }
-port out_p  m4 -71 15.4
-port out_n  m4  71 15.4
-port in_p   m4 -71 3.9
-port in_n   m4  71 3.9
-port cb_p   m1 -71 11.2
-port cb_n   m1  71 11.2
-port emit_p m1 -71 -1.3
-port emit_n m1  71 -1.3
+set middle [lindex $cells 1]
+port out_p  m4      $middle        [expr {14.9 + $collect / 2}]
+port out_n  m4      [expr {-$middle}] [expr {14.9 + $collect / 2}]
+port in_p   m4      $middle        3.9
+port in_n   m4      [expr {-$middle}] 3.9
+port cb_p   m1      $middle        11.6
+port cb_n   m1      [expr {-$middle}] 11.6
+port emit_p m1      $middle        [expr {-0.13 - $emitter / 2}]
+port emit_n m1      [expr {-$middle}] [expr {-0.13 - $emitter / 2}]
 foreach net {bias ref hb vcc gnd en} {
     port $net m3 [expr {$start($net) + 1.0}] $track($net)
 }
 
 # Inner nets of the unit cells keep their schematic names for the benches' probes.
-foreach xc {-28 -70 -112} cell {1 2 3} {
+foreach xc $cells cell {1 2 3} {
     port ex_p$cell  m2 $xc 2.0
     port ex_n$cell  m2 [expr {-$xc}] 2.0
     port mid_p$cell m2 $xc 10.0
