@@ -7,7 +7,7 @@ CONFIG  := signoff/krivane.toml
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam negres function idle loop enable pcomp imbalance
 
-.PHONY: all typical test check negres layout layout-plot
+.PHONY: all typical test check negres pcomp-long layout layout-plot
 
 all: typical
 
@@ -41,6 +41,10 @@ check: test layout
 # Cascode-emitter real part at fast_cold, strap 5 to 30 pH, damper in and out
 negres:
 	signoff sim $(CONFIG) negres --corner fast_cold
+
+# pcomp at slow_hot with 16 ns levels, against the 1.5 ns levels of CI
+pcomp-long:
+	signoff sim runs/pcomp_long.toml pcomp --corner slow_hot --at lvl=16n
 
 # -----------------------------------------------------------------------------
 # Layout
