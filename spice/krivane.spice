@@ -25,9 +25,12 @@
 * ----------------------------------------------------------------------------
 * Transformer values at 60 GHz
 * ----------------------------------------------------------------------------
+* X3 is scaled by 0.78 from its schematic calibration, because the drawn
+* output collectors carry about 13 fF more a side. The scale was chosen over
+* the four corners on the extracted core for the lowest worst droop.
 .param lp1_60 = 458.5p ls1_60 = 458.5p
 .param lp2_60 = 321.2p ls2_60 = 128.5p
-.param lp3_60 = 454.4p ls3_60 = 193.1p
+.param lp3_60 = 354.4p ls3_60 = 150.6p
 .param tune1  = {(60g/f1)**2}
 .param tune2  = {(60g/f2)**2}
 .param tune3  = {(60g/f3)**2}
