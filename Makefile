@@ -14,7 +14,7 @@ all: typical
 # -----------------------------------------------------------------------------
 # Typical corner, each built bench
 # -----------------------------------------------------------------------------
-typical:
+typical: layout
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -39,11 +39,11 @@ check: test layout
 # Runs outside CI, results recorded in doc/
 # -----------------------------------------------------------------------------
 # Cascode-emitter real part at fast_cold, strap 5 to 30 pH, damper in and out
-negres:
+negres: layout
 	signoff sim $(CONFIG) negres --corner fast_cold
 
 # pcomp at slow_hot with 16 ns levels, against the 1.5 ns levels of CI
-pcomp-long:
+pcomp-long: layout
 	signoff sim runs/pcomp_long.toml pcomp --corner slow_hot --at lvl=16n
 
 # -----------------------------------------------------------------------------
