@@ -3,10 +3,20 @@
 .include spice/krivane.spice
 
 * ----------------------------------------------------------------------------
+* Estimates that the runs outside CI sweep, at the top's values by default
+* ----------------------------------------------------------------------------
+.param supply_l      = 200p
+.param strap_l       = 5p
+.param return_l      = 10p
+.param return_r      = 0.3
+.param feed_l        = 50p
+.param winding_scale = 1
+
+* ----------------------------------------------------------------------------
 * Supply, references and enable
 * ----------------------------------------------------------------------------
 vsup  vsup  0      {vdd}
-lsup  vsup  vf     200p
+lsup  vsup  vf     {supply_l}
 rsup  vf    vs     0.5
 vcc   vs    vcc_pa 0
 vr1   vsup  r1s    0
@@ -24,6 +34,7 @@ rsn   in_n  0  50
 rlp   out_p 0  50
 rln   out_n 0  50
 xpa   in_p in_n out_p out_n vcc_pa 0 iref1 iref2 en krivane
++ lstrap={strap_l} lemit={return_l} remit={return_r} lfeed={feed_l} lscale={winding_scale}
 
 * ----------------------------------------------------------------------------
 * Current kicks, 0.25 fC each, 3.5 ns apart

@@ -3,15 +3,25 @@
 .include spice/krivane.spice
 
 * ----------------------------------------------------------------------------
+* Estimates that the runs outside CI sweep, at the top's values by default
+* ----------------------------------------------------------------------------
+.param supply_l      = 200p
+.param strap_l       = 5p
+.param return_l      = 10p
+.param return_r      = 0.3
+.param feed_l        = 50p
+.param winding_scale = 1
+
+* ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-* Each PA is fed through 200 pH and 0.5 ohm, the source impedance that the
-* vcc pin is specified against.
+* Each PA is fed through supply_l (200 pH) and 0.5 ohm, the source impedance
+* that the vcc pin is specified against.
 vsup  vsup  0      {vdd}
-lsa   vsup  vfa    200p
+lsa   vsup  vfa    {supply_l}
 rsa   vfa   vsa    0.5
 vcca  vsa   vcc_pa 0
-lsb   vsup  vfb    200p
+lsb   vsup  vfb    {supply_l}
 rsb   vfb   vsb    0.5
 vccb  vsb   vcc_bl 0
 ir1a  vsup  iref1a {iref_driver}
@@ -33,6 +43,7 @@ ra2  a2  pa2  50
 ra3  a3  pa3  50
 ra4  a4  pa4  50
 xpa  pa1 pa2 pa3 pa4 vcc_pa 0 iref1a iref2a en krivane
++ lstrap={strap_l} lemit={return_l} remit={return_r} lfeed={feed_l} lscale={winding_scale}
 
 * ----------------------------------------------------------------------------
 * Synchronously tuned baseline
@@ -46,6 +57,7 @@ rb2  b2  pb2  50
 rb3  b3  pb3  50
 rb4  b4  pb4  50
 xbl  pb1 pb2 pb3 pb4 vcc_bl 0 iref1b iref2b en krivane f1=60g f2=60g f3=60g
++ lstrap={strap_l} lemit={return_l} remit={return_r} lfeed={feed_l} lscale={winding_scale}
 
 * ----------------------------------------------------------------------------
 * One port driven at a time, 2 V EMF so the incident wave is 1

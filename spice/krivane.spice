@@ -7,11 +7,11 @@
 * with the device capacitance to f. The synchronously tuned baseline is this
 * subcircuit with f1 = f2 = f3 = 60g.
 *
-* The strap, emitter-return and feed estimates are instance parameters, so the
-* sweeps outside CI can move them without editing this file. The strap is 5 pH
-* a half because the bypass sits on both sides of each cascode device. At
-* 20 pH the output half's cascode emitters turn negative near 66 GHz at
-* fast_cold, and twice the estimate must still leave them positive.
+* The strap, emitter-return and feed estimates and lscale, a factor on every
+* winding inductance, are instance parameters for the sweeps outside CI. The
+* strap is 5 pH a half because the bypass sits on both sides of each cascode
+* device. At 20 pH the output half's cascode emitters turn negative near
+* 66 GHz at fast_cold, and twice the estimate must still leave them positive.
 
 * reference currents the IP is specified with, sourced into iref1 and iref2
 * from vcc at every corner
@@ -20,7 +20,7 @@
 
 .subckt krivane in_p in_n out_p out_n vcc gnd iref1 iref2 en
 + f1=80g f2=46g f3=70g
-+ lstrap=5p rstrap=0.1 lemit=10p remit=0.3 lfeed=50p rfeed=0.2 wdamp=50u
++ lstrap=5p rstrap=0.1 lemit=10p remit=0.3 lfeed=50p rfeed=0.2 wdamp=50u lscale=1
 
 * ----------------------------------------------------------------------------
 * Transformer values at 60 GHz
@@ -42,7 +42,7 @@
 * Input transformer
 * ----------------------------------------------------------------------------
 X1 in_p in_n gnd drv_in_p drv_in_n bias1 gnd xfmr
-+ lp={lp1_60*tune1} ls={ls1_60*tune1} rdcp={rdc1p} rdcs={rdc1s}
++ lp={lp1_60*tune1*lscale} ls={ls1_60*tune1*lscale} rdcp={rdc1p} rdcs={rdc1s}
 + cww=15f csubp=4f csubs=8f
 
 * ----------------------------------------------------------------------------
@@ -92,7 +92,7 @@ Re1n   e1n_r   gnd     {remit}
 * Interstage transformer
 * ----------------------------------------------------------------------------
 X2 drv_out_p drv_out_n tap2 out_in_p out_in_n bias2 gnd xfmr
-+ lp={lp2_60*tune2} ls={ls2_60*tune2} rdcp={rdc2p} rdcs={rdc2s}
++ lp={lp2_60*tune2*lscale} ls={ls2_60*tune2*lscale} rdcp={rdc2p} rdcs={rdc2s}
 + cww=15f csubp=4f csubs=8f
 
 * damped tap bypass and supply feed
@@ -149,7 +149,7 @@ Re2n   e2n_r   gnd     {remit}
 * Output transformer
 * ----------------------------------------------------------------------------
 X3 out_col_p out_col_n tap3 out_p out_n gnd gnd xfmr
-+ lp={lp3_60*tune3} ls={ls3_60*tune3} rdcp={rdc3p} rdcs={rdc3s}
++ lp={lp3_60*tune3*lscale} ls={ls3_60*tune3*lscale} rdcp={rdc3p} rdcs={rdc3s}
 + cww=20f csubp=4f csubs=10f
 
 * damped tap bypass and supply feed
