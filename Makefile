@@ -7,7 +7,7 @@ CONFIG  := signoff/krivane.toml
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam negres function idle loop enable pcomp imbalance
 
-.PHONY: all typical test check negres
+.PHONY: all typical test check negres outside crossings sweeps feed_limit
 
 all: typical
 
@@ -41,3 +41,54 @@ check: test
 # Cascode-emitter real part at fast_cold, strap 5 to 30 pH, damper in and out
 negres:
 	signoff sim $(CONFIG) negres --corner fast_cold
+
+# Crossings and sweeps, one ngspice thread a run. Use make -k -j3 outside so
+# that a failed run does not stop the others. Each target keeps its runs in
+# build/outside/TARGET and its printed figures in build/outside/TARGET.log.
+OUTSIDE   := runs/outside.toml
+RUNS      := build/outside
+CROSSINGS := slow_cold fast_hot_low skew_slow_hot skew_slow_cold skew_fast_cold skew_fast_hot
+SHORT     := sparam loop enable idle
+SWEEPS    := strap emitter supply feed winding
+
+outside: crossings sweeps feed_limit
+
+# -----------------------------------------------------------------------------
+# Crossings of the specification's ranges
+# -----------------------------------------------------------------------------
+crossings: $(CROSSINGS:%=crossing_%) crossing_pcomp
+
+crossing_%:    ARGS = $(SHORT) --corner $*
+
+# avalanche base current is largest fast and hot at the lowest supply
+crossing_pcomp: ARGS = pcomp --corner fast_hot_low
+
+# -----------------------------------------------------------------------------
+# Estimate sweeps
+# -----------------------------------------------------------------------------
+sweeps: $(SWEEPS:%=sweep_%)
+
+# each half's cascode-base strap, each half's emitter return, the source at
+# the vcc pin, each tap's feed inside the IP, every winding inductance
+sweep_strap:   ARGS = sparam idle --corner fast_cold --at strap_l=0,10p,20p,30p,40p,60p
+sweep_emitter: ARGS = sparam idle --corner fast_cold --at return_l=0,10p,20p --at return_r=0,1,2
+sweep_supply:  ARGS = sparam idle --corner fast_cold --at supply_l=0,200p,400p,700p,1n
+sweep_feed:    ARGS = sparam idle --corner fast_cold --at supply_l=0 --at feed_l=0,25p,100p,200p
+sweep_winding: ARGS = sparam --corner tt --at winding_scale=0.93,1,1.07
+
+# -----------------------------------------------------------------------------
+# One recipe for every run
+# -----------------------------------------------------------------------------
+SIMULATE = @mkdir -p $(RUNS); \
+	signoff sim -j 1 $(OUTSIDE) $(ARGS) --out $(RUNS)/$@ > $(RUNS)/$@.log 2>&1; \
+	status=$$?; cat $(RUNS)/$@.log; exit $$status
+
+crossing_%:
+	$(SIMULATE)
+
+crossing_pcomp $(SWEEPS:%=sweep_%):
+	$(SIMULATE)
+
+# largest supply inductance at which every stability row holds
+feed_limit: sweep_supply
+	$(PYTHON) -m meas.feedlimit $(RUNS)/sweep_supply/spec/values.csv
