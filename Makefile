@@ -49,7 +49,7 @@ OUTSIDE   := runs/outside.toml
 RUNS      := build/outside
 CROSSINGS := slow_cold fast_hot_low skew_slow_hot skew_slow_cold skew_fast_cold skew_fast_hot
 SHORT     := sparam loop enable idle
-SWEEPS    := strap emitter supply feed winding
+SWEEPS    := strap strap_edge emitter supply feed winding
 
 outside: crossings sweeps feed_limit
 
@@ -68,11 +68,15 @@ crossing_pcomp: ARGS = pcomp --corner fast_hot_low
 # -----------------------------------------------------------------------------
 sweeps: $(SWEEPS:%=sweep_%)
 
-# each half's cascode-base strap, each half's emitter return, the source at
-# the vcc pin, each tap's feed inside the IP, every winding inductance
-sweep_strap:   ARGS = sparam idle --corner fast_cold --at strap_l=0,10p,20p,30p,40p,60p
+# each half's cascode-base strap, then finer where its rows are first missed
+sweep_strap:      ARGS = sparam idle --corner fast_cold --at strap_l=0,10p,20p,30p,40p,60p
+sweep_strap_edge: ARGS = sparam idle --corner fast_cold --at strap_l=12.5p,15p,17.5p,35p
+
+# each half's emitter return, the source at the vcc pin (the bias loops are
+# run too, because the source and tap bypass ring near 2 GHz), each tap's feed
+# inside the IP, every winding inductance
 sweep_emitter: ARGS = sparam idle --corner fast_cold --at return_l=0,10p,20p --at return_r=0,1,2
-sweep_supply:  ARGS = sparam idle --corner fast_cold --at supply_l=0,200p,400p,700p,1n
+sweep_supply:  ARGS = sparam idle loop enable --corner fast_cold --at supply_l=0,200p,400p,700p,1n
 sweep_feed:    ARGS = sparam idle --corner fast_cold --at supply_l=0 --at feed_l=0,25p,100p,200p
 sweep_winding: ARGS = sparam --corner tt --at winding_scale=0.93,1,1.07
 
@@ -86,8 +90,13 @@ SIMULATE = @mkdir -p $(RUNS); \
 crossing_%:
 	$(SIMULATE)
 
-crossing_pcomp $(SWEEPS:%=sweep_%):
+$(SWEEPS:%=sweep_%):
 	$(SIMULATE)
+
+# signoff sim shortens a long list of figures, so every level's are printed
+crossing_pcomp:
+	$(SIMULATE)
+	@cat $(RUNS)/$@/spec/pcomp/fast_hot_low/post.log
 
 # largest supply inductance at which every stability row holds
 feed_limit: sweep_supply

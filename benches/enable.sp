@@ -3,10 +3,15 @@
 .include spice/krivane.spice
 
 * ----------------------------------------------------------------------------
+* Source inductance that the supply sweep outside CI moves
+* ----------------------------------------------------------------------------
+.param supply_l = 200p
+
+* ----------------------------------------------------------------------------
 * Supplies, references and enable
 * ----------------------------------------------------------------------------
 vsup   vsup   0       {vdd}
-lsup   vsup   vf      200p
+lsup   vsup   vf      {supply_l}
 rsup   vf     vs      0.5
 vcc    vs     vcc_pa  0
 ir1    vsup   iref1   {iref_driver}

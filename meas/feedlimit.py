@@ -9,11 +9,12 @@ import sys
 
 from meas.cli import MeasError, emit, run
 
-# stability rows and their bounds, as the configuration states them
+# stability rows and their bounds, as the configurations state them
 ROWS = {
-    "k_diff":    ("min", 1.0),
-    "k_common":  ("min", 1.0),
-    "ringdown":  ("max", 1.0),
+    "k_diff":           ("min", 1.0),
+    "k_common":         ("min", 1.0),
+    "ringdown":         ("max", 1.0),
+    "bias_loop_margin": ("min", 45.0),
 }
 PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 

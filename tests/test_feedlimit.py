@@ -13,6 +13,7 @@ def write(path, ringdown):
         lines.append(f"k_diff,fast_cold supply_l={where},300,,schematic\n")
         lines.append(f"k_common,fast_cold supply_l={where},9000,,schematic\n")
         lines.append(f"ringdown,fast_cold supply_l={where},{late},ns,schematic\n")
+        lines.append(f"bias_loop_margin,fast_cold supply_l={where},94,deg,schematic\n")
         lines.append(f"pdc_quiescent,fast_cold supply_l={where},63,mW,schematic\n")
     path.write_text("".join(lines))
 

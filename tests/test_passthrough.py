@@ -9,7 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SWEPT = ("sparam", "idle")
-FIXED = ("enable", "function", "imbalance", "loop", "negres", "pcomp")
+SUPPLY = ("sparam", "idle", "loop", "enable")
+FIXED = ("function", "imbalance", "negres", "pcomp")
 
 
 def joined(path):
@@ -46,7 +47,7 @@ def test_instance_defaults_match_the_top(bench):
             assert params[param] == defaults[name], (bench, name)
 
 
-@pytest.mark.parametrize("bench", SWEPT)
+@pytest.mark.parametrize("bench", SUPPLY)
 def test_supply_default_matches_the_other_benches(bench):
     text = joined(ROOT / "benches" / f"{bench}.sp")
     assert set(supply_inductance(text)) == {"{supply_l}"}
