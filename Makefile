@@ -83,15 +83,20 @@ sweep_winding: ARGS = sparam --corner tt --at winding_scale=0.93,1,1.07
 # -----------------------------------------------------------------------------
 # One recipe for every run
 # -----------------------------------------------------------------------------
+# signoff sim exits non-zero when a row is missed. The sweeps then print the
+# output reflection and the idle spectra of every point, which show where a
+# missed row comes from.
 SIMULATE = @mkdir -p $(RUNS); \
 	signoff sim -j 1 $(OUTSIDE) $(ARGS) --out $(RUNS)/$@ > $(RUNS)/$@.log 2>&1; \
-	status=$$?; cat $(RUNS)/$@.log; exit $$status
+	status=$$?; cat $(RUNS)/$@.log
 
 crossing_%:
-	$(SIMULATE)
+	$(SIMULATE); exit $$status
 
 $(SWEEPS:%=sweep_%):
-	$(SIMULATE)
+	$(SIMULATE); \
+	$(PYTHON) -m meas.detail $(RUNS)/$@/spec/*/* > $(RUNS)/$@.detail 2>&1 || status=1; \
+	cat $(RUNS)/$@.detail; exit $$status
 
 # signoff sim shortens a long list of figures, so every level's are printed
 crossing_pcomp:
