@@ -60,8 +60,9 @@ crossings: $(CROSSINGS:%=crossing_%) crossing_pcomp
 
 crossing_%:    ARGS = $(SHORT) --corner $*
 
-# avalanche base current is largest fast and hot at the lowest supply
-crossing_pcomp: ARGS = pcomp --corner fast_hot_low
+# Avalanche base current is largest fast and hot at the lowest supply, and
+# skew_fast_hot adds the weakest pull-down of the cascode-base followers.
+crossing_pcomp: ARGS = pcomp --corner fast_hot_low,skew_fast_hot
 
 # -----------------------------------------------------------------------------
 # Estimate sweeps
@@ -100,8 +101,12 @@ $(SWEEPS:%=sweep_%):
 
 # signoff sim shortens a long list of figures, so every level's are printed
 crossing_pcomp:
-	$(SIMULATE)
-	@cat $(RUNS)/$@/spec/pcomp/fast_hot_low/post.log
+	$(SIMULATE); \
+	for corner in fast_hot_low skew_fast_hot; do \
+		echo "pcomp $$corner, every figure:"; \
+		cat $(RUNS)/$@/spec/pcomp/$$corner/post.log || status=1; \
+	done; \
+	exit $$status
 
 # largest supply inductance at which every stability row holds
 feed_limit: sweep_supply
