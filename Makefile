@@ -51,7 +51,7 @@ CROSSINGS := slow_cold fast_hot_low skew_slow_hot skew_slow_cold skew_fast_cold 
 SHORT     := sparam loop enable idle
 SWEEPS    := strap strap_edge emitter supply feed winding
 
-outside: crossings sweeps feed_limit
+outside: crossings sweeps
 
 # -----------------------------------------------------------------------------
 # Crossings of the specification's ranges
@@ -91,13 +91,21 @@ SIMULATE = @mkdir -p $(RUNS); \
 	signoff sim -j 1 $(OUTSIDE) $(ARGS) --out $(RUNS)/$@ > $(RUNS)/$@.log 2>&1; \
 	status=$$?; cat $(RUNS)/$@.log
 
+DETAIL = $(PYTHON) -m meas.detail $(RUNS)/$@/spec/*/* > $(RUNS)/$@.detail 2>&1 || status=1; \
+	cat $(RUNS)/$@.detail
+
 crossing_%:
 	$(SIMULATE); exit $$status
 
-$(SWEEPS:%=sweep_%):
-	$(SIMULATE); \
-	$(PYTHON) -m meas.detail $(RUNS)/$@/spec/*/* > $(RUNS)/$@.detail 2>&1 || status=1; \
-	cat $(RUNS)/$@.detail; exit $$status
+$(filter-out sweep_supply,$(SWEEPS:%=sweep_%)):
+	$(SIMULATE); $(DETAIL); exit $$status
+
+# The supply sweep also gives the largest feed inductance, also when one of
+# its points misses a row.
+sweep_supply:
+	$(SIMULATE); $(DETAIL); \
+	$(PYTHON) -m meas.feedlimit $(RUNS)/$@/spec/values.csv || status=1; \
+	exit $$status
 
 # signoff sim shortens a long list of figures, so every level's are printed
 crossing_pcomp:
@@ -108,6 +116,6 @@ crossing_pcomp:
 	done; \
 	exit $$status
 
-# largest supply inductance at which every stability row holds
-feed_limit: sweep_supply
+# largest supply inductance of the last supply sweep, without running it again
+feed_limit:
 	$(PYTHON) -m meas.feedlimit $(RUNS)/sweep_supply/spec/values.csv

@@ -21,7 +21,7 @@ The runs are repeated by the make targets in the next table. `make -k -j3 outsid
 | `sweep_supply` | sparam, idle, loop, enable | fast_cold | inductance at the vcc pin, 0 to 1 nH |
 | `sweep_feed` | sparam, idle | fast_cold | each tap's feed inside the IP, 0 to 200 pH, ideal source at the pin |
 | `sweep_winding` | sparam | tt | every winding inductance, scaled by 0.93, 1 and 1.07 |
-| `feed_limit` | none, reads `sweep_supply` | | largest inductance at the vcc pin with every stability row held |
+| `feed_limit` | none, reads the last `sweep_supply` run, which prints it too | | largest inductance at the vcc pin with every stability row held |
 | `crossings`, `sweeps`, `outside` | the groups above | | |
 
 ## 2. Crossing Corners
