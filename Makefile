@@ -7,7 +7,8 @@ CONFIG  := signoff/krivane.toml
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam negres function idle loop enable pcomp imbalance
 
-.PHONY: all typical test check negres pcomp-long layout layout-plot
+.PHONY: all typical test check negres pcomp-long outside crossings sweeps feed_limit
+.PHONY: layout layout-plot
 
 all: typical
 
@@ -45,6 +46,86 @@ negres: layout
 # pcomp at slow_hot with 16 ns levels, against the 1.5 ns levels of CI
 pcomp-long: layout
 	signoff sim runs/pcomp_long.toml pcomp --corner slow_hot --at lvl=16n
+
+# Crossings and sweeps, one ngspice thread a run. Use make -k -j3 outside so
+# that a failed run does not stop the others. Each target keeps its runs in
+# build/outside/TARGET and its printed figures in build/outside/TARGET.log.
+OUTSIDE   := runs/outside.toml
+RUNS      := build/outside
+CROSSINGS := slow_cold fast_hot_low skew_slow_hot skew_slow_cold skew_fast_cold skew_fast_hot
+SHORT     := sparam loop enable idle
+SWEEPS    := strap strap_edge emitter supply feed winding
+
+outside: crossings sweeps
+
+$(CROSSINGS:%=crossing_%) crossing_pcomp $(SWEEPS:%=sweep_%): layout
+
+# -----------------------------------------------------------------------------
+# Crossings of the specification's ranges
+# -----------------------------------------------------------------------------
+crossings: $(CROSSINGS:%=crossing_%) crossing_pcomp
+
+crossing_%:    ARGS = $(SHORT) --corner $*
+
+# Avalanche base current is largest fast and hot at the lowest supply, and
+# skew_fast_hot adds the weakest pull-down of the cascode-base followers.
+crossing_pcomp: ARGS = pcomp --corner fast_hot_low,skew_fast_hot
+
+# -----------------------------------------------------------------------------
+# Estimate sweeps
+# -----------------------------------------------------------------------------
+sweeps: $(SWEEPS:%=sweep_%)
+
+# each half's cascode-base strap, then finer where its rows are first missed
+sweep_strap:      ARGS = sparam idle --corner fast_cold --at strap_l=0,10p,20p,30p,40p,60p
+sweep_strap_edge: ARGS = sparam idle --corner fast_cold --at strap_l=12.5p,15p,17.5p,35p
+
+# each half's emitter return, the source at the vcc pin (the bias loops are
+# run too, because the source and tap bypass ring near 2 GHz), each tap's feed
+# inside the IP, every winding inductance
+sweep_emitter: ARGS = sparam idle --corner fast_cold --at return_l=0,10p,20p --at return_r=0,1,2
+sweep_supply:  ARGS = sparam idle loop enable --corner fast_cold --at supply_l=0,200p,400p,700p,1n
+sweep_feed:    ARGS = sparam idle --corner fast_cold --at supply_l=0 --at feed_l=0,25p,100p,200p
+sweep_winding: ARGS = sparam --corner tt --at winding_scale=0.93,1,1.07
+
+# -----------------------------------------------------------------------------
+# One recipe for every run
+# -----------------------------------------------------------------------------
+# signoff sim exits non-zero when a row is missed. The sweeps then print the
+# output reflection and the idle spectra of every point, which show where a
+# missed row comes from.
+SIMULATE = @mkdir -p $(RUNS); \
+	signoff sim -j 1 $(OUTSIDE) $(ARGS) --out $(RUNS)/$@ > $(RUNS)/$@.log 2>&1; \
+	status=$$?; cat $(RUNS)/$@.log
+
+DETAIL = $(PYTHON) -m meas.detail $(RUNS)/$@/spec/*/* > $(RUNS)/$@.detail 2>&1 || status=1; \
+	cat $(RUNS)/$@.detail
+
+crossing_%:
+	$(SIMULATE); exit $$status
+
+$(filter-out sweep_supply,$(SWEEPS:%=sweep_%)):
+	$(SIMULATE); $(DETAIL); exit $$status
+
+# The supply sweep also gives the largest feed inductance, also when one of
+# its points misses a row.
+sweep_supply:
+	$(SIMULATE); $(DETAIL); \
+	$(PYTHON) -m meas.feedlimit $(RUNS)/$@/spec/values.csv || status=1; \
+	exit $$status
+
+# signoff sim shortens a long list of figures, so every level's are printed
+crossing_pcomp:
+	$(SIMULATE); \
+	for corner in fast_hot_low skew_fast_hot; do \
+		echo "pcomp $$corner, every figure:"; \
+		cat $(RUNS)/$@/spec/pcomp/$$corner/post.log || status=1; \
+	done; \
+	exit $$status
+
+# largest supply inductance of the last supply sweep, without running it again
+feed_limit:
+	$(PYTHON) -m meas.feedlimit $(RUNS)/sweep_supply/spec/values.csv
 
 # -----------------------------------------------------------------------------
 # Layout
