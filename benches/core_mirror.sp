@@ -4,10 +4,11 @@
 * ----------------------------------------------------------------------------
 * Supply, reference and enable
 * ----------------------------------------------------------------------------
-.param iref = 600u
+.param iref = 650u
 
 vsup   vcc     0       {vdd}
-iref   vcc     ref     {iref}
+vref   vcc     rs      0
+iref   rs      ref     {iref}
 vhb    ref     hb      0
 ven    enl     0       pulse(0 {vlogic} 2n 100p 100p 1u 2u)
 ren    enl     en      500
@@ -37,12 +38,13 @@ xcore  out_p out_n in_p in_n bias cb_p cb_n emit_p emit_n ref hb vcc 0 en output
 * cascode collector current, averaged late enough that the self-heating has
 * settled, and the drift between the last two windows shows that it has.
 .control
-save voutp#branch voutn#branch
+save voutp#branch voutn#branch vref#branch
 tran 50p 60n 0 0.5n
 let icol = i(voutp) + i(voutn)
 meas tran icol_early avg icol from=40n to=50n
 meas tran icol_late  avg icol from=50n to=60n
-let mirror_ratio = icol_late / 600u
+meas tran iref_late  avg i(vref) from=50n to=60n
+let mirror_ratio = icol_late / iref_late
 let rf_current_ma = icol_late * 1e3
 let drift_pct = 100 * (icol_late - icol_early) / icol_late
 print mirror_ratio rf_current_ma drift_pct

@@ -16,7 +16,7 @@
 * reference currents the IP is specified with, sourced into iref1 and iref2
 * from vcc at every corner
 .param iref_driver = 1m
-.param iref_output = 600u
+.param iref_output = 650u
 
 .subckt krivane in_p in_n out_p out_n vcc gnd iref1 iref2 en
 + f1=80g f2=46g f3=70g
@@ -26,11 +26,12 @@
 * Transformer values at 60 GHz
 * ----------------------------------------------------------------------------
 * X3 is scaled by 0.78 from its schematic calibration, because the drawn
-* output collectors carry about 13 fF more a side. The scale was chosen over
-* the four corners on the extracted core for the lowest worst droop.
+* output collectors carry about 13 fF more a side, and its secondary by 0.9
+* more, which raises the collector load for P1dB and PAE at slow_hot. Both
+* were chosen on the extracted core (doc/notes.md, drawn core).
 .param lp1_60 = 458.5p ls1_60 = 458.5p
 .param lp2_60 = 321.2p ls2_60 = 128.5p
-.param lp3_60 = 354.4p ls3_60 = 150.6p
+.param lp3_60 = 354.4p ls3_60 = 135.6p
 .param tune1  = {(60g/f1)**2}
 .param tune2  = {(60g/f2)**2}
 .param tune3  = {(60g/f3)**2}
