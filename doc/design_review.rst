@@ -152,3 +152,31 @@ The third review read the revised plan against the specification.
      - medium
      - Strap estimate lowered to 5 pH a half by placing bypass on both sides of each device; the damper stays for the strap resonance (Q 1.4 with it, 12 without)
      - negres bench (row emitter_real_part at every corner, with and without the damper)
+
+4. Drawn output core
+====================
+
+The runs of the PA on the extracted output_core found the cases below. The
+figures are from ``signoff sim`` runs on the extracted core and the schematic
+driver, described in doc/notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Wiring capacitance of the drawn core (16.5 fF on each output collector, 15.4 fF on each output base, against 3 fF estimates) moved the gain peak to 53 GHz, with a droop of 3.90 dB at tt
+     - high
+     - Signal busses on Metal4, the lowest-capacitance layer in the extraction; X3 scaled by 0.78, chosen over the four corners on the extracted core
+     - sparam bench at every corner on the extracted core (gain_flatness, band_54_66)
+   * - PAE at slow_hot fell to 7.63 % on the extracted core
+     - high
+     - Output reference raised to 650 uA and the X3 secondary lowered by 0.9, after two attempts by tuning alone (best 7.98 %)
+     - pcomp bench at slow_hot (pae_p1db)
+   * - The busses of the first drawing were drawn for connectivity (1 um of Metal4 for up to 4 mA a cell)
+     - medium
+     - Every segment that carries the cells' DC held to 1 mA per um of width on the thin metals, with full-width via arrays
+     - not covered by a check: the kit's electromigration rules are not read here (signoff/pending)

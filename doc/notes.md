@@ -102,7 +102,7 @@ The pcomp bench misses both power rows at slow_hot on the schematic: P1dB is 5.1
 | 600 uA | 7.75 dBm | 8.58 % | 11.21 dBm | 23.6 mA | both rows met |
 | 800 uA | | | | | no run: the first time point of the transient failed to converge in the driver's reference transistor |
 
-The output reference is now 600 uA at every corner. The PAE margin is 0.58 points, and the 1.5 ns levels are partly isothermal, which the review put at about 0.4 points of optimism, so the 16 ns record outside CI must confirm it.
+The output reference was then 600 uA at every corner, with a PAE margin of 0.58 points on the schematic. The drawn core took it to 650 uA (note 15).
 
 The output cascode stands at about 1.9 V of VCE at idle, above BVCEO (1.4 V), which its low-impedance base allows. At the +3 dBm top level its peak VCB reaches 3.88 V at tt and about 4.6 V at fast_cold, beyond BVCBO (3.8 V), so the absolute maximum input power must be stated below that level.
 
@@ -126,3 +126,44 @@ The slow_hot runs spend most of their time in the first operating point, and fun
 ## 13. Lines from the time step in the function bench
 
 The whole signoff run showed the largest spur at slow_hot at -69.9 dBc, a comb of lines at multiples of 15 GHz (a quarter of the carrier) from -70 to -85 dBc in the differential output. The same bench at slow_hot with the maximum step halved from 0.5 ps to 0.25 ps (scratch copy, `signoff sim ... function --corner slow_hot`) gives -93.0 dBc with no comb, and 14.44 dB of gain against 14.29 dB. The comb is therefore the solver's step pattern, and the 0.5 ps step reads the gain about 0.15 dB low at slow_hot. At tt the whole run showed sidebands at 60 GHz plus and minus 5.55 GHz at -82 dBc. The same 0.25 ps run at tt reads -93.0 dBc with no sidebands and 20.49 dB of gain against 20.42 dB, so those lines are the step's too. The bench keeps 0.5 ps to hold its CPU time, because both of its rows keep more than 4 dB and 29 dB of margin.
+
+## 14. Drawn output core and the band
+
+output_core is drawn by layout/output_core.tcl from the kit's PCells (npn13G2 with Nx = 4 and Nx = 1, rppd, rhigh, cmim, the HV NMOS and ptap1), written by layout/devices.py and read into Magic after `gds readonly true`. The npn13G2 devices come from the KLayout PCell rather than the fixed cell of the kit's GDS, because that cell has one emitter only. An Nx = 4 device from the PCell extracts and matches in LVS as one device with nx = 4, so no schematic device changed. The halves are mirror images about the differential axis, the six ballasts are one cell placed with one orientation, and the reference device and its replica ballast sit on the axis. The bias devices stand in one row under a channel of Metal3 tracks, which is not symmetric, so cb_n carries 35.9 fF against 30.1 fF on cb_p. The area is 27,728 um2, and signoff run on signoff/output_core.toml is clean in DRC and LVS.
+
+The first drawing carried the signal busses on Metal1, which put 23 fF on out_p and 21 fF on in_p against the 3 fF wire-load estimates of the schematic, and the droop reached 6.8 dB at tt. On narrow Metal4 they fell to 13.1 and 13.6 fF, and the PA on the extracted core gave a droop of 2.49 dB and a wide droop of 3.46 dB at tt, with the peak at 55 GHz (`signoff sim ... sparam --corner tt`), which misses the 54 to 66 GHz stretch row. The busses were then sized for current: every segment that carries the cells' DC is held to 1 mA of DC per um of width on Metal1 to Metal5 at 4 mA a cell, and every via between such segments is a cut array across the full width. The output busses are 4.4 um of Metal4 and the emitter busses 6.3 um of Metal1. Metal4 extracted lower than Metal5 (19.2 fF), TopMetal1 (22.0 fF) or Metal4 stacked on Metal5 (22.0 fF), because the extra via pads and the thicker fringe cost more than the lower area capacitance saves. With 16.5 fF on out_p and 15.4 fF on in_p, the droop at tt rose to 3.90 dB with the peak at 53 GHz, so the transformers were retuned. The 1 mA per um sizing is the project's own, and the kit's electromigration rules and per-cut via ratings are not checked (signoff/pending).
+
+The node resonances of the extracted core were first brought back to those of the schematic (a scratch impedance probe at the driver bases, output bases and output collectors at tt). That asked for X2 scaled by 0.898 and X3 by 0.688, and gave a worst droop of 2.44 dB at fast_cold (peak 68 GHz), because the added capacitance also changes the loaded Q. A search over the four corners in scratch copies (`signoff sim` of sparam at each corner, extracted core) then chose X2 unchanged and X3 scaled by 0.78, with a worst droop of 1.26 dB.
+
+## 15. Output power on the extracted core
+
+With X3 scaled by 0.78 and the 600 uA output reference, pcomp at slow_hot on the extracted core gave 7.18 dBm and 7.63 %, so the PAE row was missed (`signoff sim ... pcomp --corner slow_hot`). The schematic, once its wire-load estimates were removed, gave 7.55 dBm and 8.16 %, against 8.58 % with them, so PAE at slow_hot moves by tenths of a point with a few femtofarads at the output collectors. The extracted collectors swing 2.36 V peak differential at P1dB with 8.4 mA of fundamental a side, against 2.52 V and 9.9 mA on the schematic. Three attempts followed, each run as pcomp at slow_hot in scratch copies on the extracted core.
+
+| Attempt | Range | Best P1dB | Best PAE at P1dB | Psat | Result |
+|---|---|---|---|---|---|
+| 1. X3 scale, 600 uA | 0.69 to 0.90 | 7.21 dBm (0.82) | 7.73 % (0.82) | 10.78 dBm | PAE missed |
+| 2. X3 secondary alone at X3 scale 0.80, 600 uA | 0.7 to 1.3 | 7.32 dBm (0.8) | 7.98 % (0.8) | 10.51 dBm | PAE missed |
+| 3. output reference 650 uA, X3 0.78, secondary 0.9 | 650 and 700 uA | 8.12 dBm | 8.68 % | 10.88 dBm | both rows met |
+
+At 700 uA the first time point of the transient did not converge (in the driver's reference transistor), as at 800 uA on the schematic. The X3 values (354.4 pH and 135.6 pH at 60 GHz) and the 650 uA reference were taken. The same values give a worst droop of 1.51 dB (fast_cold), a lowest Sdd21 of 14.30 dB (slow_hot) and at least 8.62 GHz of bandwidth gained over the four corners (scratch `signoff sim` runs of sparam).
+
+## 16. Bias spread over mismatch
+
+The imbalance bench prints the output stage's idle current through its tap feed for each of its 20 mismatch samples at tt, and a stretch row of the project prints its spread. The kit's mismatch model draws the area of every npn13G2 instance with a 10 % sigma whatever its Nx, so the one Nx = 1 reference device sets most of the spread, and a larger reference device would not narrow it. On the schematic with the 600 uA reference the samples ran from 12.4 to 17.9 mA (sigma over mean 10.8 %). On the extracted core with the 650 uA reference they run from 14.7 to 18.6 mA (sigma over mean 7.2 %, `signoff sim ... imbalance --corner tt`). The two sets of draws differ because the extracted netlist names its devices anew. The amplitude and phase imbalance of the outputs stay below 0.01 dB and 0.6 degrees.
+
+## 17. Electrothermal loop gain
+
+pcomp prints the loop gain (dVBE/dT) Rth VCE IC / (NF VT) / (1 + gm R) of the worst output unit cell at every level, from its averages over the level's window, with Rth of 3.26 K/mW for Nx = 4, dVBE/dT at constant current from the model's saturation-current law and the 5 ohm ballast. A row of the project holds it to 0.4 at slow_hot at the top level. It reads 0.098 there on the extracted core (`signoff sim ... pcomp --corner slow_hot`), because the lower device runs at only about 0.6 V of VCE.
+
+## 18. Settled levels against the stepped levels
+
+A level of 1.5 ns is shorter than the thermal time constant of the devices, so `make pcomp-long` repeats pcomp at slow_hot with levels of 16 ns. The results are given in the next table (`signoff sim` at slow_hot, runs/pcomp_long.toml against signoff/krivane.toml).
+
+| Netlist | Level | P1dB | PAE at P1dB | Psat |
+|---|---|---|---|---|
+| schematic, 600 uA | 1.5 ns | 7.75 dBm | 8.58 % | 11.21 dBm |
+| schematic, 600 uA | 16 ns | 7.81 dBm | 8.66 % | 11.21 dBm |
+| extracted core, 650 uA | 1.5 ns | 8.12 dBm | 8.68 % | 10.88 dBm |
+| extracted core, 650 uA | 16 ns | 8.18 dBm | 8.76 % | 10.90 dBm |
+
+The settled levels read about 0.06 dB and 0.08 points higher, so the stepped figure of CI is the lower one and no further margin is taken off it. The mirror holds each cell's current as the devices heat, and the hotter devices swing no less.
