@@ -166,4 +166,4 @@ A level of 1.5 ns is shorter than the thermal time constant of the devices, so `
 | extracted core, 650 uA | 1.5 ns | 8.12 dBm | 8.68 % | 10.88 dBm |
 | extracted core, 650 uA | 16 ns | 8.18 dBm | 8.76 % | 10.90 dBm |
 
-The settled levels read about 0.06 dB and 0.08 points higher, so the stepped figure of CI is the lower one and no further margin is taken off it. The mirror holds each cell's current as the devices heat, and the hotter devices swing no less.
+The settled levels read about 0.06 dB and 0.08 points higher, so the stepped figure of CI is the lower one and no further margin is taken off it.
