@@ -1,12 +1,12 @@
 # Krivane Runs Outside CI
 
-Krivane is judged in CI at the four corners of the specification (tt, slow_hot, slow_cold and fast_cold). The runs recorded here take the same PA to crossings of the specification's ranges that no locked corner covers, and sweep the lumped estimates that extraction cannot give (Krivane 60 GHz Power Amplifier: Architecture, sections 3.2 and 6, called Architecture below). Every figure is from the schematic, because neither stage is drawn yet, and every figure comes from `signoff sim` through the make target named beside it. Each run uses the kit's corner libraries and seed 1, so a rerun reproduces it exactly.
+Krivane is judged in CI at the four corners of the specification (tt, slow_hot, slow_cold and fast_cold). The runs recorded here take the same PA to crossings of the specification's ranges that no locked corner covers, and sweep the lumped estimates that extraction cannot give (Krivane 60 GHz Power Amplifier: Architecture, sections 3.2 and 6, called Architecture below). Every figure is from the PA with the extracted output_core (capacitance-only extraction by Magic) and the schematic driver, and every figure comes from `signoff sim` through the make target named beside it. The outside targets build the layout first (`make layout`). Each run uses the kit's corner libraries and seed 1, so a rerun reproduces it exactly.
 
-The configuration runs/outside.toml includes the project's sign-off configuration, so the benches, their post steps and the rows that judge them are those of CI. It adds the crossing corners and stays outside signoff/, where CI would run it. The sweeps move instance parameters of the krivane subcircuit through parameters of the sparam, idle, loop and enable benches. Their defaults are the netlist's values (5 pH strap, 10 pH and 0.3 ohm emitter return, 50 pH feed, winding scale 1, 200 pH at the vcc pin), so the CI netlist is unchanged, and a unit test holds the defaults to the top's.
+The configuration runs/outside.toml includes the project's sign-off configuration, so the benches, their post steps, the extracted output_core and the rows that judge them are those of CI. It adds the crossing corners and stays outside signoff/, where CI would run it. The sweeps move instance parameters of the krivane subcircuit through parameters of the sparam, idle, loop and enable benches. Their defaults are the netlist's values (5 pH strap, 10 pH and 0.3 ohm emitter return, 50 pH feed, winding scale 1, 200 pH at the vcc pin), so the CI netlist is unchanged, and a unit test holds the defaults to the top's. The X3 values at 60 GHz are 354.4 pH and 135.6 pH and the output reference is 650 uA in every run.
 
 ## 1. Commands
 
-The runs are repeated by the make targets in the next table. `make -k -j3 outside` runs all of them with one ngspice thread each and at most three at once. Each target keeps its runs in build/outside/TARGET and prints its figures, the rows judged at each run, and for the sweeps the output reflection and the idle spectra of every point (meas.detail). A target exits non-zero when a locked row is missed at one of its runs, so the two strap targets, whose upper points are meant to find the failure, exit non-zero.
+The runs are repeated by the make targets in the next table. `make -k -j3 outside` runs all of them with one ngspice thread each and at most three at once. Each target keeps its runs in build/outside/TARGET and prints its figures, the rows judged at each run, and for the sweeps the output reflection and the idle spectra of every point (meas.detail). A target exits non-zero when a locked row or a row of the project is missed at one of its runs. The two strap targets, whose upper points are meant to find the failure, therefore exit non-zero, and so does `crossing_skew_fast_hot` (section 2.2). A missed stretch row does not change the exit status.
 
 | Target | Benches | Corner | What is moved |
 |---|---|---|---|
@@ -39,175 +39,181 @@ The crossing corners are given in the next table. The MOS corner follows the pro
 | skew_fast_cold | ff | bcs | wcs | wcs | 2.625 | -40 | 1.32 |
 | skew_fast_hot | ff | bcs | wcs | wcs | 2.375 | 125 | 1.08 |
 
-In the kit, the HBT's wcs corner raises the junction capacitances by 13 to 17 %, the transit time by 11 % and the emitter and base resistances by 12 to 27 %, and bcs moves them the other way. The rppd sheet resistance is 234, 260 and 286 ohm/sq at bcs, typical and wcs, and the MIM capacitance moves by 10 % either way. The rppd resistors set the gain (the driver's 10 ohm degeneration, 200 ohm across its bases and 460 ohm across its collectors), the output ballast and the bypass dampers, and the MIM capacitors form every bypass.
+In the kit, the HBT's wcs corner raises the junction capacitances by 13 to 17 %, the transit time by 11 % and the emitter and base resistances by 12 to 27 %, and bcs moves them the other way. The rppd sheet resistance is 234, 260 and 286 ohm/sq at bcs, typical and wcs, and the MIM capacitance moves by 10 % either way. The rppd resistors set the gain (the driver's 10 ohm degeneration, 200 ohm across its bases and 460 ohm across its collectors), the output ballast, the output reference's collector resistor and the bypass dampers, and the MIM capacitors form every bypass. The extracted output_core carries the wiring capacitance of its drawn nets at every corner.
 
 The skew corners pair each HBT corner with the opposite passive corner. A slow HBT with low rppd resistance is worst for the gain rows, because its gm and fT are lowest and the heavier loading of the X1 secondary and the X2 primary takes more of its gain than the lower degeneration gives back. Gain is lowest hot and at the lowest supply (as at slow_hot), so skew_slow_hot is its worst case. A fast HBT with high rppd resistance is worst for the stability and bias-loop rows, because its gain and loop crossover are highest. Gain is highest cold and at the highest supply (as at fast_cold), so skew_fast_cold is its worst case. The short benches are cheap, so each skew is also run at the other temperature end with its supply (skew_slow_cold and skew_fast_hot).
 
 ### 2.2 Results
 
-The figures of the four short benches at each crossing are given in the next table (schematic, `make crossings`). The limits are those of the locked rows and the project's rows. pdc_quiescent is judged at tt only, and its value is printed for reference.
+The figures of the four short benches at each crossing are given in the next table (extracted output_core with the schematic driver, `make crossings`). The limits are those of the locked rows and the project's rows. pdc_quiescent is judged at tt only, and its value is printed for reference, as are the idle supply current and the output mirror's loop gain.
 
 | Figure | Limit | slow_cold | fast_hot_low | skew_slow_hot | skew_slow_cold | skew_fast_cold | skew_fast_hot |
 |---|---|---|---|---|---|---|---|
-| Sdd21 at 60 GHz, s21_60g_db (dB) | at least 10 | 20.13 | 19.62 | 13.86 | 19.94 | 25.08 | 20.26 |
-| Droop 56 to 64 GHz, band_droop_db (dB) | at most 3 | 0.96 | 0.35 | 1.58 | 1.03 | 0.88 | 0.41 |
-| Lowest differential K, k_diff_min | above 1 | 275 | 500 | 527 | 338 | 324 | 445 |
-| Lowest common-mode K, k_common_min | above 1 | 32845 | 25602 | 84346 | 30853 | 9318 | 25131 |
-| Lower loop margin, pm_deg (deg) | at least 45 | 93.4 | 106.6 | 118.0 | 103.9 | 85.2 | 95.8 |
+| Sdd21 at 60 GHz, s21_60g_db (dB) | at least 10 | 19.62 | 19.08 | 13.60 | 19.46 | 24.32 | 20.00 |
+| Droop 56 to 64 GHz, band_droop_db (dB) | at most 3 | 0.85 | 1.04 | 1.38 | 0.92 | 1.62 | 1.14 |
+| Lowest differential K, k_diff_min | above 1 | 257 | 437 | 473 | 311 | 292 | 395 |
+| Lowest common-mode K, k_common_min | above 1 | 54737 | 45652 | 135060 | 51450 | 17792 | 44556 |
+| Lower loop margin, pm_deg (deg) | at least 45 | 87.3 | 106.6 | 118.0 | 96.0 | 81.8 | 95.7 |
+| Output mirror loop gain, t0_2_db (dB) | | 67.3 | 54.9 | 52.6 | 66.5 | 74.0 | 5.6 |
 | Bias overshoot, overshoot_pct (%) | at most 10 | 3.16 | 1.82 | 1.93 | 3.62 | 2.54 | 1.01 |
-| Turn-on time, t_on_ns (ns) | at most 200 | 8.58 | 5.51 | 5.37 | 6.91 | 8.71 | 7.44 |
-| Ring-down after a kick, ringdown_ns (ns) | at most 1 | 0.151 | 0.284 | 0.287 | 0.227 | 0.132 | 0.212 |
-| Idle supply drift, icc_drift_pct (%) | at most 0.1 | 1.0e-6 | 6.0e-6 | 5.5e-6 | 8.6e-6 | 3.5e-7 | 0.0150 |
-| Quiescent power, pdc_mw (mW) | at most 80 at tt | 56.8 | 59.6 | 59.3 | 63.5 | 64.3 | 60.5 |
-| Droop 54 to 66 GHz, wide_droop_db (dB) | stretch, at most 3 | 1.59 | 0.65 | 2.30 | 1.67 | 1.34 | 0.69 |
-| Highest Sdd11 57 to 63 GHz, sdd11_max_db (dB) | stretch, at most -8 | -5.55 | -5.57 | -6.33 | -5.59 | -4.66 | -5.29 |
-| Bandwidth gained, bw_gain_ghz (GHz) | stretch | 11.44 | 13.12 | 12.59 | 10.56 | 10.43 | 13.46 |
+| Turn-on time, t_on_ns (ns) | at most 200 | 8.20 | 5.28 | 5.08 | 6.57 | 8.35 | 10.25 |
+| Ring-down after a kick, ringdown_ns (ns) | at most 1 | 0.182 | 0.302 | 0.311 | 0.239 | 0.160 | 0.217 |
+| Idle supply drift, icc_drift_pct (%) | at most 0.1 | 8.9e-7 | 7.8e-5 | 5.1e-5 | 1.0e-7 | 1.3e-8 | 0.311 |
+| Idle supply current, icc_ma (mA) | | 23.76 | 24.98 | 24.79 | 23.99 | 24.41 | 28.46 |
+| Quiescent power, pdc_mw (mW) | at most 80 at tt | 60.0 | 62.9 | 62.5 | 67.0 | 68.1 | 71.1 |
+| Droop 54 to 66 GHz, wide_droop_db (dB) | stretch, at most 3 | 1.66 | 1.58 | 2.30 | 1.74 | 2.27 | 1.68 |
+| Highest Sdd11 57 to 63 GHz, sdd11_max_db (dB) | stretch, at most -8 | -5.55 | -5.56 | -6.32 | -5.58 | -4.66 | -5.29 |
+| Bandwidth gained, bw_gain_ghz (GHz) | stretch | 10.40 | 10.40 | 10.73 | 9.68 | 8.48 | 10.39 |
 
-Every locked row and every row of the project is met at every crossing. The input-match goal is missed at every crossing, as it is at the four corners of CI.
+Every locked row is met at every crossing. The project's idle_settled row is missed at skew_fast_hot, where the idle supply current moves by 0.311 % between the halves of the quiescent window against the 0.1 % limit, so it is missed by 0.21 points (`make crossing_skew_fast_hot`). Every other row of the project is met at every crossing. The input-match goal is missed at every crossing, by 1.68 dB at skew_slow_hot and by up to 3.34 dB at skew_fast_cold.
 
-The lowest Sdd21 of all runs is 13.86 dB at skew_slow_hot, against 14.49 dB at slow_hot in CI. It keeps 3.86 dB over the row and 0.86 dB over the 13 dB that the gain budget holds at slow_hot (Architecture, section 4). Its droop of 1.58 dB and wide droop of 2.30 dB are also the largest of the crossings, and its peak lies lowest (55 GHz), because the slow HBT's larger junction capacitance pulls the node resonances down.
+The miss at skew_fast_hot comes from the output mirror. Its loop gain at low frequency is 5.6 dB there, against 52.6 to 74.0 dB at the other crossings, and its crossover falls to 36 MHz. The output reference device has saturated. Its 1.9 kohm collector resistor is an rppd resistor, and at wcs with the 650 uA reference it drops nearly all of the headroom that the two VBE of the mirror leave at 125 C. The mirror then no longer regulates the RF cells, the idle supply current rises to 28.46 mA against 24.98 mA at fast_hot_low (which differs only in the passive corners), and the current is still drifting with the devices' self-heating at the end of the window. The turn-on time is also the longest of the crossings (10.25 ns). The reported loop margin of 95.7 degrees there is the driver's, because the output loop's margin at 36 MHz means nothing with so little gain. The reference's collector resistor or the reference current must change before the output bias holds over this crossing.
 
-The lowest loop margin is 85.2 degrees at skew_fast_cold, against 93.4 degrees at slow_cold in CI. The driver's loop crosses unity at 14.2 GHz there, the highest of any run, because the fast HBT raises its gain (73.6 dB at low frequency against 71.9 dB at fast_cold). The highest Sdd11 is also found there (-4.66 dB). The supply drift at skew_fast_hot (0.015 %) is the largest of the crossings and stays well inside the 0.1 % row.
+The lowest Sdd21 of all runs is 13.60 dB at skew_slow_hot, against 14.30 dB at slow_hot on the extracted output_core (Krivane design notes, note 15). It keeps 3.60 dB over the row and 0.60 dB over the 13 dB that the gain budget holds at slow_hot (Architecture, section 4). Its wide droop of 2.30 dB is the largest of the crossings and its peak lies lowest (58 GHz), because the slow HBT's larger junction capacitance pulls the node resonances down. The largest droop from 56 to 64 GHz is found at skew_fast_cold instead (1.62 dB), where the fast HBT's smaller junction capacitance pushes the peak up to 64 GHz.
+
+The lowest loop margin is 81.8 degrees at skew_fast_cold, in the output mirror's loop, against 87.3 degrees at slow_cold. The driver's loop there keeps 85.2 degrees and crosses unity at 14.2 GHz, the highest of any run, because the fast HBT raises its gain (73.6 dB at low frequency). The highest Sdd11 (-4.66 dB) and the least bandwidth gained (8.48 GHz) are also found at skew_fast_cold.
 
 ## 3. Compression Fast and Hot at the Lowest Supply
 
-At fast_hot_low the cascode devices have the highest current gain and the most heat, so their avalanche base current is largest there. skew_fast_hot has the same HBT, temperature and supply with rhigh at wcs, which gives the weakest pull-down of the cascode-base followers, so pcomp was run there too. The summary figures are given in the next table (schematic, `make crossing_pcomp`). The P1dB and PAE rows are stated at slow_hot only, and are judged here for reference.
+At fast_hot_low the cascode devices have the highest current gain and the most heat, so their avalanche base current is largest there. skew_fast_hot has the same HBT, temperature and supply with rhigh at wcs, which gives the weakest pull-down of the cascode-base followers, so pcomp is run there too. The summary figures are given in the next table (extracted output_core with the schematic driver, `make crossing_pcomp`). The P1dB, PAE and electrothermal rows are stated at slow_hot only, and are judged here for reference.
 
 | Figure | fast_hot_low | skew_fast_hot | Limit |
 |---|---|---|---|
-| P1dB, p1db_dbm (dBm) | 10.09 | 10.61 | at least 6 at slow_hot |
-| PAE at P1dB, pae_p1db_pct (%) | 13.66 | 15.10 | at least 8 at slow_hot |
-| Psat, psat_dbm (dBm) | 13.36 | 13.47 | stretch, at least 10 |
-| Gain at the first level, gain_lin_db (dB) | 19.60 | 20.25 | |
-| Available input power at P1dB, pin_p1db_dbm (dBm) | -8.51 | -8.63 | |
-| DC power at P1dB, pdc_p1db_mw (mW) | 73.8 | 75.4 | |
-| Idle supply current, icc_idle_ma (mA) | 23.63 | 24.00 | |
-| Largest spur beside the carrier, spur_dbc (dBc) | -91.9 | -81.4 | |
-| BVCEO margin, bvceo_margin_v (V) | -3.28 | -3.34 | |
-| BVCBO margin, bvcbo_margin_v (V) | -0.28 | -0.34 | |
+| P1dB, p1db_dbm (dBm) | 9.95 | 10.95 | at least 6 at slow_hot |
+| PAE at P1dB, pae_p1db_pct (%) | 13.06 | 15.00 | at least 8 at slow_hot |
+| Psat, psat_dbm (dBm) | 12.82 | 12.96 | stretch, at least 10 |
+| Gain at the first level, gain_lin_db (dB) | 19.08 | 20.01 | |
+| Available input power at P1dB, pin_p1db_dbm (dBm) | -8.13 | -8.06 | |
+| DC power at P1dB, pdc_p1db_mw (mW) | 74.4 | 82.0 | |
+| Idle supply current, icc_idle_ma (mA) | 24.98 | 28.19 | |
+| Idle supply drift, idle_drift_pct (%) | 0.0008 | 0.26 | |
+| Largest spur beside the carrier, spur_dbc (dBc) | -84.3 | -86.7 | |
+| Electrothermal loop gain at the top level, etherm_gain_top | 0.133 | 0.124 | at most 0.4 at slow_hot |
+| BVCEO margin, bvceo_margin_v (V) | -2.74 | -2.83 | |
+| BVCBO margin, bvcbo_margin_v (V) | -0.008 | -0.086 | |
 
-The stress figures of each level at fast_hot_low are given in the next table (same run). VCE and VCB are peak values over the level. A cascode base current is the time-averaged sum over a half's cascode devices, positive into the base. The two halves agree within 0.4 uA at every level, so only the p half is given.
+The stress figures of each level at fast_hot_low are given in the next table (same run). VCE and VCB are peak values over the level. A cascode base current is the time-averaged sum over a half's cascode devices, positive into the base. The two halves agree within 2.3 uA at every level, with the largest difference where the output current crosses zero (-3 dBm), so only the p half is given.
 
 | Level | Input (dBm) | Output (dBm) | Gain (dB) | DC power (mW) | Output cascode VCE (V) | Output cascode VCB (V) | Output lower device VCE, lowest (V) | Driver cascode VCB (V) | Driver cascode base (uA) | Output cascode base (uA) | cb2_p (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | -30 | -10.40 | 19.60 | 59.7 | 1.93 | 1.19 | 0.556 | 0.90 | 1.96 | -15.2 | 1.331 |
-| 1 | -21 | -1.46 | 19.54 | 60.5 | 2.21 | 1.48 | 0.534 | 0.93 | 1.99 | -27.1 | 1.334 |
-| 2 | -18 | 1.48 | 19.48 | 61.3 | 2.38 | 1.67 | 0.523 | 0.95 | 2.03 | -37.4 | 1.338 |
-| 3 | -15 | 4.35 | 19.35 | 63.0 | 2.62 | 1.92 | 0.506 | 0.98 | 2.10 | -51.7 | 1.343 |
-| 4 | -12 | 7.12 | 19.12 | 66.3 | 2.96 | 2.28 | 0.482 | 1.01 | 2.26 | -67.1 | 1.349 |
-| 5 | -9 | 9.76 | 18.76 | 72.4 | 3.43 | 2.78 | 0.444 | 1.06 | 2.64 | -81.6 | 1.355 |
-| 6 | -6 | 11.80 | 17.80 | 80.9 | 4.02 | 3.38 | 0.372 | 1.11 | 3.50 | -62.3 | 1.340 |
-| 7 | -3 | 12.71 | 15.71 | 88.9 | 4.38 | 3.75 | 0.305 | 1.21 | 5.50 | -21.7 | 1.302 |
-| 8 | 0 | 13.13 | 13.13 | 96.8 | 4.57 | 3.95 | 0.273 | 1.37 | 8.36 | 3.9 | 1.279 |
-| 9 | 3 | 13.36 | 10.36 | 105.3 | 4.68 | 4.08 | 0.255 | 1.52 | 11.91 | 22.3 | 1.266 |
+| 0 | -30 | -10.92 | 19.08 | 63.0 | 1.93 | 1.18 | 0.549 | 0.90 | 1.97 | -15.6 | 1.329 |
+| 1 | -21 | -1.97 | 19.03 | 63.6 | 2.19 | 1.46 | 0.528 | 0.93 | 2.01 | -28.1 | 1.333 |
+| 2 | -18 | 0.98 | 18.98 | 64.2 | 2.35 | 1.63 | 0.517 | 0.94 | 2.05 | -39.3 | 1.337 |
+| 3 | -15 | 3.89 | 18.89 | 65.6 | 2.57 | 1.87 | 0.500 | 0.96 | 2.15 | -55.1 | 1.343 |
+| 4 | -12 | 6.71 | 18.71 | 68.1 | 2.88 | 2.20 | 0.474 | 0.99 | 2.34 | -70.5 | 1.350 |
+| 5 | -9 | 9.39 | 18.39 | 72.7 | 3.31 | 2.67 | 0.432 | 1.03 | 2.78 | -71.7 | 1.352 |
+| 6 | -6 | 11.31 | 17.31 | 78.6 | 3.75 | 3.19 | 0.347 | 1.10 | 3.75 | -33.6 | 1.331 |
+| 7 | -3 | 12.20 | 15.20 | 85.0 | 4.00 | 3.52 | 0.277 | 1.23 | 5.30 | 15.8 | 1.298 |
+| 8 | 0 | 12.60 | 12.60 | 92.4 | 4.10 | 3.70 | 0.243 | 1.41 | 7.74 | 45.2 | 1.278 |
+| 9 | 3 | 12.82 | 9.82 | 101.1 | 4.14 | 3.81 | 0.226 | 1.57 | 11.09 | 55.8 | 1.267 |
 
 The same figures at skew_fast_hot are given in the next table (same target).
 
 | Level | Input (dBm) | Output (dBm) | Gain (dB) | DC power (mW) | Output cascode VCE (V) | Output cascode VCB (V) | Output lower device VCE, lowest (V) | Driver cascode VCB (V) | Driver cascode base (uA) | Output cascode base (uA) | cb2_p (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | -30 | -9.75 | 20.25 | 60.7 | 1.94 | 1.20 | 0.550 | 0.91 | 2.00 | -15.9 | 1.330 |
-| 1 | -21 | -0.81 | 20.19 | 61.5 | 2.24 | 1.52 | 0.527 | 0.94 | 2.02 | -30.4 | 1.335 |
-| 2 | -18 | 2.13 | 20.13 | 62.4 | 2.43 | 1.72 | 0.518 | 0.96 | 2.05 | -42.5 | 1.341 |
-| 3 | -15 | 5.01 | 20.01 | 64.2 | 2.69 | 1.99 | 0.503 | 0.99 | 2.10 | -58.8 | 1.351 |
-| 4 | -12 | 7.78 | 19.78 | 67.8 | 3.05 | 2.38 | 0.481 | 1.02 | 2.22 | -75.3 | 1.362 |
-| 5 | -9 | 10.40 | 19.40 | 74.4 | 3.57 | 2.92 | 0.444 | 1.07 | 2.58 | -86.6 | 1.372 |
-| 6 | -6 | 12.13 | 18.13 | 82.5 | 4.13 | 3.50 | 0.357 | 1.13 | 3.50 | -54.0 | 1.341 |
-| 7 | -3 | 12.86 | 15.86 | 90.0 | 4.45 | 3.82 | 0.293 | 1.23 | 5.53 | -20.2 | 1.290 |
-| 8 | 0 | 13.24 | 13.24 | 97.8 | 4.63 | 4.02 | 0.263 | 1.39 | 8.34 | 4.2 | 1.263 |
-| 9 | 3 | 13.47 | 10.47 | 106.6 | 4.74 | 4.14 | 0.245 | 1.54 | 11.61 | 17.7 | 1.249 |
+| 0 | -30 | -9.99 | 20.01 | 71.0 | 1.95 | 1.20 | 0.533 | 0.90 | 2.03 | -16.7 | 1.328 |
+| 1 | -21 | -1.00 | 20.00 | 71.9 | 2.24 | 1.50 | 0.511 | 0.93 | 2.06 | -37.9 | 1.335 |
+| 2 | -18 | 2.00 | 20.00 | 72.7 | 2.42 | 1.70 | 0.504 | 0.95 | 2.10 | -57.1 | 1.346 |
+| 3 | -15 | 4.97 | 19.97 | 74.1 | 2.68 | 1.97 | 0.492 | 0.97 | 2.17 | -85.2 | 1.362 |
+| 4 | -12 | 7.90 | 19.90 | 76.7 | 3.03 | 2.35 | 0.476 | 1.00 | 2.34 | -114.7 | 1.385 |
+| 5 | -9 | 10.53 | 19.53 | 80.7 | 3.54 | 2.90 | 0.440 | 1.03 | 2.81 | -102.8 | 1.394 |
+| 6 | -6 | 11.87 | 17.87 | 84.7 | 3.92 | 3.37 | 0.326 | 1.12 | 3.74 | -35.1 | 1.342 |
+| 7 | -3 | 12.47 | 15.47 | 89.4 | 4.12 | 3.64 | 0.262 | 1.26 | 5.34 | 13.0 | 1.287 |
+| 8 | 0 | 12.78 | 12.78 | 95.6 | 4.19 | 3.79 | 0.237 | 1.44 | 7.62 | 40.7 | 1.263 |
+| 9 | 3 | 12.96 | 9.96 | 103.9 | 4.23 | 3.89 | 0.225 | 1.60 | 10.91 | 47.5 | 1.251 |
 
-The output cascode's base current is reversed by avalanche already at idle (about -15 uA a half) and is most negative at -9 dBm, with -81.6 uA in the p half at fast_hot_low and -86.6 uA at skew_fast_hot. The two halves then push about 163 and 173 uA into the output stage's cascode-base network, whose follower is sized for about 200 uA of pull-down at typical rhigh. The network still holds the cascode bases, which rise by 24 mV at fast_hot_low and by 42 mV at skew_fast_hot, where the pull-down is weakest. The margin left is not printed, because the follower's own current is not saved by the bench. A reverse current above the pull-down would cut the follower off and leave the cascode bases to rise with the drive. Above -6 dBm the lower devices run out of VCE (lowest 0.37 V and falling), the collector swing grows no further, and the base current turns positive again.
+The output cascode's base current is reversed by avalanche already at idle (about -16 uA a half). It is most negative at -9 dBm at fast_hot_low (-71.7 uA in the p half) and at -12 dBm at skew_fast_hot (-114.7 uA). The two halves then push about 143 and 230 uA into the output stage's cascode-base network, whose follower has a 7 kohm pull-down sized for about 200 uA. At fast_hot_low the network holds the cascode bases, which rise by 23 mV. At skew_fast_hot the sum exceeds that pull-down from -12 dBm on, so the follower is cut off over those levels and the cascode bases are held only by the pull-down resistor and their bypass. They rise by 57 mV at -12 dBm and 66 mV at -9 dBm. With the follower cut off, the bypass is charged by the difference between the base currents and the resistor's current, so the 1.5 ns levels do not show how far the bases would rise with a longer drive. The reverse current is larger at skew_fast_hot, where the output bias is not regulated (section 2.2) and the output stage idles at 19.6 mA against 16.0 mA at fast_hot_low (iout_l0_ma of the same run). The follower's pull-down must exceed the reverse current of both halves, or the output bias at skew_fast_hot must be brought back, before the cascode-base network holds over this crossing (Architecture, section 3.3). Above -6 dBm the lower devices run out of VCE (lowest 0.35 and 0.33 V and falling), the collector swing grows no further, and the base current turns positive again from -3 dBm on.
 
-The output cascode's peak VCB exceeds BVCBO (3.8 V) from 0 dBm on at fast_hot_low (3.95 V, with 3.75 V at -3 dBm) and from -3 dBm on at skew_fast_hot (3.82 V). It reaches 4.08 and 4.14 V at the +3 dBm top level. The absolute maximum input power must therefore be stated below -3 dBm. The peak VCE exceeds BVCEO (1.4 V) even at idle (1.93 V), which the low-impedance cascode base allows (Krivane design notes, note 11). The driver's cascode also sits above BVCEO at idle (1.67 V) and reaches 2.18 and 2.20 V at the top level, while its peak VCB stays at 1.54 V or below, well under BVCBO. The spur figure at skew_fast_hot (-81.4 dBc at 59.0 GHz) is 10 dB above that of fast_hot_low and still 41 dB inside the -40 dBc that the project holds the function bench to.
+The output cascode's peak VCB first exceeds BVCBO (3.8 V) at the +3 dBm top level at both crossings, with 3.81 V at fast_hot_low and 3.89 V at skew_fast_hot. At 0 dBm it reaches 3.70 and 3.79 V, so skew_fast_hot keeps only 10 mV there. The absolute maximum input power must therefore be stated below +3 dBm, and at 0 dBm it leaves almost no margin at skew_fast_hot. The peak VCE exceeds BVCEO (1.4 V) even at idle (1.93 and 1.95 V), which the low-impedance cascode base allows (Krivane design notes, note 11). The driver's cascode also sits above BVCEO at idle (1.67 V) and reaches 2.23 and 2.26 V at the top level, while its peak VCB stays at 1.60 V or below, well under BVCBO. The largest spurs (-84.3 dBc at 40.0 GHz at fast_hot_low, -86.7 dBc at 59.5 GHz at skew_fast_hot) stay more than 44 dB inside the -40 dBc that the project holds the function bench to, and the electrothermal loop gain stays at 0.133 or below against the 0.4 held at slow_hot. The power rows stated at slow_hot hold here with wide margin.
 
 ## 4. Cascode-Base Strap
 
-Each half's strap estimate is 5 pH (Architecture, section 3.2), and both stages' straps move together here. The figures are given in the next table (schematic, fast_cold, `make sweep_strap` for 0, 10, 20, 30, 40 and 60 pH, `make sweep_strap_edge` for 12.5, 15, 17.5 and 35 pH, and `make sweep_supply` at 200 pH for the estimate). The highest Sdd22 over 1 to 110 GHz, the band where K_diff is below 1, and the differential output after the last kick (14.6 to 18 ns) come from meas.detail of the same runs. Below 30 pH the slowest response that the idle bench fits is the 10 GHz high-pass of its own figure, not a mode of the PA.
+Each half's strap estimate is 5 pH (Architecture, section 3.2), and both stages' straps move together here. The figures are given in the next table (extracted output_core with the schematic driver, fast_cold, `make sweep_strap` for 0, 10, 20, 30, 40 and 60 pH, `make sweep_strap_edge` for 12.5, 15, 17.5 and 35 pH, and `make sweep_supply` at 200 pH for the estimate). The highest Sdd22 over 1 to 110 GHz, the band where K_diff is below 1, and the differential output after the last kick (14.6 to 18 ns) come from meas.detail of the same runs. Up to 12.5 pH the slowest response that the idle bench fits is the 10 GHz high-pass of its own figure, not a mode of the PA, and from 15 to 20 pH it is a well-damped response near 13.8 GHz, and a line below 1 GHz after the last kick is the window's own. The input-match goal is missed at every point (-4.99 to -4.65 dB), as at fast_cold without a change, and is left out of the last column.
 
-| Strap (pH) | s21_60g_db (dB) | band_droop_db (dB) | k_diff_min | K_diff below 1 (GHz) | Highest Sdd22 (dB, at GHz) | k_common_min | ringdown_ns (ns) | ringdown_q, at ringdown_ghz | Output after the last kick (mV pp, at GHz) | Rows missed |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 23.88 | 0.35 | 466 | | -0.08 at 1 | 10389 | 0.203 | 3.5 at 10.0 | 0.00001 | none |
-| 5 (estimate) | 24.52 | 0.80 | 349 | | -0.08 at 1 | 9391 | 0.198 | 2.3 at 10.0 | 0.00001 | none |
-| 10 | 25.22 | 1.54 | 126 | | -0.08 at 1 | 8591 | 0.197 | 2.3 at 10.0 | 0.0001 | none |
-| 12.5 | 25.59 | 2.04 | 40.3 | | -0.08 at 1 | 8275 | 0.199 | 2.4 at 10.0 | 0.0005 | none |
-| 15 | 25.98 | 2.65 | -17.3 | 54 to 64.5 | 0.21 at 60.5 | 8027 | 0.196 | 2.3 at 10.0 | 0.002 | k_diff |
-| 17.5 | 26.38 | 3.39 | -53.7 | 51 to 72 | 1.17 at 65 | 7847 | 0.193 | 2.2 at 10.0 | 0.005 | k_diff, gain_flatness |
-| 20 | 26.80 | 4.27 | -75.7 | 49.5 to 76.5 | 2.59 at 67 | 7744 | 0.193 | 2.2 at 10.0 | 0.014 at 67.9 | k_diff, gain_flatness |
-| 30 | 28.56 | 10.26 | -98.9 | 47 to 84 | 11.04 at 67.5 | 7238 | 0.248 | 10.4 at 67.3 | 0.36 at 67.4 | k_diff, gain_flatness |
-| 35 | 29.43 | 16.98 | -96.0 | 46 to 85 | 18.81 at 67 | 6014 | 0.558 | 24.4 at 66.6 | 1.28 at 66.5 | k_diff, gain_flatness |
-| 40 | 30.16 | 31.08 | -90.7 | 45.5 to 84 | 33.76 at 66 | 4583 | 3.5 | -353 at 131.4 | 1557 at 65.6 | k_diff, gain_flatness, ringdown |
-| 60 | 29.44 | 4.12 | -67.8 | 44 to 78.5 | 8.75 at 62.5 | 4.66 | 3.5 | -28900 at 59.7 | 3155 at 59.4 | k_diff, gain_flatness, ringdown, idle_settled (0.39 %) |
+| Strap (pH) | s21_60g_db (dB) | band_droop_db (dB) | wide_droop_db (dB) | k_diff_min | K_diff below 1 (GHz) | Highest Sdd22 (dB, at GHz) | k_common_min | ringdown_ns (ns) | ringdown_q, at ringdown_ghz | Output after the last kick (mV pp, at GHz) | Rows missed |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 23.11 | 0.92 | 1.45 | 443 | | -0.08 at 1 | 19497 | 0.246 | 4.0 at 10.0 | 0.0002 | none |
+| 5 (estimate) | 23.79 | 1.51 | 2.17 | 319 | | -0.08 at 1 | 17951 | 0.204 | 1.6 at 10.0 | 0.0001 | none |
+| 10 | 24.58 | 2.38 | 3.19 | 121 | | -0.08 at 1 | 16546 | 0.206 | 1.6 at 10.0 | 0.001 | band_54_66 (stretch) |
+| 12.5 | 25.01 | 2.97 | 3.86 | 38.6 | | -0.08 at 1 | 15948 | 0.196 | 1.4 at 10.0 | 0.003 | band_54_66 (stretch) |
+| 15 | 25.47 | 3.70 | 4.67 | -21.4 | 53 to 63.5 | 0.24 at 60 | 15461 | 0.183 | 1.6 at 13.8 | 0.008 at 65.9 | k_diff, gain_flatness, band_54_66 |
+| 17.5 | 25.97 | 4.58 | 5.64 | -61.6 | 50 to 71 | 1.44 at 64.5 | 15113 | 0.177 | 1.5 at 13.8 | 0.020 at 66.2 | k_diff, gain_flatness, band_54_66 |
+| 20 | 26.50 | 5.69 | 6.84 | -87.2 | 48.5 to 76 | 3.31 at 65.5 | 14966 | 0.175 | 1.5 at 13.8 | 0.045 at 66.2 | k_diff, gain_flatness, band_54_66 |
+| 30 | 28.88 | 15.23 | 16.73 | -117.3 | 45.5 to 84.5 | 16.07 at 65.5 | 18040 | 0.516 | 21.9 at 65.2 | 0.84 at 65.3 | k_diff, gain_flatness, band_54_66 |
+| 35 | 30.04 | 30.32 | 31.98 | -115.1 | 44.5 to 83.5 | 32.44 at 64.5 | 18731 | 3.5 | -224 at 64.4 | 1645 at 64.4 | k_diff, gain_flatness, band_54_66, ringdown |
+| 40 | 30.71 | 12.62 | 14.40 | -109.5 | 44 to 82 | 15.82 at 63.5 | 16769 | 3.5 | -4131 at 62.6 | 2717 at 62.6 | k_diff, gain_flatness, band_54_66, ringdown, idle_settled (6.28 %) |
+| 60 | 25.51 | 3.50 | 5.70 | -83.5 | 42.5 to 72.5 | 6.02 at 59 | 4805 | 3.5 | -17835 at 56.1 | 3075 at 55.9 | k_diff, gain_flatness, band_54_66, ringdown, idle_settled (0.53 %), pdc_quiescent (81.9 mW) |
 
-The strap estimate holds with margin. At twice the estimate (10 pH), which the negative-resistance criterion of Architecture, section 3.2 names, K_diff is 126 and the droop 1.54 dB. K_diff first falls below 1 between 12.5 and 15 pH, near 60 GHz, and the droop passes 3 dB between 15 and 17.5 pH. The cause is the one that the design notes give for the output cascode (Krivane design notes, note 3): an inductive cascode base turns into a negative resistance of about w^2 Lb / wT at the cascode emitter, and above about 13 pH it outweighs the positive real part there. The output port then reflects with gain (Sdd22 above 0 dB from 15 pH on) and Sdd21 peaks near 67 GHz, which is what the droop row sees.
+The strap estimate holds. At the estimate the droop is 1.51 dB and K_diff 319. At twice the estimate (10 pH), which the negative-resistance criterion of Architecture, section 3.2 names, every locked row still holds (K_diff 121, droop 2.38 dB), but the stretch droop from 54 to 66 GHz is 3.19 dB and misses its 3 dB goal by 0.19 dB. At 12.5 pH the droop is 2.97 dB, 0.03 dB inside its row. The locked rows are first missed at 15 pH, three times the estimate: K_diff falls to -21.4 (below 1 from 53 to 63.5 GHz) and the droop reaches 3.70 dB, 0.70 dB over the row. The cause is the one that the design notes give for the output cascode (Krivane design notes, note 3): an inductive cascode base turns into a negative resistance of about w^2 Lb / wT at the cascode emitter, and between 12.5 and 15 pH it outweighs the positive real part there. The output port then reflects with gain (Sdd22 above 0 dB from 15 pH on) and Sdd21 peaks near 65 GHz, which is what the droop rows see. The droop at the estimate already uses half of its row, so it reaches 3 dB between 12.5 and 15 pH, at the same strap as K_diff.
 
-With the ports terminated in 50 ohm the PA stays stable well beyond the point where K fails, because K also counts loads that the 50 ohm ports do not present. The idle bench reads 0.19 to 0.25 ns up to 30 pH and 0.56 ns at 35 pH, where a differential mode at 66.6 GHz has a Q of 24. Between 35 and 40 pH that mode crosses into the right half-plane. At 40 pH the kick at the output base grows into a differential oscillation at 65.6 GHz of 1.56 V peak to peak at the output, with its second harmonic in common mode at 131 GHz, which is the line that the idle bench fits there. At 60 pH the PA oscillates at 59.4 GHz before the first kick (3.1 V peak to peak at the output), its supply current rises from 22.7 to 28.9 mA, and K_common also falls to 4.7.
+With the ports terminated in 50 ohm the PA stays stable beyond the point where K fails, because K also counts loads that the 50 ohm ports do not present. The idle bench reads 0.17 to 0.25 ns up to 20 pH and 0.52 ns at 30 pH, where a differential mode at 65.2 GHz has a Q of 22. Between 30 and 35 pH that mode crosses into the right half-plane, so the ring-down row is first missed at 35 pH, where a kick grows into a differential oscillation at 64.4 GHz of 1.65 V peak to peak at the output. At 40 pH the PA already oscillates at 62.6 GHz before the first kick (2.7 V peak to peak at the output), its supply current rises from 24.0 to 25.3 mA and still drifts by 6.28 % across the quiet window, so idle_settled is also missed. At 60 pH it oscillates at 55.9 GHz from the start (3.1 V peak to peak), the supply current reaches 29.7 mA and drifts by 0.53 %, and the quiescent power is 81.9 mW, which the sign-off tool prints as missed against 80 mW although the specification states that row at tt only. K_common stays at 4805 or above at every point.
 
 ## 5. Emitter Return
 
-Each half's emitter return (lemit and remit, estimated at 10 pH and 0.3 ohm) was moved in both stages together. The figures are given in the next table (schematic, fast_cold, `make sweep_emitter`).
+Each half's emitter return (lemit and remit, estimated at 10 pH and 0.3 ohm) was moved in both stages together. The figures are given in the next table (extracted output_core with the schematic driver, fast_cold, `make sweep_emitter`, and `make sweep_supply` at 200 pH for the estimate).
 
-| lemit (pH) | remit (ohm) | s21_60g_db (dB) | band_droop_db (dB) | k_diff_min | k_common_min | ringdown_ns (ns) | Idle supply, icc_ma (mA) | pdc_mw (mW) |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 28.00 | 0.22 | 106 | 7469 | 0.203 | 23.48 | 65.6 |
-| 0 | 1 | 26.95 | 0.21 | 107 | 8314 | 0.195 | 21.13 | 59.4 |
-| 0 | 2 | 25.88 | 0.34 | 116 | 9176 | 0.189 | 19.35 | 54.8 |
-| 10 | 0 | 24.77 | 0.79 | 359 | 9167 | 0.201 | 23.48 | 65.6 |
-| 10 | 0.3 (estimate) | 24.52 | 0.80 | 349 | 9391 | 0.198 | 22.70 | 63.5 |
-| 10 | 1 | 23.94 | 0.83 | 331 | 9924 | 0.191 | 21.13 | 59.4 |
-| 10 | 2 | 23.10 | 0.89 | 319 | 10713 | 0.183 | 19.35 | 54.8 |
-| 20 | 0 | 22.02 | 1.22 | 539 | 11208 | 0.205 | 23.48 | 65.6 |
-| 20 | 1 | 21.33 | 1.23 | 525 | 11896 | 0.193 | 21.13 | 59.4 |
-| 20 | 2 | 20.65 | 1.27 | 517 | 12622 | 0.183 | 19.35 | 54.8 |
+| lemit (pH) | remit (ohm) | s21_60g_db (dB) | band_droop_db (dB) | wide_droop_db (dB) | k_diff_min | k_common_min | ringdown_ns (ns) | Idle supply, icc_ma (mA) | pdc_mw (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0 | 27.07 | 0.75 | 1.11 | 104 | 13690 | 0.210 | 24.90 | 69.4 |
+| 0 | 1 | 26.15 | 0.74 | 1.14 | 86.0 | 15329 | 0.176 | 22.28 | 62.5 |
+| 0 | 2 | 25.26 | 0.79 | 1.25 | 77.9 | 16973 | 0.154 | 20.32 | 57.5 |
+| 10 | 0 | 24.02 | 1.51 | 2.17 | 337 | 17438 | 0.209 | 24.90 | 69.4 |
+| 10 | 0.3 (estimate) | 23.79 | 1.51 | 2.17 | 319 | 17951 | 0.204 | 24.02 | 67.1 |
+| 10 | 1 | 23.27 | 1.50 | 2.18 | 285 | 19157 | 0.175 | 22.28 | 62.5 |
+| 10 | 2 | 22.55 | 1.52 | 2.23 | 249 | 20893 | 0.157 | 20.32 | 57.5 |
+| 20 | 0 | 20.93 | 1.90 | 2.69 | 473 | 26369 | 0.226 | 24.90 | 69.4 |
+| 20 | 1 | 20.34 | 1.91 | 2.71 | 436 | 27989 | 0.212 | 22.28 | 62.5 |
+| 20 | 2 | 19.76 | 1.94 | 2.76 | 402 | 29598 | 0.172 | 20.32 | 57.5 |
 
-Every stability row holds at every point. The emitter inductance degenerates both stages at 60 GHz (about 3.8 ohm of reactance at 10 pH), so it takes about 3 dB of Sdd21 from 0 to 10 pH and moves the peak from 59.5 to 64.5 GHz over the sweep. Without it the lowest K_diff is 106, still far above 1. The return resistance is not seen by either stage's mirror replica, so it moves the bias (Architecture, section 3.2): from 0 to 2 ohm the idle supply current falls by 4.1 mA. The power rows were not run with a changed return, so an estimate above about 1 ohm must be carried into the P1dB and PAE budget at slow_hot before it is accepted.
+Every locked row and every row of the project holds at every point, and the stretch droop from 54 to 66 GHz stays within 3 dB (2.76 dB at 20 pH and 2 ohm). The input-match goal is missed at every point (-5.00 to -4.82 dB). The emitter inductance degenerates both stages at 60 GHz (about 3.8 ohm of reactance at 10 pH), so it takes about 3 dB of Sdd21 from 0 to 10 pH, doubles the droop and moves the peak from 62.5 to 64 GHz over the sweep. Without it the lowest K_diff is 77.9 (at 2 ohm), still far above 1. The return resistance is not seen by either stage's mirror replica, so it moves the bias (Architecture, section 3.2): from 0 to 2 ohm the idle supply current falls by 4.6 mA. The power rows were not run with a changed return, so an estimate above about 1 ohm must be carried into the P1dB and PAE budget at slow_hot before it is accepted.
 
 ## 6. Supply Feed
 
 ### 6.1 Source at the vcc pin
 
-Every bench feeds the vcc pin through 200 pH and 0.5 ohm. The inductance was swept from 0 to 1 nH with the 0.5 ohm kept. The figures are given in the next table (schematic, fast_cold, `make sweep_supply`). Sdd21, the droop and K_diff do not move with the feed, because the differential mode does not reach the taps (24.52 dB, 0.80 dB and 349 at every point). The vcc settling time is the longest unfiltered time for the vcc pin to fall 40 dB below its peak after a kick, and the line is the strongest one at the pin after the last kick (meas.detail). With no inductance the source holds the pin within a few microvolts, so neither is given there.
+Every bench feeds the vcc pin through 200 pH and 0.5 ohm. The inductance was swept from 0 to 1 nH with the 0.5 ohm kept. The figures are given in the next table (extracted output_core with the schematic driver, fast_cold, `make sweep_supply`). Sdd21, the droop and K_diff do not move with the feed, because the differential mode does not reach the taps (23.79 dB, 1.51 dB and 319 at every point). The vcc settling time is the longest unfiltered time for the vcc pin to fall 40 dB below its peak after a kick, and the line is the strongest one at the pin after the last kick (meas.detail). With no inductance the source holds the pin within a fraction of a microvolt, so neither is given there.
 
 | Inductance (nH) | k_common_min | ringdown_ns (ns) | ringdown_q | pm_deg (deg) | Output loop margin, pm2_deg (deg) | overshoot_pct (%) | t_on_ns (ns) | vcc settling (ns) | vcc line (GHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 369560 | 0.123 | 0.94 | 93.5 | 101.1 | 3.93 | 6.82 | held by the source | |
-| 0.2 | 9391 | 0.198 | 2.35 | 93.8 | 100.7 | 3.92 | 6.81 | 0.44 | 4.7 |
-| 0.4 | 8872 | 0.112 | 0.75 | 93.8 | 110.6 | 3.91 | 6.81 | 0.75 | 3.5 |
-| 0.7 | 8652 | 0.114 | 0.67 | 93.8 | 111.2 | 3.90 | 6.80 | 1.16 | 2.6 |
-| 1 | 8564 | 0.117 | 0.70 | 93.8 | 110.5 | 3.90 | 6.80 | 1.57 | 2.4 |
+| 0 | 908360 | 0.146 | 1.10 | 88.6 | 88.6 | 3.93 | 6.48 | held by the source | |
+| 0.2 | 17951 | 0.204 | 1.55 | 88.0 | 88.0 | 3.92 | 6.47 | 0.44 | 4.7 |
+| 0.4 | 16556 | 0.132 | 0.80 | 93.8 | 99.7 | 3.91 | 6.47 | 0.87 | 3.5 |
+| 0.7 | 15965 | 0.143 | 0.84 | 93.8 | 101.7 | 3.91 | 6.47 | 1.32 | 2.6 |
+| 1 | 15731 | 0.147 | 0.89 | 93.8 | 100.4 | 3.90 | 6.47 | 1.59 | 2.4 |
 
-Every stability row holds at every point. The largest inductance at the vcc pin at which K_diff and K_common stay above 1, the ring-down stays within 1 ns, no mode grows and the loop margin stays above 45 degrees is therefore at least 1 nH at fast_cold (`make feed_limit`). The source inductance and the tap bypasses form a damped resonance, which falls from 4.7 GHz at 200 pH to 2.4 GHz at 1 nH, and the pin then settles to 40 dB below its peak in 1.57 ns. This ringing lies below the 10 GHz high-pass of the ring-down figure, so that row does not count it, and it decays. The driver's mirror loop crosses unity at 13.8 GHz, far above it, and its margin does not move. The output mirror's loop crosses between 4.4 and 5.8 GHz, and its margin rises by about 10 degrees from 0.4 nH on.
+Every stability row holds at every point, and the input-match goal is missed at every point (-4.97 dB). The largest inductance at the vcc pin at which K_diff and K_common stay above 1, the ring-down stays within 1 ns, no mode grows and the loop margin stays above 45 degrees is therefore at least 1 nH at fast_cold (`make feed_limit`). The source inductance and the tap bypasses form a damped resonance, which falls from 4.7 GHz at 200 pH to 2.4 GHz at 1 nH, and the pin then settles to 40 dB below its peak in 1.59 ns. This ringing lies below the 10 GHz high-pass of the ring-down figure, so that row does not count it, and it decays. The driver's mirror loop crosses unity at 13.8 GHz, far above it, and its margin does not move. The output mirror's loop crosses between 4.1 and 5.5 GHz and sets the lower margin up to 200 pH (88.0 degrees at the estimate). From 0.4 nH on its margin rises by about 12 degrees, and the driver's 93.8 degrees becomes the lower one.
 
 ### 6.2 Feed inside the IP
 
-Each collector tap reaches the vcc pin through a feed estimate of 50 pH and 0.2 ohm. This feed is the only isolation between the taps when the source at the pin is stiff, which is the condition that closed the first cut's common-mode oscillation (Krivane design notes, note 1). It was therefore swept with an ideal source at the pin. The figures are given in the next table (schematic, fast_cold, `make sweep_feed`).
+Each collector tap reaches the vcc pin through a feed estimate of 50 pH and 0.2 ohm. This feed is the only isolation between the taps when the source at the pin is stiff, which is the condition that closed the first cut's common-mode oscillation (Krivane design notes, note 1). It was therefore swept with an ideal source at the pin. The figures are given in the next table (extracted output_core with the schematic driver, fast_cold, `make sweep_feed`).
 
 | Feed a tap (pH) | k_common_min | Highest Scc21, scc21_max_db (dB) | ringdown_ns (ns) | ringdown_q, at ringdown_ghz |
 |---|---|---|---|---|
-| 0 | 14073 | -14.07 | 0.127 | 5.4 at 78.6 |
-| 25 | 128120 | -19.52 | 0.101 | 0.90 at 10.0 |
-| 100 | 1094550 | -21.58 | 0.172 | 1.46 at 10.0 |
-| 200 | 1031240 | -21.89 | 0.232 | 2.82 at 10.0 |
+| 0 | 30048 | -20.56 | 0.139 | 7.5 at 78.8 |
+| 25 | 310440 | -26.50 | 0.132 | 1.0 at 10.0 |
+| 100 | 2719300 | -28.72 | 0.200 | 1.5 at 10.0 |
+| 200 | 3259700 | -29.07 | 0.263 | 2.7 at 10.0 |
 
-Every stability row holds, down to taps tied straight to an ideal supply. The common-mode gain rises as the feed falls, and the slowest mode at 0 pH (Q of 5.4 at 78.6 GHz) is the least damped of the sweep, but it decays within 0.13 ns. The damped tap bypasses carry this case on their own.
+Every stability row holds, down to taps tied straight to an ideal supply, and the input-match goal is missed at every point (-4.97 dB). The common-mode gain rises as the feed falls (the highest Scc21 from -29.07 dB at 200 pH to -20.56 dB at 0 pH), and the slowest mode at 0 pH (Q of 7.5 at 78.8 GHz) is the least damped of the sweep, but it decays within 0.14 ns. The damped tap bypasses carry this case on their own.
 
 ## 7. Transformer Inductance
 
-Every winding inductance of X1, X2 and X3 was scaled together, which moves each node resonance by the inverse square root of the factor (3.7 % up at 0.93, 3.3 % down at 1.07). The figures are given in the next table (schematic, tt, `make sweep_winding`).
+Every winding inductance of X1, X2 and X3 was scaled together, which moves each node resonance by the inverse square root of the factor (3.7 % up at 0.93, 3.3 % down at 1.07). The figures are given in the next table (extracted output_core with the schematic driver, tt, `make sweep_winding`).
 
 | Scale | s21_60g_db (dB) | band_droop_db (dB) | wide_droop_db (dB) | k_diff_min | k_common_min | Peak (GHz) | 3 dB band (GHz) | bw_gain_ghz (GHz) | sdd11_max_db (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.93 | 20.03 | 0.53 | 0.90 | 371 | 27342 | 62.0 | 46.9 to 75.4 | 12.00 | -5.07 |
-| 1 | 20.60 | 0.40 | 0.82 | 371 | 25889 | 59.5 | 44.7 to 72.5 | 11.90 | -5.43 |
-| 1.07 | 20.91 | 0.95 | 1.56 | 372 | 24530 | 57.0 | 42.7 to 69.9 | 11.83 | -5.76 |
+| 0.93 | 19.26 | 1.40 | 2.00 | 331 | 46003 | 63.5 | 50.9 to 73.5 | 9.89 | -5.07 |
+| 1 | 20.10 | 0.71 | 1.24 | 335 | 44604 | 61.0 | 48.4 to 70.8 | 10.10 | -5.43 |
+| 1.07 | 20.53 | 1.02 | 1.87 | 339 | 43080 | 58.5 | 46.2 to 68.3 | 10.21 | -5.76 |
 
-Every row holds at both ends. The peak follows the resonances (62 and 57 GHz), and the droop stays below 1 dB because the staggered band is about 28 GHz wide. The ends were run at tt only, and slow_hot, where the droop is largest (1.36 dB in CI), was not run with a scaled winding.
+Every locked row and every row of the project holds at both ends, and the input-match goal is missed at every point. The peak follows the resonances (63.5 and 58.5 GHz), and the droop stays within 1.40 dB because the staggered band is about 22.5 GHz wide. A low winding inductance costs more droop than a high one (1.40 dB at 0.93 against 1.02 dB at 1.07), and its peak at 63.5 GHz sits at the upper edge of the 56 to 64 GHz band. The ends were run at tt only. fast_cold, where the droop is largest on the extracted output_core (1.51 dB, Krivane design notes, note 15), and slow_hot were not run with a scaled winding.
 
 ## 8. Not Run
 
 The following were not run, and nothing above stands for them.
 
 - The function bench (gain and spurs under drive) at the crossings. The pcomp runs at fast_hot_low and skew_fast_hot print a spur figure under drive there.
-- pcomp at the other crossings, and pcomp or function at any sweep point, so the strap, emitter-return and feed sweeps are quiescent only.
-- The sweeps at corners other than fast_cold (and tt for the windings), and the winding scale at slow_hot.
+- pcomp at the other crossings, pcomp with levels longer than 1.5 ns at fast_hot_low and skew_fast_hot, and pcomp or function at any sweep point, so the strap, emitter-return and feed sweeps are quiescent only.
+- The sweeps at corners other than fast_cold (and tt for the windings), and the winding scale at slow_hot and fast_cold.
 - The loop and enable benches in the strap, emitter-return, feed and winding sweeps.
-- Any run on extracted netlists, because no block is drawn.
+- Any run with the driver extracted, because the driver is not drawn. Every figure above carries the driver's schematic wire-load estimates.
