@@ -146,7 +146,7 @@ drop cb_n  139 11.6
 # -----------------------------------------------------------------------------
 # Mirror reference on the axis
 # -----------------------------------------------------------------------------
-place rppd_replica -4.35 0
+place rppd_replica -3.25 0
 place npn1 0 5.5
 place rppd_collector -0.5 10.5
 
@@ -156,8 +156,8 @@ rect via1 -0.7 0.68 0.7 1.5
 
 # collector resistor
 rect m1 -0.4 6.51 0.4 10.37
-rect m1 -0.48 17.63 3.0 18.5
-drop ref 2.6 18.1
+rect m1 -0.48 15.63 3.0 16.5
+drop ref 2.6 16.1
 
 # base to bias
 rect m1 -3.4 3.6 -0.5 4.48
@@ -269,7 +269,7 @@ proc mim {cell top bottom} {
 
 ptap
 resistor rppd_feed       2.0  0.5   cb_p   cb_dc
-resistor rhigh_pulldown  1.0  4.8   cb_dc  gnd
+resistor rhigh_pulldown  1.0  3.2   cb_dc  gnd
 npn      npn4            vcc  cb_ref cb_dc
 resistor rhigh_feed      0.5  5.0   vcc    cb_ref
 resistor rhigh_share     0.5  3.75  cb_ref cb_mul

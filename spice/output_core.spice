@@ -39,11 +39,14 @@ XQCN3   out_n   cb_n    mid_n3  gnd  npn13G2 Nx=4        $ matches lower device
 * ----------------------------------------------------------------------------
 * The reference is one quarter of a cell at about the same current density. A
 * collector resistor holds its VCE near the cells', because a reference at two
-* VBE heats more, and its replica ballast is raised from 20 to 23 ohm for what
-* heating is left. This keeps the RF pair near 24 times the reference current.
-XRCOL   ref     ref_c   gnd     rppd w=1u l=7u b=0        $ 1.9 kohm, reference VCE near the cells'
+* VBE heats more. The replica ballast is 31 ohm against the 20 ohm of four
+* cell ballasts, which sets the RF pair near 25.5 times the reference current
+* for P1dB and PAE at slow_hot.
+* The resistor must leave the reference out of saturation at slow_hot, where
+* VBE is lowest and rppd highest: 1.9 kohm left 0.18 V of VCE there at 650 uA.
+XRCOL   ref     ref_c   gnd     rppd w=1u l=5u b=0        $ 1.4 kohm, 0.55 V of VCE at slow_hot
 XQREF   ref_c   bias    ref_ex  gnd  npn13G2 Nx=1        $ one quarter of a cell
-XRREF   ref_ex  gnd     gnd     rppd w=8.7u l=0.5u b=0    $ 23 ohm, 4x cell ballast plus heating offset
+XRREF   ref_ex  gnd     gnd     rppd w=6.5u l=0.5u b=0    $ 31 ohm, 4x cell ballast plus heating offset
 XQHLP   vcc     hb      bias    gnd  npn13G2 Nx=1        $ carries bleed plus base currents
 
 * bleed
@@ -82,7 +85,7 @@ XQMUL   cb_mul  cb_mb   gnd     gnd  npn13G2 Nx=1        $ VBE multiplier
 XRMUA   cb_mul  cb_mb   gnd     rhigh w=0.5u l=44u  b=0   $ 131 kohm upper leg
 XRMUB   cb_mb   gnd     gnd     rhigh w=0.5u l=25u  b=0   $ 75 kohm lower leg
 XQFOL   vcc     cb_ref  cb_dc   gnd  npn13G2 Nx=4        $ low VBE at 0.1 to 0.35 mA
-XRFOL   cb_dc   gnd     gnd     rhigh w=1u l=4.8u  b=0    $ 7 kohm, 200 uA pull-down
+XRFOL   cb_dc   gnd     gnd     rhigh w=1u l=3.2u  b=0    $ 4.7 kohm, 300 uA pull-down
 XRCBP   cb_dc   cb_p    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, p half feed
 XRCBN   cb_dc   cb_n    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, n half feed
 
