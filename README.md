@@ -1,6 +1,6 @@
 # Krivane
 
-Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are then tuned to staggered node resonances of 80, 46 and 70 GHz at tt (a scratch impedance probe of the schematic, doc/notes.md), and the product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 10.6 to 13.3 GHz wider than the same netlist with every transformer retuned to 60 GHz (whole signoff run, schematic). An enable pin (en, 1.2 V logic) turns both stages on and off.
+Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 80, 46 and 70 GHz, calibrated at tt on the schematic, with X3 rescaled for the drawn output core (doc/notes.md). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band @BWLO@ to @BWHI@ GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
 
 ```
             iref1   en                      iref2   en
@@ -21,32 +21,28 @@ Each half's cascode base reaches its own damped local bypass through a 5 pH stra
 
 ## 1. Status and results
 
-The design is a first cut on the schematic, since no block is drawn yet. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, all from one whole `signoff run signoff/krivane.toml` on the schematic. The model row, the drawn core and the runs outside CI stand in signoff/pending. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
+The output stage core (output_core) is drawn and extracted, and every bench of the PA runs it as extracted (capacitance only, Magic), with the driver, the transformers and the lumped strap, return and feed estimates as schematics. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, all from one CI run of `.ci/run` on a clean clone (`signoff run signoff/krivane.toml`, extracted output core). The model row stands in signoff/pending. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
 
-| Figure | Worst (corner) | Best (corner) | Limit | Status |
-|---|---|---|---|---|
-| Sdd21 at 60 GHz (dB) | 14.49 (slow_hot) | 24.52 (fast_cold) | at least 10 | met |
-| Gain droop, 56 to 64 GHz (dB) | 1.36 (slow_hot) | 0.40 (tt) | at most 3 | met |
-| Output P1dB at 60 GHz (dBm) | 7.75 (slow_hot) | 9.91 (fast_cold) | at least 6 at slow_hot | met |
-| PAE at P1dB (%) | 8.58 (slow_hot) | 12.57 (fast_cold) | at least 8 at slow_hot | met |
-| Lowest differential K, 1 to 110 GHz | 275 (slow_cold) | 447 (slow_hot) | above 1 | met |
-| Lowest common-mode K, 1 to 110 GHz | 9391 (fast_cold) | 81023 (slow_hot) | above 1 | met |
-| Quiescent DC power (mW) | 61.4 (tt) | | at most 80 at tt | met |
-| Model P1dB against transistors (dB) | | | at most 1 | not built |
-| Transient gain at 60 GHz, -20 dBm (dB) | 14.29 (slow_hot) | 24.28 (fast_cold) | at least 10 | met |
-| Lower phase margin of the mirror loops (deg) | 93.4 (slow_cold) | 104.6 (slow_hot) | at least 45 | met |
-| Bias overshoot after en (%) | 3.92 (fast_cold) | 1.14 (slow_hot) | at most 10 | met |
-| Turn-on time (ns) | 8.58 (slow_cold) | 6.81 (fast_cold) | at most 200 | met |
-| Psat (dBm) | 11.21 (slow_hot) | 14.40 (fast_cold) | stretch, at least 10 | met |
-| Droop, 54 to 66 GHz (dB) | 2.06 (slow_hot) | 0.82 (tt) | stretch, at most 3 | met |
-| Highest Sdd11, 57 to 63 GHz (dB) | -4.97 (fast_cold) | -6.19 (slow_hot) | goal -8 | missed |
-| Bandwidth gained over the baseline (GHz) | 10.55 (fast_cold) | 13.28 (slow_hot) | stretch | printed |
-| Output imbalance, 20 mismatch samples at tt | 0.020 dB, 1.61 deg | | stretch, 0.5 dB and 5 deg | met |
-| Ring-down after a kick, no drive (ns) | 0.214 (slow_hot) | 0.151 (slow_cold) | project, at most 1 | met |
-| Largest spur beside the carrier (dBc) | -69.9 (slow_hot) | -92.9 (fast_cold) | project, at most -40 | met |
-| Cascode-emitter real part, straps at twice the estimate (ohm) | 2.56 (fast_cold) | 5.98 (slow_hot) | project, above 0 | met |
+@TABLE@
 
-P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal. The PAE margin at slow_hot is 0.58 points, and the 16 ns record outside CI that must confirm it is not run yet. The output reference is 600 uA and the driver reference 1 mA at every corner.
+P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal. `make pcomp-long` repeats pcomp at slow_hot with 16 ns levels, and reads 0.06 dB and 0.08 points higher (doc/notes.md), so the CI figure is the lower one. The output reference is 650 uA and the driver reference 1 mA at every corner.
+
+The runs outside CI (crossings of the specification's ranges, sweeps of the lumped estimates and of the supply source) are recorded in doc/outside_ci.md. The vcc pin holds every stability row with at least 1 nH of source inductance at fast_cold.
+
+### 1.1 Drawn output core
+
+The output core is drawn by layout/output_core.tcl from the kit's PCells and signed off alone by signoff/output_core.toml (kind analog): DRC clean with the kit's KLayout deck, LVS clean with netgen, and its mirror ratio held between 22.5 and 26 at every corner (@MIRROR@ in the CI run). The two halves are mirror images about the differential axis, the ballast resistors are one cell with one orientation, and the mirror reference sits on the axis. The area is 27,728 um2, and the extracted wiring capacitance on the nets that the transformers tune is given in the next table.
+
+| Net | Wiring capacitance (fF) |
+|---|---|
+| out_p, out_n (output collectors, X3 primary) | 16.5 each |
+| in_p, in_n (output bases, X2 secondary) | 15.4 each |
+| emit_p, emit_n | 56.9, 54.7 |
+| cb_p, cb_n | 30.1, 35.9 |
+
+The busses that carry the cells' DC are sized at 1 mA per um of width on Metal1 to Metal5, a rule of the project's own, because the kit's electromigration rules are not checked here (signoff/pending). The npn13G2 devices are the kit's KLayout PCells (Nx = 4 and Nx = 1), because the kit's fixed npn13G2 cell has one emitter only.
+
+![output_core layout](doc/output_core_layout.png)
 
 ## 2. Commands
 
@@ -54,10 +50,15 @@ The project needs the sign-off command `signoff`, installed on the design machin
 
 | Command | What it does |
 |---|---|
-| `make` | runs each bench at the typical corner and prints its figures |
-| `make check` | runs the unit tests (pytest) and then `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make` | builds the layout and runs each bench at the typical corner, printing its figures |
+| `make check` | runs the unit tests (pytest), builds the layout and then runs `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make layout` | draws output_core into build/layout/output_core.gds (Magic, the kit's PCells through $PYTHON_EXE with the klayout module) |
+| `make layout-plot` | writes doc/output_core_layout.png from the built GDS |
+| `make pcomp-long` | pcomp at slow_hot with 16 ns levels, outside CI |
+| `make negres` | the cascode-emitter bench at fast_cold, outside CI |
+| `make -k -j3 outside` | the crossings and sweeps outside CI (runs/outside.toml), recorded in doc/outside_ci.md |
 
-`make negres` runs the cascode-emitter bench at fast_cold, one of the runs outside CI whose results doc/notes.md records. Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, pytest).
+Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, pytest). Magic, netgen and KLayout come from the design machine.
 
 ## 3. Files
 
@@ -69,5 +70,7 @@ The project tree is laid out as follows.
 | benches/ | ngspice decks, one a bench |
 | meas/ | measurement code for the bench figures |
 | tests/ | unit tests of the measurement code and of the transformer model, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | krivane.toml, the locked limits copy krivane.limits.toml, and the pending list |
-| doc/ | design review table and design notes |
+| layout/ | the Magic script of output_core, the device script and the layout plot script |
+| runs/ | configurations of the runs outside CI |
+| signoff/ | krivane.toml, the locked limits copy krivane.limits.toml, output_core.toml, and the pending list |
+| doc/ | design review table, design notes, the record of the runs outside CI and the layout plot |

@@ -2,11 +2,11 @@
 
 Krivane is judged in CI at the four corners of the specification (tt, slow_hot, slow_cold and fast_cold). The runs recorded here take the same PA to crossings of the specification's ranges that no locked corner covers, and sweep the lumped estimates that extraction cannot give (Krivane 60 GHz Power Amplifier: Architecture, sections 3.2 and 6, called Architecture below). Every figure is from the PA with the extracted output_core (capacitance-only extraction by Magic) and the schematic driver, and every figure comes from `signoff sim` through the make target named beside it. The outside targets build the layout first (`make layout`). Each run uses the kit's corner libraries and seed 1, so a rerun reproduces it exactly.
 
-The configuration runs/outside.toml includes the project's sign-off configuration, so the benches, their post steps, the extracted output_core and the rows that judge them are those of CI. It adds the crossing corners and stays outside signoff/, where CI would run it. The sweeps move instance parameters of the krivane subcircuit through parameters of the sparam, idle, loop and enable benches. Their defaults are the netlist's values (5 pH strap, 10 pH and 0.3 ohm emitter return, 50 pH feed, winding scale 1, 200 pH at the vcc pin), so the CI netlist is unchanged, and a unit test holds the defaults to the top's. The X3 values at 60 GHz are 354.4 pH and 135.6 pH and the output reference is 650 uA in every run.
+The configuration runs/outside.toml includes the project's sign-off configuration, so the benches, their post steps, the extracted output_core and the rows that judge them are those of CI. It adds the crossing corners and stays outside signoff/, where CI would run it. The sweeps move instance parameters of the krivane subcircuit through parameters of the sparam, idle, loop and enable benches. Their defaults are the netlist's values (5 pH strap, 10 pH and 0.3 ohm emitter return, 50 pH feed, winding scale 1, 200 pH at the vcc pin), so the CI netlist is unchanged, and a unit test holds the defaults to the top's. The X3 values at 60 GHz are 354.4 pH and 135.6 pH and the output reference is 650 uA in every run. The sweeps of sections 4 to 7 were run before the output core's bias change of note 19 of the Krivane design notes (1.9 kohm reference collector resistor, 23 ohm replica ballast, 7 kohm follower pull-down), and are not run again since. The crossings of sections 2 and 3 were run again after it.
 
 ## 1. Commands
 
-The runs are repeated by the make targets in the next table. `make -k -j3 outside` runs all of them with one ngspice thread each and at most three at once. Each target keeps its runs in build/outside/TARGET and prints its figures, the rows judged at each run, and for the sweeps the output reflection and the idle spectra of every point (meas.detail). A target exits non-zero when a locked row or a row of the project is missed at one of its runs. The two strap targets, whose upper points are meant to find the failure, therefore exit non-zero, and so does `crossing_skew_fast_hot` (section 2.2). A missed stretch row does not change the exit status.
+The runs are repeated by the make targets in the next table. `make -k -j3 outside` runs all of them with one ngspice thread each and at most three at once. Each target keeps its runs in build/outside/TARGET and prints its figures, the rows judged at each run, and for the sweeps the output reflection and the idle spectra of every point (meas.detail). A target exits non-zero when a locked row or a row of the project is missed at one of its runs. The two strap targets, whose upper points are meant to find the failure, therefore exit non-zero. A missed stretch row does not change the exit status.
 
 | Target | Benches | Corner | What is moved |
 |---|---|---|---|
@@ -45,86 +45,85 @@ The skew corners pair each HBT corner with the opposite passive corner. A slow H
 
 ### 2.2 Results
 
-The figures of the four short benches at each crossing are given in the next table (extracted output_core with the schematic driver, `make crossings`). The limits are those of the locked rows and the project's rows. pdc_quiescent is judged at tt only, and its value is printed for reference, as are the idle supply current and the output mirror's loop gain.
+The crossings were run twice. The first run found the output reference device in saturation at skew_fast_hot (below), and the output core was changed: the reference's collector resistor from 1.9 to 1.4 kohm, its replica ballast from 23 to 31 ohm and the cascode-base follower's pull-down from 7 to 4.7 kohm (Krivane design notes, note 19). The crossings and the pcomp crossings were then run again on the changed core. The figures of the four short benches at each crossing are given in the next table (extracted output_core with the schematic driver, `make crossings`, second run). The limits are those of the locked rows and the project's rows. pdc_quiescent is judged at tt only, and its value is printed for reference, as are the idle supply current and the output mirror's loop gain.
 
 | Figure | Limit | slow_cold | fast_hot_low | skew_slow_hot | skew_slow_cold | skew_fast_cold | skew_fast_hot |
 |---|---|---|---|---|---|---|---|
-| Sdd21 at 60 GHz, s21_60g_db (dB) | at least 10 | 19.62 | 19.08 | 13.60 | 19.46 | 24.32 | 20.00 |
-| Droop 56 to 64 GHz, band_droop_db (dB) | at most 3 | 0.85 | 1.04 | 1.38 | 0.92 | 1.62 | 1.14 |
-| Lowest differential K, k_diff_min | above 1 | 257 | 437 | 473 | 311 | 292 | 395 |
-| Lowest common-mode K, k_common_min | above 1 | 54737 | 45652 | 135060 | 51450 | 17792 | 44556 |
-| Lower loop margin, pm_deg (deg) | at least 45 | 87.3 | 106.6 | 118.0 | 96.0 | 81.8 | 95.7 |
-| Output mirror loop gain, t0_2_db (dB) | | 67.3 | 54.9 | 52.6 | 66.5 | 74.0 | 5.6 |
-| Bias overshoot, overshoot_pct (%) | at most 10 | 3.16 | 1.82 | 1.93 | 3.62 | 2.54 | 1.01 |
-| Turn-on time, t_on_ns (ns) | at most 200 | 8.20 | 5.28 | 5.08 | 6.57 | 8.35 | 10.25 |
-| Ring-down after a kick, ringdown_ns (ns) | at most 1 | 0.182 | 0.302 | 0.311 | 0.239 | 0.160 | 0.217 |
-| Idle supply drift, icc_drift_pct (%) | at most 0.1 | 8.9e-7 | 7.8e-5 | 5.1e-5 | 1.0e-7 | 1.3e-8 | 0.311 |
-| Idle supply current, icc_ma (mA) | | 23.76 | 24.98 | 24.79 | 23.99 | 24.41 | 28.46 |
-| Quiescent power, pdc_mw (mW) | at most 80 at tt | 60.0 | 62.9 | 62.5 | 67.0 | 68.1 | 71.1 |
-| Droop 54 to 66 GHz, wide_droop_db (dB) | stretch, at most 3 | 1.66 | 1.58 | 2.30 | 1.74 | 2.27 | 1.68 |
+| Sdd21 at 60 GHz, s21_60g_db (dB) | at least 10 | 19.67 | 19.08 | 13.53 | 19.53 | 24.44 | 19.63 |
+| Droop 56 to 64 GHz, band_droop_db (dB) | at most 3 | 0.85 | 1.02 | 1.37 | 0.92 | 1.62 | 1.14 |
+| Lowest differential K, k_diff_min | above 1 | 258 | 445 | 484 | 311 | 293 | 398 |
+| Lowest common-mode K, k_common_min | above 1 | 54754 | 45736 | 135827 | 51453 | 17747 | 44934 |
+| Lower loop margin, pm_deg (deg) | at least 45 | 93.4 | 106.6 | 118.0 | 102.5 | 85.2 | 95.8 |
+| Output mirror loop gain, t0_2_db (dB) |  | 67.0 | 62.4 | 53.9 | 66.0 | 74.0 | 62.9 |
+| Bias overshoot, overshoot_pct (%) | at most 10 | 3.16 | 1.82 | 1.93 | 3.62 | 2.55 | 1.01 |
+| Turn-on time, t_on_ns (ns) | at most 200 | 8.06 | 5.12 | 4.96 | 6.50 | 8.13 | 6.62 |
+| Ring-down after a kick, ringdown_ns (ns) | at most 1 | 0.168 | 0.291 | 0.301 | 0.234 | 0.149 | 0.199 |
+| Idle supply drift, icc_drift_pct (%) | at most 0.1 | 9.4e-07 | 4.0e-07 | 6.3e-06 | 6.0e-08 | 1.0e-07 | 1.9e-05 |
+| Idle supply current, icc_ma (mA) |  | 24.61 | 25.72 | 25.47 | 24.87 | 25.45 | 25.89 |
+| Quiescent power, pdc_mw (mW) | at most 80 at tt | 62.0 | 64.7 | 64.1 | 69.3 | 70.8 | 65.1 |
+| Droop 54 to 66 GHz, wide_droop_db (dB) | stretch, at most 3 | 1.66 | 1.57 | 2.29 | 1.74 | 2.27 | 1.67 |
 | Highest Sdd11 57 to 63 GHz, sdd11_max_db (dB) | stretch, at most -8 | -5.55 | -5.56 | -6.32 | -5.58 | -4.66 | -5.29 |
-| Bandwidth gained, bw_gain_ghz (GHz) | stretch | 10.40 | 10.40 | 10.73 | 9.68 | 8.48 | 10.39 |
+| Bandwidth gained, bw_gain_ghz (GHz) | stretch | 10.42 | 10.44 | 10.75 | 9.69 | 8.42 | 10.59 |
 
-Every locked row is met at every crossing. The project's idle_settled row is missed at skew_fast_hot, where the idle supply current moves by 0.311 % between the halves of the quiescent window against the 0.1 % limit, so it is missed by 0.21 points (`make crossing_skew_fast_hot`). Every other row of the project is met at every crossing. The input-match goal is missed at every crossing, by 1.68 dB at skew_slow_hot and by up to 3.34 dB at skew_fast_cold.
+Every locked row and every row of the project is met at every crossing. The input-match goal is missed at every crossing, by 1.68 dB at skew_slow_hot and by up to 3.34 dB at skew_fast_cold.
 
-The miss at skew_fast_hot comes from the output mirror. Its loop gain at low frequency is 5.6 dB there, against 52.6 to 74.0 dB at the other crossings, and its crossover falls to 36 MHz. The output reference device has saturated. Its 1.9 kohm collector resistor is an rppd resistor, and at wcs with the 650 uA reference it drops nearly all of the headroom that the two VBE of the mirror leave at 125 C. The mirror then no longer regulates the RF cells, the idle supply current rises to 28.46 mA against 24.98 mA at fast_hot_low (which differs only in the passive corners), and the current is still drifting with the devices' self-heating at the end of the window. The turn-on time is also the longest of the crossings (10.25 ns). The reported loop margin of 95.7 degrees there is the driver's, because the output loop's margin at 36 MHz means nothing with so little gain. The reference's collector resistor or the reference current must change before the output bias holds over this crossing.
+In the first run, with the 1.9 kohm collector resistor, skew_fast_hot missed idle_settled with 0.311 % against 0.1 %. The output mirror's loop gain there was 5.6 dB, against 52.6 to 74.0 dB at the other crossings, and the idle supply current was 28.46 mA. The reference's collector resistor is an rppd resistor, and at wcs with the 650 uA reference it dropped nearly all of the headroom that the two VBE of the mirror leave at 125 C, so the reference device saturated and the mirror no longer regulated the RF cells. With the 1.4 kohm resistor the output mirror's loop gain there is 62.9 dB, the idle supply current 25.89 mA and the drift 1.9e-5 %.
 
-The lowest Sdd21 of all runs is 13.60 dB at skew_slow_hot, against 14.30 dB at slow_hot on the extracted output_core (Krivane design notes, note 15). It keeps 3.60 dB over the row and 0.60 dB over the 13 dB that the gain budget holds at slow_hot (Architecture, section 4). Its wide droop of 2.30 dB is the largest of the crossings and its peak lies lowest (58 GHz), because the slow HBT's larger junction capacitance pulls the node resonances down. The largest droop from 56 to 64 GHz is found at skew_fast_cold instead (1.62 dB), where the fast HBT's smaller junction capacitance pushes the peak up to 64 GHz.
+The lowest Sdd21 of all runs is 13.53 dB at skew_slow_hot. It keeps 3.53 dB over the row and 0.53 dB over the 13 dB that the gain budget holds at slow_hot (Architecture, section 4). Its wide droop of 2.29 dB is the largest of the crossings and its peak lies lowest, because the slow HBT's larger junction capacitance pulls the node resonances down. The largest droop from 56 to 64 GHz is found at skew_fast_cold instead (1.62 dB), where the fast HBT's smaller junction capacitance pushes the peak up.
 
-The lowest loop margin is 81.8 degrees at skew_fast_cold, in the output mirror's loop, against 87.3 degrees at slow_cold. The driver's loop there keeps 85.2 degrees and crosses unity at 14.2 GHz, the highest of any run, because the fast HBT raises its gain (73.6 dB at low frequency). The highest Sdd11 (-4.66 dB) and the least bandwidth gained (8.48 GHz) are also found at skew_fast_cold.
+The lowest loop margin is 85.2 degrees at skew_fast_cold, in the driver's loop, whose gain is highest there because of the fast HBT. The highest Sdd11 (-4.66 dB) and the least bandwidth gained (8.42 GHz) are also found at skew_fast_cold.
 
 ## 3. Compression Fast and Hot at the Lowest Supply
 
-At fast_hot_low the cascode devices have the highest current gain and the most heat, so their avalanche base current is largest there. skew_fast_hot has the same HBT, temperature and supply with rhigh at wcs, which gives the weakest pull-down of the cascode-base followers, so pcomp is run there too. The summary figures are given in the next table (extracted output_core with the schematic driver, `make crossing_pcomp`). The P1dB, PAE and electrothermal rows are stated at slow_hot only, and are judged here for reference.
+At fast_hot_low the cascode devices have the highest current gain and the most heat, so their avalanche base current is largest there. skew_fast_hot has the same HBT, temperature and supply with rhigh at wcs, which gives the weakest pull-down of the cascode-base followers, so pcomp is run there too. The summary figures are given in the next table (extracted output_core with the schematic driver, `make crossing_pcomp`, second run). The P1dB, PAE and electrothermal rows are stated at slow_hot only, and are judged here for reference.
 
 | Figure | fast_hot_low | skew_fast_hot | Limit |
 |---|---|---|---|
-| P1dB, p1db_dbm (dBm) | 9.95 | 10.95 | at least 6 at slow_hot |
-| PAE at P1dB, pae_p1db_pct (%) | 13.06 | 15.00 | at least 8 at slow_hot |
-| Psat, psat_dbm (dBm) | 12.82 | 12.96 | stretch, at least 10 |
-| Gain at the first level, gain_lin_db (dB) | 19.08 | 20.01 | |
-| Available input power at P1dB, pin_p1db_dbm (dBm) | -8.13 | -8.06 | |
-| DC power at P1dB, pdc_p1db_mw (mW) | 74.4 | 82.0 | |
-| Idle supply current, icc_idle_ma (mA) | 24.98 | 28.19 | |
-| Idle supply drift, idle_drift_pct (%) | 0.0008 | 0.26 | |
-| Largest spur beside the carrier, spur_dbc (dBc) | -84.3 | -86.7 | |
-| Electrothermal loop gain at the top level, etherm_gain_top | 0.133 | 0.124 | at most 0.4 at slow_hot |
-| BVCEO margin, bvceo_margin_v (V) | -2.74 | -2.83 | |
-| BVCBO margin, bvcbo_margin_v (V) | -0.008 | -0.086 | |
+| P1dB, p1db_dbm (dBm) | 10.04 | 10.42 | at least 6 at slow_hot |
+| PAE at P1dB, pae_p1db_pct (%) | 13.09 | 14.19 | at least 8 at slow_hot |
+| Psat, psat_dbm (dBm) | 12.83 | 12.89 | stretch, at least 10 |
+| Gain at the first level, gain_lin_db (dB) | 19.08 | 19.64 | |
+| Available input power at P1dB, pin_p1db_dbm (dBm) | -8.04 | -8.22 | |
+| DC power at P1dB, pdc_p1db_mw (mW) | 75.9 | 76.6 | |
+| Idle supply current, icc_idle_ma (mA) | 25.72 | 25.89 | |
+| Largest spur beside the carrier, spur_dbc (dBc) | -86.3 | -90.5 | |
+| Electrothermal loop gain at the top level, etherm_gain_top | 0.131 | 0.127 | at most 0.4 at slow_hot |
+| BVCEO margin, bvceo_margin_v (V) | -2.76 | -2.79 | |
+| BVCBO margin, bvcbo_margin_v (V) | -0.018 | -0.053 | |
 
-The stress figures of each level at fast_hot_low are given in the next table (same run). VCE and VCB are peak values over the level. A cascode base current is the time-averaged sum over a half's cascode devices, positive into the base. The two halves agree within 2.3 uA at every level, with the largest difference where the output current crosses zero (-3 dBm), so only the p half is given.
+The stress figures of each level at fast_hot_low are given in the next table (same run). VCE and VCB are peak values over the level. A cascode base current is the time-averaged sum over a half's cascode devices, positive into the base. The two halves agree within 2 uA at every level, so only the p half is given.
 
 | Level | Input (dBm) | Output (dBm) | Gain (dB) | DC power (mW) | Output cascode VCE (V) | Output cascode VCB (V) | Output lower device VCE, lowest (V) | Driver cascode VCB (V) | Driver cascode base (uA) | Output cascode base (uA) | cb2_p (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | -30 | -10.92 | 19.08 | 63.0 | 1.93 | 1.18 | 0.549 | 0.90 | 1.97 | -15.6 | 1.329 |
-| 1 | -21 | -1.97 | 19.03 | 63.6 | 2.19 | 1.46 | 0.528 | 0.93 | 2.01 | -28.1 | 1.333 |
-| 2 | -18 | 0.98 | 18.98 | 64.2 | 2.35 | 1.63 | 0.517 | 0.94 | 2.05 | -39.3 | 1.337 |
-| 3 | -15 | 3.89 | 18.89 | 65.6 | 2.57 | 1.87 | 0.500 | 0.96 | 2.15 | -55.1 | 1.343 |
-| 4 | -12 | 6.71 | 18.71 | 68.1 | 2.88 | 2.20 | 0.474 | 0.99 | 2.34 | -70.5 | 1.350 |
-| 5 | -9 | 9.39 | 18.39 | 72.7 | 3.31 | 2.67 | 0.432 | 1.03 | 2.78 | -71.7 | 1.352 |
-| 6 | -6 | 11.31 | 17.31 | 78.6 | 3.75 | 3.19 | 0.347 | 1.10 | 3.75 | -33.6 | 1.331 |
-| 7 | -3 | 12.20 | 15.20 | 85.0 | 4.00 | 3.52 | 0.277 | 1.23 | 5.30 | 15.8 | 1.298 |
-| 8 | 0 | 12.60 | 12.60 | 92.4 | 4.10 | 3.70 | 0.243 | 1.41 | 7.74 | 45.2 | 1.278 |
-| 9 | 3 | 12.82 | 9.82 | 101.1 | 4.14 | 3.81 | 0.226 | 1.57 | 11.09 | 55.8 | 1.267 |
+| 0 | -30 | -10.92 | 19.08 | 64.7 | 1.94 | 1.20 | 0.532 | 0.90 | 1.97 | -18.0 | 1.314 |
+| 1 | -21 | -1.96 | 19.04 | 65.3 | 2.20 | 1.47 | 0.510 | 0.93 | 2.01 | -31.8 | 1.317 |
+| 2 | -18 | 0.99 | 18.99 | 65.9 | 2.37 | 1.65 | 0.499 | 0.94 | 2.06 | -44.3 | 1.321 |
+| 3 | -15 | 3.91 | 18.91 | 67.2 | 2.59 | 1.89 | 0.482 | 0.96 | 2.15 | -62.1 | 1.326 |
+| 4 | -12 | 6.73 | 18.73 | 69.6 | 2.91 | 2.22 | 0.456 | 0.99 | 2.35 | -80.1 | 1.331 |
+| 5 | -9 | 9.42 | 18.42 | 74.1 | 3.33 | 2.69 | 0.414 | 1.03 | 2.78 | -82.7 | 1.333 |
+| 6 | -6 | 11.36 | 17.36 | 79.8 | 3.77 | 3.21 | 0.333 | 1.10 | 3.78 | -41.1 | 1.315 |
+| 7 | -3 | 12.23 | 15.23 | 85.7 | 4.02 | 3.54 | 0.271 | 1.23 | 5.33 | 11.5 | 1.288 |
+| 8 | 0 | 12.62 | 12.62 | 92.8 | 4.11 | 3.71 | 0.240 | 1.41 | 7.70 | 42.1 | 1.270 |
+| 9 | 3 | 12.83 | 9.83 | 101.4 | 4.16 | 3.82 | 0.225 | 1.57 | 11.11 | 53.1 | 1.260 |
 
 The same figures at skew_fast_hot are given in the next table (same target).
 
 | Level | Input (dBm) | Output (dBm) | Gain (dB) | DC power (mW) | Output cascode VCE (V) | Output cascode VCB (V) | Output lower device VCE, lowest (V) | Driver cascode VCB (V) | Driver cascode base (uA) | Output cascode base (uA) | cb2_p (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | -30 | -9.99 | 20.01 | 71.0 | 1.95 | 1.20 | 0.533 | 0.90 | 2.03 | -16.7 | 1.328 |
-| 1 | -21 | -1.00 | 20.00 | 71.9 | 2.24 | 1.50 | 0.511 | 0.93 | 2.06 | -37.9 | 1.335 |
-| 2 | -18 | 2.00 | 20.00 | 72.7 | 2.42 | 1.70 | 0.504 | 0.95 | 2.10 | -57.1 | 1.346 |
-| 3 | -15 | 4.97 | 19.97 | 74.1 | 2.68 | 1.97 | 0.492 | 0.97 | 2.17 | -85.2 | 1.362 |
-| 4 | -12 | 7.90 | 19.90 | 76.7 | 3.03 | 2.35 | 0.476 | 1.00 | 2.34 | -114.7 | 1.385 |
-| 5 | -9 | 10.53 | 19.53 | 80.7 | 3.54 | 2.90 | 0.440 | 1.03 | 2.81 | -102.8 | 1.394 |
-| 6 | -6 | 11.87 | 17.87 | 84.7 | 3.92 | 3.37 | 0.326 | 1.12 | 3.74 | -35.1 | 1.342 |
-| 7 | -3 | 12.47 | 15.47 | 89.4 | 4.12 | 3.64 | 0.262 | 1.26 | 5.34 | 13.0 | 1.287 |
-| 8 | 0 | 12.78 | 12.78 | 95.6 | 4.19 | 3.79 | 0.237 | 1.44 | 7.62 | 40.7 | 1.263 |
-| 9 | 3 | 12.96 | 9.96 | 103.9 | 4.23 | 3.89 | 0.225 | 1.60 | 10.91 | 47.5 | 1.251 |
+| 0 | -30 | -10.36 | 19.64 | 65.1 | 1.95 | 1.21 | 0.527 | 0.90 | 2.02 | -18.6 | 1.313 |
+| 1 | -21 | -1.40 | 19.60 | 65.8 | 2.23 | 1.50 | 0.505 | 0.93 | 2.05 | -34.8 | 1.318 |
+| 2 | -18 | 1.57 | 19.57 | 66.4 | 2.41 | 1.69 | 0.495 | 0.95 | 2.08 | -48.9 | 1.324 |
+| 3 | -15 | 4.48 | 19.48 | 67.8 | 2.65 | 1.94 | 0.479 | 0.97 | 2.16 | -68.6 | 1.332 |
+| 4 | -12 | 7.32 | 19.32 | 70.5 | 2.98 | 2.30 | 0.455 | 1.00 | 2.33 | -87.0 | 1.342 |
+| 5 | -9 | 9.99 | 18.99 | 75.2 | 3.44 | 2.81 | 0.412 | 1.04 | 2.75 | -83.6 | 1.344 |
+| 6 | -6 | 11.64 | 17.64 | 80.4 | 3.85 | 3.31 | 0.320 | 1.12 | 3.70 | -31.7 | 1.315 |
+| 7 | -3 | 12.35 | 15.35 | 85.9 | 4.07 | 3.60 | 0.261 | 1.25 | 5.28 | 16.2 | 1.278 |
+| 8 | 0 | 12.69 | 12.69 | 92.6 | 4.15 | 3.75 | 0.232 | 1.43 | 7.61 | 42.8 | 1.257 |
+| 9 | 3 | 12.89 | 9.89 | 100.7 | 4.19 | 3.85 | 0.219 | 1.59 | 10.82 | 52.6 | 1.246 |
 
-The output cascode's base current is reversed by avalanche already at idle (about -16 uA a half). It is most negative at -9 dBm at fast_hot_low (-71.7 uA in the p half) and at -12 dBm at skew_fast_hot (-114.7 uA). The two halves then push about 143 and 230 uA into the output stage's cascode-base network, whose follower has a 7 kohm pull-down sized for about 200 uA. At fast_hot_low the network holds the cascode bases, which rise by 23 mV. At skew_fast_hot the sum exceeds that pull-down from -12 dBm on, so the follower is cut off over those levels and the cascode bases are held only by the pull-down resistor and their bypass. They rise by 57 mV at -12 dBm and 66 mV at -9 dBm. With the follower cut off, the bypass is charged by the difference between the base currents and the resistor's current, so the 1.5 ns levels do not show how far the bases would rise with a longer drive. The reverse current is larger at skew_fast_hot, where the output bias is not regulated (section 2.2) and the output stage idles at 19.6 mA against 16.0 mA at fast_hot_low (iout_l0_ma of the same run). The follower's pull-down must exceed the reverse current of both halves, or the output bias at skew_fast_hot must be brought back, before the cascode-base network holds over this crossing (Architecture, section 3.3). Above -6 dBm the lower devices run out of VCE (lowest 0.35 and 0.33 V and falling), the collector swing grows no further, and the base current turns positive again from -3 dBm on.
+The output cascode's base current is reversed by avalanche already at idle (about -18 uA a half). It is most negative at -9 dBm at fast_hot_low (-82.7 uA in the p half) and at -12 dBm at skew_fast_hot (-87.0 uA). The two halves then push about 165 and 174 uA into the output stage's cascode-base network, whose follower has a 4.7 kohm pull-down of about 300 uA, so the follower stays on and the cascode bases rise by at most 19 and 31 mV. In the first run, with the 7 kohm pull-down of about 200 uA and the unregulated output bias at skew_fast_hot, the two halves pushed about 230 uA there and cut the follower off. Above -6 dBm the lower devices run out of VCE (lowest 0.33 and 0.32 V and falling), the collector swing grows no further, and the base current turns positive again from -3 dBm on.
 
-The output cascode's peak VCB first exceeds BVCBO (3.8 V) at the +3 dBm top level at both crossings, with 3.81 V at fast_hot_low and 3.89 V at skew_fast_hot. At 0 dBm it reaches 3.70 and 3.79 V, so skew_fast_hot keeps only 10 mV there. The absolute maximum input power must therefore be stated below +3 dBm, and at 0 dBm it leaves almost no margin at skew_fast_hot. The peak VCE exceeds BVCEO (1.4 V) even at idle (1.93 and 1.95 V), which the low-impedance cascode base allows (Krivane design notes, note 11). The driver's cascode also sits above BVCEO at idle (1.67 V) and reaches 2.23 and 2.26 V at the top level, while its peak VCB stays at 1.60 V or below, well under BVCBO. The largest spurs (-84.3 dBc at 40.0 GHz at fast_hot_low, -86.7 dBc at 59.5 GHz at skew_fast_hot) stay more than 44 dB inside the -40 dBc that the project holds the function bench to, and the electrothermal loop gain stays at 0.133 or below against the 0.4 held at slow_hot. The power rows stated at slow_hot hold here with wide margin.
+The output cascode's peak VCB first exceeds BVCBO (3.8 V) at the +3 dBm top level at both crossings, with 3.82 V at fast_hot_low and 3.85 V at skew_fast_hot. At 0 dBm it reaches 3.71 and 3.75 V. The absolute maximum input power must therefore be stated below +3 dBm. The peak VCE exceeds BVCEO (1.4 V) even at idle (1.94 and 1.95 V), which the low-impedance cascode base allows (Krivane design notes, note 11). The driver's cascode also sits above BVCEO at idle (1.67 V) and reaches 2.23 and 2.25 V at the top level, while its peak VCB stays at 1.59 V or below, well under BVCBO. The largest spurs (-86.3 and -90.5 dBc) stay more than 46 dB inside the -40 dBc that the project holds the function bench to, and the electrothermal loop gain stays at 0.131 or below against the 0.4 held at slow_hot.
 
 ## 4. Cascode-Base Strap
 
@@ -216,4 +215,5 @@ The following were not run, and nothing above stands for them.
 - pcomp at the other crossings, pcomp with levels longer than 1.5 ns at fast_hot_low and skew_fast_hot, and pcomp or function at any sweep point, so the strap, emitter-return and feed sweeps are quiescent only.
 - The sweeps at corners other than fast_cold (and tt for the windings), and the winding scale at slow_hot and fast_cold.
 - The loop and enable benches in the strap, emitter-return, feed and winding sweeps.
+- The sweeps of sections 4 to 7 with the output core's present bias (1.4 kohm reference collector resistor, 31 ohm replica ballast, 4.7 kohm follower pull-down). They were run with the earlier bias only.
 - Any run with the driver extracted, because the driver is not drawn. Every figure above carries the driver's schematic wire-load estimates.
