@@ -158,7 +158,7 @@ The third review read the revised plan against the specification.
 
 The runs of the PA on the extracted output_core found the cases below. The
 figures are from ``signoff sim`` runs on the extracted core and the schematic
-driver, described in doc/notes.md.
+driver, described in doc/notes.md, unless a row names the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +174,16 @@ driver, described in doc/notes.md.
      - sparam bench at every corner on the extracted core (gain_flatness, band_54_66)
    * - PAE at slow_hot fell to 7.63 % on the extracted core
      - high
-     - Output reference raised to 650 uA and the X3 secondary lowered by 0.9, after two attempts by tuning alone (best 7.98 %)
-     - pcomp bench at slow_hot (pae_p1db)
+     - Output reference raised to 650 uA and the X3 secondary lowered by 0.9, after two attempts by tuning alone (best 7.98 %); the output mirror ratio set near 25.5 by its replica ballast
+     - pcomp bench at slow_hot (pae_p1db, 8.31 % in the CI run)
+   * - With the 650 uA reference the output mirror's reference device saturated at slow_hot and skew_fast_hot (0.18 and 0.13 V of VCE), so the output bias was unregulated and idle_settled was missed there
+     - high
+     - Reference collector resistor cut from 1.9 to 1.4 kohm, which leaves 0.55 V at slow_hot
+     - idle bench at every corner (idle_settled); the output core's mirror_ratio row at every corner; the crossings outside CI
+   * - The output cascodes' reverse base current reached about 230 uA at skew_fast_hot, above the 200 uA pull-down of the cascode-base follower
+     - medium
+     - Pull-down raised to 300 uA (4.7 kohm)
+     - pcomp at fast_hot_low and skew_fast_hot outside CI (crossing_pcomp)
    * - The busses of the first drawing were drawn for connectivity (1 um of Metal4 for up to 4 mA a cell)
      - medium
      - Every segment that carries the cells' DC held to 1 mA per um of width on the thin metals, with full-width via arrays

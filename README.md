@@ -1,6 +1,6 @@
 # Krivane
 
-Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 80, 46 and 70 GHz, calibrated at tt on the schematic, with X3 rescaled for the drawn output core (doc/notes.md). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band @BWLO@ to @BWHI@ GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
+Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 80, 46 and 70 GHz, calibrated at tt on the schematic, with X3 rescaled for the drawn output core (doc/notes.md). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 8.6 to 11.2 GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
 
 ```
             iref1   en                      iref2   en
@@ -23,7 +23,34 @@ Each half's cascode base reaches its own damped local bypass through a 5 pH stra
 
 The output stage core (output_core) is drawn and extracted, and every bench of the PA runs it as extracted (capacitance only, Magic), with the driver, the transformers and the lumped strap, return and feed estimates as schematics. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, all from one CI run of `.ci/run` on a clean clone (`signoff run signoff/krivane.toml`, extracted output core). The model row stands in signoff/pending. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
 
-@TABLE@
+| Figure | Worst (corner) | Best (corner) | Limit | Status |
+|---|---|---|---|---|
+| Sdd21 at 60 GHz (dB) | 14.14 (slow_hot) | 23.91 (fast_cold) | at least 10 | met |
+| Gain droop, 56 to 64 GHz (dB) | 1.50 (fast_cold) | 0.71 (tt) | at most 3 | met |
+| Output P1dB at 60 GHz (dBm) | 7.83 (slow_hot) | | at least 6 at slow_hot | met |
+| PAE at P1dB (%) | 8.31 (slow_hot) | | at least 8 at slow_hot | met |
+| Lowest differential K, 1 to 110 GHz | 258 (slow_cold) | 419 (slow_hot) | above 1 | met |
+| Lowest common-mode K, 1 to 110 GHz | 17926 (fast_cold) | 131269 (slow_hot) | above 1 | met |
+| Quiescent DC power (mW) | 66.9 (tt) | | at most 80 at tt | met |
+| Model P1dB against transistors (dB) | | | at most 1 | not built |
+| Transient gain at 60 GHz, -20 dBm (dB) | 13.95 (slow_hot) | 23.79 (fast_cold) | at least 10 | met |
+| Lower phase margin of the mirror loops (deg) | 93.4 (slow_cold) | 104.6 (slow_hot) | at least 45 | met |
+| Bias overshoot after en (%) | 3.92 (fast_cold) | 1.14 (slow_hot) | at most 10 | met |
+| Turn-on time (ns) | 8.06 (slow_cold) | 6.36 (slow_hot) | at most 200 | met |
+| Psat (dBm) | 10.82 (slow_hot) | 13.82 (fast_cold) | stretch, at least 10 | met |
+| Droop, 54 to 66 GHz (dB) | 2.17 (fast_cold) | 1.24 (tt) | stretch, at most 3 | met |
+| Highest Sdd11, 57 to 63 GHz (dB) | -4.97 (fast_cold) | -6.18 (slow_hot) | goal -8 | missed |
+| Bandwidth gained over the baseline (GHz) | 8.58 (fast_cold) | 11.18 (slow_hot) | stretch | printed |
+| Output imbalance, 20 mismatch samples at tt | 0.008 dB, 0.59 deg | | stretch, 0.5 dB and 5 deg | met |
+| Output stage idle current, 20 mismatch samples at tt | 15.5 to 19.2 mA, sigma over mean 6.8 % | | stretch, no limit | printed |
+| Ring-down after a kick, no drive (ns) | 0.216 (slow_hot) | 0.168 (slow_cold) | project, at most 1 | met |
+| Idle supply drift (%) | 1.6e-5 (slow_hot) | | project, at most 0.1 | met |
+| Largest spur beside the carrier (dBc) | -78.7 (slow_cold) | -91.9 (tt) | project, at most -40 | met |
+| Gain change between the function windows (dB) | -0.029 (fast_cold) | | project, within 0.1 | met |
+| Cascode-emitter real part, straps at twice the estimate (ohm) | 2.39 (fast_cold) | 5.56 (slow_hot) | project, above 0 | met |
+| Electrothermal loop gain of a unit cell, full drive | 0.096 (slow_hot) | | project, at most 0.4 at slow_hot | met |
+
+The margins of the binding rows at their worst corner are 4.14 dB on Sdd21, 1.50 dB on the droop, 1.83 dB on P1dB and 0.31 points on PAE. At the +3 dBm top level of pcomp at slow_hot the output cascode keeps 0.77 V to BVCBO (3.8 V) and stands 2.16 V above BVCEO (1.4 V), which its low-impedance base allows. Of the planted faults, interstage_retune and shared_strap are caught, and shared_strap_damped is a listed miss on the extracted core (signoff/pending).
 
 P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal. `make pcomp-long` repeats pcomp at slow_hot with 16 ns levels, and reads 0.06 dB and 0.08 points higher (doc/notes.md), so the CI figure is the lower one. The output reference is 650 uA and the driver reference 1 mA at every corner.
 
@@ -31,7 +58,7 @@ The runs outside CI (crossings of the specification's ranges, sweeps of the lump
 
 ### 1.1 Drawn output core
 
-The output core is drawn by layout/output_core.tcl from the kit's PCells and signed off alone by signoff/output_core.toml (kind analog): DRC clean with the kit's KLayout deck, LVS clean with netgen, and its mirror ratio held between 22.5 and 26 at every corner (@MIRROR@ in the CI run). The two halves are mirror images about the differential axis, the ballast resistors are one cell with one orientation, and the mirror reference sits on the axis. The area is 27,728 um2, and the extracted wiring capacitance on the nets that the transformers tune is given in the next table.
+The output core is drawn by layout/output_core.tcl from the kit's PCells and signed off alone by signoff/output_core.toml (kind analog): DRC clean with the kit's KLayout deck, LVS clean with netgen, and its mirror ratio held between 22.5 and 26 at every corner (25.2 to 25.6 in the CI run). The two halves are mirror images about the differential axis, the ballast resistors are one cell with one orientation, and the mirror reference sits on the axis. The area is 27,728 um2, and the extracted wiring capacitance on the nets that the transformers tune is given in the next table.
 
 | Net | Wiring capacitance (fF) |
 |---|---|

@@ -173,3 +173,7 @@ The settled levels read about 0.06 dB and 0.08 points higher, so the stepped fig
 The first CI run with the 650 uA output reference missed two rows at slow_hot: idle_settled read 0.204 % against 0.1 % (the supply current still rising by 0.3 mA over the first 4 ns of the idle record), and the output core's mirror ratio read 26.4 against its band of 22.5 to 26. The same 650 uA at skew_fast_hot outside CI gave 0.311 % and an output mirror loop gain of only 5.6 dB. The reference device was in saturation there. At slow_hot its VBE is lowest and rppd highest, so the 1.9 kohm collector resistor left it only 0.18 V of VCE at 650 uA (0.13 V at skew_fast_hot). The resistor was cut to 1.4 kohm, which leaves 0.55 V at slow_hot and gives a mirror ratio of 23.2 to 24.0 over the corners on the schematic (`signoff sim` of the core's mirror bench in scratch copies).
 
 The saturated reference had raised the output current at slow_hot by about 10 %, and without it PAE at slow_hot fell to 8.10 %. The replica ballast was then raised from 23 to 28 ohm (8.33 %) and to 31 ohm, which sets the mirror ratio at 25.3 to 25.6 over the corners on the extracted core. pcomp at the same time showed the output cascodes' reverse base current reaching about 230 uA at skew_fast_hot, above the 200 uA pull-down of the cascode-base follower, so the pull-down was raised to 300 uA (4.7 kohm). With both changes, pcomp at slow_hot gives 7.83 dBm, 8.31 % and a Psat of 10.82 dBm, idle_settled at slow_hot reads 1.6e-5 %, and the quiescent power at tt is 66.9 mW (`signoff sim` on the extracted core). The figures of notes 15, 16, 17 and 18 were taken before these changes.
+
+## 20. Planted faults and CI time on the extracted core
+
+The CI run of `.ci/run` on a clean clone with the extracted output core caught interstage_retune and shared_strap, and the ballast-contact fault of signoff/output_core.toml was caught by LVS. shared_strap_damped was not caught: with the drawn core's capacitance on the cascode bases and the 650 uA reference, its slowest mode rings at 62.4 GHz with a Q of 20 at fast_cold and reads 0.48 ns against the 1 ns row (0.25 to 0.34 ns at the other corners). It stays in as a listed miss in signoff/pending. The whole CI run took 27 minutes on eight cores, of which `signoff run signoff/krivane.toml` spent 17 minutes on its rows and then 10 minutes on its faults, while the crossings outside CI shared the machine for its first 15 minutes.
