@@ -21,7 +21,7 @@ Each half's cascode base reaches its own damped local bypass through a 5 pH stra
 
 ## 1. Status and results
 
-The output stage core (output_core) is drawn and extracted, and every bench of the PA runs it as extracted (capacitance only, Magic), with the driver, the transformers and the lumped strap, return and feed estimates as schematics. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, all from one CI run of `.ci/run` on a clean clone (`signoff run signoff/krivane.toml`, extracted output core). The model row stands in signoff/pending. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
+The output stage core (output_core) is drawn and extracted, and every bench of the PA runs it as extracted (capacitance only, Magic), with the driver, the transformers and the lumped strap, return and feed estimates as schematics. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, all from one CI run of `.ci/run` on a clean clone (`signoff run signoff/krivane.toml`, extracted output core). The model row, the listed fault miss and the other open items stand in signoff/pending. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
 
 | Figure | Worst (corner) | Best (corner) | Limit | Status |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The margins of the binding rows at their worst corner are 4.14 dB on Sdd21, 1.50
 
 P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal. `make pcomp-long` repeats pcomp at slow_hot with 16 ns levels, and reads 0.06 dB and 0.08 points higher (doc/notes.md), so the CI figure is the lower one. The output reference is 650 uA and the driver reference 1 mA at every corner.
 
-The runs outside CI (crossings of the specification's ranges, sweeps of the lumped estimates and of the supply source) are recorded in doc/outside_ci.md. The vcc pin holds every stability row with at least 1 nH of source inductance at fast_cold.
+The runs outside CI (crossings of the specification's ranges, sweeps of the lumped estimates and of the supply source) are recorded in doc/outside_ci.md. The vcc pin holds every stability row with at least 1 nH of source inductance at fast_cold, in a sweep run before the output core's last bias change (doc/outside_ci.md).
 
 ### 1.1 Drawn output core
 
