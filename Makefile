@@ -45,7 +45,7 @@ negres: layout
 
 # pcomp at slow_hot with 16 ns levels, against the 1.5 ns levels of CI
 pcomp-long: layout
-	signoff sim runs/pcomp_long.toml pcomp --corner slow_hot --at lvl=16n
+	signoff sim runs/pcomp_long.toml pcomp_long --corner slow_hot --at lvl=16n
 
 # Crossings and sweeps, one ngspice thread a run. Use make -k -j3 outside so
 # that a failed run does not stop the others. Each target keeps its runs in

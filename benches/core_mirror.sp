@@ -1,14 +1,14 @@
 * core_mirror.sp  output_core mirror ratio at quiescent, en high
+.include spice/xfmr.spice
+.include spice/krivane.spice
 .include spice/output_core.spice
 
 * ----------------------------------------------------------------------------
 * Supply, reference and enable
 * ----------------------------------------------------------------------------
-.param iref = 650u
-
 vsup   vcc     0       {vdd}
 vref   vcc     rs      0
-iref   rs      ref     {iref}
+iref   rs      ref     {iref_output}
 vhb    ref     hb      0
 ven    enl     0       pulse(0 {vlogic} 2n 100p 100p 1u 2u)
 ren    enl     en      500
