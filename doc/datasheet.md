@@ -1,0 +1,331 @@
+# Krivane 60 GHz Differential Power Amplifier
+
+## 1. Description
+
+Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. It has two npn13G2 cascode stages, a driver and an output stage, and each stage is biased by its own beta-helper current mirror from an external reference current. The stages are matched only by three centre-tapped transformers, the input transformer X1, the interstage transformer X2 and the output transformer X3. The output stage (output_core) is drawn and extracted. The driver, the transformers and the lumped estimates of the wiring between blocks are schematics.
+
+The amplifier is widened by staggered tuning. Each transformer resonates with the device capacitance of the node it drives, and the three node resonances are set apart instead of all at 60 GHz. X1 tunes the driver bases to 80 GHz (f1), X2 tunes the output bases to 46 GHz (f2) and X3 tunes the output collectors to 70 GHz (f3). Both windings of a transformer are scaled by (60 GHz / f)^2 from values calibrated for a 60 GHz node resonance, so the product of the three responses stays flat across the band. The gain is set in the driver by 10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors. Every tuned node therefore has a low loaded Q, and the stagger holds over process and temperature. The synchronously tuned baseline is the same netlist with f1 = f2 = f3 = 60 GHz. An enable input (en, 1.2 V logic) turns both stages on and off.
+
+The key figures are given in the next table, from the CI run of 2026-12-22 (signoff run signoff/krivane.toml, extracted output_core) over the four corners tt, slow_hot, slow_cold and fast_cold.
+
+| Parameter | Value | Condition |
+|---|---|---|
+| Sdd21 at 60 GHz | 14.1 to 23.9 dB | over the four corners, 50 ohm a side |
+| 3 dB band | 48.4 to 70.8 GHz | tt |
+| Bandwidth gained over the baseline | 8.6 to 11.2 GHz | over the four corners |
+| Output P1dB at 60 GHz | 7.83 dBm | slow_hot |
+| PAE at P1dB | 8.31 % | slow_hot |
+| Quiescent DC power | 66.9 mW | tt |
+| Supply | 2.375 to 2.625 V | |
+| Absolute maximum input power | -9 dBm | 2.375 to 2.625 V, -40 to 125 C (section 8) |
+
+## 2. Block Diagram
+
+The signal path and the supply network are shown below.
+
+```
+            iref1   en                      iref2   en
+              |      |                        |      |
+ in_p --+   +-+------+-+   +------+   +-----+-+------+-+   +------+   +-- out_p
+        |X1 | driver   |   |  X2  |   | output_core    |   |  X3  |   |
+ in_n --+   | cascode  |---|      |---| cascode, rppd  |---|      |---+-- out_n
+   f1       | + bias   |   |  f2  |   | ballast + bias |   |  f3  |
+            +--+----+--+   +--+---+   +----+------+----+   +--+---+
+          cb1_p    cb1_n      | tap2    cb2_p    cb2_n        | tap3
+          strap    strap    damped      strap    strap      damped
+          bypass   bypass   bypass      bypass   bypass     bypass
+                              |                               |
+                             feed ----------- vcc ---------- feed
+```
+
+X1 takes the 100 ohm differential input to the driver bases. Its primary centre tap is grounded and its secondary centre tap carries the driver's bias line.
+
+The driver is one npn13G2 cascode pair (Nx = 4 a device) with its gain-setting resistors and a beta-helper mirror that copies iref1 at the RF devices' current density. A VBE-multiplier follower sets its cascode bases.
+
+X2 couples the driver collectors to the output bases. Its primary centre tap (tap2) is the driver's collector supply, and its secondary centre tap carries the output stage's bias line.
+
+output_core holds three Nx = 4 cascode cells a half, each with a 5 ohm rppd ballast, and a beta-helper mirror that sets the cells at about 25.5 times iref2. Its cascode bases are fed by a follower like the driver's, with a 300 uA pull-down.
+
+X3 steps the 100 ohm differential load up to the output collectors. Its primary centre tap (tap3) is the output stage's collector supply, and its secondary centre tap is grounded.
+
+Each half's cascode base (cb1_p, cb1_n, cb2_p, cb2_n) reaches its own damped local bypass through a strap estimate. Each half's emitters return to ground through their own return estimate, and each collector tap has a damped bypass and a feed estimate to the vcc pin. These estimates are listed in section 10.
+
+## 3. Ports
+
+The ports of the krivane subcircuit are listed in the next table.
+
+| Port | Type | Description |
+|---|---|---|
+| in_p, in_n | RF input | Differential input, 100 ohm differential (50 ohm a side). The pins are DC-grounded through the X1 primary, so no DC may be applied. |
+| out_p, out_n | RF output | Differential output into 100 ohm differential (50 ohm a side). The pins are DC-grounded through the X3 secondary. |
+| vcc | supply | Collector supply of both stages through the tap feeds, and supply of the bias networks. |
+| gnd | ground | Emitter returns, bypasses and transformer centre taps. |
+| iref1 | bias input | Driver reference current, 1 mA sourced into the pin. |
+| iref2 | bias input | Output stage reference current, 650 uA sourced into the pin. |
+| en | logic input | Enable, active high, 1.2 V logic. It drives the gate of an HV NMOS inverter in each stage. |
+
+## 4. Operating Conditions
+
+The IP is characterised under the conditions in the next table. The four corners of the CI run are tt (2.5 V, 27 C), slow_hot (2.375 V, 125 C), slow_cold (2.375 V, -40 C) and fast_cold (2.625 V, -40 C), with the kit's HBT, resistor and capacitor corners at wcs for the slow corners and bcs for fast_cold.
+
+| Parameter | Min | Typical | Max | Unit | Note |
+|---|---|---|---|---|---|
+| vcc | 2.375 | 2.5 | 2.625 | V | |
+| Temperature | -40 | 27 | 125 | C | |
+| iref1 | | 1 | | mA | at every corner |
+| iref2 | | 650 | | uA | at every corner |
+| en high level | 1.08 | 1.2 | 1.32 | V | follows vcc (1.08 V at 2.375 V, 1.32 V at 2.625 V) |
+| en low level | | 0 | | V | |
+| Source impedance at vcc | | 200 pH and 0.5 ohm in series | | | used by every bench |
+| Source inductance at vcc with every stability row held | 1 | | | nH | fast_cold only, earlier output-core bias |
+| Port impedance | | 50 | | ohm | a side |
+
+Both reference currents are sourced from the supply in every bench and are held at the same value at every corner. The en input is driven through 500 ohm with 100 ps edges in the benches. Its switching threshold was not characterised.
+
+The vcc pin is specified against a source of 200 pH and 0.5 ohm, which every bench uses. The largest source inductance was found by `make sweep_supply`, which moved the inductance from 0 to 1 nH with the 0.5 ohm kept, and `make feed_limit`, which reads that sweep (Krivane Runs Outside CI, section 6.1). Every stability row held at every point, so the figure is at least 1 nH. It is the top of the sweep and a lower bound, and the true limit was not found. The sweep ran at fast_cold only, and no other corner has been run. It ran on the extracted output_core with the output core's earlier bias (1.9 kohm reference collector resistor, 23 ohm replica ballast, 7 kohm follower pull-down), and has not been repeated with the present bias. It ran the sparam, idle, loop and enable benches, all without drive.
+
+## 5. Electrical Characteristics
+
+Every figure in this section is from the CI run of 2026-12-22 (signoff run signoff/krivane.toml, extracted output_core), called the CI run below. It runs the PA with the extracted output_core (capacitance only, Magic) and with the driver, the transformers and the lumped estimates as schematics. The input power is the power available from a 100 ohm differential source.
+
+### 5.1 Rows at every corner
+
+The rows of the specification and the project's own rows are given in the next table. A blank cell means that the row is not judged at that corner. The margin is taken at the worst corner.
+
+| Row | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Worst (corner) | Margin | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| s21_60g | Sdd21 at 60 GHz (dB) | at least 10 | 20.17 | 14.14 | 19.67 | 23.91 | 14.14 (slow_hot) | 4.14 dB | met |
+| gain_flatness | Peak Sdd21 over 1 to 110 GHz less the lowest from 56 to 64 GHz (dB) | at most 3 | 0.71 | 1.17 | 0.85 | 1.50 | 1.50 (fast_cold) | 1.50 dB | met |
+| p1db_out | Output P1dB at 60 GHz (dBm) | at least 6 | | 7.83 | | | 7.83 (slow_hot) | 1.83 dB | met |
+| pae_p1db | PAE at P1dB (%) | at least 8 | | 8.31 | | | 8.31 (slow_hot) | 0.31 points | met |
+| k_diff | Lowest differential Rollett K, 1 to 110 GHz | at least 1 | 336.5 | 418.9 | 257.9 | 319.7 | 257.9 (slow_cold) | 256.9 | met |
+| k_common | Lowest common-mode Rollett K, 1 to 110 GHz | at least 1 | 44517 | 131269 | 54754 | 17926 | 17926 (fast_cold) | 17925 | met |
+| pdc_quiescent | Quiescent DC power, en high, no drive (mW) | at most 80 | 66.89 | | | | 66.89 (tt) | 13.11 mW | met |
+| function_tt | Transient gain at 60 GHz, -20 dBm input (dB) | at least 10 | 20.04 | | | | 20.04 (tt) | 10.04 dB | met |
+| function_corners | Transient gain at 60 GHz, -20 dBm input (dB) | at least 10 | 20.04 | 13.95 | 19.48 | 23.79 | 13.95 (slow_hot) | 3.95 dB | met |
+| bias_loop_margin | Lower phase margin of the two mirror loops (deg) | at least 45 | 97.7 | 104.6 | 93.4 | 93.8 | 93.4 (slow_cold) | 48.4 deg | met |
+| bias_loop_overshoot | Larger collector-current overshoot after en rises (%) | at most 10 | 2.36 | 1.14 | 3.16 | 3.92 | 3.92 (fast_cold) | 6.08 points | met |
+| enable_on | Turn-on time (ns) | at most 200 | 6.74 | 6.36 | 8.06 | 6.40 | 8.06 (slow_cold) | 191.9 ns | met |
+| ringdown | Longest ring-down to 40 dB below peak after a kick, no drive (ns) | at most 1 | 0.199 | 0.216 | 0.168 | 0.205 | 0.216 (slow_hot) | 0.784 ns | met |
+| idle_settled | Supply current change across the quiescent window (%) | at most 0.1 | 4.0e-8 | 1.6e-5 | 9.4e-7 | 5.2e-9 | 1.6e-5 (slow_hot) | 0.1 % | met |
+| spur | Largest line beside the carrier and its harmonics (dBc) | at most -40 | -91.9 | -87.5 | -78.7 | -86.4 | -78.7 (slow_cold) | 38.7 dB | met |
+| function_settled | Gain change between two windows 10 ns apart (dB) | -0.1 to 0.1 | -0.021 | -0.009 | -0.019 | -0.029 | -0.029 (fast_cold) | 0.071 dB | met |
+| emitter_real_part | Lowest real part into the cascode emitters, 1 to 150 GHz, straps at twice the estimate (ohm) | above 0 | 3.87 | 5.56 | 4.01 | 2.39 | 2.39 (fast_cold) | 2.39 ohm | met |
+| electrothermal_gain | Electrothermal loop gain of the worst output unit cell at the top pcomp level | at most 0.4 | | 0.096 | | | 0.096 (slow_hot) | 0.304 | met |
+
+The rows from s21_60g to enable_on are the specification's, and the rows from ringdown on are the project's. P1dB and PAE are stated at slow_hot, the slow, hot corner at the lowest supply, and quiescent power at tt. P1dB and PAE come from 1.5 ns levels, shorter than the devices' thermal time constant. The same bench at slow_hot with 16 ns levels (`make pcomp-long`) read 0.06 dB and 0.08 points higher before the output core's last bias change (Krivane design notes, note 18), so the stepped figure is the lower one. The emitter real part is quiescent only, because it comes from an AC run about the operating point.
+
+### 5.2 Compression and supply at every corner
+
+The pcomp and idle benches print their figures at every corner, although the rows above judge them at one corner only. These figures are given in the next table (CI run).
+
+| Figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Gain at the first level, -30 dBm (dB) | 20.16 | 14.10 | 19.63 | 23.91 |
+| Output P1dB (dBm) | 9.66 | 7.83 | 8.36 | 10.87 |
+| Input power at P1dB (dBm) | -9.50 | -5.27 | -10.27 | -12.04 |
+| PAE at P1dB (%) | 12.16 | 8.31 | 10.23 | 14.54 |
+| DC power at P1dB (mW) | 75.1 | 69.5 | 66.1 | 83.7 |
+| Collector swing at P1dB, peak differential (V) | 3.26 | 2.64 | 2.82 | 3.73 |
+| Quiescent DC power (mW) | 66.89 | 64.28 | 62.05 | 69.76 |
+| Quiescent supply current (mA) | 25.24 | 25.56 | 24.61 | 25.05 |
+| Electrothermal loop gain, top level | 0.143 | 0.096 | 0.100 | 0.231 |
+
+Note that at slow_hot the input power at P1dB (-5.27 dBm) lies above the absolute maximum input power of section 8, which is set by fast_cold. At slow_hot itself the output cascode's VCB stays below BVCBO at every level (section 8).
+
+### 5.3 Stretch rows and goals
+
+The stretch rows and goals are given in the next table (CI run). The imbalance and bias-spread rows are taken over 20 mismatch samples at tt and are given in the tt column.
+
+| Row | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Worst (corner) | Margin | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| psat | Psat at 60 GHz (dBm) | at least 10 | 12.82 | 10.82 | 11.30 | 13.82 | 10.82 (slow_hot) | 0.82 dB | met |
+| band_54_66 | Peak Sdd21 less the lowest from 54 to 66 GHz (dB) | at most 3 | 1.24 | 2.05 | 1.66 | 2.17 | 2.17 (fast_cold) | 0.83 dB | met |
+| input_match | Highest Sdd11 from 57 to 63 GHz (dB) | at most -8 | -5.43 | -6.18 | -5.55 | -4.97 | -4.97 (fast_cold) | -3.03 dB | missed |
+| bandwidth_gained | 3 dB bandwidth gained over the baseline (GHz) | none | 10.10 | 11.18 | 10.42 | 8.58 | 8.58 (fast_cold) | | printed |
+| imbalance_amplitude | Amplitude ratio of out_p to out_n at 60 GHz, magnitude (dB) | at most 0.5 | 0.0080 | | | | 0.0080 (tt sample 5) | 0.492 dB | met |
+| imbalance_phase | Phase of out_p against out_n less 180 degrees, magnitude (deg) | at most 5 | 0.59 | | | | 0.59 (tt sample 5) | 4.41 deg | met |
+| output_bias_spread | Output stage idle current, sigma over mean (%) | none | 6.76 | | | | 6.76 (tt) | | printed |
+
+The input-match goal is missed at every corner, by 1.82 dB at slow_hot and by 3.03 dB at fast_cold. It is also missed at every crossing run by `make crossings` (-4.66 to -6.32 dB, Krivane Runs Outside CI, section 2.2). Psat is the highest output over the ten pcomp levels, and at every corner it is reached at the +3 dBm top level, where the output still rises by 0.1 to 0.5 dB over the level below. That drive lies above the absolute maximum input power of section 8.
+
+## 6. Bandwidth Gained over the Baseline
+
+The sparam bench runs the staggered PA and the synchronously tuned baseline side by side, with the same supply, references and estimates. The 3 dB band is taken down from the peak of Sdd21. The figures are given in the next table (CI run, sparam bench).
+
+| Figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Peak of Sdd21, staggered (GHz) | 61.0 | 58.0 | 59.0 | 63.5 |
+| 3 dB band, staggered (GHz) | 48.36 to 70.78 | 44.30 to 67.89 | 46.77 to 68.69 | 51.69 to 73.61 |
+| 3 dB bandwidth, staggered (GHz) | 22.42 | 23.59 | 21.92 | 21.92 |
+| 3 dB bandwidth, baseline (GHz) | 12.33 | 12.41 | 11.51 | 13.34 |
+| Bandwidth gained (GHz) | 10.10 | 11.18 | 10.42 | 8.58 |
+| Sdd21 at 60 GHz, staggered (dB) | 20.17 | 14.14 | 19.67 | 23.91 |
+| Sdd21 at 60 GHz, baseline (dB) | 21.04 | 12.97 | 19.47 | 26.18 |
+| Droop 56 to 64 GHz, staggered (dB) | 0.71 | 1.17 | 0.85 | 1.50 |
+| Droop 54 to 66 GHz, staggered (dB) | 1.24 | 2.05 | 1.66 | 2.17 |
+
+The stagger widens the band by 8.6 to 11.2 GHz. At slow_hot it also gives 1.2 dB more Sdd21 at 60 GHz than the baseline, and at fast_cold it gives 2.3 dB less. The bench prints the baseline's bandwidth and Sdd21 at 60 GHz only, so the baseline's band edges and droop are not available.
+
+## 7. Enable Timing
+
+After en rises, each stage's collector current settles with a small overshoot and no ringing. The overshoot is thermal, from the mirror reference warming more slowly than the RF devices, and decays with a time constant of about 13 ns (Krivane design notes, note 9). The turn-on time runs from en crossing half swing to the supply current settling within 5 % of its final value. The enable bench raises en at 50 ns. The loop bench breaks each mirror loop at the 0 V source between the reference pin and the helper base, and raises the thermal capacitance of every HBT to 1 F before its AC runs. ngspice linearises the self-heating HBT with wrong thermal terms, so the loop response is taken isothermal about the heated operating point, which is correct above about 100 MHz where both loops cross unity (Krivane design notes, note 8). The figures are given in the next table (CI run, enable and loop benches).
+
+| Figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Turn-on time (ns) | 6.74 | 6.36 | 8.06 | 6.40 |
+| Overshoot, driver (%) | 2.36 | 1.14 | 3.16 | 3.92 |
+| Overshoot, output stage (%) | 2.12 | 0.92 | 2.60 | 3.63 |
+| Phase margin, driver loop (deg) | 97.7 | 104.6 | 93.4 | 93.8 |
+| Phase margin, output loop (deg) | 99.6 | 116.1 | 94.0 | 94.0 |
+| Unity-gain frequency, driver loop (GHz) | 10.28 | 7.06 | 10.55 | 13.82 |
+| Unity-gain frequency, output loop (GHz) | 3.76 | 2.41 | 4.05 | 4.71 |
+| Low-frequency loop gain, driver, isothermal (dB) | 65.8 | 56.8 | 67.7 | 71.9 |
+| Low-frequency loop gain, output, isothermal (dB) | 65.3 | 54.5 | 67.0 | 72.2 |
+
+With en low, the inverter of each stage turns on a switch that sinks that stage's reference current to ground, so both mirrors and both stages are off. The reference currents still flow into iref1 and iref2 and are sunk inside the IP. Resistors of 1 Mohm from vcc keep a trickle of a few microamperes in each bias line and reference, because the self-heating HBT model stalls when a run starts from zero current. The cascode-base networks stay biased. An earlier schematic run drew 0.5 mA from vcc at tt with en low (Krivane design notes, note 5), and it has not been repeated on the present netlist. The enable bench lowers en at 300 ns but prints no turn-off figure, so the turn-off time is not characterised.
+
+## 8. Absolute Maximum Ratings
+
+The absolute maximum input power is given in the next table.
+
+| Parameter | Rating | Condition |
+|---|---|---|
+| Available input power at 60 GHz, 100 ohm differential | -9 dBm | vcc 2.375 to 2.625 V, -40 to 125 C |
+
+The rating is the highest pcomp level at which the peak VCB of every RF device stays below BVCBO (3.8 V) at every corner of the CI run and at the crossings fast_hot_low and skew_fast_hot (`make crossing_pcomp`, run after the output core's last bias change). pcomp steps the drive through -30 dBm and then -21 to +3 dBm in 3 dB steps, with levels of 1.5 ns. At fast_cold the output cascode's peak VCB is 3.71 V at -9 dBm and 4.07 V at -6 dBm, so the rating is set by fast_cold. The crossing of 3.8 V lies between those two levels and is not resolved further. At tt, slow_hot and slow_cold the output cascode stays below BVCBO up to the +3 dBm top level, and at fast_hot_low and skew_fast_hot up to 0 dBm (3.82 and 3.85 V at +3 dBm). Note that the rating lies below the input at P1dB at slow_hot (-5.27 dBm), fast_hot_low (-8.04 dBm) and skew_fast_hot (-8.22 dBm). No supply or en overvoltage was run, so no rating is stated for them.
+
+The peak VCB of the output cascode at every level is given in the next table. The first four columns are from the CI run and the last two from `make crossing_pcomp`, all on the PA with the extracted output_core.
+
+| Input (dBm) | tt | slow_hot | slow_cold | fast_cold | fast_hot_low | skew_fast_hot |
+|---|---|---|---|---|---|---|
+| -30 | 1.24 | 1.14 | 1.17 | 1.36 | 1.20 | 1.21 |
+| -21 | 1.55 | 1.30 | 1.46 | 1.84 | 1.47 | 1.50 |
+| -18 | 1.74 | 1.40 | 1.65 | 2.13 | 1.65 | 1.69 |
+| -15 | 2.01 | 1.53 | 1.90 | 2.53 | 1.89 | 1.94 |
+| -12 | 2.37 | 1.73 | 2.23 | 3.07 | 2.22 | 2.30 |
+| -9 | 2.83 | 1.98 | 2.60 | 3.71 | 2.69 | 2.81 |
+| -6 | 3.27 | 2.31 | 2.87 | 4.07 | 3.21 | 3.31 |
+| -3 | 3.53 | 2.66 | 3.01 | 4.13 | 3.54 | 3.60 |
+| 0 | 3.66 | 2.90 | 3.06 | 4.23 | 3.71 | 3.75 |
+| +3 | 3.74 | 3.03 | 3.09 | 4.31 | 3.82 | 3.85 |
+
+The peak VCE and VCB of each device class at the rated level and at the top two levels are given in the next table (same runs, in volts). The driver's classes are its lower RF devices and its cascodes, and the output stage's classes are the lower devices and the cascodes of its six cells.
+
+| Run | Input (dBm) | Driver lower VCE | Driver lower VCB | Driver cascode VCE | Driver cascode VCB | Output lower VCE | Output lower VCB | Output cascode VCE | Output cascode VCB |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -9 | 0.73 | -0.10 | 1.88 | 1.07 | 0.71 | -0.08 | 3.56 | 2.83 |
+| slow_hot | -9 | 0.68 | -0.08 | 1.77 | 1.02 | 0.61 | -0.14 | 2.70 | 1.98 |
+| slow_cold | -9 | 0.50 | -0.40 | 1.98 | 1.11 | 0.56 | -0.30 | 3.40 | 2.60 |
+| fast_cold | -9 | 0.76 | -0.11 | 2.04 | 1.17 | 0.88 | 0.04 | 4.37 | 3.71 |
+| fast_hot_low | -9 | 0.73 | 0.00 | 1.75 | 1.03 | 0.70 | 0.00 | 3.33 | 2.69 |
+| skew_fast_hot | -9 | 0.73 | 0.00 | 1.76 | 1.04 | 0.72 | 0.02 | 3.44 | 2.81 |
+| tt | 0 | 0.82 | 0.10 | 2.20 | 1.43 | 0.82 | 0.13 | 4.18 | 3.66 |
+| slow_hot | 0 | 0.78 | 0.11 | 1.93 | 1.25 | 0.72 | 0.05 | 3.47 | 2.90 |
+| slow_cold | 0 | 0.59 | -0.21 | 2.10 | 1.29 | 0.66 | -0.17 | 3.76 | 3.06 |
+| fast_cold | 0 | 0.86 | 0.08 | 2.50 | 1.68 | 1.13 | 0.32 | 4.59 | 4.23 |
+| fast_hot_low | 0 | 0.83 | 0.20 | 2.07 | 1.41 | 0.83 | 0.22 | 4.11 | 3.71 |
+| skew_fast_hot | 0 | 0.83 | 0.20 | 2.10 | 1.43 | 0.82 | 0.22 | 4.15 | 3.75 |
+| tt | +3 | 0.86 | 0.20 | 2.31 | 1.55 | 0.86 | 0.17 | 4.21 | 3.74 |
+| slow_hot | +3 | 0.82 | 0.21 | 2.01 | 1.35 | 0.72 | 0.09 | 3.56 | 3.03 |
+| slow_cold | +3 | 0.62 | -0.13 | 2.14 | 1.35 | 0.67 | -0.15 | 3.79 | 3.09 |
+| fast_cold | +3 | 0.90 | 0.18 | 2.66 | 1.84 | 1.20 | 0.40 | 4.62 | 4.31 |
+| fast_hot_low | +3 | 0.88 | 0.30 | 2.23 | 1.57 | 0.88 | 0.28 | 4.16 | 3.82 |
+| skew_fast_hot | +3 | 0.88 | 0.31 | 2.25 | 1.59 | 0.86 | 0.26 | 4.19 | 3.85 |
+
+Only the output cascode comes near BVCBO. The highest VCB of the other classes over every level and run is 1.84 V (driver cascode), 0.40 V (output lower device) and 0.31 V (driver lower device). The lower devices stay below BVCEO (1.4 V) at every level, with at most 1.20 V (output, fast_cold, +3 dBm). Both cascodes stand above BVCEO even at idle (1.67 to 2.24 V at -30 dBm) and reach 4.62 V (output) and 2.66 V (driver). This is allowed because each cascode base is held at low impedance by its follower, its 100 ohm feed and its local bypass, so the limit that applies is BVCBO (Krivane design notes, note 11). A negative peak VCB means that the base-collector junction stays forward-biased through the whole cycle. At slow_cold the driver's lower devices idle at 0.43 V of VCE with the junction forward-biased by up to 0.51 V. The figures cover the RF devices only, and the bias devices (references, helpers, bleeds, VBE multipliers and followers) are not included.
+
+## 9. Mismatch
+
+The imbalance bench was run on 20 mismatch samples with fixed seeds at tt (CI run). It gives the amplitude and phase balance of the outputs at 60 GHz and the output stage's idle current through its tap feed, with the results in the next table.
+
+| Figure | Least | Mean | Greatest | Spread |
+|---|---|---|---|---|
+| Amplitude imbalance, magnitude (dB) | 0.0002 | | 0.0080 (sample 5) | |
+| Phase imbalance, magnitude (deg) | 0.016 | | 0.594 (sample 5) | |
+| Output stage idle current (mA) | 15.47 | 17.24 | 19.18 | sigma over mean 6.76 % |
+
+The kit's mismatch model draws the area of every npn13G2 instance with a 10 % sigma whatever its Nx. The single Nx = 1 reference device of the output mirror therefore sets most of the current spread, and a larger reference device would not narrow it (Krivane design notes, note 16).
+
+The mirror ratio of the drawn core is held by its own bench (signoff run signoff/output_core.toml in the same CI run), which runs the extracted output_core alone with the DC resistance of its surrounding windings and emitter returns, en high and 650 uA into the reference. The ratio is the collector current of the six RF cells over the reference, averaged from 50 to 60 ns. The results are given in the next table. Mismatch was not simulated in this run.
+
+| Corner | Mirror ratio | RF current (mA) | Drift between the last two 10 ns windows (%) |
+|---|---|---|---|
+| tt | 25.56 | 16.61 | -0.16 |
+| slow_hot | 25.62 | 16.65 | -0.08 |
+| slow_cold | 25.23 | 16.40 | -0.18 |
+| fast_cold | 25.47 | 16.56 | -0.24 |
+
+The band of the row is 22.5 to 26, and every corner is met with at least 0.38 of margin to its upper limit (slow_hot).
+
+## 10. Lumped Estimates
+
+Capacitance-only extraction gives no inductance and no transformer, so the strap, emitter-return and feed wiring and the transformers are lumped estimates in spice/krivane.spice and spice/xfmr.spice. They are schematic values, used unchanged in the CI run. The estimates are given in the next table.
+
+| Estimate | Value | Note |
+|---|---|---|
+| Cascode-base strap, each half of each stage | 5 pH, 0.1 ohm | the bypass is placed on both sides of each cascode device |
+| Cascode-base bypass, each half | eight 10 um by 10 um cap_rfcmim, damper of 2.7 ohm and 1.2 pF | damper from Krivane design notes, note 3 |
+| Emitter return, each half of each stage | 10 pH, 0.3 ohm | |
+| Tap feed to vcc, tap2 and tap3 | 50 pH, 0.2 ohm | |
+| Tap bypass, tap2 and tap3 | rppd damper (w 20 um, l 0.25 um) and four 20 um by 20 um cap_rfcmim | |
+| Winding resistance at DC, end to end, X1 | 0.28 ohm primary, 0.45 ohm secondary | top-metal estimate |
+| Winding resistance at DC, end to end, X2 and X3 | 0.56 ohm primary, 0.45 ohm secondary | top-metal estimate |
+| Winding Q and coupling | Q 10 at 60 GHz, k 0.74, half-winding coupling 0.2 | a skin branch sets Q at 60 GHz |
+| Interwinding capacitance | 15 fF (X1, X2), 20 fF (X3) | |
+| Substrate capacitance, primary | 4 fF (X1, X2, X3) | |
+| Substrate capacitance, secondary | 8 fF (X1, X2), 10 fF (X3) | |
+| X1 at 60 GHz calibration | 458.5 pH primary, 458.5 pH secondary | tuned to f1 = 80 GHz, 257.9 pH each |
+| X2 at 60 GHz calibration | 321.2 pH primary, 128.5 pH secondary | tuned to f2 = 46 GHz, 546.5 pH and 218.6 pH |
+| X3 at 60 GHz calibration | 354.4 pH primary, 135.6 pH secondary | tuned to f3 = 70 GHz, 260.4 pH and 99.6 pH |
+| lscale | 1 | factor on every winding inductance |
+
+X3's values are its schematic calibration scaled by 0.78 for the drawn output collectors, with the secondary scaled by 0.9 more for P1dB and PAE at slow_hot. Both were chosen on the extracted core (Krivane design notes, notes 14 and 15).
+
+The estimates were swept outside CI on the PA with the extracted output_core and the schematic driver (Krivane Runs Outside CI, sections 4 to 7). Every sweep ran with the output core's earlier bias (1.9 kohm reference collector resistor, 23 ohm replica ballast, 7 kohm follower pull-down) and has not been repeated with the present bias. The sweeps ran at fast_cold only, except the winding scale at tt, and without drive, so they say nothing of P1dB, PAE or stress. Their results are summarised in the next table.
+
+| Target | Benches | What was moved | Result |
+|---|---|---|---|
+| `sweep_strap`, `sweep_strap_edge` | sparam, idle | each half's strap, 0 to 60 pH | Every locked row and every row of the project holds up to 12.5 pH. The 54 to 66 GHz droop goal is missed from 10 pH (3.19 dB). k_diff and gain_flatness are missed from 15 pH (K -21.4, droop 3.70 dB), ringdown from 35 pH and idle_settled from 40 pH. |
+| `sweep_emitter` | sparam, idle | each half's return, 0 to 20 pH and 0 to 2 ohm | Every locked row and every row of the project holds. The idle supply current falls by 4.6 mA from 0 to 2 ohm. |
+| `sweep_supply`, `feed_limit` | sparam, idle, loop, enable | source inductance at vcc, 0 to 1 nH | Every stability row holds, so the limit is at least 1 nH. |
+| `sweep_feed` | sparam, idle | each tap feed, 0 to 200 pH, ideal source at vcc | Every stability row holds, down to taps tied straight to the source. |
+| `sweep_winding` | sparam | every winding inductance, scaled by 0.93 and 1.07 | Every locked row of the bench holds at tt, with droops of 1.40 dB (0.93) and 1.02 dB (1.07). |
+
+Of the estimates, only the strap reaches a locked row within its sweep, at three times its estimate. The input-match goal is missed at every point of every sweep.
+
+## 11. Layout
+
+output_core is drawn by layout/output_core.tcl in Magic from the kit's PCells. The npn13G2 devices are the kit's KLayout PCells (Nx = 4 and Nx = 1), because the kit's fixed npn13G2 cell has one emitter only. The two halves are mirror images about the differential axis, the six ballast resistors are one cell placed with one orientation, and the mirror reference and its replica ballast sit on the axis. The driver and the transformers are not drawn.
+
+The sign-off of the core in the CI run (signoff run signoff/output_core.toml) gave the results in the next table.
+
+| Check | Result |
+|---|---|
+| Area | 27,728 um2 |
+| DRC, the kit's KLayout deck | clean |
+| LVS, netgen | clean |
+| Extraction | capacitance only (Magic), passed |
+| Mirror ratio at every corner | met (section 9) |
+| Planted ballast-contact fault | caught by LVS |
+| Density rules | not run |
+| Antenna rules | not run |
+| Electromigration | not checked |
+
+The busses that carry the cells' DC are sized at 1 mA of DC per um of width on Metal1 to Metal5, with via arrays across the full width. This sizing is the project's own, because the kit's electromigration rules and per-cut via ratings could not be read on the design machine and were not checked. The signal busses are on Metal4, which extracted lower than Metal5 or TopMetal1 (Krivane design notes, note 14).
+
+The extracted capacitance on the core's main nets is given in the next table. It is summed from the extracted output_core netlist of the `crossing_pcomp` run and includes coupling to other nets.
+
+| Net | Capacitance (fF) |
+|---|---|
+| out_p, out_n (output collectors, X3 primary) | 16.5 each |
+| in_p, in_n (output bases, X2 secondary) | 15.4 each |
+| emit_p, emit_n | 56.9, 54.7 |
+| cb_p, cb_n | 30.1, 35.9 |
+| bias | 16.8 |
+| ref | 24.7 |
+| vcc | 24.4 |
+
+The bias devices stand in one row under a channel of Metal3 tracks that is not symmetric, so cb_n carries 35.9 fF against 30.1 fF on cb_p. The layout of output_core is shown below.
+
+![output_core layout](output_core_layout.png)
