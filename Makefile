@@ -5,17 +5,17 @@
 PYTHON  ?= python3
 CONFIG  := signoff/krivane.toml
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := sparam negres function idle loop enable pcomp imbalance
+BENCHES := sparam negres function idle loop enable pcomp imbalance model
 
-.PHONY: all typical test check negres pcomp-long outside crossings sweeps feed_limit
-.PHONY: layout layout-plot
+.PHONY: all typical test check negres pcomp-long model-records outside crossings sweeps feed_limit
+.PHONY: layout layout-plot model
 
 all: typical
 
 # -----------------------------------------------------------------------------
 # Typical corner, each built bench
 # -----------------------------------------------------------------------------
-typical: layout
+typical: layout model
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -27,7 +27,7 @@ typical: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -46,6 +46,22 @@ negres: layout
 # pcomp at slow_hot with 16 ns levels, against the 1.5 ns levels of CI
 pcomp-long: layout
 	signoff sim runs/pcomp_long.toml pcomp_long --corner slow_hot --at lvl=16n
+
+# The model at every corner, fitted afresh, through 30 levels of AM-AM and
+# AM-PM and through two tones. signoff sim shortens long lists of figures, so
+# each corner's whole list is kept in build/records/CORNER.txt.
+RECORDS := build/records
+CORNERS := tt slow_hot slow_cold fast_cold
+
+model-records: layout model
+	@mkdir -p $(RECORDS); \
+	signoff sim -j 2 runs/model_records.toml records --corner tt,slow_hot,slow_cold,fast_cold \
+		--out $(RECORDS)/runs > $(RECORDS)/records.log 2>&1; \
+	status=$$?; cat $(RECORDS)/records.log; \
+	for corner in $(CORNERS); do \
+		cp $(RECORDS)/runs/spec/records/$$corner/command.log $(RECORDS)/$$corner.txt || status=1; \
+	done; \
+	exit $$status
 
 # Crossings and sweeps, one ngspice thread a run. Use make -k -j3 outside so
 # that a failed run does not stop the others. Each target keeps its runs in
@@ -126,6 +142,17 @@ crossing_pcomp:
 # largest supply inductance of the last supply sweep, without running it again
 feed_limit:
 	$(PYTHON) -m meas.feedlimit $(RUNS)/sweep_supply/spec/values.csv
+
+# -----------------------------------------------------------------------------
+# Verilog-A model
+# -----------------------------------------------------------------------------
+MODEL := build/model/krivane_pa.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/krivane_pa.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # -----------------------------------------------------------------------------
 # Layout

@@ -79,11 +79,17 @@ def at_point(values, lower, share):
     return values[lower] + share * (values[lower + 1] - values[lower])
 
 
-def compression(rows):
+def p1db(rows):
+    """Output and input power at the 1 dB point, from (pin, pout) rows in watts."""
     lower, share = crossing(rows)
     pin_db = np.array([dbm(value) for value in rows[:, 0]])
     pin = at_point(pin_db, lower, share)
-    pout = pin + dbm(rows[0, 1]) - pin_db[0] - 1
+    return pin + dbm(rows[0, 1]) - pin_db[0] - 1, pin
+
+
+def compression(rows):
+    lower, share = crossing(rows)
+    pout, pin = p1db(rows)
     pdc = at_point(rows[:, 2], lower, share)
     pae = (10 ** (pout / 10) - 10 ** (pin / 10)) * 1e-3 / pdc * 100
     return pout, pin, pae, pdc
