@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam negres function idle loop enable pcomp imbalance
 
 .PHONY: all typical test check negres pcomp-long outside crossings sweeps feed_limit
-.PHONY: layout layout-plot
+.PHONY: touchstone plots layout layout-plot
 
 all: typical
 
@@ -126,6 +126,39 @@ crossing_pcomp:
 # largest supply inductance of the last supply sweep, without running it again
 feed_limit:
 	$(PYTHON) -m meas.feedlimit $(RUNS)/sweep_supply/spec/values.csv
+
+# -----------------------------------------------------------------------------
+# Touchstone files and datasheet plots, outside CI
+# -----------------------------------------------------------------------------
+# signoff sim exits non-zero when a row is missed. Each target still writes
+# its files from the runs, and then fails with that status.
+comma        := ,
+SPEC_CORNERS := tt,slow_hot,slow_cold,fast_cold
+TOUCHSTONE   := build/touchstone
+SPARAM_RUN    = signoff sim $(CONFIG) sparam --corner $(SPEC_CORNERS) -j 2 --out $(TOUCHSTONE)/runs
+PLOTS        := build/plots
+PCOMP_RUN     = signoff sim $(CONFIG) pcomp --corner slow_hot -j 1 --out $(PLOTS)/pcomp
+
+touchstone: layout
+	@mkdir -p $(TOUCHSTONE); \
+	$(SPARAM_RUN) > $(TOUCHSTONE)/runs.log 2>&1; \
+	status=$$?; cat $(TOUCHSTONE)/runs.log; \
+	for corner in $(subst $(comma), ,$(SPEC_CORNERS)); do \
+		for design in krivane:sp baseline:bl; do \
+			$(PYTHON) -m meas.touchstone --dir $(TOUCHSTONE)/runs/spec/sparam/$$corner \
+				--prefix $${design#*:} --run "$(SPARAM_RUN)" \
+				--out $(TOUCHSTONE)/$${design%:*}_$$corner.s4p || status=1; \
+		done; \
+	done; \
+	exit $$status
+
+plots: touchstone
+	@mkdir -p $(PLOTS); \
+	$(PCOMP_RUN) > $(PLOTS)/pcomp.log 2>&1; \
+	status=$$?; cat $(PLOTS)/pcomp.log; \
+	$(PYTHON) -m plots.sdd21 $(TOUCHSTONE)/runs/spec/sparam doc/sdd21_corners.png || status=1; \
+	$(PYTHON) -m plots.pcomp $(PLOTS)/pcomp/spec/pcomp/slow_hot doc/pcomp_slow_hot.png || status=1; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Layout

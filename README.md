@@ -84,6 +84,8 @@ The project needs the sign-off command `signoff`, installed on the design machin
 | `make pcomp-long` | pcomp at slow_hot with 16 ns levels, outside CI |
 | `make negres` | the cascode-emitter bench at fast_cold, outside CI |
 | `make -k -j3 outside` | the crossings and sweeps outside CI (runs/outside.toml), recorded in doc/outside_ci.md |
+| `make touchstone` | sparam at every corner of the specification, written as build/touchstone/krivane_CORNER.s4p and baseline_CORNER.s4p, outside CI |
+| `make plots` | runs `make touchstone` and pcomp at slow_hot, and draws doc/sdd21_corners.png and doc/pcomp_slow_hot.png from them, outside CI |
 
 Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, pytest). Magic, netgen and KLayout come from the design machine.
 
@@ -96,6 +98,7 @@ The project tree is laid out as follows.
 | spice/ | xfmr, driver, output_core and the krivane top, one subcircuit a file |
 | benches/ | ngspice decks, one a bench |
 | meas/ | measurement code for the bench figures |
+| plots/ | plot scripts of the datasheet figures, one a plot |
 | tests/ | unit tests of the measurement code and of the transformer model, test inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the Magic script of output_core, the device script and the layout plot script |
 | runs/ | configurations of the runs outside CI |
