@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam negres function idle loop enable pcomp imbalance model
 
 .PHONY: all typical test check negres pcomp-long model-records outside crossings sweeps feed_limit
-.PHONY: layout layout-plot model
+.PHONY: touchstone plots layout layout-plot model
 
 all: typical
 
@@ -40,11 +40,11 @@ check: test layout model
 # Runs outside CI, results recorded in doc/
 # -----------------------------------------------------------------------------
 # Cascode-emitter real part at fast_cold, strap 5 to 30 pH, damper in and out
-negres: layout
+negres: layout model
 	signoff sim $(CONFIG) negres --corner fast_cold
 
 # pcomp at slow_hot with 16 ns levels, against the 1.5 ns levels of CI
-pcomp-long: layout
+pcomp-long: layout model
 	signoff sim runs/pcomp_long.toml pcomp_long --corner slow_hot --at lvl=16n
 
 # The model at every corner, fitted afresh, through 30 levels of AM-AM and
@@ -74,7 +74,7 @@ SWEEPS    := strap strap_edge emitter supply feed winding
 
 outside: crossings sweeps
 
-$(CROSSINGS:%=crossing_%) crossing_pcomp $(SWEEPS:%=sweep_%): layout
+$(CROSSINGS:%=crossing_%) crossing_pcomp $(SWEEPS:%=sweep_%): layout model
 
 # -----------------------------------------------------------------------------
 # Crossings of the specification's ranges
@@ -153,6 +153,39 @@ model: $(MODEL)
 $(MODEL): model/krivane_pa.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# -----------------------------------------------------------------------------
+# Touchstone files and datasheet plots, outside CI
+# -----------------------------------------------------------------------------
+# signoff sim exits non-zero when a row is missed. Each target still writes
+# its files from the runs, and then fails with that status.
+comma        := ,
+SPEC_CORNERS := tt,slow_hot,slow_cold,fast_cold
+TOUCHSTONE   := build/touchstone
+SPARAM_RUN    = signoff sim $(CONFIG) sparam --corner $(SPEC_CORNERS) -j 2 --out $(TOUCHSTONE)/runs
+PLOTS        := build/plots
+PCOMP_RUN     = signoff sim $(CONFIG) pcomp --corner slow_hot -j 1 --out $(PLOTS)/pcomp
+
+touchstone: layout model
+	@mkdir -p $(TOUCHSTONE); \
+	$(SPARAM_RUN) > $(TOUCHSTONE)/runs.log 2>&1; \
+	status=$$?; cat $(TOUCHSTONE)/runs.log; \
+	for corner in $(subst $(comma), ,$(SPEC_CORNERS)); do \
+		for design in krivane:sp baseline:bl; do \
+			$(PYTHON) -m meas.touchstone --dir $(TOUCHSTONE)/runs/spec/sparam/$$corner \
+				--prefix $${design#*:} --run "$(SPARAM_RUN)" \
+				--out $(TOUCHSTONE)/$${design%:*}_$$corner.s4p || status=1; \
+		done; \
+	done; \
+	exit $$status
+
+plots: touchstone
+	@mkdir -p $(PLOTS); \
+	$(PCOMP_RUN) > $(PLOTS)/pcomp.log 2>&1; \
+	status=$$?; cat $(PLOTS)/pcomp.log; \
+	$(PYTHON) -m plots.sdd21 $(TOUCHSTONE)/runs/spec/sparam doc/sdd21_corners.png || status=1; \
+	$(PYTHON) -m plots.pcomp $(PLOTS)/pcomp/spec/pcomp/slow_hot doc/pcomp_slow_hot.png || status=1; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Layout
