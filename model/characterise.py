@@ -120,6 +120,19 @@ def stage_amplitudes(folder, length):
     return np.array(rows)
 
 
+def phase_shift(folder, name, length):
+    """Phase of the output against the EMF at the top level, less that at the
+    first level, in degrees."""
+    data = load(folder, name, ("es_p", "es_n", "out_p", "out_n"), "time")
+    time = real(data, "time")
+    angles = []
+    for start, stop in (windows(length)[0], windows(length)[-1]):
+        emf, out = (phasor(time, real(data, f"{signal}_p") - real(data, f"{signal}_n"), start, stop, FREQUENCY)
+                    for signal in ("es", "out"))
+        angles.append(np.angle(out / emf, deg=True))
+    return (angles[1] - angles[0] + 180) % 360 - 180
+
+
 def transistor_p1db(folder, length):
     data = load(folder, "pcomp.txt", ("es_p", "es_n", "out_p", "out_n", "vcc", "icc", "iref1", "iref2"), "time")
     rows = pcomp_levels(data, COUNT, length, T0, FREQUENCY)
@@ -207,7 +220,9 @@ def main(argv=None):
     emit([("p1db_error_db", agreement(model_out, pa_out)),
           ("p1db_model_dbm", model_out), ("p1db_transistor_dbm", pa_out),
           ("pin_p1db_model_dbm", model_in), ("pin_p1db_transistor_dbm", pa_in),
-          ("pae_p1db_transistor_pct", pa_pae)] + fit_figures)
+          ("pae_p1db_transistor_pct", pa_pae),
+          ("am_pm_top_model_deg", phase_shift(directory / "model", "model_step.txt", 1.5e-9)),
+          ("am_pm_top_transistor_deg", phase_shift(directory / "pa", "pcomp.txt", 1.5e-9))] + fit_figures)
 
 
 if __name__ == "__main__":

@@ -177,3 +177,13 @@ The saturated reference had raised the output current at slow_hot by about 10 %,
 ## 20. Planted faults and CI time on the extracted core
 
 The CI run of `.ci/run` on a clean clone with the extracted output core caught interstage_retune and shared_strap, and the ballast-contact fault of signoff/output_core.toml was caught by LVS. shared_strap_damped was not caught: with the drawn core's capacitance on the cascode bases and the 650 uA reference, its slowest mode rings at 62.4 GHz with a Q of 20 at fast_cold and reads 0.48 ns against the 1 ns row (0.25 to 0.34 ns at the other corners). It stays in as a listed miss in signoff/pending. The whole CI run took 27 minutes on eight cores, of which `signoff run signoff/krivane.toml` spent 17 minutes on its rows and then 10 minutes on its faults, while the crossings outside CI shared the machine for its first 15 minutes.
+
+## 21. Behavioural model fit
+
+The model bench fits the Verilog-A model at each corner from block runs of the PA and compares the model's P1dB with that of the transistor PA under the pcomp drive. Three things went wrong on the way to the present fit, each found with `signoff sim signoff/krivane.toml model` at one corner.
+
+The first fit took both tanks of the first stage from the one transfer from the source to the output-stage bases. The X1 tank ran to the bound of the fit (150 GHz and then 300 GHz, with a Q of 0.1 to 0.26), because that transfer has one clear resonance near 40 GHz and a broad slope. Each tank is now fitted on its own node pair (source to driver bases for X1, driver bases to output-stage bases for X2, output-stage bases to the load for X3). X1 then fits to 0.01 dB rms with a Q near 0.6.
+
+The first compression fit left the stage gain free. It traded the gain of the lowest level against the middle levels, so the model's small-signal gain sat 0.1 to 0.2 dB below the transistors' and its 1 dB point moved out. The model's P1dB read 0.12, 0.42, 0.43 and 0.52 dB above the transistors' at slow_hot, tt, slow_cold and fast_cold. The gain is now held to the lowest level, where a P1dB is referred, and only vsat and p are fitted. The same block runs then give 0.02, 0.10 and 0.28 dB at slow_hot, tt and fast_cold.
+
+The transistor PA turns its output phase with drive, mostly in the output stage, by -4.1 degrees at -6 dBm and -26 degrees at +3 dBm at slow_hot, and by -72 degrees at +3 dBm at fast_cold. A Rapp curve is real and memoryless, so the model carries almost none (below 1.5 degrees at the top level at every corner). A capacitance rising as C0 (1 + kpm v^2) on the X2 and X3 tanks was tried, fitted by its describing function to the magnitude and phase of each stage. It gave -20 degrees against -26 at slow_hot and -51 against -72 at fast_cold at the top level, but the time-domain model's P1dB then differed from the transistors' by 2.2 dB at fast_cold and 0.6 dB at tt, although the describing-function fit itself matched the block runs within 0.2 dB. The gap between the describing function and the time-domain tank was not traced further, and the capacitance was not kept. The model bench prints the AM-PM of both at the top level, and the datasheet states that the model carries no AM-PM.
