@@ -59,11 +59,11 @@ The first review read the plan alone and worked cases by hand.
    * - CPU budget and mirror-ratio fault caught on the wrong row
      - medium
      - Short block sweeps and a row on the model's own P1dB
-     - model bench (not built yet)
+     - model bench at every corner (model_p1db, 152 s at slow_hot); fault mirror_ratio on the row model_own_p1db at slow_hot (model 4.94 dBm, transistors 4.44 dBm)
    * - Stepped levels shorter than the thermal time constant
      - low
      - A make target repeats pcomp at slow_hot with 16 ns levels
-     - not built yet
+     - ``make pcomp-long`` (7.86 dBm and 8.34 % against 7.83 dBm and 8.31 % with 1.5 ns levels)
    * - Reference currents counted twice in DC power
      - low
      - Current into the vcc pin through its own 0 V source, each reference added once
@@ -89,7 +89,7 @@ The second review read the first transistor-level cut as at a design review.
    * - The first cut oscillates in common mode at tt with no drive (2.4 V peak to peak at 60 GHz in the output collector mean, shared 30 pH strap, ideal supply)
      - high
      - Cascode bases split by half, each with a 5 pH strap estimate to its own damped local bypass; damped bypass and feed estimate at each collector tap; every bench feeds vcc through 200 pH and 0.5 ohm
-     - idle bench (row ringdown), function bench (row spur), shared-strap fault; the reproduction is recorded in doc/notes.md
+     - idle bench (row ringdown), function bench (row spur), shared-strap fault; the reproduction is recorded in the Krivane design notes
    * - Gain read from the 60 GHz line while a 58.2 GHz line stood 2 dB below the carrier
      - high
      - Spur figure over the differential output, the output mean and the collector mean
@@ -97,7 +97,7 @@ The second review read the first transistor-level cut as at a design review.
    * - Gain set by gm (21 to 39 dB over the corners, differential K of -0.03 at fast_cold)
      - high
      - Driver degeneration of 10 ohm and resistive loads across the X1 secondary and X2 primary
-     - sparam bench (rows s21_60g, gain_flatness, k_diff); degeneration sweep in doc/notes.md
+     - sparam bench (rows s21_60g, gain_flatness, k_diff); degeneration sweep in the Krivane design notes
    * - Input return loss of 1.3 to 2.5 dB
      - medium
      - 200 ohm across the driver bases and X1 recalibrated against the new driver input
@@ -109,7 +109,7 @@ The second review read the first transistor-level cut as at a design review.
    * - Cascode-base and emitter inductance absent from the differential mode
      - high
      - Cascode bases and emitter returns are block ports a half, each with its own estimate
-     - negres bench (row emitter_real_part); sparam at fast_cold with the straps at 10 and 20 pH, recorded in doc/notes.md
+     - negres bench (row emitter_real_part); sparam at fast_cold with the straps at 10 and 20 pH, recorded in the Krivane design notes
    * - Ring-down probed only virtual grounds
      - high
      - Difference and mean of each p/n pair at the bases, cascode emitters, collectors and outputs
@@ -135,7 +135,7 @@ The third review read the revised plan against the specification.
    * - A gain window of 14 to 20 dB could not be met over temperature
      - high
      - No upper gain bound; Sdd21 at least 13 dB at slow_hot, K well above 1 at fast_cold with the straps at twice their estimate
-     - sparam bench; degeneration sweep at slow_hot and fast_cold in doc/notes.md
+     - sparam bench; degeneration sweep at slow_hot and fast_cold in the Krivane design notes
    * - Gain setting at the output stage would cost P1dB and PAE
      - high
      - All gain setting in the driver; the output stage keeps only its ballast and emitter return
@@ -158,7 +158,7 @@ The third review read the revised plan against the specification.
 
 The runs of the PA on the extracted output_core found the cases below. The
 figures are from ``signoff sim`` runs on the extracted core and the schematic
-driver, described in doc/notes.md, unless a row names the CI run.
+driver, described in the Krivane design notes, unless a row names the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +188,31 @@ driver, described in doc/notes.md, unless a row names the CI run.
      - medium
      - Every segment that carries the cells' DC held to 1 mA per um of width on the thin metals, with full-width via arrays
      - not covered by a check: the kit's electromigration rules are not read here (signoff/pending)
+
+5. Behavioural model
+====================
+
+The runs of the model bench on the PA with the extracted output_core found the
+cases below (``signoff sim signoff/krivane.toml model`` at one corner,
+described in note 21 of the Krivane design notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Both first-stage tanks fitted to one transfer: the X1 tank ran to the fit's bound (150 and 300 GHz, Q 0.1 to 0.26)
+     - medium
+     - One tank a transformer, each fitted on its own node pair
+     - tests/test_model_fit.py (tanks and ports recovered from synthetic sweeps); band rms errors printed by the model bench
+   * - Free stage gain in the compression fit: the model's P1dB read 0.12 to 0.52 dB above the transistors'
+     - medium
+     - Gain held to the lowest level, where P1dB is referred; only vsat and p fitted
+     - model bench at every corner (model_p1db, 0.004 to 0.29 dB)
+   * - The model carries no AM-PM, while the transistor PA turns by -26 to -72 degrees at the +3 dBm top level
+     - medium
+     - None kept: a tank capacitance rising with v^2 followed the phase but moved the model's P1dB by up to 2.2 dB; the datasheet states the limit
+     - model bench printing both phases at every corner

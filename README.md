@@ -1,6 +1,6 @@
 # Krivane
 
-Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 80, 46 and 70 GHz, calibrated at tt on the schematic, with X3 rescaled for the drawn output core (doc/notes.md). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 8.6 to 11.2 GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
+Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 80, 46 and 70 GHz, calibrated at tt on the schematic, with X3 rescaled for the drawn output core (Krivane design notes, notes 14 and 15). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 8.6 to 11.2 GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
 
 ```
             iref1   en                      iref2   en
@@ -21,7 +21,7 @@ Each half's cascode base reaches its own damped local bypass through a 5 pH stra
 
 ## 1. Status and results
 
-The output stage core (output_core) is drawn and extracted, and every bench of the PA runs it as extracted (capacitance only, Magic), with the driver, the transformers and the lumped strap, return and feed estimates as schematics. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, all from one CI run of `.ci/run` on a clean clone (`signoff run signoff/krivane.toml`, extracted output core). The model row, the listed fault miss and the other open items stand in signoff/pending. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
+The output stage core (output_core) is drawn and extracted, and every bench of the PA runs it as extracted (capacitance only, Magic), with the driver, the transformers and the lumped strap, return and feed estimates as schematics. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, from one CI run of `.ci/run` on a clean clone (`signoff run signoff/krivane.toml`, extracted output core, 2026-12-22) and, for the two model rows, from the model bench run alone at each corner on the same netlist (2026-12-23). The listed fault miss and the other open items stand in signoff/pending. The datasheet (Krivane 60 GHz Differential Power Amplifier, in doc/) gives every row at every corner. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
 
 | Figure | Worst (corner) | Best (corner) | Limit | Status |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The output stage core (output_core) is drawn and extracted, and every bench of t
 | Lowest differential K, 1 to 110 GHz | 258 (slow_cold) | 419 (slow_hot) | above 1 | met |
 | Lowest common-mode K, 1 to 110 GHz | 17926 (fast_cold) | 131269 (slow_hot) | above 1 | met |
 | Quiescent DC power (mW) | 66.9 (tt) | | at most 80 at tt | met |
-| Model P1dB against transistors (dB) | | | at most 1 | not built |
+| Model P1dB against transistors (dB) | 0.29 (fast_cold) | 0.004 (slow_hot) | at most 1 | met |
 | Transient gain at 60 GHz, -20 dBm (dB) | 13.95 (slow_hot) | 23.79 (fast_cold) | at least 10 | met |
 | Lower phase margin of the mirror loops (deg) | 93.4 (slow_cold) | 104.6 (slow_hot) | at least 45 | met |
 | Bias overshoot after en (%) | 3.92 (fast_cold) | 1.14 (slow_hot) | at most 10 | met |
@@ -49,12 +49,19 @@ The output stage core (output_core) is drawn and extracted, and every bench of t
 | Gain change between the function windows (dB) | -0.029 (fast_cold) | | project, within 0.1 | met |
 | Cascode-emitter real part, straps at twice the estimate (ohm) | 2.39 (fast_cold) | 5.56 (slow_hot) | project, above 0 | met |
 | Electrothermal loop gain of a unit cell, full drive | 0.096 (slow_hot) | | project, at most 0.4 at slow_hot | met |
+| Output P1dB of the fitted model at 60 GHz (dBm) | 7.83 (slow_hot) | | project, at least 6 at slow_hot | met |
 
-The margins of the binding rows at their worst corner are 4.14 dB on Sdd21, 1.50 dB on the droop, 1.83 dB on P1dB and 0.31 points on PAE. At the +3 dBm top level of pcomp at slow_hot the output cascode keeps 0.77 V to BVCBO (3.8 V) and stands 2.16 V above BVCEO (1.4 V), which its low-impedance base allows. Of the planted faults, interstage_retune and shared_strap are caught, and shared_strap_damped is a listed miss on the extracted core (signoff/pending).
+The margins of the binding rows at their worst corner are 4.14 dB on Sdd21, 1.50 dB on the droop, 1.83 dB on P1dB and 0.31 points on PAE. At the +3 dBm top level of pcomp at slow_hot the output cascode keeps 0.77 V to BVCBO (3.8 V) and stands 2.16 V above BVCEO (1.4 V), which its low-impedance base allows. Of the planted faults, interstage_retune and shared_strap are caught, and shared_strap_damped is a listed miss on the extracted core (signoff/pending). The mirror-ratio fault (the output mirror's reference drawn with two emitters) takes the model's own P1dB at slow_hot to 4.94 dBm, below its 6 dBm row, in a run of the model bench on a patched copy.
 
-P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal. `make pcomp-long` repeats pcomp at slow_hot with 16 ns levels, and reads 0.06 dB and 0.08 points higher (doc/notes.md), so the CI figure is the lower one. The output reference is 650 uA and the driver reference 1 mA at every corner.
+P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal. `make pcomp-long` repeats pcomp at slow_hot with 16 ns levels, and reads 0.03 dB and 0.035 points higher (Krivane Runs Outside CI, section 8), so the CI figure is the lower one. The output reference is 650 uA and the driver reference 1 mA at every corner.
 
-The runs outside CI (crossings of the specification's ranges, sweeps of the lumped estimates and of the supply source) are recorded in doc/outside_ci.md. The vcc pin holds every stability row with at least 1 nH of source inductance at fast_cold, in a sweep run before the output core's last bias change (doc/outside_ci.md).
+A Verilog-A model of the PA (model/krivane_pa.va, compiled by OpenVAF) is a cascade of two stages, each with a resistive input and output, a gain, a Rapp curve on the instantaneous voltage and one tank a transformer. The model bench fits it at each corner from AC runs and a short stepped sweep of the whole PA, then runs the model and the transistors through the pcomp drive. Their P1dB figures agree within 0.29 dB at every corner. The model carries almost no AM-PM, while the transistor PA turns its phase by -26 to -72 degrees at the +3 dBm top level, so the model's AM-PM and two-tone records (`make model-records`) do not stand for the transistors there (datasheet, section 8).
+
+Sdd21 of the staggered PA and of its synchronously tuned baseline at every corner is plotted below (`make plots`, PA with the extracted output core).
+
+![Sdd21 at every corner](doc/sdd21_corners.png)
+
+The runs outside CI (crossings of the specification's ranges, sweeps of the lumped estimates and of the supply source) are recorded in Krivane Runs Outside CI. The vcc pin holds every stability row with at least 1 nH of source inductance at fast_cold, in a sweep run before the output core's last bias change (Krivane Runs Outside CI, section 6.1).
 
 ### 1.1 Drawn output core
 
@@ -73,21 +80,23 @@ The busses that carry the cells' DC are sized at 1 mA per um of width on Metal1 
 
 ## 2. Commands
 
-The project needs the sign-off command `signoff`, installed on the design machine, and ngspice. The last line of `signoff run` is the verdict, and only SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs the sign-off command `signoff`, installed on the design machine, ngspice and OpenVAF. The last line of `signoff run` is the verdict, and only SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the layout and runs each bench at the typical corner, printing its figures |
-| `make check` | runs the unit tests (pytest), builds the layout and then runs `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make` | builds the layout and the model and runs each bench at the typical corner, printing its figures |
+| `make check` | runs the unit tests (pytest), builds the layout and the model, then runs `signoff run` on every configuration in signoff/, and prints the pending list |
 | `make layout` | draws output_core into build/layout/output_core.gds (Magic, the kit's PCells through $PYTHON_EXE with the klayout module) |
 | `make layout-plot` | writes doc/output_core_layout.png from the built GDS |
+| `make model` | compiles model/krivane_pa.va with OpenVAF into build/model/krivane_pa.osdi |
 | `make pcomp-long` | pcomp at slow_hot with 16 ns levels, outside CI |
+| `make model-records` | fits the model at every corner and runs it through 30 levels of AM-AM and AM-PM and through two tones, outside CI, keeping each corner's figures in build/records/CORNER.txt |
 | `make negres` | the cascode-emitter bench at fast_cold, outside CI |
-| `make -k -j3 outside` | the crossings and sweeps outside CI (runs/outside.toml), recorded in doc/outside_ci.md |
+| `make -k -j3 outside` | the crossings and sweeps outside CI (runs/outside.toml), recorded in Krivane Runs Outside CI |
 | `make touchstone` | sparam at every corner of the specification, written as build/touchstone/krivane_CORNER.s4p and baseline_CORNER.s4p, outside CI |
 | `make plots` | runs `make touchstone` and pcomp at slow_hot, and draws doc/sdd21_corners.png and doc/pcomp_slow_hot.png from them, outside CI |
 
-Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, pytest). Magic, netgen and KLayout come from the design machine.
+Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest). OpenVAF, Magic, netgen and KLayout come from the design machine.
 
 ## 3. Files
 
@@ -98,9 +107,10 @@ The project tree is laid out as follows.
 | spice/ | xfmr, driver, output_core and the krivane top, one subcircuit a file |
 | benches/ | ngspice decks, one a bench |
 | meas/ | measurement code for the bench figures |
+| model/ | the Verilog-A model, its fit, the model bench and the long records, with their decks |
 | plots/ | plot scripts of the datasheet figures, one a plot |
 | tests/ | unit tests of the measurement code and of the transformer model, test inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the Magic script of output_core, the device script and the layout plot script |
 | runs/ | configurations of the runs outside CI |
 | signoff/ | krivane.toml, the locked limits copy krivane.limits.toml, output_core.toml, and the pending list |
-| doc/ | design review table, design notes, the record of the runs outside CI and the layout plot |
+| doc/ | the datasheet, design review table, design notes, the record of the runs outside CI and the plots |

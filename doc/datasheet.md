@@ -6,7 +6,7 @@ Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. It h
 
 The amplifier is widened by staggered tuning. Each transformer resonates with the device capacitance of the node it drives, and the three node resonances are set apart instead of all at 60 GHz. X1 tunes the driver bases to 80 GHz (f1), X2 tunes the output bases to 46 GHz (f2) and X3 tunes the output collectors to 70 GHz (f3). Both windings of a transformer are scaled by (60 GHz / f)^2 from values calibrated for a 60 GHz node resonance, so the product of the three responses stays flat across the band. The gain is set in the driver by 10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors. Every tuned node therefore has a low loaded Q, and the stagger holds over process and temperature. The synchronously tuned baseline is the same netlist with f1 = f2 = f3 = 60 GHz. An enable input (en, 1.2 V logic) turns both stages on and off.
 
-The key figures are given in the next table, from the CI run of 2026-12-22 (signoff run signoff/krivane.toml, extracted output_core) over the four corners tt, slow_hot, slow_cold and fast_cold.
+The key figures are given in the next table, from the CI run of 2026-12-22 (signoff run signoff/krivane.toml, extracted output_core) over the four corners tt, slow_hot, slow_cold and fast_cold, and from the model bench runs of section 8.
 
 | Parameter | Value | Condition |
 |---|---|---|
@@ -16,8 +16,9 @@ The key figures are given in the next table, from the CI run of 2026-12-22 (sign
 | Output P1dB at 60 GHz | 7.83 dBm | slow_hot |
 | PAE at P1dB | 8.31 % | slow_hot |
 | Quiescent DC power | 66.9 mW | tt |
+| Model P1dB against transistors | within 0.29 dB | over the four corners (section 8) |
 | Supply | 2.375 to 2.625 V | |
-| Absolute maximum input power | -9 dBm | 2.375 to 2.625 V, -40 to 125 C (section 8) |
+| Absolute maximum input power | -9 dBm | 2.375 to 2.625 V, -40 to 125 C (section 9) |
 
 ## 2. Block Diagram
 
@@ -48,7 +49,7 @@ output_core holds three Nx = 4 cascode cells a half, each with a 5 ohm rppd ball
 
 X3 steps the 100 ohm differential load up to the output collectors. Its primary centre tap (tap3) is the output stage's collector supply, and its secondary centre tap is grounded.
 
-Each half's cascode base (cb1_p, cb1_n, cb2_p, cb2_n) reaches its own damped local bypass through a strap estimate. Each half's emitters return to ground through their own return estimate, and each collector tap has a damped bypass and a feed estimate to the vcc pin. These estimates are listed in section 10.
+Each half's cascode base (cb1_p, cb1_n, cb2_p, cb2_n) reaches its own damped local bypass through a strap estimate. Each half's emitters return to ground through their own return estimate, and each collector tap has a damped bypass and a feed estimate to the vcc pin. These estimates are listed in section 11.
 
 ## 3. Ports
 
@@ -86,7 +87,7 @@ The vcc pin is specified against a source of 200 pH and 0.5 ohm, which every ben
 
 ## 5. Electrical Characteristics
 
-Every figure in this section is from the CI run of 2026-12-22 (signoff run signoff/krivane.toml, extracted output_core), called the CI run below. It runs the PA with the extracted output_core (capacitance only, Magic) and with the driver, the transformers and the lumped estimates as schematics. The input power is the power available from a 100 ohm differential source.
+Every figure in this section is from the CI run of 2026-12-22 (signoff run signoff/krivane.toml, extracted output_core), called the CI run below, except the two model rows, which come from the model bench runs of section 8. It runs the PA with the extracted output_core (capacitance only, Magic) and with the driver, the transformers and the lumped estimates as schematics. The input power is the power available from a 100 ohm differential source.
 
 ### 5.1 Rows at every corner
 
@@ -101,6 +102,7 @@ The rows of the specification and the project's own rows are given in the next t
 | k_diff | Lowest differential Rollett K, 1 to 110 GHz | at least 1 | 336.5 | 418.9 | 257.9 | 319.7 | 257.9 (slow_cold) | 256.9 | met |
 | k_common | Lowest common-mode Rollett K, 1 to 110 GHz | at least 1 | 44517 | 131269 | 54754 | 17926 | 17926 (fast_cold) | 17925 | met |
 | pdc_quiescent | Quiescent DC power, en high, no drive (mW) | at most 80 | 66.89 | | | | 66.89 (tt) | 13.11 mW | met |
+| model_p1db | Model P1dB less transistor P1dB, magnitude (dB) | at most 1 | 0.11 | 0.004 | 0.14 | 0.29 | 0.29 (fast_cold) | 0.71 dB | met (model bench, section 8) |
 | function_tt | Transient gain at 60 GHz, -20 dBm input (dB) | at least 10 | 20.04 | | | | 20.04 (tt) | 10.04 dB | met |
 | function_corners | Transient gain at 60 GHz, -20 dBm input (dB) | at least 10 | 20.04 | 13.95 | 19.48 | 23.79 | 13.95 (slow_hot) | 3.95 dB | met |
 | bias_loop_margin | Lower phase margin of the two mirror loops (deg) | at least 45 | 97.7 | 104.6 | 93.4 | 93.8 | 93.4 (slow_cold) | 48.4 deg | met |
@@ -112,8 +114,9 @@ The rows of the specification and the project's own rows are given in the next t
 | function_settled | Gain change between two windows 10 ns apart (dB) | -0.1 to 0.1 | -0.021 | -0.009 | -0.019 | -0.029 | -0.029 (fast_cold) | 0.071 dB | met |
 | emitter_real_part | Lowest real part into the cascode emitters, 1 to 150 GHz, straps at twice the estimate (ohm) | above 0 | 3.87 | 5.56 | 4.01 | 2.39 | 2.39 (fast_cold) | 2.39 ohm | met |
 | electrothermal_gain | Electrothermal loop gain of the worst output unit cell at the top pcomp level | at most 0.4 | | 0.096 | | | 0.096 (slow_hot) | 0.304 | met |
+| model_own_p1db | Output P1dB of the fitted model (dBm) | at least 6 | | 7.83 | | | 7.83 (slow_hot) | 1.83 dB | met (model bench, section 8) |
 
-The rows from s21_60g to enable_on are the specification's, and the rows from ringdown on are the project's. P1dB and PAE are stated at slow_hot, the slow, hot corner at the lowest supply, and quiescent power at tt. P1dB and PAE come from 1.5 ns levels, shorter than the devices' thermal time constant. The same bench at slow_hot with 16 ns levels (`make pcomp-long`) read 0.06 dB and 0.08 points higher before the output core's last bias change (Krivane design notes, note 18), so the stepped figure is the lower one. The emitter real part is quiescent only, because it comes from an AC run about the operating point.
+The rows from s21_60g to enable_on are the specification's, and the rows from ringdown on are the project's. P1dB and PAE are stated at slow_hot, the slow, hot corner at the lowest supply, and quiescent power at tt. P1dB and PAE come from 1.5 ns levels, shorter than the devices' thermal time constant. The same bench at slow_hot with 16 ns levels (`make pcomp-long`, 2026-12-23, present netlist) reads 7.86 dBm and 8.34 %, 0.03 dB and 0.035 points higher (Krivane Runs Outside CI, section 8), so the stepped figure is the lower one. The emitter real part is quiescent only, because it comes from an AC run about the operating point.
 
 ### 5.2 Compression and supply at every corner
 
@@ -131,7 +134,11 @@ The pcomp and idle benches print their figures at every corner, although the row
 | Quiescent supply current (mA) | 25.24 | 25.56 | 24.61 | 25.05 |
 | Electrothermal loop gain, top level | 0.143 | 0.096 | 0.100 | 0.231 |
 
-Note that at slow_hot the input power at P1dB (-5.27 dBm) lies above the absolute maximum input power of section 8, which is set by fast_cold. At slow_hot itself the output cascode's VCB stays below BVCBO at every level (section 8).
+Note that at slow_hot the input power at P1dB (-5.27 dBm) lies above the absolute maximum input power of section 9, which is set by fast_cold. At slow_hot itself the output cascode's VCB stays below BVCBO at every level (section 9).
+
+Output power and PAE against available input power at slow_hot are plotted below (`make plots`, pcomp bench at slow_hot, 2026-12-23, PA with the extracted output_core). The run gives the figures of the CI run.
+
+![Output power and PAE at slow_hot](pcomp_slow_hot.png)
 
 ### 5.3 Stretch rows and goals
 
@@ -147,7 +154,7 @@ The stretch rows and goals are given in the next table (CI run). The imbalance a
 | imbalance_phase | Phase of out_p against out_n less 180 degrees, magnitude (deg) | at most 5 | 0.59 | | | | 0.59 (tt sample 5) | 4.41 deg | met |
 | output_bias_spread | Output stage idle current, sigma over mean (%) | none | 6.76 | | | | 6.76 (tt) | | printed |
 
-The input-match goal is missed at every corner, by 1.82 dB at slow_hot and by 3.03 dB at fast_cold. It is also missed at every crossing run by `make crossings` (-4.66 to -6.32 dB, Krivane Runs Outside CI, section 2.2). Psat is the highest output over the ten pcomp levels, and at every corner it is reached at the +3 dBm top level, where the output still rises by 0.1 to 0.5 dB over the level below. That drive lies above the absolute maximum input power of section 8.
+The input-match goal is missed at every corner, by 1.82 dB at slow_hot and by 3.03 dB at fast_cold. It is also missed at every crossing run by `make crossings` (-4.66 to -6.32 dB, Krivane Runs Outside CI, section 2.2). Psat is the highest output over the ten pcomp levels, and at every corner it is reached at the +3 dBm top level, where the output still rises by 0.1 to 0.5 dB over the level below. That drive lies above the absolute maximum input power of section 9.
 
 ## 6. Bandwidth Gained over the Baseline
 
@@ -164,6 +171,10 @@ The sparam bench runs the staggered PA and the synchronously tuned baseline side
 | Sdd21 at 60 GHz, baseline (dB) | 21.04 | 12.97 | 19.47 | 26.18 |
 | Droop 56 to 64 GHz, staggered (dB) | 0.71 | 1.17 | 0.85 | 1.50 |
 | Droop 54 to 66 GHz, staggered (dB) | 1.24 | 2.05 | 1.66 | 2.17 |
+
+Sdd21 of the staggered PA and of its baseline at every corner is plotted below (`make plots`, sparam bench at every corner, 2026-12-23, PA with the extracted output_core).
+
+![Sdd21 at every corner](sdd21_corners.png)
 
 The stagger widens the band by 8.6 to 11.2 GHz. At slow_hot it also gives 1.2 dB more Sdd21 at 60 GHz than the baseline, and at fast_cold it gives 2.3 dB less. The bench prints the baseline's bandwidth and Sdd21 at 60 GHz only, so the baseline's band edges and droop are not available.
 
@@ -185,7 +196,74 @@ After en rises, each stage's collector current settles with a small overshoot an
 
 With en low, the inverter of each stage turns on a switch that sinks that stage's reference current to ground, so both mirrors and both stages are off. The reference currents still flow into iref1 and iref2 and are sunk inside the IP. Resistors of 1 Mohm from vcc keep a trickle of a few microamperes in each bias line and reference, because the self-heating HBT model stalls when a run starts from zero current. The cascode-base networks stay biased. An earlier schematic run drew 0.5 mA from vcc at tt with en low (Krivane design notes, note 5), and it has not been repeated on the present netlist. The enable bench lowers en at 300 ns but prints no turn-off figure, so the turn-off time is not characterised.
 
-## 8. Absolute Maximum Ratings
+## 8. Behavioural Model
+
+The PA has a Verilog-A model, model/krivane_pa.va, which OpenVAF compiles into build/model/krivane_pa.osdi (`make model`). ngspice loads it as an N element with the ports in_p, in_n, out_p and out_n, and with a model card of the parameters below. The model is a cascade of two stages. Stage 1 stands for X1, the driver and X2, and stage 2 for output_core and X3. Each stage has a resistive input and output, a voltage gain, a Rapp curve y = x / (1 + (x/vsat)^(2p))^(1/2p) on the instantaneous voltage, and one tank a transformer. A tank is a unit-peak second-order resonator on two internal nodes, written with ddt. The X1 tank stands ahead of the driver's Rapp curve, and the X2 and X3 tanks after the Rapp curve of their stage, where the transformers stand in the PA. The model has no supply, bias, enable or temperature of its own. It is fitted afresh at each corner.
+
+### 8.1 Characterisation
+
+The model bench (bench model of signoff/krivane.toml, model/characterise.py) lists driver and output_core in its cells and runs the whole PA at its corner through the configuration's header and netlist, so every block is loaded by its next stage. It then fits the model and runs the model and the transistor PA through the same stepped drive. The runs are given in the next table.
+
+| Run | Drive | Gives |
+|---|---|---|
+| AC, forward | 2 V EMF at the input, 20 to 110 GHz | input resistance, and the X1, X2 and X3 tanks, each from its own node pair |
+| AC, interstage | 1 A into the output-stage bases | driver output resistance, with the output-stage input taken from the X2 secondary current |
+| AC, reverse | 2 V EMF at the output | output resistance |
+| Stepped sweep | -30 dBm, then -17 to +3 dBm in 2.5 dB steps, 1 ns levels | each stage's compression, read at the EMF, the output-stage bases and the output |
+| Comparison | the pcomp drive (-30 dBm, then -21 to +3 dBm in 3 dB steps, 1.5 ns levels) | P1dB of the model and of the transistor PA |
+
+The resistances are the real parts at 60 GHz. The tanks are fitted to the shape of each transfer from 30 to 90 GHz. Each stage's gain is held to the lowest level of the sweep, where P1dB is referred, and vsat and p are fitted to the fundamental of the stage's output over the levels within 6 dB of compression. The sweep's levels lie between those of the comparison, so the model is not judged on the points it was fitted to.
+
+### 8.2 Parameters
+
+The fitted parameters are given in the next table (model bench, `signoff sim signoff/krivane.toml model --corner CORNER`, 2026-12-23, PA with the extracted output_core).
+
+| Parameter | Meaning | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| rin1 (ohm) | differential input resistance | 63.9 | 66.7 | 66.5 | 59.6 |
+| fa (GHz), qa | X1 tank | 65.3, 0.62 | 57.6, 0.67 | 63.9, 0.65 | 71.5, 0.58 |
+| gain1 | driver voltage gain | 9.58 | 7.27 | 10.12 | 10.79 |
+| vsat1 (V), p1 | driver Rapp curve | 1.75, 1.34 | 2.17, 1.50 | 1.48, 1.77 | 1.26, 1.65 |
+| fb (GHz), qb | X2 tank | 42.2, 1.50 | 34.5, 1.39 | 40.7, 1.54 | 47.0, 1.48 |
+| rout1 (ohm) | driver output resistance at the output-stage bases | 49.6 | 51.2 | 51.8 | 48.2 |
+| rin2 (ohm) | output-stage input resistance | 20.9 | 19.6 | 19.1 | 24.8 |
+| gain2 | output-stage voltage gain | 13.08 | 14.50 | 16.79 | 11.04 |
+| vsat2 (V), p2 | output-stage Rapp curve | 3.31, 2.51 | 3.57, 2.05 | 3.62, 2.41 | 2.90, 2.59 |
+| fc (GHz), qc | X3 tank | 63.9, 2.86 | 60.9, 3.14 | 62.1, 3.00 | 66.3, 2.60 |
+| rout2 (ohm) | differential output resistance | 81.4 | 140.1 | 135.8 | 35.7 |
+
+The tank fits hold each transfer within 0.01 to 0.02 dB rms for X1, 0.31 to 0.80 dB for X2 and 0.45 to 0.51 dB for X3 from 30 to 90 GHz. The compression fits hold the sweep within 0.02 to 0.13 dB rms for stage 1 and 0.05 to 0.20 dB for stage 2.
+
+### 8.3 Agreement with the transistors
+
+The model's P1dB is compared with that of the transistor PA under the pcomp drive in the next table (same runs as section 8.2). The transistor figure equals that of the pcomp bench in the CI run at every corner.
+
+| Corner | Transistors (dBm) | Model (dBm) | Difference (dB) | Limit (dB) | Status |
+|---|---|---|---|---|---|
+| tt | 9.66 | 9.76 | 0.11 | at most 1 | met |
+| slow_hot | 7.83 | 7.83 | 0.004 | at most 1 | met |
+| slow_cold | 8.36 | 8.50 | 0.14 | at most 1 | met |
+| fast_cold | 10.87 | 11.16 | 0.29 | at most 1 | met |
+
+The model's own P1dB at slow_hot is 7.83 dBm against the 6 dBm of the specification's P1dB row, which a row of the project (model_own_p1db) holds. The planted mirror-ratio fault draws the output mirror's reference device with two emitters, so the output stage's idle current falls to about 59 %. With it the model bench at slow_hot gives 4.44 dBm for the transistors and 4.94 dBm for the model, refitted from the faulty blocks, so the row model_own_p1db fails and the fault is caught (`signoff sim` of the model bench on a patched copy, 2026-12-23).
+
+The model carries almost no AM-PM, because its Rapp curves are real and memoryless. At the +3 dBm top level of the comparison the transistor PA turns its output phase by -49, -26, -54 and -72 degrees at tt, slow_hot, slow_cold and fast_cold, and the model by 0.8 to 1.4 degrees. At slow_hot the transistors turn by -4.1 degrees at -6 dBm, next to P1dB. The model is therefore fit for output power and AM-AM work, and not for work that depends on AM-PM. A tank capacitance rising with drive followed the phase but moved the model's P1dB by up to 2.2 dB, and was not kept (Krivane design notes, note 21).
+
+### 8.4 Long records
+
+`make model-records` runs the model, fitted afresh at each corner, through 30 levels 1 dB apart from -25 dBm and through two tones at 59.8 and 60.2 GHz (Krivane Runs Outside CI, section 9). The results are given in the next table (model, 2026-12-23).
+
+| Figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| P1dB on the 1 dB grid (dBm) | 9.87 | 8.06 | 8.76 | 11.23 |
+| Gain change at +4 dBm (dB) | -11.20 | -7.10 | -12.23 | -14.03 |
+| Phase change at +4 dBm (deg) | 1.43 | 0.97 | 1.43 | 1.01 |
+| Output a tone where IM3 is -30 dBc (dBm) | 3.98 | 2.15 | 2.84 | 5.30 |
+| Rise of IM3 at the lowest levels (dB/dB) | 3.69 | 4.07 | 4.63 | 4.38 |
+
+The products of a Rapp curve rise by 2p + 1 dB for every dB of tone, so no third-order intercept is given. The two-tone figures come from the model alone and were not run on the transistors. `make touchstone` writes the 4-port S-parameters of the PA and of its baseline at every corner into build/touchstone (sparam bench, PA with the extracted output_core).
+
+## 9. Absolute Maximum Ratings
 
 The absolute maximum input power is given in the next table.
 
@@ -235,7 +313,7 @@ The peak VCE and VCB of each device class at the rated level and at the top two 
 
 Only the output cascode comes near BVCBO. The highest VCB of the other classes over every level and run is 1.84 V (driver cascode), 0.40 V (output lower device) and 0.31 V (driver lower device). The lower devices stay below BVCEO (1.4 V) at every level, with at most 1.20 V (output, fast_cold, +3 dBm). Both cascodes stand above BVCEO even at idle (1.67 to 2.24 V at -30 dBm) and reach 4.62 V (output) and 2.66 V (driver). This is allowed because each cascode base is held at low impedance by its follower, its 100 ohm feed and its local bypass, so the limit that applies is BVCBO (Krivane design notes, note 11). A negative peak VCB means that the base-collector junction stays forward-biased through the whole cycle. At slow_cold the driver's lower devices idle at 0.43 V of VCE with the junction forward-biased by up to 0.51 V. The figures cover the RF devices only, and the bias devices (references, helpers, bleeds, VBE multipliers and followers) are not included.
 
-## 9. Mismatch
+## 10. Mismatch
 
 The imbalance bench was run on 20 mismatch samples with fixed seeds at tt (CI run). It gives the amplitude and phase balance of the outputs at 60 GHz and the output stage's idle current through its tap feed, with the results in the next table.
 
@@ -258,7 +336,7 @@ The mirror ratio of the drawn core is held by its own bench (signoff run signoff
 
 The band of the row is 22.5 to 26, and every corner is met with at least 0.38 of margin to its upper limit (slow_hot).
 
-## 10. Lumped Estimates
+## 11. Lumped Estimates
 
 Capacitance-only extraction gives no inductance and no transformer, so the strap, emitter-return and feed wiring and the transformers are lumped estimates in spice/krivane.spice and spice/xfmr.spice. They are schematic values, used unchanged in the CI run. The estimates are given in the next table.
 
@@ -294,7 +372,7 @@ The estimates were swept outside CI on the PA with the extracted output_core and
 
 Of the estimates, only the strap reaches a locked row within its sweep, at three times its estimate. The input-match goal is missed at every point of every sweep.
 
-## 11. Layout
+## 12. Layout
 
 output_core is drawn by layout/output_core.tcl in Magic from the kit's PCells. The npn13G2 devices are the kit's KLayout PCells (Nx = 4 and Nx = 1), because the kit's fixed npn13G2 cell has one emitter only. The two halves are mirror images about the differential axis, the six ballast resistors are one cell placed with one orientation, and the mirror reference and its replica ballast sit on the axis. The driver and the transformers are not drawn.
 
@@ -306,7 +384,7 @@ The sign-off of the core in the CI run (signoff run signoff/output_core.toml) ga
 | DRC, the kit's KLayout deck | clean |
 | LVS, netgen | clean |
 | Extraction | capacitance only (Magic), passed |
-| Mirror ratio at every corner | met (section 9) |
+| Mirror ratio at every corner | met (section 10) |
 | Planted ballast-contact fault | caught by LVS |
 | Density rules | not run |
 | Antenna rules | not run |

@@ -22,6 +22,9 @@ The runs are repeated by the make targets in the next table. `make -k -j3 outsid
 | `sweep_feed` | sparam, idle | fast_cold | each tap's feed inside the IP, 0 to 200 pH, ideal source at the pin |
 | `sweep_winding` | sparam | tt | every winding inductance, scaled by 0.93, 1 and 1.07 |
 | `feed_limit` | none, reads the last `sweep_supply` run, which prints it too | | largest inductance at the vcc pin with every stability row held |
+| `pcomp-long` | pcomp with 16 ns levels | slow_hot | level length |
+| `model-records` | the model, fitted afresh, through 30 levels and two tones | tt, slow_hot, slow_cold, fast_cold | drive level |
+| `touchstone` | sparam, written as .s4p files into build/touchstone | tt, slow_hot, slow_cold, fast_cold | |
 | `crossings`, `sweeps`, `outside` | the groups above | | |
 
 ## 2. Crossing Corners
@@ -207,7 +210,36 @@ Every winding inductance of X1, X2 and X3 was scaled together, which moves each 
 
 Every locked row and every row of the project holds at both ends, and the input-match goal is missed at every point. The peak follows the resonances (63.5 and 58.5 GHz), and the droop stays within 1.40 dB because the staggered band is about 22.5 GHz wide. A low winding inductance costs more droop than a high one (1.40 dB at 0.93 against 1.02 dB at 1.07), and its peak at 63.5 GHz sits at the upper edge of the 56 to 64 GHz band. The ends were run at tt only. fast_cold, where the droop is largest on the extracted output_core (1.51 dB, Krivane design notes, note 15), and slow_hot were not run with a scaled winding.
 
-## 8. Not Run
+## 8. Settled Levels
+
+`make pcomp-long` runs pcomp at slow_hot with levels of 16 ns in place of 1.5 ns, so each level reaches its thermal steady state. It was run on the present netlist on 2026-12-23 and is compared with the CI run of 2026-12-22 in the next table.
+
+| Level | P1dB (dBm) | PAE at P1dB (%) | Psat (dBm) | Input at P1dB (dBm) |
+|---|---|---|---|---|
+| 1.5 ns (CI run) | 7.832 | 8.309 | 10.816 | -5.267 |
+| 16 ns (`make pcomp-long`) | 7.860 | 8.344 | 10.822 | -5.240 |
+
+The settled levels read 0.03 dB and 0.035 points higher, so the stepped figure of CI is the lower one and no further margin is taken off it.
+
+## 9. Model Records
+
+`make model-records` fits the model afresh at each corner from the same block runs as the model bench (runs/model_records.toml) and drives it through 30 levels of 60 GHz, 1 dB apart from -25 dBm, and through two tones at 59.8 and 60.2 GHz in eight levels 4 dB apart from -35 dBm a tone. Every figure in this section comes from the model, as fitted to the PA with the extracted output_core at that corner, in the run of 2026-12-23. Each corner's whole list of figures is kept in build/records/CORNER.txt. The results are given in the next table.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| P1dB on the 1 dB grid (dBm) | 9.87 | 8.06 | 8.76 | 11.23 |
+| Input at P1dB (dBm) | -9.28 | -4.99 | -9.84 | -11.69 |
+| Gain change at +4 dBm (dB) | -11.20 | -7.10 | -12.23 | -14.03 |
+| Phase change at +4 dBm (deg) | 1.43 | 0.97 | 1.43 | 1.01 |
+| Output a tone where IM3 is -30 dBc (dBm) | 3.98 | 2.15 | 2.84 | 5.30 |
+| IM3 at -7 dBm a tone (dBc) | -14.3 | -19.9 | -13.3 | -12.1 |
+| Rise of IM3 at the lowest levels (dB/dB) | 3.69 | 4.07 | 4.63 | 4.38 |
+
+Three things limit these records. The model carries almost no AM-PM, because its Rapp curves are real and memoryless, while the transistor PA turns its phase by -26 to -72 degrees at the +3 dBm top level of pcomp (Krivane design notes, note 21). The model bench prints both at every corner. The products of a Rapp curve rise by 2p + 1 dB for every dB of tone, not by 3, so no third-order intercept is taken and the tone power at -30 dBc is given instead. The two-tone figures of the transistors were not run, so the model's IM3 is not checked against them.
+
+On the 1 dB grid the model's P1dB lies 0.07 to 0.26 dB above its P1dB on the pcomp grid (the model bench gives 9.76, 7.83, 8.50 and 11.16 dBm). The compression curve bends upward, and a straight line between levels 3 dB apart reaches 1 dB early, so the pcomp figure of the transistors is likely low by a similar amount. The transistors were not run on a 1 dB grid.
+
+## 10. Not Run
 
 The following were not run, and nothing above stands for them.
 
