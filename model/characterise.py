@@ -120,10 +120,9 @@ def stage_amplitudes(folder, length):
     return np.array(rows)
 
 
-def phase_shift(folder, name, length):
+def phase_shift(data, length):
     """Phase of the output against the EMF at the top level, less that at the
     first level, in degrees."""
-    data = load(folder, name, ("es_p", "es_n", "out_p", "out_n"), "time")
     time = real(data, "time")
     angles = []
     for start, stop in (windows(length)[0], windows(length)[-1]):
@@ -133,18 +132,13 @@ def phase_shift(folder, name, length):
     return (angles[1] - angles[0] + 180) % 360 - 180
 
 
-def transistor_p1db(folder, length):
-    data = load(folder, "pcomp.txt", ("es_p", "es_n", "out_p", "out_n", "vcc", "icc", "iref1", "iref2"), "time")
-    rows = pcomp_levels(data, COUNT, length, T0, FREQUENCY)
-    pout, pin, pae, _ = compression(rows)
-    return pout, pin, pae, rows
+def transistor_p1db(data, length):
+    pout, pin, pae, _ = compression(pcomp_levels(data, COUNT, length, T0, FREQUENCY))
+    return pout, pin, pae
 
 
-def model_p1db(folder, length):
-    data = load(folder, "model_step.txt", ("es_p", "es_n", "out_p", "out_n"), "time")
-    rows = np.array([gain(data, start, stop, FREQUENCY) for start, stop in windows(length)])
-    pout, pin = p1db(rows)
-    return pout, pin, rows
+def model_p1db(data, length):
+    return p1db(np.array([gain(data, start, stop, FREQUENCY) for start, stop in windows(length)]))
 
 
 # -----------------------------------------------------------------------------
@@ -214,15 +208,18 @@ def main(argv=None):
     # the model and the transistor PA through the comparison drive
     simulate(directory / "model", MODEL_DECK, [header, model_card], COMPARISON, ("model_step.txt",))
     simulate(directory / "pa", PA_DECK, [header, netlist], COMPARISON, ("pcomp.txt",))
-    model_out, model_in, _ = model_p1db(directory / "model", 1.5e-9)
-    pa_out, pa_in, pa_pae, _ = transistor_p1db(directory / "pa", 1.5e-9)
+    model = load(directory / "model", "model_step.txt", ("es_p", "es_n", "out_p", "out_n"), "time")
+    transistors = load(directory / "pa", "pcomp.txt",
+                       ("es_p", "es_n", "out_p", "out_n", "vcc", "icc", "iref1", "iref2"), "time")
+    model_out, model_in = model_p1db(model, 1.5e-9)
+    pa_out, pa_in, pa_pae = transistor_p1db(transistors, 1.5e-9)
 
     emit([("p1db_error_db", agreement(model_out, pa_out)),
           ("p1db_model_dbm", model_out), ("p1db_transistor_dbm", pa_out),
           ("pin_p1db_model_dbm", model_in), ("pin_p1db_transistor_dbm", pa_in),
           ("pae_p1db_transistor_pct", pa_pae),
-          ("am_pm_top_model_deg", phase_shift(directory / "model", "model_step.txt", 1.5e-9)),
-          ("am_pm_top_transistor_deg", phase_shift(directory / "pa", "pcomp.txt", 1.5e-9))] + fit_figures)
+          ("am_pm_top_model_deg", phase_shift(model, 1.5e-9)),
+          ("am_pm_top_transistor_deg", phase_shift(transistors, 1.5e-9))] + fit_figures)
 
 
 if __name__ == "__main__":

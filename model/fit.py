@@ -80,9 +80,9 @@ def fit_compression(drive, response, scale):
     output, one pair a level. scale is the known linear factor between the
     Rapp output and the measured response (tanks and port dividers at 60 GHz).
     Returns gain, vsat, p and the rms error in dB over the levels above the
-    first. Levels beyond 6 dB of
-    compression are left out, because the 1 dB point is what the model must
-    hold and a Rapp curve cannot follow a stage past saturation.
+    first. Levels beyond 6 dB of compression are left out, because the 1 dB
+    point is what the model must hold and a Rapp curve cannot follow a stage
+    past saturation.
     """
     drive = np.asarray(drive, dtype=float)
     response = np.asarray(response, dtype=float)
@@ -131,8 +131,7 @@ def fit_compression(drive, response, scale):
 # Ports: real parts at the centre frequency
 # -----------------------------------------------------------------------------
 def resistance(frequency, impedance, name):
-    value = complex(np.interp(CENTRE, frequency, np.real(impedance))
-                    + 1j * np.interp(CENTRE, frequency, np.imag(impedance)))
-    if not value.real > 0:
-        raise MeasError(f"{name}: real part {value.real:.4g} ohm at 60 GHz is not positive")
-    return value.real
+    value = float(np.interp(CENTRE, frequency, np.real(impedance)))
+    if not value > 0:
+        raise MeasError(f"{name}: real part {value:.4g} ohm at 60 GHz is not positive")
+    return value
