@@ -55,7 +55,7 @@ The margins of the binding rows at their worst corner are 4.14 dB on Sdd21, 1.50
 
 P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal. `make pcomp-long` repeats pcomp at slow_hot with 16 ns levels, and reads 0.03 dB and 0.035 points higher (Krivane Runs Outside CI, section 8), so the CI figure is the lower one. The output reference is 650 uA and the driver reference 1 mA at every corner.
 
-A Verilog-A model of the PA (model/krivane_pa.va, compiled by OpenVAF) is a cascade of two stages, each with a resistive input and output, a gain, a Rapp curve on the instantaneous voltage and one tank a transformer. The model bench fits it at each corner from AC runs and a short stepped sweep of the whole PA, then runs the model and the transistors through the pcomp drive. Their P1dB figures agree within 0.29 dB at every corner. The model carries almost no AM-PM, while the transistor PA turns its phase by -26 to -72 degrees at the +3 dBm top level, so the model's AM-PM and two-tone records (`make model-records`) do not stand for the transistors there (datasheet, section 8).
+A Verilog-A model of the PA (model/krivane_pa.va, compiled by OpenVAF) is a cascade of two stages, each with a resistive input and output, a gain, a Rapp curve on the instantaneous voltage and one tank a transformer. The model bench fits it at each corner from AC runs and a short stepped sweep of the whole PA, then runs the model and the transistors through the pcomp drive. Their P1dB figures agree within 0.29 dB at every corner. The model carries almost no AM-PM, while the transistor PA turns its phase by -26 to -72 degrees at the +3 dBm top level (model bench alone at each corner, 2026-12-23, model against the PA with the extracted output core), so the model's AM-PM and two-tone records (`make model-records`) do not stand for the transistors there (datasheet, section 8).
 
 Sdd21 of the staggered PA and of its synchronously tuned baseline at every corner is plotted below (`make plots`, PA with the extracted output core).
 
