@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam negres function idle loop enable pcomp imbalance model
 
 .PHONY: all typical test check negres pcomp-long model-records outside crossings sweeps feed_limit
-.PHONY: touchstone plots layout layout-plot model
+.PHONY: touchstone plots layout layout-plot model paths percell
 
 all: typical
 
@@ -27,7 +27,7 @@ typical: layout model
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout model
+check: layout model test
 	@status=0; \
 	for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -92,7 +92,8 @@ crossing_pcomp: ARGS = pcomp --corner fast_hot_low,skew_fast_hot
 # -----------------------------------------------------------------------------
 sweeps: $(SWEEPS:%=sweep_%)
 
-# each half's cascode-base strap, then finer where its rows are first missed
+# each half's driver cascode-base strap (the output stage's bypasses are drawn
+# inside its core), then finer where its rows are first missed
 sweep_strap:      ARGS = sparam idle --corner fast_cold --at strap_l=0,10p,20p,30p,40p,60p
 sweep_strap_edge: ARGS = sparam idle --corner fast_cold --at strap_l=12.5p,15p,17.5p,35p
 
@@ -100,7 +101,8 @@ sweep_strap_edge: ARGS = sparam idle --corner fast_cold --at strap_l=12.5p,15p,1
 # run too, because the source and tap bypass ring near 2 GHz), each tap's feed
 # inside the IP, every winding inductance
 sweep_emitter: ARGS = sparam idle --corner fast_cold --at return_l=0,10p,20p --at return_r=0,1,2
-sweep_supply:  ARGS = sparam idle loop enable --corner fast_cold --at supply_l=0,200p,400p,700p,1n
+sweep_supply:  ARGS = sparam idle loop enable --corner tt,slow_hot,slow_cold,fast_cold \
+                      --at supply_l=0,200p,400p,700p,1n
 sweep_feed:    ARGS = sparam idle --corner fast_cold --at supply_l=0 --at feed_l=0,25p,100p,200p
 sweep_winding: ARGS = sparam --corner tt --at winding_scale=0.93,1,1.07
 
@@ -109,9 +111,11 @@ sweep_winding: ARGS = sparam --corner tt --at winding_scale=0.93,1,1.07
 # -----------------------------------------------------------------------------
 # signoff sim exits non-zero when a row is missed. The sweeps then print the
 # output reflection and the idle spectra of every point, which show where a
-# missed row comes from.
+# missed row comes from. SIMJ runs of one target go side by side, each one
+# ngspice thread (make SIMJ=4 sweep_supply).
+SIMJ ?= 1
 SIMULATE = @mkdir -p $(RUNS); \
-	signoff sim -j 1 $(OUTSIDE) $(ARGS) --out $(RUNS)/$@ > $(RUNS)/$@.log 2>&1; \
+	signoff sim -j $(SIMJ) $(OUTSIDE) $(ARGS) --out $(RUNS)/$@ > $(RUNS)/$@.log 2>&1; \
 	status=$$?; cat $(RUNS)/$@.log
 
 DETAIL = $(PYTHON) -m meas.detail $(RUNS)/$@/spec/*/* > $(RUNS)/$@.detail 2>&1 || status=1; \
@@ -212,3 +216,33 @@ $(LAYOUT)/output_core.gds: layout/output_core.tcl $(LAYOUT)/devices.gds
 
 layout-plot: $(LAYOUT)/output_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/output_core_layout.png
+
+# -----------------------------------------------------------------------------
+# Drawn path estimates
+# -----------------------------------------------------------------------------
+# Extraction keeps capacitance only. layout/estimate.py gives the inductance
+# and DC resistance of the drawn paths from the GDS; krivane.spice takes the
+# port paths from spice/output_paths.spice, which this target writes.
+paths: $(LAYOUT)/output_core.gds
+	python3 layout/estimate.py $< layout/paths.toml --spice spice/output_paths.spice \
+		--table $(LAYOUT)/output_paths.md > $(LAYOUT)/output_paths.txt
+	@cat $(LAYOUT)/output_paths.txt
+
+# The schematic core with every cell's path estimates at 1 and 2 times and the
+# extracted wiring capacitance, through idle and negres at fast_cold.
+PERCELL := build/percell
+
+percell: layout model
+	@mkdir -p $(PERCELL)
+	python3 layout/estimate.py $(LAYOUT)/output_core.gds layout/paths.toml > $(PERCELL)/figures.txt
+	signoff extract signoff/output_core.toml
+	@status=0; \
+	for scale in 1 2; do \
+		python3 layout/percell.py --extracted build/extracted/output_core.spice \
+			--figures $(PERCELL)/figures.txt --scale $$scale \
+			--out $(PERCELL)/x$$scale/output_core.spice || exit 1; \
+		signoff sim -D scale=$$scale -j 2 runs/percell.toml idle negres --corner fast_cold \
+			--out $(PERCELL)/runs_x$$scale > $(PERCELL)/x$$scale.log 2>&1 || status=1; \
+		cat $(PERCELL)/x$$scale.log; \
+	done; \
+	exit $$status

@@ -16,11 +16,13 @@ ven   en    0      {vlogic}
 * ----------------------------------------------------------------------------
 * PA between 50 ohm ports, probes into the p-side cascode emitters
 * ----------------------------------------------------------------------------
-* The three output cells of a half share their strap, so they are driven
-* together and the half's impedance is a third of the node voltage. A damper
-* width of 0.5 um leaves about 270 ohm in the damper, which removes it.
+* The driver's strap is swept at the top level, with its damper in and out; a
+* damper width of 0.5 um leaves about 400 ohm in the damper, which removes it.
+* The output stage's bypasses are drawn inside its core, so it is probed once.
+* Its three cells of a half are driven together, and the half's impedance is a
+* third of the node voltage.
 .param strap = 5p
-.param damper = 50u
+.param damper = 75u
 rsp   in_p  0      50
 rsn   in_n  0      50
 rlp   out_p 0      50
@@ -34,26 +36,32 @@ iprb4 0 xpa.xout.mid_p3 dc 0 ac 0
 .control
 set wr_vecnames
 set wr_singlescale
-foreach width 50u 0.5u
-  alterparam damper = $width
-  foreach value 5p 10p 20p 30p
-    alterparam strap = $value
-    reset
-    alter iprb1 ac = 1
-    ac lin 150 1g 150g
-    let z = v(xpa.xdrv.mid_p)
-    wrdata negres_drv_{$value}_{$width}.txt z
-    alter iprb1 ac = 0
-    alter iprb2 ac = 1
-    alter iprb3 ac = 1
-    alter iprb4 ac = 1
-    ac lin 150 1g 150g
-    let z = v(xpa.xout.mid_p1)/3
-    wrdata negres_out_{$value}_{$width}.txt z
-    alter iprb2 ac = 0
-    alter iprb3 ac = 0
-    alter iprb4 ac = 0
-  end
+alter iprb2 ac = 1
+alter iprb3 ac = 1
+alter iprb4 ac = 1
+ac lin 300 1g 300g
+let z = v(xpa.xout.mid_p1)/3
+wrdata negres_out.txt z
+alter iprb2 ac = 0
+alter iprb3 ac = 0
+alter iprb4 ac = 0
+alterparam damper = 75u
+foreach value 5p 10p 20p 30p
+  alterparam strap = $value
+  reset
+  alter iprb1 ac = 1
+  ac lin 300 1g 300g
+  let z = v(xpa.xdrv.mid_p)
+  wrdata negres_drv_{$value}_damped.txt z
+end
+alterparam damper = 0.5u
+foreach value 5p 10p 20p 30p
+  alterparam strap = $value
+  reset
+  alter iprb1 ac = 1
+  ac lin 300 1g 300g
+  let z = v(xpa.xdrv.mid_p)
+  wrdata negres_drv_{$value}_undamped.txt z
 end
 .endc
 .end

@@ -57,8 +57,8 @@ save l.xpa.lf2#branch l.xpa.lf3#branch
 save @q.xpa.xout.xqcp1.qnpn13g2[ic] @q.xpa.xout.xqcp2.qnpn13g2[ic] @q.xpa.xout.xqcp3.qnpn13g2[ic]
 save @q.xpa.xout.xqcn1.qnpn13g2[ic] @q.xpa.xout.xqcn2.qnpn13g2[ic] @q.xpa.xout.xqcn3.qnpn13g2[ic]
 
-* cascode-base straps and cascode base currents
-save l.xpa.lcb1p#branch l.xpa.lcb1n#branch l.xpa.lcb2p#branch l.xpa.lcb2n#branch
+* driver cascode-base straps and cascode base currents
+save l.xpa.lcb1p#branch l.xpa.lcb1n#branch
 save @q.xpa.xdrv.xq3.qnpn13g2[ib] @q.xpa.xdrv.xq4.qnpn13g2[ib]
 save @q.xpa.xout.xqcp1.qnpn13g2[ib] @q.xpa.xout.xqcp2.qnpn13g2[ib] @q.xpa.xout.xqcp3.qnpn13g2[ib]
 save @q.xpa.xout.xqcn1.qnpn13g2[ib] @q.xpa.xout.xqcn2.qnpn13g2[ib] @q.xpa.xout.xqcn3.qnpn13g2[ib]
@@ -106,12 +106,11 @@ let i_drv  = -l.xpa.lf2#branch
 let icol_p = @q.xpa.xout.xqcp1.qnpn13g2[ic] + @q.xpa.xout.xqcp2.qnpn13g2[ic] + @q.xpa.xout.xqcp3.qnpn13g2[ic]
 let icol_n = @q.xpa.xout.xqcn1.qnpn13g2[ic] + @q.xpa.xout.xqcn2.qnpn13g2[ic] + @q.xpa.xout.xqcn3.qnpn13g2[ic]
 
-* Each strap current runs from a cascode base towards its bypass. The base
-* current of a half is the sum over its cascode devices. Both are in uA.
+* Each driver strap current runs from a cascode base towards its bypass. The
+* output stage's bypasses are inside its core. The base current of a half is
+* the sum over its cascode devices. Both are in uA.
 let avg_istrap_cb1p_ua = 1e6*l.xpa.lcb1p#branch
 let avg_istrap_cb1n_ua = 1e6*l.xpa.lcb1n#branch
-let avg_istrap_cb2p_ua = 1e6*l.xpa.lcb2p#branch
-let avg_istrap_cb2n_ua = 1e6*l.xpa.lcb2n#branch
 let avg_ib_cb1p_ua = 1e6*@q.xpa.xdrv.xq3.qnpn13g2[ib]
 let avg_ib_cb1n_ua = 1e6*@q.xpa.xdrv.xq4.qnpn13g2[ib]
 let avg_ib_cb2p_ua = 1e6*(@q.xpa.xout.xqcp1.qnpn13g2[ib] + @q.xpa.xout.xqcp2.qnpn13g2[ib] + @q.xpa.xout.xqcp3.qnpn13g2[ib])
@@ -123,7 +122,7 @@ wrdata pcomp.txt es_p es_n out_p out_n vcc icc iref1 iref2
 + out_ex_p1 out_ex_p2 out_ex_p3 out_ex_n1 out_ex_n2 out_ex_n3
 + out_mid_p1 out_mid_p2 out_mid_p3 out_mid_n1 out_mid_n2 out_mid_n3
 + cb1_p cb1_n cb2_p cb2_n tap3 i_out i_drv icol_p icol_n
-+ avg_istrap_cb1p_ua avg_istrap_cb1n_ua avg_istrap_cb2p_ua avg_istrap_cb2n_ua
++ avg_istrap_cb1p_ua avg_istrap_cb1n_ua
 + avg_ib_cb1p_ua avg_ib_cb1n_ua avg_ib_cb2p_ua avg_ib_cb2n_ua
 .endc
 .end

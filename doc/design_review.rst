@@ -216,3 +216,40 @@ described in note 21 of the Krivane design notes).
      - medium
      - None kept: a tank capacitance rising with v^2 followed the phase but moved the model's P1dB by up to 2.2 dB; the datasheet states the limit
      - model bench printing both phases at every corner
+
+6. Review of the drawn and modelled IP
+======================================
+
+The review of the drawn and modelled IP found the cases below; the fixes are
+described in notes 22 to 25 of the Krivane design notes. Figures are from
+``signoff sim`` runs on the extracted compact core unless a row names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 26: the first core's outer cells reached their ports through 42 um of thin metal (about 33 pH on the cascode-base bar), which no simulation held; with the estimates in a copy of the schematic core, idle at fast_cold never decayed (a sustained mode at 210.9 GHz, 259.8 GHz with the cascode-base bar alone)
+     - high
+     - Compact core: cells at a 13 um pitch with segmented ballasts under them, busses fed from the middle cell on thick metal, each cascode base bypassed beside its cell; layout/estimate.py gives each cell's paths and the core's leads from the GDS, krivane.spice takes the leads, and layout/percell.py puts the cells' paths into a copy of the schematic core
+     - the reproduction in note 22; the output core's rows cell_path_inductance and cell_path_resistance; tests/test_estimate.py (a bar and two parallel bars against their closed forms, a missing and a garbled GDS); ``make percell`` (idle and negres at fast_cold at 1 and 2 times the estimates); idle, sparam and negres at every corner
+   * - Finding 29: the driver's cascode-base dampers and the tap dampers were drawn at 0.25 um, half the kit's minimum rppd length
+     - medium
+     - 75 um and 30 um wide at 0.5 um, which keeps their resistance
+     - tests/test_kit_minima.py (every netlist against the kit's minima, and a netlist below them that must fail); idle and sparam at every corner
+   * - Finding 31: stability was checked to 110 GHz (K) and 150 GHz (emitter real part), and the ring of finding 26 sat at 210 GHz
+     - medium
+     - The emitter real part spans 1 to 300 GHz; idle prints the frequency and Q of its slowest mode and picks a grown oscillation's fundamental, not its harmonics
+     - negres and idle at every corner (rows emitter_real_part and ringdown); tests/test_negres.py and tests/test_idle.py
+   * - Finding 33: with the bypasses inside the core, the paths inside it sat in no simulation, and a port-level inductor could not stand for them
+     - high
+     - The cells' paths are small by construction (at most 6.46 pH and 0.60 ohm by layout/estimate.py) and are put once, at their estimate and at twice it, into a copy of the schematic core with the extracted wiring capacitance
+     - ``make percell`` outside CI, recorded in the datasheet's section on lumped estimates; tests/test_percell.py
+   * - The compact core put 43.6 fF on each output collector against 16.5 fF, and PAE at P1dB at slow_hot fell to 7.17 % at best by tuning X3
+     - high
+     - A 1 um cascode-emitter riser (1.7 fF less), the output reference raised to 830 uA with a 29 ohm replica and a 1.2 kohm reference collector resistor, X2, X3 and the stagger searched again over the four corners
+     - pcomp at slow_hot (pae_p1db); idle at tt (pdc_quiescent); the output core's mirror_ratio row at every corner

@@ -33,8 +33,11 @@ def points(path, name):
             match = re.search(rf"\b{name}=(\S+)", record["where"])
             if not match or record["row"] not in ROWS:
                 continue
-            value = henry(match.group(1))
-            found.setdefault(value, {})[record["row"]] = float(record["value"])
+            # the worst figure over the corners of one point stands for it
+            value, row, figure = henry(match.group(1)), record["row"], float(record["value"])
+            worst = min if ROWS[row][0] == "min" else max
+            figures = found.setdefault(value, {})
+            figures[row] = worst(figures[row], figure) if row in figures else figure
     if not found:
         raise MeasError(f"{path}: no stability row was run with {name} set")
     return found

@@ -86,13 +86,28 @@ def response(time, values, kick, window):
 
 
 def ringdown(delay, filtered, envelope):
-    """Time of the last sample above the threshold, and the end level in dB."""
+    """Time of the last sample above the threshold."""
     # the peak is read on the signal, because the envelope of a ring that
     # starts abruptly spikes at its start
     peak = np.max(np.abs(filtered))
     above = np.nonzero(envelope >= peak * 10 ** (-DEPTH_DB / 20))[0]
-    end_db = 20 * np.log10(max(envelope[-1], 1e-300) / peak)
-    return delay[above[-1]], end_db
+    return delay[above[-1]]
+
+
+def late_level(delay, envelope):
+    """Mean envelope over the late half of the watch window, V."""
+    return np.mean(envelope[delay >= delay[-1] / 2])
+
+
+def pick(responses, longest):
+    """Response to fit: the longest ring-down, and among those that tie with
+    it within a grid step, the largest late envelope."""
+    tied = [entry for entry in responses if longest - entry[0] <= GRID * (1 + 1e-6)]
+
+    # When the PA oscillates, every response fills its window, and the
+    # flattest one can be a small harmonic on a common-mode node. The largest
+    # swing is fitted, so the oscillation's own frequency is read.
+    return max(tied, key=lambda entry: late_level(entry[1], entry[3]))
 
 
 def strongest_line(filtered):
@@ -177,7 +192,7 @@ def main(argv=None):
     signals = [name for name in data if name.startswith("r_")]
     if not signals:
         raise MeasError("idle.txt has no r_ column")
-    worst = None
+    responses = []
     for name in signals:
         label = name[2:]
         if label in RESERVED:
@@ -194,18 +209,18 @@ def main(argv=None):
             peak = np.max(np.abs(filtered))
             if peak < FLOOR or (index > 0 and peak < carried * 10 ** (DEPTH_DB / 20)):
                 continue
-            duration, end_db = ringdown(delay, filtered, envelope)
+            duration = ringdown(delay, filtered, envelope)
             if longest is None or duration > longest:
                 longest = duration
-            if worst is None or (duration, end_db) > worst[0]:
-                worst = ((duration, end_db), delay, filtered, envelope)
+            responses.append((duration, delay, filtered, envelope))
         if longest is None:
             raise MeasError(f"{name} does not respond to any kick")
         figures.append((f"ringdown_{label}", longest * 1e9))
 
-    (duration, _), delay, filtered, envelope = worst
+    slowest = max(entry[0] for entry in responses)
+    duration, delay, filtered, envelope = pick(responses, slowest)
     quality, frequency = decay_fit(delay, filtered, envelope, duration)
-    figures += [("ringdown_ns", duration * 1e9), ("ringdown_q", quality),
+    figures += [("ringdown_ns", slowest * 1e9), ("ringdown_q", quality),
                 ("ringdown_ghz", frequency * 1e-9)]
     emit(figures)
 

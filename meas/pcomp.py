@@ -26,6 +26,10 @@ XIS = 2.30
 NF = 1.018
 BALLAST = 5.0
 
+# silicon conductivity 148 (300 / T)^1.3 W/(m K)
+SILICON_K = 148.0
+SILICON_EXPONENT = 1.3
+
 # -----------------------------------------------------------------------------
 # Devices by class, as (collector, emitter, base) columns
 # -----------------------------------------------------------------------------
@@ -191,35 +195,94 @@ def stress(data, count, length, start):
 
 
 # -----------------------------------------------------------------------------
-# Electrothermal loop gain of a unit cell
+# Electrothermal loop gain of the packed cells
 # -----------------------------------------------------------------------------
-def thermal(data, count, length, start, ambient):
-    """Loop gain |dVBE/dT| Rth VCE IC / (NF VT) / (1 + gm R) of the worst lower
-    device at each level, from its averages over the level's window.
+def conductivity(temperature):
+    return SILICON_K * (300 / temperature) ** SILICON_EXPONENT
+
+
+def mutual(distance, temperature):
+    """Thermal resistance between point sources on a silicon half space, K/W."""
+    return 1 / (2 * np.pi * conductivity(temperature) * distance)
+
+
+def positions(pitch, halves):
+    # cell 1 is the inner cell of each half, and the n half mirrors the p half about the axis
+    return {(side, cell): sign * (halves / 2 + (cell - 2) * pitch)
+            for side, sign in (("p", -1), ("n", 1)) for cell in CELLS}
+
+
+def heating(lower, cascode, geometry, temperature):
+    """Rise of each lower device per ampere more in every cell, K/A, from the
+    lower and cascode VCE of each cell."""
+    pitch, stack, halves = geometry
+    place = positions(pitch, halves)
+    rise = {}
+    for cell, where in place.items():
+        total = RTH * lower[cell] + mutual(stack, temperature) * cascode[cell]
+        for other, there in place.items():
+            if other != cell:
+                distance = abs(where - there)
+                total += (mutual(distance, temperature) * lower[other]
+                          + mutual(np.hypot(distance, stack), temperature) * cascode[other])
+        rise[cell] = total
+    return rise
+
+
+def thermal(data, count, length, start, ambient, geometry):
+    """Loop gain |dVBE/dT| H IC / (NF VT) / (1 + gm R) of the worst lower
+    device at each level, from its averages over the level's window, where H
+    is its rise per unit current of every cell (own, cascode and neighbours).
+    The own-only figure, with Rth VCE in place of H, is kept beside it.
 
     dVBE/dT at constant IC is (VBE - EA - XIS VT) / T for the VBIC saturation
     current law, taken at the junction temperature that Rth VCE IC gives.
     """
     time = data["time"]
-    table, worst = [], []
+    kelvin = ambient + KELVIN
+    table, worst, own = [], [], []
     for level in range(count):
         first, stop = start + (level + 1) * length - WINDOW, start + (level + 1) * length
         current = mean(time, data["icol_p"] + data["icol_n"], first, stop) / 2 / len(CELLS)
         if current <= 0:
             raise MeasError(f"no output cell current at level {level}")
-        gains = []
+
+        # cell averages
+        lower, cascode, vbe = {}, {}, {}
         for side in SIDES:
             for cell in CELLS:
-                vce = mean(time, data[f"out_mid_{side}{cell}"] - data[f"out_ex_{side}{cell}"], first, stop)
-                vbe = mean(time, data[f"out_base_{side}"] - data[f"out_ex_{side}{cell}"], first, stop)
-                junction = ambient + KELVIN + RTH * vce * current
-                thermal_voltage = BOLTZMANN_Q * junction
-                slope = (vbe - EA - XIS * thermal_voltage) / junction
-                gm = current / (NF * thermal_voltage)
-                gains.append(abs(slope) * RTH * vce * gm / (1 + gm * BALLAST))
+                mid, emitter = data[f"out_mid_{side}{cell}"], data[f"out_ex_{side}{cell}"]
+                lower[side, cell] = mean(time, mid - emitter, first, stop)
+                cascode[side, cell] = mean(time, data[f"out_col_{side}"] - mid, first, stop)
+                vbe[side, cell] = mean(time, data[f"out_base_{side}"] - emitter, first, stop)
+        rise = heating(lower, cascode, geometry, kelvin)
+
+        # The junction temperature is the self-heated one that the bench
+        # simulates, because the VBE read from it was taken there.
+        gains, selves = [], []
+        for cell in lower:
+            junction = kelvin + RTH * lower[cell] * current
+            thermal_voltage = BOLTZMANN_Q * junction
+            slope = (vbe[cell] - EA - XIS * thermal_voltage) / junction
+            gm = current / (NF * thermal_voltage)
+            factor = abs(slope) * gm / (1 + gm * BALLAST)
+            gains.append(factor * rise[cell])
+            selves.append(factor * RTH * lower[cell])
         worst.append(max(gains))
+        own.append(max(selves))
         table.append((f"etherm_gain_l{level}", worst[-1]))
-    return [("etherm_gain_top", worst[-1]), ("etherm_gain_max", max(worst))] + table
+    return [("etherm_gain_top", worst[-1]), ("etherm_gain_max", max(worst)),
+            ("etherm_self_top", own[-1])] + table
+
+
+def cell_geometry(args):
+    """Pitch, stack and halves distances in metres."""
+    geometry = tuple(value * 1e-6 for value in (args.pitch_um, args.stack_um, args.halves_um))
+    if min(geometry) <= 0:
+        raise MeasError("cell distances must be positive")
+    if args.halves_um <= 2 * args.pitch_um:
+        raise MeasError("the halves overlap, --halves-um must exceed two pitches")
+    return geometry
 
 
 def ambient_temperature(value):
@@ -263,8 +326,12 @@ def main(argv=None):
     arguments.add_argument("--start-ns", type=float, required=True)
     arguments.add_argument("--freq-ghz", type=float, required=True)
     arguments.add_argument("--temp-c", type=float)
+    arguments.add_argument("--pitch-um", type=float, required=True, help="cell pitch within a half")
+    arguments.add_argument("--stack-um", type=float, required=True, help="lower to cascode device of a cell")
+    arguments.add_argument("--halves-um", type=float, required=True, help="middle cell of one half to the other's")
     args = arguments.parse_args(argv)
     ambient = ambient_temperature(args.temp_c)
+    geometry = cell_geometry(args)
     if args.levels < 2:
         raise MeasError("at least two levels are needed")
 
@@ -295,7 +362,7 @@ def main(argv=None):
     summary = [("psat_dbm", max(dbm(value) for value in rows[:, 1])),
                ("gain_lin_db", dbm(rows[0, 1]) - dbm(rows[0, 0]))]
     summary += idle(data, start) + stress(data, args.levels, length, start)
-    summary += thermal(data, args.levels, length, start, ambient)
+    summary += thermal(data, args.levels, length, start, ambient, geometry)
 
     # a failed part still prints the others before the run fails
     errors = []

@@ -7,31 +7,36 @@
 * with the device capacitance to f. The synchronously tuned baseline is this
 * subcircuit with f1 = f2 = f3 = 60g.
 *
-* The strap, emitter-return and feed estimates and lscale, a factor on every
-* winding inductance, are instance parameters for the sweeps outside CI. The
-* strap is 5 pH a half because the bypass sits on both sides of each cascode
-* device. At 20 pH the output half's cascode emitters turn negative near
-* 66 GHz at fast_cold, and twice the estimate must still leave them positive.
+* The driver's strap, the emitter-return and feed estimates and lscale, a
+* factor on every winding inductance, are instance parameters for the sweeps
+* outside CI. The driver's strap is 5 pH a half because its bypass sits on
+* both sides of each cascode device. The output stage's bypasses are drawn
+* inside its core beside each cell.
 
 * reference currents the IP is specified with, sourced into iref1 and iref2
 * from vcc at every corner
 .param iref_driver = 1m
-.param iref_output = 650u
+.param iref_output = 830u
+
+* drawn leads of the output core between its busses and its port pins
+.include spice/output_paths.spice
 
 .subckt krivane in_p in_n out_p out_n vcc gnd iref1 iref2 en
-+ f1=80g f2=46g f3=70g
-+ lstrap=5p rstrap=0.1 lemit=10p remit=0.3 lfeed=50p rfeed=0.2 wdamp=50u lscale=1
++ f1=60g f2=40g f3=70g
++ lstrap=5p rstrap=0.1 lemit=10p remit=0.3 lfeed=50p rfeed=0.2 wdamp=75u lscale=1
 
 * ----------------------------------------------------------------------------
 * Transformer values at 60 GHz
 * ----------------------------------------------------------------------------
-* X3 is scaled by 0.78 from its schematic calibration, because the drawn
-* output collectors carry about 13 fF more a side, and its secondary by 0.9
-* more, which raises the collector load for P1dB and PAE at slow_hot. Both
-* were chosen on the extracted core (doc/notes.md, drawn core).
+* X2 and X3 are retuned for the compact core, whose collectors carry about
+* 42 fF a side and whose output bases about 36 fF: X2 is 0.75 of its earlier
+* values and X3's primary 0.63, with its secondary 1.35 times that share,
+* which sets the collector load for P1dB and PAE at slow_hot. The stagger
+* was searched with them (X1 at 60 GHz, X2 at 40 GHz, X3 at 70 GHz), on the
+* extracted core over the four corners (doc/notes.md, compact core).
 .param lp1_60 = 458.5p ls1_60 = 458.5p
-.param lp2_60 = 321.2p ls2_60 = 128.5p
-.param lp3_60 = 354.4p ls3_60 = 135.6p
+.param lp2_60 = 240.9p ls2_60 = 96.4p
+.param lp3_60 = 223.3p ls3_60 = 115.3p
 .param tune1  = {(60g/f1)**2}
 .param tune2  = {(60g/f2)**2}
 .param tune3  = {(60g/f3)**2}
@@ -69,7 +74,7 @@ Xcb1pe cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
 Xcb1pf cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
 Xcb1pg cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
 Xcb1ph cb1p_b  gnd  gnd  cap_rfcmim w=10u l=10u
-XRd1p  cb1p_b  cb1p_d  gnd  rppd w={wdamp} l=0.25u b=0
+XRd1p  cb1p_b  cb1p_d  gnd  rppd w={wdamp} l=0.5u b=0
 Xcd1pa cb1p_d  gnd  gnd  cap_rfcmim w=20u l=20u
 Xcd1pb cb1p_d  gnd  gnd  cap_rfcmim w=20u l=20u
 Lcb1n  cb1_n   cb1n_s  {lstrap}
@@ -82,7 +87,7 @@ Xcb1ne cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
 Xcb1nf cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
 Xcb1ng cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
 Xcb1nh cb1n_b  gnd  gnd  cap_rfcmim w=10u l=10u
-XRd1n  cb1n_b  cb1n_d  gnd  rppd w={wdamp} l=0.25u b=0
+XRd1n  cb1n_b  cb1n_d  gnd  rppd w={wdamp} l=0.5u b=0
 Xcd1na cb1n_d  gnd  gnd  cap_rfcmim w=20u l=20u
 Xcd1nb cb1n_d  gnd  gnd  cap_rfcmim w=20u l=20u
 
@@ -95,12 +100,12 @@ Re1n   e1n_r   gnd     {remit}
 * ----------------------------------------------------------------------------
 * Interstage transformer
 * ----------------------------------------------------------------------------
-X2 drv_out_p drv_out_n tap2 out_in_p out_in_n bias2 gnd xfmr
+X2 drv_out_p drv_out_n tap2 x2_p x2_n bias2 gnd xfmr
 + lp={lp2_60*tune2*lscale} ls={ls2_60*tune2*lscale} rdcp={rdc2p} rdcs={rdc2s}
 + cww=15f csubp=4f csubs=8f
 
 * damped tap bypass and supply feed
-XRt2   tap2    tap2_d  gnd  rppd w=20u l=0.25u b=0
+XRt2   tap2    tap2_d  gnd  rppd w=30u l=0.5u b=0
 Xct2a  tap2_d  gnd  gnd  cap_rfcmim w=20u l=20u
 Xct2b  tap2_d  gnd  gnd  cap_rfcmim w=20u l=20u
 Xct2c  tap2_d  gnd  gnd  cap_rfcmim w=20u l=20u
@@ -115,33 +120,15 @@ Vhb2 iref2 hb2 0
 Xout out_col_p out_col_n out_in_p out_in_n bias2 cb2_p cb2_n emit2_p emit2_n
 + iref2 hb2 vcc gnd en output_core
 
-* cascode-base straps, local bypasses and dampers
-Lcb2p  cb2_p   cb2p_s  {lstrap}
-Rcb2p  cb2p_s  cb2p_b  {rstrap}
-Xcb2pa cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2pb cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2pc cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2pd cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2pe cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2pf cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2pg cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2ph cb2p_b  gnd  gnd  cap_rfcmim w=10u l=10u
-XRd2p  cb2p_b  cb2p_d  gnd  rppd w={wdamp} l=0.25u b=0
-Xcd2pa cb2p_d  gnd  gnd  cap_rfcmim w=20u l=20u
-Xcd2pb cb2p_d  gnd  gnd  cap_rfcmim w=20u l=20u
-Lcb2n  cb2_n   cb2n_s  {lstrap}
-Rcb2n  cb2n_s  cb2n_b  {rstrap}
-Xcb2na cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2nb cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2nc cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2nd cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2ne cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2nf cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2ng cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
-Xcb2nh cb2n_b  gnd  gnd  cap_rfcmim w=10u l=10u
-XRd2n  cb2n_b  cb2n_d  gnd  rppd w={wdamp} l=0.25u b=0
-Xcd2na cb2n_d  gnd  gnd  cap_rfcmim w=20u l=20u
-Xcd2nb cb2n_d  gnd  gnd  cap_rfcmim w=20u l=20u
+* drawn leads from the X2 secondary and to the X3 primary
+Lip    x2_p     ip_r     {p_in_trunk_l}
+Rip    ip_r     out_in_p {p_in_trunk_r}
+Lin    x2_n     in_r     {n_in_trunk_l}
+Rin    in_r     out_in_n {n_in_trunk_r}
+Lop    out_col_p op_r    {p_out_trunk_l}
+Rop    op_r     x3_p     {p_out_trunk_r}
+Lon    out_col_n on_r    {n_out_trunk_l}
+Ron    on_r     x3_n     {n_out_trunk_r}
 
 * emitter returns
 Le2p   emit2_p e2p_r   {lemit}
@@ -152,12 +139,12 @@ Re2n   e2n_r   gnd     {remit}
 * ----------------------------------------------------------------------------
 * Output transformer
 * ----------------------------------------------------------------------------
-X3 out_col_p out_col_n tap3 out_p out_n gnd gnd xfmr
+X3 x3_p x3_n tap3 out_p out_n gnd gnd xfmr
 + lp={lp3_60*tune3*lscale} ls={ls3_60*tune3*lscale} rdcp={rdc3p} rdcs={rdc3s}
 + cww=20f csubp=4f csubs=10f
 
 * damped tap bypass and supply feed
-XRt3   tap3    tap3_d  gnd  rppd w=20u l=0.25u b=0
+XRt3   tap3    tap3_d  gnd  rppd w=30u l=0.5u b=0
 Xct3a  tap3_d  gnd  gnd  cap_rfcmim w=20u l=20u
 Xct3b  tap3_d  gnd  gnd  cap_rfcmim w=20u l=20u
 Xct3c  tap3_d  gnd  gnd  cap_rfcmim w=20u l=20u

@@ -7,47 +7,86 @@
 * ----------------------------------------------------------------------------
 * RF cells, p side
 * ----------------------------------------------------------------------------
-XQLP1   mid_p1  in_p    ex_p1   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
-XRBP1   ex_p1   emit_p  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCP1   out_p   cb_p    mid_p1  gnd  npn13G2 Nx=4        $ matches lower device
+* Each cell has its own cascode-base bypass and damper beside it, so its
+* strap is a few micrometres of drawn metal.
+XQLP1   mid_p1  in_p    ex_p1   gnd  npn13G2 Nx=4         $ 2.4 mA idle, 8.4 mA peak under ikf
+XRBP1A  ex_p1   emit_p  gnd          rppd w=10u l=0.5u b=0  $ four 20 ohm segments, 5 ohm ballast
+XRBP1B  ex_p1   emit_p  gnd          rppd w=10u l=0.5u b=0
+XRBP1C  ex_p1   emit_p  gnd          rppd w=10u l=0.5u b=0
+XRBP1D  ex_p1   emit_p  gnd          rppd w=10u l=0.5u b=0
+XQCP1   out_p   cb_p    mid_p1  gnd  npn13G2 Nx=4         $ matches lower device
+XCBP1   cb_p    gnd     gnd          cap_rfcmim w=16u l=16u  $ 0.4 pF, series resonance near 70 GHz
+XRDP1   cb_p    dmp_p1  gnd          rppd w=20u l=0.5u b=0  $ 10 ohm, about twice the bypass resonance impedance
+XCDP1   dmp_p1  gnd     gnd          cap_rfcmim w=10u l=10u  $ damper capacitor
 
-XQLP2   mid_p2  in_p    ex_p2   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
-XRBP2   ex_p2   emit_p  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCP2   out_p   cb_p    mid_p2  gnd  npn13G2 Nx=4        $ matches lower device
+XQLP2   mid_p2  in_p    ex_p2   gnd  npn13G2 Nx=4
+XRBP2A  ex_p2   emit_p  gnd          rppd w=10u l=0.5u b=0
+XRBP2B  ex_p2   emit_p  gnd          rppd w=10u l=0.5u b=0
+XRBP2C  ex_p2   emit_p  gnd          rppd w=10u l=0.5u b=0
+XRBP2D  ex_p2   emit_p  gnd          rppd w=10u l=0.5u b=0
+XQCP2   out_p   cb_p    mid_p2  gnd  npn13G2 Nx=4
+XCBP2   cb_p    gnd     gnd          cap_rfcmim w=16u l=16u
+XRDP2   cb_p    dmp_p2  gnd          rppd w=20u l=0.5u b=0
+XCDP2   dmp_p2  gnd     gnd          cap_rfcmim w=10u l=10u
 
-XQLP3   mid_p3  in_p    ex_p3   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
-XRBP3   ex_p3   emit_p  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCP3   out_p   cb_p    mid_p3  gnd  npn13G2 Nx=4        $ matches lower device
+XQLP3   mid_p3  in_p    ex_p3   gnd  npn13G2 Nx=4
+XRBP3A  ex_p3   emit_p  gnd          rppd w=10u l=0.5u b=0
+XRBP3B  ex_p3   emit_p  gnd          rppd w=10u l=0.5u b=0
+XRBP3C  ex_p3   emit_p  gnd          rppd w=10u l=0.5u b=0
+XRBP3D  ex_p3   emit_p  gnd          rppd w=10u l=0.5u b=0
+XQCP3   out_p   cb_p    mid_p3  gnd  npn13G2 Nx=4
+XCBP3   cb_p    gnd     gnd          cap_rfcmim w=16u l=16u
+XRDP3   cb_p    dmp_p3  gnd          rppd w=20u l=0.5u b=0
+XCDP3   dmp_p3  gnd     gnd          cap_rfcmim w=10u l=10u
 
 * ----------------------------------------------------------------------------
 * RF cells, n side
 * ----------------------------------------------------------------------------
-XQLN1   mid_n1  in_n    ex_n1   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
-XRBN1   ex_n1   emit_n  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCN1   out_n   cb_n    mid_n1  gnd  npn13G2 Nx=4        $ matches lower device
+XQLN1   mid_n1  in_n    ex_n1   gnd  npn13G2 Nx=4
+XRBN1A  ex_n1   emit_n  gnd          rppd w=10u l=0.5u b=0
+XRBN1B  ex_n1   emit_n  gnd          rppd w=10u l=0.5u b=0
+XRBN1C  ex_n1   emit_n  gnd          rppd w=10u l=0.5u b=0
+XRBN1D  ex_n1   emit_n  gnd          rppd w=10u l=0.5u b=0
+XQCN1   out_n   cb_n    mid_n1  gnd  npn13G2 Nx=4
+XCBN1   cb_n    gnd     gnd          cap_rfcmim w=16u l=16u
+XRDN1   cb_n    dmp_n1  gnd          rppd w=20u l=0.5u b=0
+XCDN1   dmp_n1  gnd     gnd          cap_rfcmim w=10u l=10u
 
-XQLN2   mid_n2  in_n    ex_n2   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
-XRBN2   ex_n2   emit_n  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCN2   out_n   cb_n    mid_n2  gnd  npn13G2 Nx=4        $ matches lower device
+XQLN2   mid_n2  in_n    ex_n2   gnd  npn13G2 Nx=4
+XRBN2A  ex_n2   emit_n  gnd          rppd w=10u l=0.5u b=0
+XRBN2B  ex_n2   emit_n  gnd          rppd w=10u l=0.5u b=0
+XRBN2C  ex_n2   emit_n  gnd          rppd w=10u l=0.5u b=0
+XRBN2D  ex_n2   emit_n  gnd          rppd w=10u l=0.5u b=0
+XQCN2   out_n   cb_n    mid_n2  gnd  npn13G2 Nx=4
+XCBN2   cb_n    gnd     gnd          cap_rfcmim w=16u l=16u
+XRDN2   cb_n    dmp_n2  gnd          rppd w=20u l=0.5u b=0
+XCDN2   dmp_n2  gnd     gnd          cap_rfcmim w=10u l=10u
 
-XQLN3   mid_n3  in_n    ex_n3   gnd  npn13G2 Nx=4        $ 2.4 mA idle, 8.4 mA peak under ikf
-XRBN3   ex_n3   emit_n  gnd     rppd w=40u l=0.5u b=0     $ 5 ohm, 13 mV at driven current
-XQCN3   out_n   cb_n    mid_n3  gnd  npn13G2 Nx=4        $ matches lower device
+XQLN3   mid_n3  in_n    ex_n3   gnd  npn13G2 Nx=4
+XRBN3A  ex_n3   emit_n  gnd          rppd w=10u l=0.5u b=0
+XRBN3B  ex_n3   emit_n  gnd          rppd w=10u l=0.5u b=0
+XRBN3C  ex_n3   emit_n  gnd          rppd w=10u l=0.5u b=0
+XRBN3D  ex_n3   emit_n  gnd          rppd w=10u l=0.5u b=0
+XQCN3   out_n   cb_n    mid_n3  gnd  npn13G2 Nx=4
+XCBN3   cb_n    gnd     gnd          cap_rfcmim w=16u l=16u
+XRDN3   cb_n    dmp_n3  gnd          rppd w=20u l=0.5u b=0
+XCDN3   dmp_n3  gnd     gnd          cap_rfcmim w=10u l=10u
 
 * ----------------------------------------------------------------------------
 * Beta-helper mirror
 * ----------------------------------------------------------------------------
 * The reference is one quarter of a cell at about the same current density. A
 * collector resistor holds its VCE near the cells', because a reference at two
-* VBE heats more. The replica ballast is 31 ohm against the 20 ohm of four
-* cell ballasts, which sets the RF pair near 25.5 times the reference current
-* for P1dB and PAE at slow_hot.
+* VBE heats more. The replica ballast is 29 ohm against the 20 ohm of four
+* cell ballasts, which sets the RF pair near 25 times the 830 uA reference
+* for P1dB and PAE at slow_hot (31 ohm put it above 26 at 800 uA).
 * The resistor must leave the reference out of saturation at slow_hot, where
-* VBE is lowest and rppd highest: 1.9 kohm left 0.18 V of VCE there at 650 uA.
-XRCOL   ref     ref_c   gnd     rppd w=1u l=5u b=0        $ 1.4 kohm, 0.55 V of VCE at slow_hot
-XQREF   ref_c   bias    ref_ex  gnd  npn13G2 Nx=1        $ one quarter of a cell
-XRREF   ref_ex  gnd     gnd     rppd w=6.5u l=0.5u b=0    $ 31 ohm, 4x cell ballast plus heating offset
-XQHLP   vcc     hb      bias    gnd  npn13G2 Nx=1        $ carries bleed plus base currents
+* VBE is lowest and rppd highest: 1.9 kohm left 0.18 V of VCE there at 650 uA,
+* and 1.2 kohm at 830 uA drops about what 1.4 kohm did at 650 uA.
+XRCOL   ref     ref_c   gnd     rppd w=1u l=4.2u b=0      $ 1.2 kohm, the drop of 1.4 kohm at 650 uA
+XQREF   ref_c   bias    ref_ex  gnd  npn13G2 Nx=1         $ one quarter of a cell
+XRREF   ref_ex  gnd     gnd     rppd w=7.0u l=0.5u b=0    $ 29 ohm, 4x cell ballast plus heating offset
+XQHLP   vcc     hb      bias    gnd  npn13G2 Nx=1         $ carries bleed plus base currents
 
 * bleed
 * The bleed is a diode-connected device rather than a plain resistor, so with
@@ -78,13 +117,13 @@ XRTRR   vcc     ref     gnd     rhigh w=0.5u l=338u b=0   $ 1 Mohm, trickle with
 * ----------------------------------------------------------------------------
 * The follower base is held by a VBE multiplier in series with a resistor, so
 * it follows part of the VBE shift and still clears vcc at slow_cold. Each
-* half's cascode base has its own feed resistor and its own bypass outside.
+* half's cascode base has its own feed resistor, and each cell its own bypass.
 XRCB1   vcc     cb_ref  gnd     rhigh w=0.5u l=5u   b=0   $ 15 kohm feed
 XRCB2   cb_ref  cb_mul  gnd     rhigh w=0.5u l=3.75u b=0  $ 11 kohm, vcc share of cb
-XQMUL   cb_mul  cb_mb   gnd     gnd  npn13G2 Nx=1        $ VBE multiplier
+XQMUL   cb_mul  cb_mb   gnd     gnd  npn13G2 Nx=1         $ VBE multiplier
 XRMUA   cb_mul  cb_mb   gnd     rhigh w=0.5u l=44u  b=0   $ 131 kohm upper leg
 XRMUB   cb_mb   gnd     gnd     rhigh w=0.5u l=25u  b=0   $ 75 kohm lower leg
-XQFOL   vcc     cb_ref  cb_dc   gnd  npn13G2 Nx=4        $ low VBE at 0.1 to 0.35 mA
+XQFOL   vcc     cb_ref  cb_dc   gnd  npn13G2 Nx=4         $ low VBE at 0.1 to 0.35 mA
 XRFOL   cb_dc   gnd     gnd     rhigh w=1u l=3.2u  b=0    $ 4.7 kohm, 300 uA pull-down
 XRCBP   cb_dc   cb_p    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, p half feed
 XRCBN   cb_dc   cb_n    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, n half feed

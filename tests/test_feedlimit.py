@@ -48,3 +48,17 @@ def test_lowest_point_missing(tmp_path, measure):
     code, figures, error = measure(feedlimit.main, [str(tmp_path / "values.csv")])
     assert code == 1
     assert "lowest inductance" in error
+
+
+def test_worst_corner_of_a_point_stands_for_it(tmp_path, measure):
+    path = tmp_path / "values.csv"
+    write(path, {"0.0": 0.2, "200p": 0.2, "400p": 0.3})
+    # a second corner that holds at 0 and 200 pH and misses at 400 pH
+    with path.open("a") as handle:
+        for where, late, k in (("0.0", 0.2, 200), ("200p", 0.3, 150), ("400p", 0.4, 0.9)):
+            handle.write(f"k_diff,slow_hot supply_l={where},{k},,schematic\n")
+            handle.write(f"ringdown,slow_hot supply_l={where},{late},ns,schematic\n")
+    code, figures, error = measure(feedlimit.main, [str(path)])
+    assert code == 0
+    assert figures["largest_feed_nh"] == 0.2
+    assert "k_diff = 0.9" in error

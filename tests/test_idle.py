@@ -191,6 +191,46 @@ def test_worst_kick_is_picked(tmp_path, measure, swap):
     assert figures["ringdown_ghz"] == pytest.approx(55, rel=0.02)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_oscillation_reads_its_fundamental(tmp_path, measure, swap):
+    # The kick lifts the 60 GHz swing, which then settles back to its level,
+    # so the small 120 GHz harmonic has the flatter envelope of the two.
+    frequency = 60e9
+
+    def fundamental(time):
+        after = np.clip(time - KICKS[0], 0, None)
+        swing = 0.39 * (1 + np.exp(-after / 0.3e-9) * (time > KICKS[0]))
+        return 0.6 + swing * np.sin(2 * np.pi * frequency * time)
+
+    def harmonic(time):
+        return 1.2 + 0.075 * np.sin(4 * np.pi * frequency * time + 0.4)
+
+    names = ("r_out_col_c", "r_out_mid_d")
+    first, second = (fundamental, harmonic) if swap else (harmonic, fundamental)
+    write_idle(tmp_path, dict(zip(names, (first, second))))
+    code, figures, error = measure(idle.main, ["--dir", str(tmp_path)] + args())
+    assert code == 0, error
+    assert figures["ringdown_out_col_c"] == pytest.approx(3.5, abs=0.01)
+    assert figures["ringdown_out_mid_d"] == pytest.approx(3.5, abs=0.01)
+    assert figures["ringdown_ns"] == pytest.approx(3.5, abs=0.01)
+    assert figures["ringdown_ghz"] == pytest.approx(60, rel=0.01)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_longest_decay_beats_a_larger_one(tmp_path, measure, swap):
+    # the shorter ring keeps the larger envelope over the late half of the window
+    slow = lambda t: ringing(t, KICKS[0], 50e9, 40)
+    fast = lambda t: ringing(t, KICKS[0], 65e9, 44, amplitude=2.0)
+    first, second = (fast, slow) if swap else (slow, fast)
+    write_idle(tmp_path, {"r_a": first, "r_b": second})
+    code, figures, error = measure(idle.main, ["--dir", str(tmp_path)] + args())
+    assert code == 0, error
+    assert ring_time(65e9, 44) < 0.9 * ring_time(50e9, 40)
+    assert figures["ringdown_ns"] == pytest.approx(ring_time(50e9, 40), rel=0.05)
+    assert figures["ringdown_q"] == pytest.approx(40, rel=0.1)
+    assert figures["ringdown_ghz"] == pytest.approx(50, rel=0.02)
+
+
 # -----------------------------------------------------------------------------
 # Inputs that must fail
 # -----------------------------------------------------------------------------

@@ -165,7 +165,8 @@ def expected_stress(k):
     return figures
 
 
-ARGS = ["--levels", str(LEVELS), "--level-ns", "1", "--start-ns", "2", "--freq-ghz", "60", "--temp-c", "125"]
+CELLS = ["--pitch-um", "13", "--stack-um", "8.5", "--halves-um", "60"]
+ARGS = ["--levels", str(LEVELS), "--level-ns", "1", "--start-ns", "2", "--freq-ghz", "60"] + CELLS + ["--temp-c", "125"]
 
 
 def test_stepped_compression(tmp_path, measure):
@@ -201,7 +202,7 @@ def test_stepped_compression(tmp_path, measure):
 def test_never_compressed_fails_but_prints_levels(tmp_path, measure):
     stepped(tmp_path)
     args = ["--dir", str(tmp_path), "--levels", "5", "--level-ns", "1", "--start-ns", "2",
-            "--freq-ghz", "60", "--temp-c", "125"]
+            "--freq-ghz", "60", "--temp-c", "125"] + CELLS
     code, figures, error = measure(pcomp.main, args)
     assert code != 0 and "1 dB" in error
     assert "p1db_dbm" not in figures and "pin_l4_dbm" in figures
@@ -328,16 +329,25 @@ def test_short_hold_fails_but_prints(tmp_path, measure):
 # -----------------------------------------------------------------------------
 # Electrothermal loop gain
 # -----------------------------------------------------------------------------
-def expected_thermal(vce, vbe, current, ambient):
+GEOMETRY = (13e-6, 8.5e-6, 60e-6)
+
+
+def expected_thermal(vce, vbe, current, ambient, heating=None):
     junction = ambient + 273.15 + 3260.0 * vce * current
     vt = 8.617333e-5 * junction
     slope = (1.056 + 2.30 * vt - vbe) / junction
     gm = current / (1.018 * vt)
-    return slope * 3260.0 * vce * gm / (1 + 5.0 * gm)
+    return slope * (3260.0 * vce if heating is None else heating) * gm / (1 + 5.0 * gm)
+
+
+def resistance(distance_um, ambient):
+    conductivity = 148 * (300 / (ambient + 273.15)) ** 1.3
+    return 1 / (2 * np.pi * conductivity * distance_um * 1e-6)
 
 
 def thermal_data(hot):
-    """Two levels of 1 ns from 1 ns; the hot cell has 1.2 V of VCE, the rest 0.8 V."""
+    """Two levels of 1 ns from 1 ns; the hot cell has 1.2 V of VCE and its
+    cascode 1.4 V, the rest 0.8 V and 1.8 V."""
     time = np.linspace(0, 3e-9, 3001)
     level = np.clip(np.floor((time - 1e-9) / 1e-9), 0, 1).astype(int)
     data = {"time": time,
@@ -345,6 +355,7 @@ def thermal_data(hot):
             "icol_n": np.where(level == 0, 6e-3, 12e-3) * np.ones_like(time)}
     for side in ("p", "n"):
         data[f"out_base_{side}"] = np.full_like(time, 0.86)
+        data[f"out_col_{side}"] = np.full_like(time, 2.62)
         for number in (1, 2, 3):
             data[f"out_ex_{side}{number}"] = np.full_like(time, 0.02)
             vce = np.where(np.array([entry == (side, number) for entry in hot])[level], 1.2, 0.8)
@@ -352,29 +363,103 @@ def thermal_data(hot):
     return data
 
 
+def figures_of(hot, ambient=125.0, geometry=GEOMETRY):
+    return dict(pcomp.thermal(thermal_data(hot), 2, 1e-9, 1e-9, ambient, geometry))
+
+
+def hand_heating(others, ambient):
+    """Rise of a hot cell per ampere, with its distances to the other five in um."""
+    total = 3260.0 * 1.2 + resistance(8.5, ambient) * 1.4
+    for distance in others:
+        total += resistance(distance, ambient) * 0.8 + resistance(np.hypot(distance, 8.5), ambient) * 1.8
+    return total
+
+
 def test_thermal_known_answer():
+    # x in um: p3 -43, p2 -30, p1 -17, n1 17, n2 30, n3 43
     hot = [("p", 2), ("n", 3)]
-    figures = dict(pcomp.thermal(thermal_data(hot), 2, 1e-9, 1e-9, 125.0))
-    first = expected_thermal(1.2, 0.84, 2e-3, 125.0)
-    second = expected_thermal(1.2, 0.84, 4e-3, 125.0)
+    figures = figures_of(hot)
+    first_heating = hand_heating((13, 13, 47, 60, 73), 125.0)
+    second_heating = hand_heating((13, 26, 60, 73, 86), 125.0)
+    first = expected_thermal(1.2, 0.84, 2e-3, 125.0, first_heating)
+    second = expected_thermal(1.2, 0.84, 4e-3, 125.0, second_heating)
     assert figures["etherm_gain_l0"] == pytest.approx(first, rel=1e-3)
     assert figures["etherm_gain_l1"] == pytest.approx(second, rel=1e-3)
     assert figures["etherm_gain_top"] == pytest.approx(second, rel=1e-3)
     assert figures["etherm_gain_max"] == pytest.approx(max(first, second), rel=1e-3)
     assert 0.05 < second < 1.0
 
+    # the farthest neighbour alone is well above the tolerance
+    farthest = resistance(73, 125.0) * 0.8 + resistance(np.hypot(73, 8.5), 125.0) * 1.8
+    assert farthest / first_heating > 5e-3
+    assert figures["etherm_gain_l0"] != pytest.approx(first * (1 - farthest / first_heating), rel=1e-3)
+
+
+def test_thermal_own_only_is_the_cell_alone():
+    for hot in ([("p", 2), ("n", 3)], [("n", 1), ("p", 1)]):
+        figures = figures_of(hot)
+        own = expected_thermal(1.2, 0.84, 4e-3, 125.0)
+        assert figures["etherm_self_top"] == pytest.approx(own, rel=1e-3)
+        assert figures["etherm_gain_top"] > 1.2 * own
+
 
 def test_thermal_worst_cell_either_side():
-    for hot in ([("p", 1), ("n", 2)], [("n", 3), ("p", 3)]):
-        figures = dict(pcomp.thermal(thermal_data(hot), 2, 1e-9, 1e-9, 125.0))
-        assert figures["etherm_gain_l0"] == pytest.approx(expected_thermal(1.2, 0.84, 2e-3, 125.0), rel=1e-3)
+    for first, second in (((("p", 1), ("n", 2)), (("n", 1), ("p", 2))),
+                          ((("n", 3), ("p", 3)), (("p", 3), ("n", 3)))):
+        figures, mirrored = figures_of(list(first)), figures_of(list(second))
+        for name in ("etherm_gain_l0", "etherm_gain_l1", "etherm_self_top"):
+            assert figures[name] == pytest.approx(mirrored[name], rel=1e-9)
+        assert figures["etherm_self_top"] == pytest.approx(expected_thermal(1.2, 0.84, 4e-3, 125.0), rel=1e-3)
 
 
-def test_thermal_colder_is_lower():
+def test_thermal_outer_cell_is_coolest():
+    outer, middle = figures_of([("p", 3)] * 2), figures_of([("p", 2)] * 2)
+    assert middle["etherm_gain_top"] > outer["etherm_gain_top"]
+
+
+def test_thermal_rises_as_the_pitch_shrinks():
     hot = [("p", 2), ("n", 3)]
-    hot_figure = dict(pcomp.thermal(thermal_data(hot), 2, 1e-9, 1e-9, 125.0))["etherm_gain_top"]
-    cold_figure = dict(pcomp.thermal(thermal_data(hot), 2, 1e-9, 1e-9, -40.0))["etherm_gain_top"]
-    assert cold_figure > hot_figure
+    gains = [figures_of(hot, geometry=(pitch, 8.5e-6, 60e-6))["etherm_gain_top"]
+             for pitch in (20e-6, 13e-6, 8e-6)]
+    assert gains[0] < gains[1] < gains[2]
+
+
+def test_thermal_conductivity_falls_with_temperature():
+    assert pcomp.conductivity(300.0) == pytest.approx(148.0)
+    assert pcomp.conductivity(398.15) < pcomp.conductivity(233.15)
+    assert pcomp.mutual(13e-6, 398.15) == pytest.approx(resistance(13, 125.0), rel=1e-9)
+
+    # same data, so the share of the neighbours follows the mutual term alone
+    warm, cold = figures_of([("p", 2)] * 2, 125.0), figures_of([("p", 2)] * 2, -40.0)
+    assert (warm["etherm_gain_top"] / warm["etherm_self_top"]
+            > cold["etherm_gain_top"] / cold["etherm_self_top"])
+
+
+def test_thermal_colder_is_higher():
+    hot = [("p", 2), ("n", 3)]
+    warm, cold = figures_of(hot, 125.0), figures_of(hot, -40.0)
+    assert cold["etherm_gain_top"] > warm["etherm_gain_top"]
+    assert cold["etherm_self_top"] > warm["etherm_self_top"]
+
+
+@pytest.mark.parametrize("option", ["--pitch-um", "--stack-um", "--halves-um"])
+def test_thermal_needs_geometry(tmp_path, measure, option):
+    stepped(tmp_path)
+    index = ARGS.index(option)
+    with pytest.raises(SystemExit):
+        measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS[:index] + ARGS[index + 2:])
+
+
+@pytest.mark.parametrize("change, message", [
+    (("--pitch-um", "0"), "positive"),
+    (("--halves-um", "26"), "overlap"),
+])
+def test_thermal_bad_geometry_fails(tmp_path, measure, change, message):
+    stepped(tmp_path)
+    args = list(ARGS)
+    args[args.index(change[0]) + 1] = change[1]
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + args)
+    assert code != 0 and not figures and message in error
 
 
 def test_thermal_needs_temperature(tmp_path, measure, monkeypatch):

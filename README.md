@@ -1,6 +1,6 @@
 # Krivane
 
-Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 80, 46 and 70 GHz, calibrated at tt on the schematic, with X3 rescaled for the drawn output core (Krivane design notes, notes 14 and 15). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 8.6 to 11.2 GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
+Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 60, 40 and 70 GHz, with X2 and X3 rescaled for the drawn compact output core (Krivane design notes, note 25). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 8.6 to 11.2 GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
 
 ```
             iref1   en                      iref2   en
@@ -22,6 +22,8 @@ Each half's cascode base reaches its own damped local bypass through a 5 pH stra
 ## 1. Status and results
 
 The output stage core (output_core) is drawn and extracted, and every bench of the PA runs it as extracted (capacitance only, Magic), with the driver, the transformers and the lumped strap, return and feed estimates as schematics. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, from one CI run of `.ci/run` on a clean clone (`signoff run signoff/krivane.toml`, extracted output core, 2026-12-22) and, for the two model rows, from the model bench run alone at each corner on the same netlist (2026-12-23). The listed fault miss and the other open items stand in signoff/pending. The datasheet (Krivane 60 GHz Differential Power Amplifier, in doc/) gives every row at every corner. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
+
+On the compact output core of section 1.1, with the 830 uA output reference and the present tuning, single benches run one at a time (`signoff sim signoff/krivane.toml BENCH`, extracted core, 2026-12-23) give: Sdd21 at 60 GHz 12.57 dB (slow_hot) to 21.95 dB (fast_cold), a worst droop of 1.49 dB (slow_hot), 8.05 to 9.25 GHz of bandwidth gained, P1dB 8.56 dBm and PAE at P1dB 8.39 % at slow_hot, quiescent power 78.0 mW at tt, ring-down 0.22 ns at fast_cold and a lowest cascode-emitter real part of 4.05 ohm at fast_cold (1 to 300 GHz). The whole CI run of this version has not been completed (signoff/pending, ci_run_compact_core). The table below is from the CI run of the first drawn core (2026-12-22) and stands for that core only.
 
 | Figure | Worst (corner) | Best (corner) | Limit | Status |
 |---|---|---|---|---|
@@ -65,16 +67,16 @@ The runs outside CI (crossings of the specification's ranges, sweeps of the lump
 
 ### 1.1 Drawn output core
 
-The output core is drawn by layout/output_core.tcl from the kit's PCells and signed off alone by signoff/output_core.toml (kind analog): DRC clean with the kit's KLayout deck, LVS clean with netgen, and its mirror ratio held between 22.5 and 26 at every corner (25.2 to 25.6 in the CI run). The two halves are mirror images about the differential axis, the ballast resistors are one cell with one orientation, and the mirror reference sits on the axis. The area is 27,728 um2, and the extracted wiring capacitance on the nets that the transformers tune is given in the next table.
+The output core is drawn by layout/output_core.tcl from the kit's PCells and signed off alone by signoff/output_core.toml (kind analog): DRC clean with the kit's KLayout deck, LVS clean with netgen, its mirror ratio held between 22.5 and 26 at every corner (met in `signoff run signoff/output_core.toml`, 2026-12-23, with the 830 uA reference), and the inductance and resistance of every unit cell's path to each port held to 6.5 pH and 0.6 ohm by layout/estimate.py on the built GDS. The cells stand at a 13 um pitch, each with its ballast as four short rppd segments under it and its own cascode-base bypass (a 16 um cap_rfcmim with its damper) beside it, and the busses are fed from the middle cell on thick metal. The two halves are mirror images about the differential axis and the mirror reference sits on the axis. The area is 39,200 um2. The wiring capacitance that extraction puts on the nets that the transformers tune, and the estimated leads between the busses and the port pins, are given in the next table (`signoff extract signoff/output_core.toml` and `make paths`, 2026-12-23).
 
-| Net | Wiring capacitance (fF) |
-|---|---|
-| out_p, out_n (output collectors, X3 primary) | 16.5 each |
-| in_p, in_n (output bases, X2 secondary) | 15.4 each |
-| emit_p, emit_n | 56.9, 54.7 |
-| cb_p, cb_n | 30.1, 35.9 |
+| Net | Wiring capacitance (fF) | Lead to the port (layout/estimate.py) |
+|---|---|---|
+| out_p, out_n (output collectors, X3 primary) | 41.9 each | 12.71 pH, 0.039 ohm |
+| in_p, in_n (output bases, X2 secondary) | 35.7 each | 4.41 pH, 0.030 ohm |
+| emit_p, emit_n | 63.9 each | |
+| cb_p, cb_n | 95.9, 90.9 (with the cells' bypass leads) | |
 
-The busses that carry the cells' DC are sized at 1 mA per um of width on Metal1 to Metal5, a rule of the project's own, because the kit's electromigration rules are not checked here (signoff/pending). The npn13G2 devices are the kit's KLayout PCells (Nx = 4 and Nx = 1), because the kit's fixed npn13G2 cell has one emitter only.
+The worst unit-cell paths are 6.46 pH and 0.60 ohm (the outer cells' collectors). Extraction is capacitance only, so krivane.spice takes the leads as lumped elements, and `make percell` puts every cell's paths, at their estimate and at twice it, into a copy of the schematic core with the extracted wiring capacitance (datasheet, section 11.1). The busses that carry the cells' DC are sized by the project's own rule, because the kit's electromigration rules are not checked here (signoff/pending). The npn13G2 devices are the kit's KLayout PCells (Nx = 4 and Nx = 1), because the kit's fixed npn13G2 cell has one emitter only.
 
 ![output_core layout](doc/output_core_layout.png)
 

@@ -4,7 +4,7 @@
 
 Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. It has two npn13G2 cascode stages, a driver and an output stage, and each stage is biased by its own beta-helper current mirror from an external reference current. The stages are matched only by three centre-tapped transformers, the input transformer X1, the interstage transformer X2 and the output transformer X3. The output stage (output_core) is drawn and extracted. The driver, the transformers and the lumped estimates of the wiring between blocks are schematics.
 
-The amplifier is widened by staggered tuning. Each transformer resonates with the device capacitance of the node it drives, and the three node resonances are set apart instead of all at 60 GHz. X1 tunes the driver bases to 80 GHz (f1), X2 tunes the output bases to 46 GHz (f2) and X3 tunes the output collectors to 70 GHz (f3). Both windings of a transformer are scaled by (60 GHz / f)^2 from values calibrated for a 60 GHz node resonance, so the product of the three responses stays flat across the band. The gain is set in the driver by 10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors. Every tuned node therefore has a low loaded Q, and the stagger holds over process and temperature. The synchronously tuned baseline is the same netlist with f1 = f2 = f3 = 60 GHz. An enable input (en, 1.2 V logic) turns both stages on and off.
+The amplifier is widened by staggered tuning. Each transformer resonates with the device capacitance of the node it drives, and the three node resonances are set apart instead of all at 60 GHz. X1 tunes the driver bases to 60 GHz (f1), X2 tunes the output bases to 40 GHz (f2) and X3 tunes the output collectors to 70 GHz (f3). Both windings of a transformer are scaled by (60 GHz / f)^2 from values calibrated for a 60 GHz node resonance, so the product of the three responses stays flat across the band. The gain is set in the driver by 10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors. Every tuned node therefore has a low loaded Q, and the stagger holds over process and temperature. The synchronously tuned baseline is the same netlist with f1 = f2 = f3 = 60 GHz. An enable input (en, 1.2 V logic) turns both stages on and off.
 
 The key figures are given in the next table, from the CI run of 2026-12-22 (signoff run signoff/krivane.toml, extracted output_core) over the four corners tt, slow_hot, slow_cold and fast_cold, and from the model bench runs of section 8.
 
@@ -338,27 +338,46 @@ The band of the row is 22.5 to 26, and every corner is met with at least 0.38 of
 
 ## 11. Lumped Estimates
 
-Capacitance-only extraction gives no inductance and no transformer, so the strap, emitter-return and feed wiring and the transformers are lumped estimates in spice/krivane.spice and spice/xfmr.spice. They are schematic values, used unchanged in the CI run. The estimates are given in the next table.
+Capacitance-only extraction gives no inductance and no transformer, so the driver's strap, the emitter-return and feed wiring and the transformers are lumped estimates in spice/krivane.spice and spice/xfmr.spice, and the drawn leads of the output core between its busses and its port pins are estimated from the GDS by layout/estimate.py (`make paths`), which writes spice/output_paths.spice for krivane.spice. All are used unchanged in the CI run. The estimates are given in the next table.
 
 | Estimate | Value | Note |
 |---|---|---|
-| Cascode-base strap, each half of each stage | 5 pH, 0.1 ohm | the bypass is placed on both sides of each cascode device |
-| Cascode-base bypass, each half | eight 10 um by 10 um cap_rfcmim, damper of 2.7 ohm and 1.2 pF | damper from Krivane design notes, note 3 |
+| Driver cascode-base strap, each half | 5 pH, 0.1 ohm | the bypass is placed on both sides of each cascode device |
+| Driver cascode-base bypass, each half | eight 10 um by 10 um cap_rfcmim, damper of rppd (w 75 um, l 0.5 um, about 2.6 ohm) and 1.2 pF | damper from Krivane design notes, notes 3 and 24 |
+| Output cascode-base bypass, each cell | one 16 um by 16 um cap_rfcmim beside the cell, damper of rppd (w 20 um, l 0.5 um) and a 10 um by 10 um cap_rfcmim | drawn inside output_core and extracted |
+| Output collector lead, each half, bus to port | 12.71 pH, 0.039 ohm | layout/estimate.py on the built GDS |
+| Output base lead, each half, port to bus | 4.41 pH, 0.030 ohm | layout/estimate.py on the built GDS |
 | Emitter return, each half of each stage | 10 pH, 0.3 ohm | |
 | Tap feed to vcc, tap2 and tap3 | 50 pH, 0.2 ohm | |
-| Tap bypass, tap2 and tap3 | rppd damper (w 20 um, l 0.25 um) and four 20 um by 20 um cap_rfcmim | |
+| Tap bypass, tap2 and tap3 | rppd damper (w 30 um, l 0.5 um) and four 20 um by 20 um cap_rfcmim | |
 | Winding resistance at DC, end to end, X1 | 0.28 ohm primary, 0.45 ohm secondary | top-metal estimate |
 | Winding resistance at DC, end to end, X2 and X3 | 0.56 ohm primary, 0.45 ohm secondary | top-metal estimate |
 | Winding Q and coupling | Q 10 at 60 GHz, k 0.74, half-winding coupling 0.2 | a skin branch sets Q at 60 GHz |
 | Interwinding capacitance | 15 fF (X1, X2), 20 fF (X3) | |
 | Substrate capacitance, primary | 4 fF (X1, X2, X3) | |
 | Substrate capacitance, secondary | 8 fF (X1, X2), 10 fF (X3) | |
-| X1 at 60 GHz calibration | 458.5 pH primary, 458.5 pH secondary | tuned to f1 = 80 GHz, 257.9 pH each |
-| X2 at 60 GHz calibration | 321.2 pH primary, 128.5 pH secondary | tuned to f2 = 46 GHz, 546.5 pH and 218.6 pH |
-| X3 at 60 GHz calibration | 354.4 pH primary, 135.6 pH secondary | tuned to f3 = 70 GHz, 260.4 pH and 99.6 pH |
+| X1 at 60 GHz calibration | 458.5 pH primary, 458.5 pH secondary | tuned to f1 = 60 GHz |
+| X2 at 60 GHz calibration | 240.9 pH primary, 96.4 pH secondary | tuned to f2 = 40 GHz, 542.0 pH and 216.9 pH |
+| X3 at 60 GHz calibration | 223.3 pH primary, 115.3 pH secondary | tuned to f3 = 70 GHz, 164.1 pH and 84.7 pH |
 | lscale | 1 | factor on every winding inductance |
 
-X3's values are its schematic calibration scaled by 0.78 for the drawn output collectors, with the secondary scaled by 0.9 more for P1dB and PAE at slow_hot. Both were chosen on the extracted core (Krivane design notes, notes 14 and 15).
+X2 and X3 and the stagger were searched on the extracted compact core over the four corners, with X3's secondary raised for P1dB and PAE at slow_hot (Krivane design notes, note 25).
+
+### 11.1 Paths inside the output core
+
+layout/estimate.py sums, for each drawn path of layout/paths.toml, the partial self-inductance of each straight segment (the closed form of a rectangular bar), the mutual inductance of the parallel segments of one path, and the sheet and via resistance of the kit's typical extraction stack. Each unit cell's path runs from its device terminal to where its half's port is fed: the middle of the output and input busses, the emitter bus under the cell, and the feed of the cell's own bypass. The worst figures on the built GDS (`make paths`, 2026-12-23) are given in the next table; the output core's configuration holds the worst path to 6.5 pH and 0.6 ohm.
+
+| Path | Outer cells (1 and 3) | Middle cell (2) |
+|---|---|---|
+| Collector to the output bus feed | 6.46 pH, 0.60 ohm | 3.00 pH, 0.50 ohm |
+| Lower base to the input bus feed | 5.06 pH, 0.50 ohm | 1.07 pH, 0.45 ohm |
+| Lower emitter to its ballast | 1.50 pH, 0.36 ohm | 1.50 pH, 0.36 ohm |
+| Ballast to the emitter bus | 4.78 pH, 0.48 ohm | 4.78 pH, 0.48 ohm |
+| Cascode base to its bypass | 3.42 pH, 0.58 ohm | 1.31 pH, 0.54 ohm |
+
+The resistance is at DC; most of it is in the via stacks. The estimate leaves out the return current's own path, the skin effect and the coupling between different paths.
+
+The extracted netlist is flat, so these figures cannot sit in it. `make percell` writes a copy of the schematic core with every cell's figures in series with its device terminals, at their estimate and at twice it, with the extracted wiring capacitance lumped on its nets, and runs idle and negres at fast_cold on both (`make percell`, 2026-12-23, schematic core with the estimates). At the estimate the PA decays in 0.225 ns and the lowest cascode-emitter real part is 4.00 ohm. At twice the estimate it rings at 346.6 GHz and never decays (3.5 of 3.5 ns), while the real part stays at 3.89 ohm; with only the collector or only the cascode-base paths doubled it decays in 0.221 ns. This is open in signoff/pending (percell_twice_estimate).
 
 The estimates were swept outside CI on the PA with the extracted output_core and the schematic driver (Krivane Runs Outside CI, sections 4 to 7). Every sweep ran with the output core's earlier bias (1.9 kohm reference collector resistor, 23 ohm replica ballast, 7 kohm follower pull-down) and has not been repeated with the present bias. The sweeps ran at fast_cold only, except the winding scale at tt, and without drive, so they say nothing of P1dB, PAE or stress. Their results are summarised in the next table.
 

@@ -187,3 +187,50 @@ The first fit took both tanks of the first stage from the one transfer from the 
 The first compression fit left the stage gain free. It traded the gain of the lowest level against the middle levels, so the model's small-signal gain sat 0.1 to 0.2 dB below the transistors' and its 1 dB point moved out. The model's P1dB read 0.12, 0.42, 0.43 and 0.52 dB above the transistors' at slow_hot, tt, slow_cold and fast_cold. The gain is now held to the lowest level, where a P1dB is referred, and only vsat and p are fitted. The same block runs then give 0.02, 0.10 and 0.28 dB at slow_hot, tt and fast_cold.
 
 The transistor PA turns its output phase with drive, mostly in the output stage, by -4.1 degrees at -6 dBm and -26 degrees at +3 dBm at slow_hot, and by -72 degrees at +3 dBm at fast_cold. A Rapp curve is real and memoryless, so the model carries almost none (below 1.5 degrees at the top level at every corner). A capacitance rising as C0 (1 + kpm v^2) on the X2 and X3 tanks was tried, fitted by its describing function to the magnitude and phase of each stage. It gave -20 degrees against -26 at slow_hot and -51 against -72 at fast_cold at the top level, but the time-domain model's P1dB then differed from the transistors' by 2.2 dB at fast_cold and 0.6 dB at tt, although the describing-function fit itself matched the block runs within 0.2 dB. The gap between the describing function and the time-domain tank was not traced further, and the capacitance was not kept. The model bench prints the AM-PM of both at the top level, and the datasheet states that the model carries no AM-PM.
+
+## 22. Bus inductance of the first core's outer cells
+
+The first drawn core set its cells 42 um apart, because each cell's ballast was one 40 um wide rppd, so each outer cell reached its ports through 42 um of thin metal, and capacitance-only extraction kept none of that metal's inductance or resistance. To reproduce the failure, the outer cells' estimates of the plan's review (cascode-base bar 33 pH and 2.1 ohm, base bus 38 pH and 3.7 ohm, emitter bus 26 pH and 0.7 ohm, collector bus 28 pH and 0.8 ohm) were put on the outer cells of the schematic output_core in a scratch copy of the first core's project, with the extracted wiring capacitance of the first core lumped on the nets, and idle was run at fast_cold (`signoff sim signoff/krivane.toml idle --corner fast_cold --schematic`).
+
+| Estimates on the outer cells | Ring-down (ns) | Slowest mode | idle drift (%) |
+|---|---|---|---|
+| all four | 3.5 of 3.5, never decays | 210.9 GHz, sustained, 0.78 to 0.82 V peak to peak on the output cascode emitters, fitted Q -18,537 (saturated) | 0.160 |
+| cascode-base bar alone | 3.5 of 3.5, never decays | 259.8 GHz, sustained, 1.04 to 1.16 V peak to peak | 0.097 |
+| base bus alone | 0.193 | decays | 2.3e-7 |
+| emitter bus alone | 0.198 | decays | 2.3e-7 |
+| collector bus alone | 0.195 | decays | 2.3e-7 |
+| none (wiring capacitance only) | 0.197 | decays | 2.3e-7 |
+
+Cause: the cascode base of an outer cell sat behind 33 pH of bar from its only bypass, which lifts the base off ground above 200 GHz, where npn13G2 still has gain, and the cell's collector-base capacitance closes the loop. The AC and S-parameter benches stopped at 110 and 150 GHz, so only the idle kicks reached the mode. The idle measurement first reported the second and third harmonics of the grown oscillation (421.9 and 519.6 GHz); it now picks the kick response whose late envelope is largest and reports its fundamental.
+
+Fix: the compact core of note 23, whose every cell reaches each port within about 6 pH and 0.6 ohm by layout/estimate.py and whose every cascode base has its own bypass beside it; the negres bench spans 1 to 300 GHz and idle prints the frequency of its slowest mode.
+
+## 23. The compact core
+
+Each cell is 10.4 um wide at a 13 um pitch (cells at 40, 53 and 66 um from the axis), with its ballast as four 10 um wide, 0.5 um long rppd segments of 20 ohm under the lower device, alternate rows flipped so that facing contacts share a net, and the cascode device flipped so that its base faces up into a stack to TopMetal1 a few micrometres from the cell's own bypass. The output bus runs on Metal3 to TopMetal2 between the devices and is fed from the middle cell, the input bus on Metal4 to TopMetal1 along the lower bases, and the emitter bus on Metal1 to Metal3 under the ballasts. The side cells' bypasses stand beside them and the middle cell's above it; each is a 16 um cap_rfcmim with a 10 ohm rppd and 10 um cap_rfcmim damper. The area is 39,200 um2.
+
+Bypass size was chosen on the schematic core with lumped wiring capacitance (`signoff sim ... pcomp --corner slow_hot --schematic` and sparam at tt in scratch copies): per-cell plates of 7, 10, 16 and 20 um gave a PAE at slow_hot of 6.34, 7.12, 7.93 and 8.09 % and Sdd21 at tt of 11.9, 12.6, 13.5 and 13.8 dB, against 7.83 % and 13.58 dB with the first core's shared bypass. 16 um was taken; with or without the damper the figures moved little.
+
+Three faults were met on the way, each in `signoff extract` of the core and sparam, idle or pcomp in scratch copies.
+
+- Output to input coupling. The first compact drawing left about 3 fF between the output bus and the input bus, which face each other across the lower devices, and that cost over 3 dB of Sdd21 at slow_hot. A ground shield on Metal3 to TopMetal1 between them, tied to the side bypasses' ground rings, leaves 0.26 fF.
+- A collector to cascode-base loop at 335 GHz. With the earlier collector bus (7.25 pH to the middle) and cascode-base bar (3.77 pH), the per-cell run at twice the estimates oscillated at 334.9 GHz at fast_cold, with either path alone at twice its estimate quiet. A cascode-base stopper of 3 ohm or more also quieted it, but a 20 ohm stopper cost about a quarter of the PAE, so instead the bus was widened on TopMetal2 and the bar shortened, to 6.46 pH and 3.42 pH.
+- Collector capacitance and PAE. See note 25.
+
+Per-cell figures in the simulation: the extracted netlist is flat, so layout/percell.py writes a copy of the schematic core with each cell's estimated path inductance and resistance (collector, base, emitter link, emitter and cascode base) in series with its device terminals at 1 and 2 times the estimate, and the extracted wiring capacitance on its nets; `make percell` runs idle and negres at fast_cold on both. The results are in the datasheet's section on lumped estimates.
+
+## 24. Dampers at the kit's minimum length
+
+The cascode-base dampers of the driver (w = 50 um) and the tap dampers (w = 20 um) were drawn at l = 0.25 um, half the kit's minimum rppd length, so they could not be built, and at 0.5 um they are 3.9 and 9.75 ohm, not the simulated 2.65 and 6.6 ohm. They are now 75 um and 30 um wide at 0.5 um, which gives the intended resistance, and tests/test_kit_minima.py reads every netlist of the project against the kit's minimum device dimensions (with a netlist below the minima that must fail).
+
+## 25. Collector capacitance and PAE on the compact core
+
+On the compact core the output collectors carry 43.6 fF a side of wiring capacitance (17.8 fF to ground, 15.1 fF to the cascode bases, 3.4 fF to each cell's cascode emitter), against 16.5 fF on the first core, and the input bases 35.7 fF against 15.4 fF. With X3 tuned down for it, the tank inductance falls and its loss rises: pcomp at slow_hot on the extracted core gave PAE at P1dB of at most 7.17 %, against the 8 % row, with the first core's 650 uA reference. A copy of the schematic core with the first core's collector capacitance (about 16.5 fF, percell figures otherwise) gave 9.0 to 9.4 %, so about 0.09 points of PAE go with each femtofarad on the collectors. Three attempts, each pcomp at slow_hot on the extracted core in scratch copies (`signoff sim signoff/krivane.toml pcomp --corner slow_hot --at ...`):
+
+| Attempt | Range | Best PAE at P1dB | Result |
+|---|---|---|---|
+| 1. X3 retune, 650 uA | primary 0.55 to 0.66 of its earlier value, secondary 1.0 to 1.6 of that, X3 stagger 62 and 70 GHz | 7.17 % (0.60, 1.2, 70 GHz), P1dB 7.26 dBm | missed |
+| 2. less collector metal, 650 uA | TopMetal2 plate cut to the bus, a 3 um lead, no TopMetal1 bus, a 1 um riser, the shield thinned | 7.89 % at 33.5 fF (plate and TopMetal1 bus gone), but the cells' collector paths then reach 9.6 pH and 1.03 ohm; the 1 um riser alone saves 1.7 fF with no path change, and the shield cannot be thinned (0.78 to 1.66 fF of output to input coupling without it) | missed; riser kept |
+| 3. output current | output reference 650 to 950 uA, driver 0.7 to 1.2 mA | 8.43 % at 850 uA, but the quiescent power at tt reaches 81.7 mW; 950 uA does not converge at the first time point | met at 830 uA |
+
+With 830 uA the mirror ratio read 26.16 at slow_hot with the 31 ohm replica (band 22.5 to 26), so the replica was widened to 29 ohm, which gives 24.7 to 25.2 over the corners (`signoff sim signoff/output_core.toml mirror`), and the reference's collector resistor was cut to 1.2 kohm, so that it drops about what 1.4 kohm did at 650 uA. X2 and X3 and the stagger were then searched over the four corners (sparam at every corner and pcomp at slow_hot): X2 at 0.75 of its earlier values, X3's primary at 0.63 and its secondary at 1.35 of that share, X1 at 60 GHz, X2 at 40 GHz and X3 at 70 GHz. On the extracted core this gives a PAE at P1dB of 8.39 % and a P1dB of 8.56 dBm at slow_hot, a worst droop of 1.49 dB (slow_hot), a lowest Sdd21 of 12.57 dB (slow_hot) and 8.05 to 9.25 GHz of bandwidth gained, with 78.0 mW of quiescent power at tt (`signoff sim` of pcomp, sparam and idle on the project, one bench at a time). The PAE margin is 0.39 points, still below one sigma of the output bias spread.
