@@ -31,10 +31,15 @@ def measure(capsys):
     def call(main, argv):
         code = run(main, argv)
         captured = capsys.readouterr()
-        figures = {}
-        for line in captured.out.splitlines():
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-        return code, figures, captured.err
+        return code, printed_figures(captured.out), captured.err
 
     return call
+
+
+def printed_figures(text):
+    """The "name = number" lines that a command printed, as a dict."""
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures

@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import printed_figures
 from layout import estimate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -86,11 +87,7 @@ def run_estimate(capsys):
     def call(argv):
         code = estimate.run([str(item) for item in argv])
         captured = capsys.readouterr()
-        figures = {}
-        for line in captured.out.splitlines():
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-        return code, figures, captured.err
+        return code, printed_figures(captured.out), captured.err
 
     return call
 
