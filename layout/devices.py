@@ -22,6 +22,7 @@ DEVICES = {
     "npn4":          ("npn13G2", {"Nx": 4}),
     "npn1":          ("npn13G2", {"Nx": 1}),
     "rppd_ballast":  ("rppd",    {"w": "10u",   "l": "0.5u",   "b": 0}),
+    "rsil_odd":      ("rsil",    {"w": "0.5u",  "l": "0.5u",   "b": 0}),
     "rppd_damper":   ("rppd",    {"w": "20u",   "l": "0.5u",   "b": 0}),
     "rfcmim_bypass": ("rfcmim",  {"w": "16u",   "l": "16u",    "wfeed": "16u"}),
     "rfcmim_damper": ("rfcmim",  {"w": "10u",   "l": "10u",    "wfeed": "10u"}),

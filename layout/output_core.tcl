@@ -186,6 +186,29 @@ foreach xc $cells {
 }
 
 # -----------------------------------------------------------------------------
+# Odd-mode resistors between the lower bases of neighbouring cells
+# -----------------------------------------------------------------------------
+# The outer cells of a half can ring against each other through their own
+# paths, with the shared busses at a null where no bypass or load damps them.
+# An rsil of about 25 ohm in the gap between two ballast columns joins the
+# bases of neighbouring cells at their Metal1 strips; in phase it carries
+# nothing. It lies rotated, its heads facing the two cells, and each head
+# reaches its cell's base stack on Metal2.
+foreach {inner outer} [list [lindex $cells 0] [lindex $cells 1] [lindex $cells 1] [lindex $cells 2]] {
+    set g [expr {($inner + $outer) / 2.0}]
+    pairing rsil_odd [expr {$g - 0.25}] -4.5 90
+    pairing rsil_odd [expr {-$g - 0.25}] -4.5 90
+    foreach {head lead box} [list \
+            [expr {$g + 0.45}] [expr {$g + 0.25}] [expr {$inner - 4.9}] \
+            [expr {$g - 0.45}] [expr {$g - 0.65}] [expr {$outer + 4.9}]] {
+        mirror m1 [expr {$head - 0.13}] -4.98 [expr {$head + 0.13}] -4.52
+        mirror via1 [expr {$head - 0.1}] -4.85 [expr {$head + 0.1}] -4.65
+        mirror m2 $lead -5.0 [expr {$lead + 0.4}] -3.3
+        mirror m2 [expr {min($lead, $box)}] -3.3 [expr {max($lead + 0.4, $box)}] -1.1
+    }
+}
+
+# -----------------------------------------------------------------------------
 # Busses of a half
 # -----------------------------------------------------------------------------
 # Output: Metal3 to TopMetal1 across the gap between the devices of a half,

@@ -7,7 +7,8 @@
 # The extracted netlist is flat and keeps capacitance only, so the partial
 # inductance and resistance of each cell's paths cannot sit in it. This writes
 # a copy of the schematic core with every cell's paths in series with its
-# device terminals, scaled, and with the extracted wiring capacitance on the
+# device terminals, scaled, its odd-mode resistors between the base terminals
+# of the cells that they join, and the extracted wiring capacitance on the
 # nets that the schematic names (other nets are lumped to ground).
 
 import argparse
@@ -79,7 +80,7 @@ def wiring(filename, known):
 # -----------------------------------------------------------------------------
 def rewrite(lines, paths, scale):
     """Put each cell's paths between its devices and the nets they reach."""
-    series, body, found = [], [], set()
+    series, body, found, odd_mode = [], [], set(), []
 
     def path(name, device_node, net):
         inductance, resistance = paths[name]
@@ -89,6 +90,17 @@ def rewrite(lines, paths, scale):
 
     for line in lines:
         fields = line.split()
+        odd = re.match(r"XRO([PN])([123])([123])$", fields[0]) if fields else None
+        if odd:
+            # an odd-mode resistor joins two cells' base terminals, which the
+            # schematic draws as one net
+            side, first, second = odd[1].lower(), odd[2], odd[3]
+            if fields[1] != f"in_{side}" or fields[2] != f"in_{side}":
+                raise PercellError(f"odd-mode resistor {fields[0]} is not on in_{side}")
+            fields[1], fields[2] = f"{side}{first}_base_d", f"{side}{second}_base_d"
+            odd_mode.append(fields[0])
+            body.append(" ".join(fields))
+            continue
         match = re.match(r"X(QL|QC|RB)([PN])([123])([A-D]?)$", fields[0]) if fields else None
         if not match:
             body.append(line)
@@ -114,6 +126,8 @@ def rewrite(lines, paths, scale):
     missing = sorted(set(paths) - found)
     if missing:
         raise PercellError(f"schematic has no device for {', '.join(missing)}")
+    if len(odd_mode) != 2 * (len(CELLS) - 1):
+        raise PercellError(f"schematic has {len(odd_mode)} odd-mode resistors, not {2 * (len(CELLS) - 1)}")
     return body, series
 
 

@@ -39,6 +39,13 @@ XCBP3   cb_p    gnd     gnd          cap_rfcmim w=16u l=16u
 XRDP3   cb_p    dmp_p3  gnd          rppd w=20u l=0.5u b=0
 XCDP3   dmp_p3  gnd     gnd          cap_rfcmim w=10u l=10u
 
+* Odd-mode resistors: each joins the base strips of two neighbouring cells,
+* whose base paths meet only at the input bus, so in this netlist both ends
+* are in_p. Under drive the cells move together and these carry nothing; the
+* outer cells ringing against each other through their own paths meet them.
+XROP12  in_p    in_p    gnd          rsil w=0.5u l=0.5u b=0  $ 25 ohm, about the path reactance of two cells near 320 GHz
+XROP23  in_p    in_p    gnd          rsil w=0.5u l=0.5u b=0
+
 * ----------------------------------------------------------------------------
 * RF cells, n side
 * ----------------------------------------------------------------------------
@@ -71,6 +78,9 @@ XQCN3   out_n   cb_n    mid_n3  gnd  npn13G2 Nx=4
 XCBN3   cb_n    gnd     gnd          cap_rfcmim w=16u l=16u
 XRDN3   cb_n    dmp_n3  gnd          rppd w=20u l=0.5u b=0
 XCDN3   dmp_n3  gnd     gnd          cap_rfcmim w=10u l=10u
+
+XRON12  in_n    in_n    gnd          rsil w=0.5u l=0.5u b=0
+XRON23  in_n    in_n    gnd          rsil w=0.5u l=0.5u b=0
 
 * ----------------------------------------------------------------------------
 * Beta-helper mirror

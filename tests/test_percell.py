@@ -100,6 +100,21 @@ def test_every_cell_path_is_put_in_series_and_scaled(tmp_path):
     assert text.splitlines()[-1].startswith(".ends")
 
 
+def test_odd_mode_resistors_join_the_cells_base_terminals(tmp_path):
+    assert percell.run(write_inputs(tmp_path) + ["--scale", "1"]) == 0
+    text = " ".join((tmp_path / "out" / "output_core.spice").read_text().split())
+    assert "XROP12 p1_base_d p2_base_d gnd rsil" in text
+    assert "XRON23 n2_base_d n3_base_d gnd rsil" in text
+
+
+def test_schematic_without_an_odd_mode_resistor_fails(tmp_path):
+    lines = [line for line in SCHEMATIC.read_text().splitlines() if not line.startswith("XRON23")]
+    (tmp_path / "core.spice").write_text("\n".join(lines) + "\n")
+    arguments = write_inputs(tmp_path) + ["--scale", "1"]
+    arguments[arguments.index("--schematic") + 1] = str(tmp_path / "core.spice")
+    assert percell.run(arguments) == 1
+
+
 def test_schematic_without_a_cell_fails(tmp_path):
     lines = [line for line in SCHEMATIC.read_text().splitlines() if not line.startswith("XQCN2")]
     (tmp_path / "core.spice").write_text("\n".join(lines) + "\n")
@@ -117,3 +132,42 @@ def test_missing_extracted_netlist_fails(tmp_path):
 
 def test_non_positive_scale_fails(tmp_path):
     assert percell.run(write_inputs(tmp_path) + ["--scale", "0"]) == 1
+
+
+# -----------------------------------------------------------------------------
+# The drawn odd-mode resistors
+# -----------------------------------------------------------------------------
+CELL_X = (40.0, 53.0, 66.0)   # cell centres of a half in layout/output_core.tcl
+
+
+def test_drawn_odd_mode_resistors_join_neighbouring_base_strips():
+    # make check builds the layout before the tests; without it this fails
+    import klayout.db as db
+
+    gds = ROOT / "build" / "layout" / "output_core.gds"
+    assert gds.is_file(), "build/layout/output_core.gds missing: run make layout"
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(layer):
+        shapes = db.Region(top.begin_shapes_rec(layout.layer(layer, 0)))
+        shapes.merge()
+        return shapes
+
+    metal2, via1 = region(10), region(19)
+    joined = []
+    for inst in top.each_inst():
+        if inst.cell.name != "rsil_odd":
+            continue
+        reached = set()
+        for head in db.Region(inst.bbox()) & via1:
+            lead = metal2.interacting(db.Region(head))
+            for side in (1, -1):
+                for cell, x in enumerate(CELL_X, start=1):
+                    strip = db.Box(round(1000 * (side * x - 5.2)), -3350, round(1000 * (side * x + 5.2)), -1020)
+                    if not lead.interacting(db.Region(strip)).is_empty():
+                        reached.add(("p" if side < 0 else "n", cell))
+        joined.append(tuple(sorted(reached)))
+    assert sorted(joined) == [(("n", 1), ("n", 2)), (("n", 2), ("n", 3)),
+                              (("p", 1), ("p", 2)), (("p", 2), ("p", 3))]
