@@ -247,7 +247,7 @@ run.
      - negres and idle at every corner (rows emitter_real_part and ringdown); tests/test_negres.py and tests/test_idle.py
    * - Finding 33: with the bypasses inside the core, the paths inside it sat in no simulation, and a port-level inductor could not stand for them
      - high
-     - The cells' paths are small by construction (at most 6.46 pH and 0.60 ohm by layout/estimate.py) and are put once, at their estimate and at twice it, into a copy of the schematic core with the extracted wiring capacitance
+     - The cells' paths are small by construction (at most 6.46 pH and 0.60 ohm by layout/estimate.py) and are put once, at their estimate and at twice it, into a copy of the schematic core with the extracted wiring capacitance; odd-mode rsil resistors between neighbouring cells' lower bases keep the outer cells from ringing against each other at twice the estimates (note 26)
      - ``make percell`` outside CI, recorded in the datasheet's section on lumped estimates; tests/test_percell.py
    * - The compact core put 43.6 fF on each output collector against 16.5 fF, and PAE at P1dB at slow_hot fell to 7.17 % at best by tuning X3
      - high

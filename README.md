@@ -76,7 +76,7 @@ The output core is drawn by layout/output_core.tcl from the kit's PCells and sig
 | emit_p, emit_n | 63.9 each | |
 | cb_p, cb_n | 95.9, 90.9 (with the cells' bypass leads) | |
 
-The worst unit-cell paths are 6.46 pH and 0.60 ohm (the outer cells' collectors). Extraction is capacitance only, so krivane.spice takes the leads as lumped elements, and `make percell` puts every cell's paths, at their estimate and at twice it, into a copy of the schematic core with the extracted wiring capacitance (datasheet, section 11.1). The busses that carry the cells' DC are sized by the project's own rule, because the kit's electromigration rules are not checked here (signoff/pending). The npn13G2 devices are the kit's KLayout PCells (Nx = 4 and Nx = 1), because the kit's fixed npn13G2 cell has one emitter only.
+The worst unit-cell paths are 6.46 pH and 0.60 ohm (the outer cells' collectors). Extraction is capacitance only, so krivane.spice takes the leads as lumped elements, and `make percell` puts every cell's paths, at their estimate and at twice it, into a copy of the schematic core with the extracted wiring capacitance, where idle at fast_cold decays in 0.227 and 0.2225 ns (datasheet, section 11.1). Four rsil resistors of about 25 ohm join the lower bases of neighbouring cells, so that the outer cells of a half cannot ring against each other through their own paths. The busses that carry the cells' DC are sized by the project's own rule, because the kit's electromigration rules are not checked here (signoff/pending). The npn13G2 devices are the kit's KLayout PCells (Nx = 4 and Nx = 1), because the kit's fixed npn13G2 cell has one emitter only.
 
 ![output_core layout](doc/output_core_layout.png)
 

@@ -377,7 +377,7 @@ layout/estimate.py sums, for each drawn path of layout/paths.toml, the partial s
 
 The resistance is at DC; most of it is in the via stacks. The estimate leaves out the return current's own path, the skin effect and the coupling between different paths.
 
-The extracted netlist is flat, so these figures cannot sit in it. `make percell` writes a copy of the schematic core with every cell's figures in series with its device terminals, at their estimate and at twice it, with the extracted wiring capacitance lumped on its nets, and runs idle and negres at fast_cold on both (`make percell`, 2026-12-23, schematic core with the estimates). At the estimate the PA decays in 0.225 ns and the lowest cascode-emitter real part is 4.00 ohm. At twice the estimate it rings at 346.6 GHz and never decays (3.5 of 3.5 ns), while the real part stays at 3.89 ohm; with only the collector or only the cascode-base paths doubled it decays in 0.221 ns. This is open in signoff/pending (percell_twice_estimate).
+The extracted netlist is flat, so these figures cannot sit in it. `make percell` writes a copy of the schematic core with every cell's figures in series with its device terminals, at their estimate and at twice it, its odd-mode resistors between the base terminals of the cells that they join, and the extracted wiring capacitance lumped on its nets, and runs idle and negres at fast_cold on both (`make percell`, 2026-12-23, schematic core with the estimates). At the estimate the PA decays in 0.227 ns and the lowest cascode-emitter real part is 3.99 ohm; at twice the estimate it decays in 0.2225 ns and the real part is 3.88 ohm. In both the slowest mode is the 10 GHz bias mode. Without the odd-mode resistors the copy at twice the estimate rang at 346.6 GHz, with the outer cells of each half opposed and the busses at a null. The idle bench's kicks land on the busses, at that mode's null; a kick into one outer cell's collector alone, in a scratch copy at twice the estimate, decays at 334 GHz with a fitted Q of about 54 with the resistors, and grows to a sustained 0.44 V without them. At three times the estimate the copy rings at 300.6 GHz, so the margin on the path estimates lies between two and three (Krivane design notes, note 26).
 
 The estimates were swept outside CI on the PA with the extracted output_core and the schematic driver (Krivane Runs Outside CI, sections 4 to 7). Every sweep ran with the output core's earlier bias (1.9 kohm reference collector resistor, 23 ohm replica ballast, 7 kohm follower pull-down) and has not been repeated with the present bias. The sweeps ran at fast_cold only, except the winding scale at tt, and without drive, so they say nothing of P1dB, PAE or stress. Their results are summarised in the next table.
 

@@ -234,3 +234,33 @@ On the compact core the output collectors carry 43.6 fF a side of wiring capacit
 | 3. output current | output reference 650 to 950 uA, driver 0.7 to 1.2 mA | 8.43 % at 850 uA, but the quiescent power at tt reaches 81.7 mW; 950 uA does not converge at the first time point | met at 830 uA |
 
 With 830 uA the mirror ratio read 26.16 at slow_hot with the 31 ohm replica (band 22.5 to 26), so the replica was widened to 29 ohm, which gives 24.7 to 25.2 over the corners (`signoff sim signoff/output_core.toml mirror`), and the reference's collector resistor was cut to 1.2 kohm, so that it drops about what 1.4 kohm did at 650 uA. X2 and X3 and the stagger were then searched over the four corners (sparam at every corner and pcomp at slow_hot): X2 at 0.75 of its earlier values, X3's primary at 0.63 and its secondary at 1.35 of that share, X1 at 60 GHz, X2 at 40 GHz and X3 at 70 GHz. On the extracted core this gives a PAE at P1dB of 8.39 % and a P1dB of 8.56 dBm at slow_hot, a worst droop of 1.49 dB (slow_hot), a lowest Sdd21 of 12.57 dB (slow_hot) and 8.05 to 9.25 GHz of bandwidth gained, with 78.0 mW of quiescent power at tt (`signoff sim` of pcomp, sparam and idle on the project, one bench at a time). The PAE margin is 0.39 points, still below one sigma of the output bias spread.
+
+## 26. The outer cells ringing against each other at twice their paths
+
+With every cell's path estimates at twice their figures (`make percell`, idle at fast_cold, with the 830 uA reference and the tuning of note 25), the PA rang at 346.6 GHz and never decayed (3.5 of 3.5 ns, fitted Q -252); at the estimate it decayed in 0.225 ns. The same copy was run again in a scratch folder with every cell's internal nodes saved, and the response to the first kick was read at its fundamental (321.9 GHz, in the 1 ns after 5 ns): the collectors of cells 1 and 3 of each half swing with equal amplitude and opposite phase, with the cascode bases, lower bases and cascode emitters of the two cells likewise opposed, while the middle cell and the shared nodes (out_col, cb1, cb2 and out_in) stay below 1 % of the outer collectors' amplitude.
+
+Cause: the outer cells reach the busses through the longest paths of the core (6.46 pH to the collector feed, 5.06 pH to the base feed and 3.42 pH to the cascode-base bypass, at the estimate). In this odd mode the bus nodes are virtual grounds, so the bypasses, their dampers and the transformers, which damp every mode in which the cells move together, see none of it, and each outer cell rings on its own paths as a common-base stage with an inductive base.
+
+Attempts, each idle at fast_cold on the copy at twice the estimates and pcomp at slow_hot on the copy at the estimate, in scratch folders:
+
+| Change | Ring-down at twice the estimates | PAE at P1dB at slow_hot, copy at the estimate |
+|---|---|---|
+| none | 3.5 ns, 346.6 GHz | 8.03 % |
+| a stopper of three Via1 cuts (4.5 ohm) in each cascode-base path, drawn in a copy of the core | not run: the output core's cell_path_resistance row fails at 4.99 ohm | |
+| an rsil stopper of 1.25 ohm (w = 10 um, l = 0.5 um) in each cascode-base path | 0.221 ns, quiet | 7.73 %, under the 8 % row |
+| ideal odd-mode resistors: 50 ohm between the collectors of cells 1 and 3, 50 ohm or 20 ohm between neighbouring cells' collectors, cascode bases or lower bases, 100 ohm between neighbouring lower bases | 0.221 ns each, quiet | |
+| an rsil of 25 ohm (w = l = 0.5 um) between neighbouring cells' lower bases | 0.221 ns, quiet | 8.03 % |
+
+Fix: four rsil resistors of w = l = 0.5 um (about 25 ohm), one in each gap between two ballast columns, just under the lower devices. Each lies rotated with its heads facing the two cells, and a Metal2 lead takes each head to its cell's base stack. When the cells move together these resistors carry nothing, so sparam and pcomp do not move; in the odd mode each outer cell sees about 25 ohm across its base paths. The schematic draws every cell's base on in_p, so both ends of each resistor are in_p there and in the extraction, and netgen drops such a device from LVS; layout/percell.py puts each between the base terminals of the two cells that it joins, and tests/test_percell.py checks on the built GDS that each drawn resistor's leads reach the base strips of two neighbouring cells. With them, `make percell` (2026-12-23) gives a ring-down of 0.227 ns at the estimate and 0.2225 ns at twice it, both the 10 GHz bias mode, with the lowest cascode-emitter real part at 3.99 and 3.88 ohm.
+
+The idle bench kicks the busses, which sit at this mode's null, so its kicks reach the mode only through the numerical asymmetry from which it grew. In a scratch copy of the run at twice the estimates, a 0.25 fC kick was put into the collector of cell 1 of the p half alone, at 4.2 ns, and the difference of the collectors of cells 1 and 3 was read at its fundamental in 0.2 ns windows: without the odd-mode resistors it grew from 2.5 mV to 0.44 V by 5.2 ns and stayed there, at 347 GHz; with them it fell from 0.65 mV to 2 pV by 5.2 ns at 334 GHz, about 34 dB in each 0.2 ns, a fitted Q of about 54. The margin is finite: with the estimates at three times their figures, the copy with the resistors rings at 300.6 GHz and never decays (idle at fast_cold, scratch folder, 2026-12-23).
+
+The copy also shows what the paths cost under drive. pcomp at slow_hot on the copy with the odd-mode resistors gives a PAE at P1dB of 8.04 % and a P1dB of 8.27 dBm with the paths at their estimate, against 8.33 % and 8.53 dBm with them at a thousandth of it (scratch folders, 2026-12-23), so the cells' path resistance and inductance take about 0.29 points of PAE and 0.26 dB of P1dB that the CI benches, on the flat extracted core, do not see.
+
+## 27. CI time on the compact core, and the KLU solver
+
+The first whole CI run of the compact core with its odd-mode resistors (`.ci/run` on a clean clone with an empty HOME, eight cores, 2026-12-23, with a few scratch runs sharing the machine) failed: the function bench had not finished after 30 minutes at tt, slow_hot and fast_cold, and took 28 minutes at slow_cold, while idle took 10 to 17 minutes a corner. The run took 58.8 minutes of wall time and 320 CPU-minutes. On the first core, the schematic-era runs of note 12 took 134 to 352 s for function and 61 to 197 s for idle.
+
+Cause: the flat extracted compact core brings 488 wiring capacitors and 124 devices into every bench, 24 of them ballast segments, and ngspice's default sparse solver then spends about 16 ms on each time point. In a scratch copy of the function deck at tt, run for 1 ns, the same deck with the option klu took 3.4 s against 48.2 s, with identical output to 1e-13 V. The odd-mode resistors are not the cause: 3 ns of the deck took 187 s with them and 198 s without.
+
+Fix: the spice options of the project's configurations carry klu. Single benches at tt with it (`signoff sim signoff/krivane.toml BENCH --corner tt`, 2026-12-23) took 165 s for function, 95 s for idle and 316 s for pcomp, and gave the failed CI run's idle and pcomp figures at tt to every printed digit. KLU breaks .noise in ngspice, and no bench of the project runs .noise.
