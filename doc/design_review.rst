@@ -253,3 +253,11 @@ run.
      - high
      - A 1 um cascode-emitter riser (1.7 fF less), the output reference raised to 830 uA with a 29 ohm replica and a 1.2 kohm reference collector resistor, X2, X3 and the stagger searched again over the four corners
      - pcomp at slow_hot (pae_p1db); idle at tt (pdc_quiescent); the output core's mirror_ratio row at every corner
+   * - With every cell's path estimates at twice their figures, the outer cells of a half rang against each other at 346.6 GHz, with the busses at a null where no bypass or load damps them
+     - high
+     - Four rsil resistors of about 25 ohm join the lower bases of neighbouring cells; in phase they carry nothing (note 26)
+     - ``make percell`` (idle and negres at fast_cold, estimates at 1 and 2 times); tests/test_percell.py checks on the built GDS that each resistor's leads reach two neighbouring base strips
+   * - On the extracted compact core, ngspice's default solver took up to 30 minutes for one function run, and the CI run failed its time-outs at 320 CPU-minutes
+     - high
+     - The configurations' spice options carry klu, which gives the same figures at tt to every printed digit (note 27)
+     - the whole CI run on a clean clone: 20.3 minutes of wall time and 96 CPU-minutes on eight cores

@@ -107,16 +107,9 @@ def test_odd_mode_resistors_join_the_cells_base_terminals(tmp_path):
     assert "XRON23 n2_base_d n3_base_d gnd rsil" in text
 
 
-def test_schematic_without_an_odd_mode_resistor_fails(tmp_path):
-    lines = [line for line in SCHEMATIC.read_text().splitlines() if not line.startswith("XRON23")]
-    (tmp_path / "core.spice").write_text("\n".join(lines) + "\n")
-    arguments = write_inputs(tmp_path) + ["--scale", "1"]
-    arguments[arguments.index("--schematic") + 1] = str(tmp_path / "core.spice")
-    assert percell.run(arguments) == 1
-
-
-def test_schematic_without_a_cell_fails(tmp_path):
-    lines = [line for line in SCHEMATIC.read_text().splitlines() if not line.startswith("XQCN2")]
+@pytest.mark.parametrize("device", ["XQCN2", "XRON23"])
+def test_schematic_without_a_cell_or_an_odd_mode_resistor_fails(tmp_path, device):
+    lines = [line for line in SCHEMATIC.read_text().splitlines() if not line.startswith(device)]
     (tmp_path / "core.spice").write_text("\n".join(lines) + "\n")
     arguments = write_inputs(tmp_path) + ["--scale", "1"]
     arguments[arguments.index("--schematic") + 1] = str(tmp_path / "core.spice")

@@ -1,6 +1,6 @@
 # Krivane
 
-Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 60, 40 and 70 GHz, with X2 and X3 rescaled for the drawn compact output core (Krivane design notes, note 25). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 8.6 to 11.2 GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
+Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 60, 40 and 70 GHz, with X2 and X3 rescaled for the drawn compact output core (Krivane design notes, note 25). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 8.2 to 9.3 GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
 
 ```
             iref1   en                      iref2   en
@@ -21,49 +21,47 @@ Each half's cascode base reaches its own damped local bypass through a 5 pH stra
 
 ## 1. Status and results
 
-The output stage core (output_core) is drawn and extracted, and every bench of the PA runs it as extracted (capacitance only, Magic), with the driver, the transformers and the lumped strap, return and feed estimates as schematics. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, from one CI run of `.ci/run` on a clean clone (`signoff run signoff/krivane.toml`, extracted output core, 2026-12-22) and, for the two model rows, from the model bench run alone at each corner on the same netlist (2026-12-23). The listed fault miss and the other open items stand in signoff/pending. The datasheet (Krivane 60 GHz Differential Power Amplifier, in doc/) gives every row at every corner. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
-
-On the compact output core of section 1.1, with the 830 uA output reference and the present tuning, single benches run one at a time (`signoff sim signoff/krivane.toml BENCH`, extracted core, 2026-12-23) give: Sdd21 at 60 GHz 12.57 dB (slow_hot) to 21.95 dB (fast_cold), a worst droop of 1.49 dB (slow_hot), 8.05 to 9.25 GHz of bandwidth gained, P1dB 8.56 dBm and PAE at P1dB 8.39 % at slow_hot, quiescent power 78.0 mW at tt, ring-down 0.22 ns at fast_cold and a lowest cascode-emitter real part of 4.05 ohm at fast_cold (1 to 300 GHz). The whole CI run of this version has not been completed (signoff/pending, ci_run_compact_core). The table below is from the CI run of the first drawn core (2026-12-22) and stands for that core only.
+The output stage core (output_core) is drawn and extracted, and every bench of the PA runs it as extracted (capacitance only, Magic), with the driver, the transformers and the lumped strap, return and feed estimates as schematics. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, from one CI run of `.ci/run` on a clean clone (`signoff run signoff/krivane.toml`, extracted compact output core, 830 uA output reference, 2026-12-23). The listed fault miss and the other open items stand in signoff/pending. The datasheet (Krivane 60 GHz Differential Power Amplifier, in doc/) gives every row at every corner. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
 
 | Figure | Worst (corner) | Best (corner) | Limit | Status |
 |---|---|---|---|---|
-| Sdd21 at 60 GHz (dB) | 14.14 (slow_hot) | 23.91 (fast_cold) | at least 10 | met |
-| Gain droop, 56 to 64 GHz (dB) | 1.50 (fast_cold) | 0.71 (tt) | at most 3 | met |
-| Output P1dB at 60 GHz (dBm) | 7.83 (slow_hot) | | at least 6 at slow_hot | met |
-| PAE at P1dB (%) | 8.31 (slow_hot) | | at least 8 at slow_hot | met |
-| Lowest differential K, 1 to 110 GHz | 258 (slow_cold) | 419 (slow_hot) | above 1 | met |
-| Lowest common-mode K, 1 to 110 GHz | 17926 (fast_cold) | 131269 (slow_hot) | above 1 | met |
-| Quiescent DC power (mW) | 66.9 (tt) | | at most 80 at tt | met |
-| Model P1dB against transistors (dB) | 0.29 (fast_cold) | 0.004 (slow_hot) | at most 1 | met |
-| Transient gain at 60 GHz, -20 dBm (dB) | 13.95 (slow_hot) | 23.79 (fast_cold) | at least 10 | met |
-| Lower phase margin of the mirror loops (deg) | 93.4 (slow_cold) | 104.6 (slow_hot) | at least 45 | met |
+| Sdd21 at 60 GHz (dB) | 12.52 (slow_hot) | 21.86 (fast_cold) | at least 10 | met |
+| Gain droop, 56 to 64 GHz (dB) | 1.48 (slow_hot) | 1.00 (tt) | at most 3 | met |
+| Output P1dB at 60 GHz (dBm) | 8.53 (slow_hot) | | at least 6 at slow_hot | met |
+| PAE at P1dB (%) | 8.33 (slow_hot) | | at least 8 at slow_hot | met |
+| Lowest differential K, 1 to 110 GHz | 486 (slow_cold) | 721 (fast_cold) | above 1 | met |
+| Lowest common-mode K, 1 to 110 GHz | 31750 (fast_cold) | 205007 (slow_hot) | above 1 | met |
+| Quiescent DC power (mW) | 78.0 (tt) | | at most 80 at tt | met |
+| Model P1dB against transistors (dB) | 0.099 (slow_cold) | 0.002 (fast_cold) | at most 1 | met |
+| Transient gain at 60 GHz, -20 dBm (dB) | 12.32 (slow_hot) | 21.83 (fast_cold) | at least 10 | met |
+| Lower phase margin of the mirror loops (deg) | 90.1 (slow_cold) | 104.6 (slow_hot) | at least 45 | met |
 | Bias overshoot after en (%) | 3.92 (fast_cold) | 1.14 (slow_hot) | at most 10 | met |
-| Turn-on time (ns) | 8.06 (slow_cold) | 6.36 (slow_hot) | at most 200 | met |
-| Psat (dBm) | 10.82 (slow_hot) | 13.82 (fast_cold) | stretch, at least 10 | met |
-| Droop, 54 to 66 GHz (dB) | 2.17 (fast_cold) | 1.24 (tt) | stretch, at most 3 | met |
-| Highest Sdd11, 57 to 63 GHz (dB) | -4.97 (fast_cold) | -6.18 (slow_hot) | goal -8 | missed |
-| Bandwidth gained over the baseline (GHz) | 8.58 (fast_cold) | 11.18 (slow_hot) | stretch | printed |
-| Output imbalance, 20 mismatch samples at tt | 0.008 dB, 0.59 deg | | stretch, 0.5 dB and 5 deg | met |
-| Output stage idle current, 20 mismatch samples at tt | 15.5 to 19.2 mA, sigma over mean 6.8 % | | stretch, no limit | printed |
-| Ring-down after a kick, no drive (ns) | 0.216 (slow_hot) | 0.168 (slow_cold) | project, at most 1 | met |
-| Idle supply drift (%) | 1.6e-5 (slow_hot) | | project, at most 0.1 | met |
-| Largest spur beside the carrier (dBc) | -78.7 (slow_cold) | -91.9 (tt) | project, at most -40 | met |
-| Gain change between the function windows (dB) | -0.029 (fast_cold) | | project, within 0.1 | met |
-| Cascode-emitter real part, straps at twice the estimate (ohm) | 2.39 (fast_cold) | 5.56 (slow_hot) | project, above 0 | met |
-| Electrothermal loop gain of a unit cell, full drive | 0.096 (slow_hot) | | project, at most 0.4 at slow_hot | met |
-| Output P1dB of the fitted model at 60 GHz (dBm) | 7.83 (slow_hot) | | project, at least 6 at slow_hot | met |
+| Turn-on time (ns) | 6.53 (slow_cold) | 4.81 (slow_hot) | at most 200 | met |
+| Psat (dBm) | 10.49 (slow_hot) | 13.60 (fast_cold) | stretch, at least 10 | met |
+| Droop, 54 to 66 GHz (dB) | 2.78 (slow_hot) | 1.61 (tt) | stretch, at most 3 | met |
+| Highest Sdd11, 57 to 63 GHz (dB) | -6.57 (fast_cold) | -7.64 (slow_hot) | goal -8 | missed |
+| Bandwidth gained over the baseline (GHz) | 8.20 (fast_cold) | 9.32 (slow_cold) | stretch | printed |
+| Output imbalance, 20 mismatch samples at tt | 0.013 dB, 0.25 deg | | stretch, 0.5 dB and 5 deg | met |
+| Output stage idle current, 20 mismatch samples at tt | 17.3 to 22.1 mA, sigma over mean 4.99 % | | stretch, no limit | printed |
+| Ring-down after a kick, no drive (ns) | 0.222 (fast_cold) | 0.167 (slow_cold) | project, at most 1 | met |
+| Idle supply drift (%) | 6.3e-5 (slow_hot) | | project, at most 0.1 | met |
+| Largest spur beside the carrier (dBc) | -78.5 (fast_cold) | -93.0 (slow_cold) | project, at most -40 | met |
+| Gain change between the function windows (dB) | -0.027 (fast_cold) | | project, within 0.1 | met |
+| Cascode-emitter real part, 1 to 300 GHz, driver strap at twice its estimate (ohm) | 4.05 (fast_cold) | 5.97 (slow_hot) | project, above 0 | met |
+| Electrothermal loop gain of a unit cell, full drive | 0.147 (slow_hot) | | project, at most 0.4 at slow_hot | met |
+| Output P1dB of the fitted model at 60 GHz (dBm) | 8.49 (slow_hot) | | project, at least 6 at slow_hot | met |
 
-The margins of the binding rows at their worst corner are 4.14 dB on Sdd21, 1.50 dB on the droop, 1.83 dB on P1dB and 0.31 points on PAE. At the +3 dBm top level of pcomp at slow_hot the output cascode keeps 0.77 V to BVCBO (3.8 V) and stands 2.16 V above BVCEO (1.4 V), which its low-impedance base allows. Of the planted faults, interstage_retune and shared_strap are caught, and shared_strap_damped is a listed miss on the extracted core (signoff/pending). The mirror-ratio fault (the output mirror's reference drawn with two emitters) takes the model's own P1dB at slow_hot to 4.94 dBm, below its 6 dBm row, in a run of the model bench on a patched copy.
+The margins of the binding rows at their worst corner are 2.52 dB on Sdd21, 1.52 dB on the droop, 2.53 dB on P1dB and 0.33 points on PAE. The PAE margin is smaller than what the cells' own paths take: a copy of the schematic core with every cell's estimated path inductance and resistance, which the flat extraction leaves out, reads 8.04 % (Krivane design notes, note 26). At the +3 dBm top level of pcomp at slow_hot the output cascode keeps 0.98 V to BVCBO (3.8 V) and stands 1.99 V above BVCEO (1.4 V), which its low-impedance base allows. Of the planted faults, interstage_retune (droop 3.94 dB at fast_cold), shared_strap (ring-down 3.5 ns at fast_cold, 84.3 GHz) and mirror_ratio (the model's own P1dB 5.36 dBm at slow_hot) are caught, and shared_strap_damped is a listed miss on the compact core (signoff/pending). The whole CI run took 20.3 minutes of wall time and 96 CPU-minutes on eight cores.
 
-P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal. `make pcomp-long` repeats pcomp at slow_hot with 16 ns levels, and reads 0.03 dB and 0.035 points higher (Krivane Runs Outside CI, section 8), so the CI figure is the lower one. The output reference is 650 uA and the driver reference 1 mA at every corner.
+P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal; `make pcomp-long` repeats pcomp at slow_hot with 16 ns levels and reads 0.015 dB and 0.013 points higher (Krivane Runs Outside CI, section 8), so the CI figure is the lower one. The output reference is 830 uA and the driver reference 1 mA at every corner. The benches run ngspice with the KLU solver, without which the extracted compact core's benches took up to ten times as long (Krivane design notes, note 27).
 
-A Verilog-A model of the PA (model/krivane_pa.va, compiled by OpenVAF) is a cascade of two stages, each with a resistive input and output, a gain, a Rapp curve on the instantaneous voltage and one tank a transformer. The model bench fits it at each corner from AC runs and a short stepped sweep of the whole PA, then runs the model and the transistors through the pcomp drive. Their P1dB figures agree within 0.29 dB at every corner. The model carries almost no AM-PM, while the transistor PA turns its phase by -26 to -72 degrees at the +3 dBm top level (model bench alone at each corner, 2026-12-23, model against the PA with the extracted output core), so the model's AM-PM and two-tone records (`make model-records`) do not stand for the transistors there (datasheet, section 8).
+A Verilog-A model of the PA (model/krivane_pa.va, compiled by OpenVAF) is a cascade of two stages, each with a resistive input and output, a gain, a Rapp curve on the instantaneous voltage and one tank a transformer. The model bench fits it at each corner from AC runs and a short stepped sweep of the whole PA, then runs the model and the transistors through the pcomp drive. Their P1dB figures agree within 0.10 dB at every corner. The model carries almost no AM-PM, while the transistor PA turns its phase by -22 to -60 degrees at the +3 dBm top level (CI run, model bench, PA with the extracted output core), so the model's AM-PM and two-tone records (`make model-records`) do not stand for the transistors there (datasheet, section 8).
 
 Sdd21 of the staggered PA and of its synchronously tuned baseline at every corner is plotted below (`make plots`, PA with the extracted output core).
 
 ![Sdd21 at every corner](doc/sdd21_corners.png)
 
-The runs outside CI (crossings of the specification's ranges, sweeps of the lumped estimates and of the supply source) are recorded in Krivane Runs Outside CI. The vcc pin holds every stability row with at least 1 nH of source inductance at fast_cold, in a sweep run before the output core's last bias change (Krivane Runs Outside CI, section 6.1).
+The runs outside CI (crossings of the specification's ranges, sweeps of the lumped estimates and of the supply source, and the per-cell paths) are recorded in Krivane Runs Outside CI and the datasheet. The vcc pin holds every stability row with at least 1 nH of source inductance at all four corners (sweep_supply on the compact core, 2026-12-23).
 
 ### 1.1 Drawn output core
 
@@ -72,7 +70,7 @@ The output core is drawn by layout/output_core.tcl from the kit's PCells and sig
 | Net | Wiring capacitance (fF) | Lead to the port (layout/estimate.py) |
 |---|---|---|
 | out_p, out_n (output collectors, X3 primary) | 41.9 each | 12.71 pH, 0.039 ohm |
-| in_p, in_n (output bases, X2 secondary) | 35.7 each | 4.41 pH, 0.030 ohm |
+| in_p, in_n (output bases, X2 secondary) | 36.7 each | 4.41 pH, 0.030 ohm |
 | emit_p, emit_n | 63.9 each | |
 | cb_p, cb_n | 95.9, 90.9 (with the cells' bypass leads) | |
 

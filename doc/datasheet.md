@@ -6,19 +6,19 @@ Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. It h
 
 The amplifier is widened by staggered tuning. Each transformer resonates with the device capacitance of the node it drives, and the three node resonances are set apart instead of all at 60 GHz. X1 tunes the driver bases to 60 GHz (f1), X2 tunes the output bases to 40 GHz (f2) and X3 tunes the output collectors to 70 GHz (f3). Both windings of a transformer are scaled by (60 GHz / f)^2 from values calibrated for a 60 GHz node resonance, so the product of the three responses stays flat across the band. The gain is set in the driver by 10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors. Every tuned node therefore has a low loaded Q, and the stagger holds over process and temperature. The synchronously tuned baseline is the same netlist with f1 = f2 = f3 = 60 GHz. An enable input (en, 1.2 V logic) turns both stages on and off.
 
-The key figures are given in the next table, from the CI run of 2026-12-22 (signoff run signoff/krivane.toml, extracted output_core) over the four corners tt, slow_hot, slow_cold and fast_cold, and from the model bench runs of section 8.
+The key figures are given in the next table, from the CI run of 2026-12-23 (signoff run signoff/krivane.toml, extracted compact output_core) over the four corners tt, slow_hot, slow_cold and fast_cold.
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Sdd21 at 60 GHz | 14.1 to 23.9 dB | over the four corners, 50 ohm a side |
-| 3 dB band | 48.4 to 70.8 GHz | tt |
-| Bandwidth gained over the baseline | 8.6 to 11.2 GHz | over the four corners |
-| Output P1dB at 60 GHz | 7.83 dBm | slow_hot |
-| PAE at P1dB | 8.31 % | slow_hot |
-| Quiescent DC power | 66.9 mW | tt |
-| Model P1dB against transistors | within 0.29 dB | over the four corners (section 8) |
+| Sdd21 at 60 GHz | 12.5 to 21.9 dB | over the four corners, 50 ohm a side |
+| 3 dB band | 48.9 to 68.6 GHz | tt |
+| Bandwidth gained over the baseline | 8.2 to 9.3 GHz | over the four corners |
+| Output P1dB at 60 GHz | 8.53 dBm | slow_hot |
+| PAE at P1dB | 8.33 % | slow_hot |
+| Quiescent DC power | 78.0 mW | tt |
+| Model P1dB against transistors | within 0.10 dB | over the four corners (section 8) |
 | Supply | 2.375 to 2.625 V | |
-| Absolute maximum input power | -9 dBm | 2.375 to 2.625 V, -40 to 125 C (section 9) |
+| Absolute maximum input power | 0 dBm | 2.375 to 2.625 V, -40 to 125 C (section 9) |
 
 ## 2. Block Diagram
 
@@ -62,7 +62,7 @@ The ports of the krivane subcircuit are listed in the next table.
 | vcc | supply | Collector supply of both stages through the tap feeds, and supply of the bias networks. |
 | gnd | ground | Emitter returns, bypasses and transformer centre taps. |
 | iref1 | bias input | Driver reference current, 1 mA sourced into the pin. |
-| iref2 | bias input | Output stage reference current, 650 uA sourced into the pin. |
+| iref2 | bias input | Output stage reference current, 830 uA sourced into the pin. |
 | en | logic input | Enable, active high, 1.2 V logic. It drives the gate of an HV NMOS inverter in each stage. |
 
 ## 4. Operating Conditions
@@ -74,20 +74,20 @@ The IP is characterised under the conditions in the next table. The four corners
 | vcc | 2.375 | 2.5 | 2.625 | V | |
 | Temperature | -40 | 27 | 125 | C | |
 | iref1 | | 1 | | mA | at every corner |
-| iref2 | | 650 | | uA | at every corner |
+| iref2 | | 830 | | uA | at every corner |
 | en high level | 1.08 | 1.2 | 1.32 | V | follows vcc (1.08 V at 2.375 V, 1.32 V at 2.625 V) |
 | en low level | | 0 | | V | |
 | Source impedance at vcc | | 200 pH and 0.5 ohm in series | | | used by every bench |
-| Source inductance at vcc with every stability row held | 1 | | | nH | fast_cold only, earlier output-core bias |
+| Source inductance at vcc with every stability row held | 1 | | | nH | all four corners, top of the sweep |
 | Port impedance | | 50 | | ohm | a side |
 
 Both reference currents are sourced from the supply in every bench and are held at the same value at every corner. The en input is driven through 500 ohm with 100 ps edges in the benches. Its switching threshold was not characterised.
 
-The vcc pin is specified against a source of 200 pH and 0.5 ohm, which every bench uses. The largest source inductance was found by `make sweep_supply`, which moved the inductance from 0 to 1 nH with the 0.5 ohm kept, and `make feed_limit`, which reads that sweep (Krivane Runs Outside CI, section 6.1). Every stability row held at every point, so the figure is at least 1 nH. It is the top of the sweep and a lower bound, and the true limit was not found. The sweep ran at fast_cold only, and no other corner has been run. It ran on the extracted output_core with the output core's earlier bias (1.9 kohm reference collector resistor, 23 ohm replica ballast, 7 kohm follower pull-down), and has not been repeated with the present bias. It ran the sparam, idle, loop and enable benches, all without drive.
+The vcc pin is specified against a source of 200 pH and 0.5 ohm, which every bench uses. The largest source inductance was found by `make sweep_supply`, which moved the inductance from 0 to 1 nH with the 0.5 ohm kept at all four corners, and `make feed_limit`, which reads that sweep (Krivane Runs Outside CI, section 6.1, 2026-12-23, compact core). Every stability row held at every point at every corner, so the figure is at least 1 nH. It is the top of the sweep and a lower bound, and the true limit was not found. The sweep ran the sparam, idle, loop and enable benches, all without drive.
 
 ## 5. Electrical Characteristics
 
-Every figure in this section is from the CI run of 2026-12-22 (signoff run signoff/krivane.toml, extracted output_core), called the CI run below, except the two model rows, which come from the model bench runs of section 8. It runs the PA with the extracted output_core (capacitance only, Magic) and with the driver, the transformers and the lumped estimates as schematics. The input power is the power available from a 100 ohm differential source.
+Every figure in this section is from the CI run of 2026-12-23 (`.ci/run` on a clean clone, signoff run signoff/krivane.toml, extracted compact output_core, 830 uA output reference), called the CI run below. It runs the PA with the extracted output_core (capacitance only, Magic) and with the driver, the transformers and the lumped estimates as schematics. The input power is the power available from a 100 ohm differential source.
 
 ### 5.1 Rows at every corner
 
@@ -95,28 +95,30 @@ The rows of the specification and the project's own rows are given in the next t
 
 | Row | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Worst (corner) | Margin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| s21_60g | Sdd21 at 60 GHz (dB) | at least 10 | 20.17 | 14.14 | 19.67 | 23.91 | 14.14 (slow_hot) | 4.14 dB | met |
-| gain_flatness | Peak Sdd21 over 1 to 110 GHz less the lowest from 56 to 64 GHz (dB) | at most 3 | 0.71 | 1.17 | 0.85 | 1.50 | 1.50 (fast_cold) | 1.50 dB | met |
-| p1db_out | Output P1dB at 60 GHz (dBm) | at least 6 | | 7.83 | | | 7.83 (slow_hot) | 1.83 dB | met |
-| pae_p1db | PAE at P1dB (%) | at least 8 | | 8.31 | | | 8.31 (slow_hot) | 0.31 points | met |
-| k_diff | Lowest differential Rollett K, 1 to 110 GHz | at least 1 | 336.5 | 418.9 | 257.9 | 319.7 | 257.9 (slow_cold) | 256.9 | met |
-| k_common | Lowest common-mode Rollett K, 1 to 110 GHz | at least 1 | 44517 | 131269 | 54754 | 17926 | 17926 (fast_cold) | 17925 | met |
-| pdc_quiescent | Quiescent DC power, en high, no drive (mW) | at most 80 | 66.89 | | | | 66.89 (tt) | 13.11 mW | met |
-| model_p1db | Model P1dB less transistor P1dB, magnitude (dB) | at most 1 | 0.11 | 0.004 | 0.14 | 0.29 | 0.29 (fast_cold) | 0.71 dB | met (model bench, section 8) |
-| function_tt | Transient gain at 60 GHz, -20 dBm input (dB) | at least 10 | 20.04 | | | | 20.04 (tt) | 10.04 dB | met |
-| function_corners | Transient gain at 60 GHz, -20 dBm input (dB) | at least 10 | 20.04 | 13.95 | 19.48 | 23.79 | 13.95 (slow_hot) | 3.95 dB | met |
-| bias_loop_margin | Lower phase margin of the two mirror loops (deg) | at least 45 | 97.7 | 104.6 | 93.4 | 93.8 | 93.4 (slow_cold) | 48.4 deg | met |
-| bias_loop_overshoot | Larger collector-current overshoot after en rises (%) | at most 10 | 2.36 | 1.14 | 3.16 | 3.92 | 3.92 (fast_cold) | 6.08 points | met |
-| enable_on | Turn-on time (ns) | at most 200 | 6.74 | 6.36 | 8.06 | 6.40 | 8.06 (slow_cold) | 191.9 ns | met |
-| ringdown | Longest ring-down to 40 dB below peak after a kick, no drive (ns) | at most 1 | 0.199 | 0.216 | 0.168 | 0.205 | 0.216 (slow_hot) | 0.784 ns | met |
-| idle_settled | Supply current change across the quiescent window (%) | at most 0.1 | 4.0e-8 | 1.6e-5 | 9.4e-7 | 5.2e-9 | 1.6e-5 (slow_hot) | 0.1 % | met |
-| spur | Largest line beside the carrier and its harmonics (dBc) | at most -40 | -91.9 | -87.5 | -78.7 | -86.4 | -78.7 (slow_cold) | 38.7 dB | met |
-| function_settled | Gain change between two windows 10 ns apart (dB) | -0.1 to 0.1 | -0.021 | -0.009 | -0.019 | -0.029 | -0.029 (fast_cold) | 0.071 dB | met |
-| emitter_real_part | Lowest real part into the cascode emitters, 1 to 150 GHz, straps at twice the estimate (ohm) | above 0 | 3.87 | 5.56 | 4.01 | 2.39 | 2.39 (fast_cold) | 2.39 ohm | met |
-| electrothermal_gain | Electrothermal loop gain of the worst output unit cell at the top pcomp level | at most 0.4 | | 0.096 | | | 0.096 (slow_hot) | 0.304 | met |
-| model_own_p1db | Output P1dB of the fitted model (dBm) | at least 6 | | 7.83 | | | 7.83 (slow_hot) | 1.83 dB | met (model bench, section 8) |
+| s21_60g | Sdd21 at 60 GHz (dB) | at least 10 | 18.32 | 12.52 | 17.78 | 21.86 | 12.52 (slow_hot) | 2.52 dB | met |
+| gain_flatness | Peak Sdd21 over 1 to 110 GHz less the lowest from 56 to 64 GHz (dB) | at most 3 | 1.00 | 1.48 | 1.10 | 1.41 | 1.48 (slow_hot) | 1.52 dB | met |
+| p1db_out | Output P1dB at 60 GHz (dBm) | at least 6 | | 8.53 | | | 8.53 (slow_hot) | 2.53 dB | met |
+| pae_p1db | PAE at P1dB (%) | at least 8 | | 8.33 | | | 8.33 (slow_hot) | 0.33 points | met |
+| k_diff | Lowest differential Rollett K, 1 to 110 GHz | at least 1 | 633.1 | 643.6 | 485.7 | 721.1 | 485.7 (slow_cold) | 484.7 | met |
+| k_common | Lowest common-mode Rollett K, 1 to 110 GHz | at least 1 | 73295 | 205007 | 89715 | 31750 | 31750 (fast_cold) | 31749 | met |
+| pdc_quiescent | Quiescent DC power, en high, no drive (mW) | at most 80 | 78.01 | | | | 78.01 (tt) | 1.99 mW | met |
+| model_p1db | Model P1dB less transistor P1dB, magnitude (dB) | at most 1 | 0.047 | 0.044 | 0.099 | 0.002 | 0.099 (slow_cold) | 0.90 dB | met |
+| function_tt | Transient gain at 60 GHz, -20 dBm input (dB) | at least 10 | 18.25 | | | | 18.25 (tt) | 8.25 dB | met |
+| function_corners | Transient gain at 60 GHz, -20 dBm input (dB) | at least 10 | 18.25 | 12.32 | 17.65 | 21.83 | 12.32 (slow_hot) | 2.32 dB | met |
+| bias_loop_margin | Lower phase margin of the two mirror loops (deg) | at least 45 | 93.5 | 104.6 | 90.1 | 91.9 | 90.1 (slow_cold) | 45.1 deg | met |
+| bias_loop_overshoot | Larger collector-current overshoot after en rises (%) | at most 10 | 2.37 | 1.14 | 3.16 | 3.92 | 3.92 (fast_cold) | 6.08 points | met |
+| enable_on | Turn-on time (ns) | at most 200 | 5.48 | 4.81 | 6.53 | 5.20 | 6.53 (slow_cold) | 193.5 ns | met |
+| ringdown | Longest ring-down to 40 dB below peak after a kick, no drive (ns) | at most 1 | 0.194 | 0.211 | 0.167 | 0.222 | 0.222 (fast_cold) | 0.778 ns | met |
+| idle_settled | Supply current change across the quiescent window (%) | at most 0.1 | 8.8e-8 | 6.3e-5 | 2.6e-6 | 1.5e-5 | 6.3e-5 (slow_hot) | 0.1 % | met |
+| spur | Largest line beside the carrier and its harmonics (dBc) | at most -40 | -78.5 | -93.0 | -93.0 | -78.5 | -78.5 (fast_cold) | 38.5 dB | met |
+| function_settled | Gain change between two windows 10 ns apart (dB) | -0.1 to 0.1 | -0.018 | -0.007 | -0.015 | -0.027 | -0.027 (fast_cold) | 0.073 dB | met |
+| emitter_real_part | Lowest real part into the cascode emitters, 1 to 300 GHz, driver strap at twice its estimate (ohm) | above 0 | 4.95 | 5.97 | 5.01 | 4.05 | 4.05 (fast_cold) | 4.05 ohm | met |
+| electrothermal_gain | Electrothermal loop gain of the worst output unit cell at the top pcomp level | at most 0.4 | | 0.147 | | | 0.147 (slow_hot) | 0.253 | met |
+| model_own_p1db | Output P1dB of the fitted model (dBm) | at least 6 | | 8.49 | | | 8.49 (slow_hot) | 2.49 dB | met |
 
-The rows from s21_60g to enable_on are the specification's, and the rows from ringdown on are the project's. P1dB and PAE are stated at slow_hot, the slow, hot corner at the lowest supply, and quiescent power at tt. P1dB and PAE come from 1.5 ns levels, shorter than the devices' thermal time constant. The same bench at slow_hot with 16 ns levels (`make pcomp-long`, 2026-12-23, present netlist) reads 7.86 dBm and 8.34 %, 0.03 dB and 0.035 points higher (Krivane Runs Outside CI, section 8), so the stepped figure is the lower one. The emitter real part is quiescent only, because it comes from an AC run about the operating point.
+The rows from s21_60g to enable_on are the specification's, and the rows from ringdown on are the project's. P1dB and PAE are stated at slow_hot, the slow, hot corner at the lowest supply, and quiescent power at tt. P1dB and PAE come from 1.5 ns levels, shorter than the devices' thermal time constant; `make pcomp-long` repeats the bench at slow_hot with 16 ns levels (section 5.2). The emitter real part is quiescent only, because it comes from an AC run about the operating point. The electrothermal loop gain of a unit cell counts its own heating, its cascode's and its neighbours' at the 13 um pitch (pcomp bench).
+
+The CI benches run the flat extracted core, which leaves out the inductance and resistance of each cell's own paths. A copy of the schematic core with those paths at their estimate and the extracted wiring capacitance reads a PAE at P1dB of 8.04 % and a P1dB of 8.27 dBm at slow_hot, against 8.33 % and 8.53 dBm for the same copy with the paths at a thousandth of their estimate (pcomp at slow_hot, scratch copies, 2026-12-23, Krivane design notes, note 26). So the PAE row keeps 0.04 points with the paths counted.
 
 ### 5.2 Compression and supply at every corner
 
@@ -124,17 +126,19 @@ The pcomp and idle benches print their figures at every corner, although the row
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Gain at the first level, -30 dBm (dB) | 20.16 | 14.10 | 19.63 | 23.91 |
-| Output P1dB (dBm) | 9.66 | 7.83 | 8.36 | 10.87 |
-| Input power at P1dB (dBm) | -9.50 | -5.27 | -10.27 | -12.04 |
-| PAE at P1dB (%) | 12.16 | 8.31 | 10.23 | 14.54 |
-| DC power at P1dB (mW) | 75.1 | 69.5 | 66.1 | 83.7 |
-| Collector swing at P1dB, peak differential (V) | 3.26 | 2.64 | 2.82 | 3.73 |
-| Quiescent DC power (mW) | 66.89 | 64.28 | 62.05 | 69.76 |
-| Quiescent supply current (mA) | 25.24 | 25.56 | 24.61 | 25.05 |
-| Electrothermal loop gain, top level | 0.143 | 0.096 | 0.100 | 0.231 |
+| Gain at the first level, -30 dBm (dB) | 18.32 | 12.48 | 17.75 | 21.88 |
+| Output P1dB (dBm) | 10.32 | 8.53 | 8.73 | 11.82 |
+| Input power at P1dB (dBm) | -6.99 | -2.94 | -8.02 | -9.05 |
+| PAE at P1dB (%) | 12.46 | 8.33 | 9.71 | 16.23 |
+| DC power at P1dB (mW) | 84.8 | 79.6 | 75.2 | 93.0 |
+| Collector swing at P1dB, peak differential (V) | 3.42 | 2.76 | 2.84 | 4.04 |
+| Quiescent DC power (mW) | 78.01 | 75.07 | 72.37 | 81.17 |
+| Quiescent supply current (mA) | 29.56 | 29.98 | 28.83 | 29.27 |
+| Electrothermal loop gain, top level | 0.185 | 0.147 | 0.123 | 0.255 |
 
-Note that at slow_hot the input power at P1dB (-5.27 dBm) lies above the absolute maximum input power of section 9, which is set by fast_cold. At slow_hot itself the output cascode's VCB stays below BVCBO at every level (section 9).
+The same bench at slow_hot with 16 ns levels (`make pcomp-long`, 2026-12-23, compact core) reads 8.548 dBm and 8.342 %, 0.015 dB and 0.013 points higher (Krivane Runs Outside CI, section 8), so the stepped figure is the lower one.
+
+Note that at slow_hot the input power at P1dB (-2.94 dBm) lies above the absolute maximum input power of section 9.
 
 Output power and PAE against available input power at slow_hot are plotted below (`make plots`, pcomp bench at slow_hot, 2026-12-23, PA with the extracted output_core). The run gives the figures of the CI run.
 
@@ -146,15 +150,15 @@ The stretch rows and goals are given in the next table (CI run). The imbalance a
 
 | Row | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Worst (corner) | Margin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| psat | Psat at 60 GHz (dBm) | at least 10 | 12.82 | 10.82 | 11.30 | 13.82 | 10.82 (slow_hot) | 0.82 dB | met |
-| band_54_66 | Peak Sdd21 less the lowest from 54 to 66 GHz (dB) | at most 3 | 1.24 | 2.05 | 1.66 | 2.17 | 2.17 (fast_cold) | 0.83 dB | met |
-| input_match | Highest Sdd11 from 57 to 63 GHz (dB) | at most -8 | -5.43 | -6.18 | -5.55 | -4.97 | -4.97 (fast_cold) | -3.03 dB | missed |
-| bandwidth_gained | 3 dB bandwidth gained over the baseline (GHz) | none | 10.10 | 11.18 | 10.42 | 8.58 | 8.58 (fast_cold) | | printed |
-| imbalance_amplitude | Amplitude ratio of out_p to out_n at 60 GHz, magnitude (dB) | at most 0.5 | 0.0080 | | | | 0.0080 (tt sample 5) | 0.492 dB | met |
-| imbalance_phase | Phase of out_p against out_n less 180 degrees, magnitude (deg) | at most 5 | 0.59 | | | | 0.59 (tt sample 5) | 4.41 deg | met |
-| output_bias_spread | Output stage idle current, sigma over mean (%) | none | 6.76 | | | | 6.76 (tt) | | printed |
+| psat | Psat at 60 GHz (dBm) | at least 10 | 12.51 | 10.49 | 10.90 | 13.60 | 10.49 (slow_hot) | 0.49 dB | met |
+| band_54_66 | Peak Sdd21 less the lowest from 54 to 66 GHz (dB) | at most 3 | 1.61 | 2.78 | 2.28 | 1.99 | 2.78 (slow_hot) | 0.22 dB | met |
+| input_match | Highest Sdd11 from 57 to 63 GHz (dB) | at most -8 | -7.11 | -7.64 | -7.38 | -6.57 | -6.57 (fast_cold) | -1.43 dB | missed |
+| bandwidth_gained | 3 dB bandwidth gained over the baseline (GHz) | none | 8.61 | 8.42 | 9.32 | 8.20 | 8.20 (fast_cold) | | printed |
+| imbalance_amplitude | Amplitude ratio of out_p to out_n at 60 GHz, magnitude (dB) | at most 0.5 | 0.013 | | | | 0.013 (tt sample 8) | 0.487 dB | met |
+| imbalance_phase | Phase of out_p against out_n less 180 degrees, magnitude (deg) | at most 5 | 0.25 | | | | 0.25 (tt sample 8) | 4.75 deg | met |
+| output_bias_spread | Output stage idle current, sigma over mean (%) | none | 4.99 | | | | 4.99 (tt) | | printed |
 
-The input-match goal is missed at every corner, by 1.82 dB at slow_hot and by 3.03 dB at fast_cold. It is also missed at every crossing run by `make crossings` (-4.66 to -6.32 dB, Krivane Runs Outside CI, section 2.2). Psat is the highest output over the ten pcomp levels, and at every corner it is reached at the +3 dBm top level, where the output still rises by 0.1 to 0.5 dB over the level below. That drive lies above the absolute maximum input power of section 9.
+The input-match goal is missed at every corner, by 0.36 dB at slow_hot and by 1.43 dB at fast_cold. The crossings run by `make crossings` have not been repeated on the compact core for it (Krivane Runs Outside CI, section 2.2). Psat is the highest output over the ten pcomp levels, reached at the +3 dBm top level at every corner. That drive lies above the absolute maximum input power of section 9.
 
 ## 6. Bandwidth Gained over the Baseline
 
@@ -162,21 +166,21 @@ The sparam bench runs the staggered PA and the synchronously tuned baseline side
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Peak of Sdd21, staggered (GHz) | 61.0 | 58.0 | 59.0 | 63.5 |
-| 3 dB band, staggered (GHz) | 48.36 to 70.78 | 44.30 to 67.89 | 46.77 to 68.69 | 51.69 to 73.61 |
-| 3 dB bandwidth, staggered (GHz) | 22.42 | 23.59 | 21.92 | 21.92 |
-| 3 dB bandwidth, baseline (GHz) | 12.33 | 12.41 | 11.51 | 13.34 |
-| Bandwidth gained (GHz) | 10.10 | 11.18 | 10.42 | 8.58 |
-| Sdd21 at 60 GHz, staggered (dB) | 20.17 | 14.14 | 19.67 | 23.91 |
-| Sdd21 at 60 GHz, baseline (dB) | 21.04 | 12.97 | 19.47 | 26.18 |
-| Droop 56 to 64 GHz, staggered (dB) | 0.71 | 1.17 | 0.85 | 1.50 |
-| Droop 54 to 66 GHz, staggered (dB) | 1.24 | 2.05 | 1.66 | 2.17 |
+| Peak of Sdd21, staggered (GHz) | 61 | 59 | 60 | 63 |
+| 3 dB band, staggered (GHz) | 48.92 to 68.57 | 46.81 to 66.31 | 47.45 to 67.05 | 50.31 to 70.73 |
+| 3 dB bandwidth, staggered (GHz) | 19.65 | 19.49 | 19.60 | 20.42 |
+| 3 dB bandwidth, baseline (GHz) | 11.05 | 11.07 | 10.28 | 12.22 |
+| Bandwidth gained (GHz) | 8.61 | 8.42 | 9.32 | 8.20 |
+| Sdd21 at 60 GHz, staggered (dB) | 18.32 | 12.52 | 17.78 | 21.86 |
+| Sdd21 at 60 GHz, baseline (dB) | 18.67 | 11.06 | 17.23 | 23.09 |
+| Droop 56 to 64 GHz, staggered (dB) | 1.00 | 1.48 | 1.10 | 1.41 |
+| Droop 54 to 66 GHz, staggered (dB) | 1.61 | 2.78 | 2.28 | 1.99 |
 
-Sdd21 of the staggered PA and of its baseline at every corner is plotted below (`make plots`, sparam bench at every corner, 2026-12-23, PA with the extracted output_core).
+Sdd21 of the staggered PA and of its baseline at every corner is plotted below (`make plots`, sparam bench at every corner, 2026-12-23, PA with the extracted compact output_core).
 
 ![Sdd21 at every corner](sdd21_corners.png)
 
-The stagger widens the band by 8.6 to 11.2 GHz. At slow_hot it also gives 1.2 dB more Sdd21 at 60 GHz than the baseline, and at fast_cold it gives 2.3 dB less. The bench prints the baseline's bandwidth and Sdd21 at 60 GHz only, so the baseline's band edges and droop are not available.
+The stagger widens the band by 8.2 to 9.3 GHz. At slow_hot it also gives 1.5 dB more Sdd21 at 60 GHz than the baseline, and at fast_cold it gives 1.2 dB less. The bench prints the baseline's bandwidth and Sdd21 at 60 GHz only, so the baseline's band edges and droop are not available.
 
 ## 7. Enable Timing
 
@@ -184,15 +188,15 @@ After en rises, each stage's collector current settles with a small overshoot an
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Turn-on time (ns) | 6.74 | 6.36 | 8.06 | 6.40 |
-| Overshoot, driver (%) | 2.36 | 1.14 | 3.16 | 3.92 |
-| Overshoot, output stage (%) | 2.12 | 0.92 | 2.60 | 3.63 |
-| Phase margin, driver loop (deg) | 97.7 | 104.6 | 93.4 | 93.8 |
-| Phase margin, output loop (deg) | 99.6 | 116.1 | 94.0 | 94.0 |
-| Unity-gain frequency, driver loop (GHz) | 10.28 | 7.06 | 10.55 | 13.82 |
-| Unity-gain frequency, output loop (GHz) | 3.76 | 2.41 | 4.05 | 4.71 |
+| Turn-on time (ns) | 5.48 | 4.81 | 6.53 | 5.20 |
+| Overshoot, driver (%) | 2.37 | 1.14 | 3.16 | 3.92 |
+| Overshoot, output stage (%) | 2.03 | 0.81 | 2.51 | 3.57 |
+| Phase margin, driver loop (deg) | 97.8 | 104.7 | 93.5 | 93.9 |
+| Phase margin, output loop (deg) | 93.5 | 104.6 | 90.1 | 91.9 |
+| Unity-gain frequency, driver loop (GHz) | 10.23 | 7.03 | 10.50 | 13.72 |
+| Unity-gain frequency, output loop (GHz) | 4.18 | 3.01 | 4.40 | 5.05 |
 | Low-frequency loop gain, driver, isothermal (dB) | 65.8 | 56.8 | 67.7 | 71.9 |
-| Low-frequency loop gain, output, isothermal (dB) | 65.3 | 54.5 | 67.0 | 72.2 |
+| Low-frequency loop gain, output, isothermal (dB) | 65.4 | 53.9 | 67.3 | 72.4 |
 
 With en low, the inverter of each stage turns on a switch that sinks that stage's reference current to ground, so both mirrors and both stages are off. The reference currents still flow into iref1 and iref2 and are sunk inside the IP. Resistors of 1 Mohm from vcc keep a trickle of a few microamperes in each bias line and reference, because the self-heating HBT model stalls when a run starts from zero current. The cascode-base networks stay biased. An earlier schematic run drew 0.5 mA from vcc at tt with en low (Krivane design notes, note 5), and it has not been repeated on the present netlist. The enable bench lowers en at 300 ns but prints no turn-off figure, so the turn-off time is not characterised.
 
@@ -216,23 +220,23 @@ The resistances are the real parts at 60 GHz. The tanks are fitted to the shape 
 
 ### 8.2 Parameters
 
-The fitted parameters are given in the next table (model bench, `signoff sim signoff/krivane.toml model --corner CORNER`, 2026-12-23, PA with the extracted output_core).
+The fitted parameters are given in the next table (model bench of the CI run, PA with the extracted compact output_core).
 
 | Parameter | Meaning | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| rin1 (ohm) | differential input resistance | 63.9 | 66.7 | 66.5 | 59.6 |
-| fa (GHz), qa | X1 tank | 65.3, 0.62 | 57.6, 0.67 | 63.9, 0.65 | 71.5, 0.58 |
-| gain1 | driver voltage gain | 9.58 | 7.27 | 10.12 | 10.79 |
-| vsat1 (V), p1 | driver Rapp curve | 1.75, 1.34 | 2.17, 1.50 | 1.48, 1.77 | 1.26, 1.65 |
-| fb (GHz), qb | X2 tank | 42.2, 1.50 | 34.5, 1.39 | 40.7, 1.54 | 47.0, 1.48 |
-| rout1 (ohm) | driver output resistance at the output-stage bases | 49.6 | 51.2 | 51.8 | 48.2 |
-| rin2 (ohm) | output-stage input resistance | 20.9 | 19.6 | 19.1 | 24.8 |
-| gain2 | output-stage voltage gain | 13.08 | 14.50 | 16.79 | 11.04 |
-| vsat2 (V), p2 | output-stage Rapp curve | 3.31, 2.51 | 3.57, 2.05 | 3.62, 2.41 | 2.90, 2.59 |
-| fc (GHz), qc | X3 tank | 63.9, 2.86 | 60.9, 3.14 | 62.1, 3.00 | 66.3, 2.60 |
-| rout2 (ohm) | differential output resistance | 81.4 | 140.1 | 135.8 | 35.7 |
+| rin1 (ohm) | differential input resistance | 105.0 | 97.4 | 107.6 | 105.7 |
+| fa (GHz), qa | X1 tank | 45.5, 0.65 | 41.6, 0.72 | 45.1, 0.68 | 48.1, 0.58 |
+| gain1 | driver voltage gain | 8.04 | 7.86 | 8.90 | 8.27 |
+| vsat1 (V), p1 | driver Rapp curve | 1.89, 1.49 | 2.62, 1.71 | 1.61, 2.22 | 1.39, 1.74 |
+| fb (GHz), qb | X2 tank | 36.2, 1.48 | 27.6, 1.56 | 35.2, 1.58 | 40.3, 1.41 |
+| rout1 (ohm) | driver output resistance at the output-stage bases | 45.0 | 44.8 | 46.7 | 44.3 |
+| rin2 (ohm) | output-stage input resistance | 16.5 | 15.6 | 15.0 | 19.1 |
+| gain2 | output-stage voltage gain | 14.58 | 15.96 | 17.14 | 13.27 |
+| vsat2 (V), p2 | output-stage Rapp curve | 3.18, 14.80 | 3.32, 3.11 | 3.24, 4.86 | 3.13, 18.53 |
+| fc (GHz), qc | X3 tank | 63.2, 4.03 | 60.8, 4.48 | 61.9, 4.20 | 64.9, 3.66 |
+| rout2 (ohm) | differential output resistance | 82.7 | 132.4 | 120.2 | 50.6 |
 
-The tank fits hold each transfer within 0.01 to 0.02 dB rms for X1, 0.31 to 0.80 dB for X2 and 0.45 to 0.51 dB for X3 from 30 to 90 GHz. The compression fits hold the sweep within 0.02 to 0.13 dB rms for stage 1 and 0.05 to 0.20 dB for stage 2.
+The tank fits hold each transfer within 0.05 to 0.07 dB rms for X1, 0.52 to 1.24 dB for X2 and 0.51 to 0.60 dB for X3 from 30 to 90 GHz. The compression fits hold the sweep within 0.02 to 0.18 dB rms for stage 1 and 0.05 to 0.12 dB for stage 2. At tt and fast_cold the output stage's Rapp exponent p2 comes out near 15 to 19, a curve close to a hard clip.
 
 ### 8.3 Agreement with the transistors
 
@@ -240,26 +244,26 @@ The model's P1dB is compared with that of the transistor PA under the pcomp driv
 
 | Corner | Transistors (dBm) | Model (dBm) | Difference (dB) | Limit (dB) | Status |
 |---|---|---|---|---|---|
-| tt | 9.66 | 9.76 | 0.11 | at most 1 | met |
-| slow_hot | 7.83 | 7.83 | 0.004 | at most 1 | met |
-| slow_cold | 8.36 | 8.50 | 0.14 | at most 1 | met |
-| fast_cold | 10.87 | 11.16 | 0.29 | at most 1 | met |
+| tt | 10.32 | 10.37 | 0.047 | at most 1 | met |
+| slow_hot | 8.53 | 8.49 | 0.044 | at most 1 | met |
+| slow_cold | 8.73 | 8.83 | 0.099 | at most 1 | met |
+| fast_cold | 11.82 | 11.82 | 0.002 | at most 1 | met |
 
-The model's own P1dB at slow_hot is 7.83 dBm against the 6 dBm of the specification's P1dB row, which a row of the project (model_own_p1db) holds. The planted mirror-ratio fault draws the output mirror's reference device with two emitters, so the output stage's idle current falls to about 59 %. With it the model bench at slow_hot gives 4.44 dBm for the transistors and 4.94 dBm for the model, refitted from the faulty blocks, so the row model_own_p1db fails and the fault is caught (`signoff sim` of the model bench on a patched copy, 2026-12-23).
+The model's own P1dB at slow_hot is 8.49 dBm against the 6 dBm of the specification's P1dB row, which a row of the project (model_own_p1db) holds. The planted mirror-ratio fault draws the output mirror's reference device with two emitters, so the output stage's idle current falls. With it the model bench at slow_hot gives a model P1dB of 5.36 dBm, refitted from the faulty blocks, so the row model_own_p1db fails and the fault is caught (faults of the CI run).
 
-The model carries almost no AM-PM, because its Rapp curves are real and memoryless. At the +3 dBm top level of the comparison the transistor PA turns its output phase by -49, -26, -54 and -72 degrees at tt, slow_hot, slow_cold and fast_cold, and the model by 0.8 to 1.4 degrees. At slow_hot the transistors turn by -4.1 degrees at -6 dBm, next to P1dB. The model is therefore fit for output power and AM-AM work, and not for work that depends on AM-PM. A tank capacitance rising with drive followed the phase but moved the model's P1dB by up to 2.2 dB, and was not kept (Krivane design notes, note 21).
+The model carries almost no AM-PM, because its Rapp curves are real and memoryless. At the +3 dBm top level of the comparison the transistor PA turns its output phase by -42, -22, -45 and -60 degrees at tt, slow_hot, slow_cold and fast_cold, and the model by 0.5 to 1.5 degrees. The model is therefore fit for output power and AM-AM work, and not for work that depends on AM-PM. A tank capacitance rising with drive followed the phase on the first core but moved the model's P1dB by up to 2.2 dB, and was not kept (Krivane design notes, note 21).
 
 ### 8.4 Long records
 
-`make model-records` runs the model, fitted afresh at each corner, through 30 levels 1 dB apart from -25 dBm and through two tones at 59.8 and 60.2 GHz (Krivane Runs Outside CI, section 9). The results are given in the next table (model, 2026-12-23).
+`make model-records` runs the model, fitted afresh at each corner, through 30 levels 1 dB apart from -25 dBm and through two tones at 59.8 and 60.2 GHz (Krivane Runs Outside CI, section 9). The results are given in the next table (model fitted to the PA with the extracted compact output_core, 2026-12-23).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| P1dB on the 1 dB grid (dBm) | 9.87 | 8.06 | 8.76 | 11.23 |
-| Gain change at +4 dBm (dB) | -11.20 | -7.10 | -12.23 | -14.03 |
-| Phase change at +4 dBm (deg) | 1.43 | 0.97 | 1.43 | 1.01 |
-| Output a tone where IM3 is -30 dBc (dBm) | 3.98 | 2.15 | 2.84 | 5.30 |
-| Rise of IM3 at the lowest levels (dB/dB) | 3.69 | 4.07 | 4.63 | 4.38 |
+| P1dB on the 1 dB grid (dBm) | 10.63 | 8.50 | 9.14 | 11.84 |
+| Gain change at +4 dBm (dB) | -9.82 | -5.86 | -10.87 | -12.38 |
+| Phase change at +4 dBm (deg) | 1.61 | 0.69 | 1.21 | 1.64 |
+| Output a tone where IM3 is -30 dBc (dBm) | 4.55 | 2.55 | 3.24 | 5.91 |
+| Rise of IM3 at the lowest levels (dB/dB) | 3.99 | 4.43 | 5.44 | 4.48 |
 
 The products of a Rapp curve rise by 2p + 1 dB for every dB of tone, so no third-order intercept is given. The two-tone figures come from the model alone and were not run on the transistors. `make touchstone` writes the 4-port S-parameters of the PA and of its baseline at every corner into build/touchstone (sparam bench, PA with the extracted output_core).
 
@@ -269,49 +273,43 @@ The absolute maximum input power is given in the next table.
 
 | Parameter | Rating | Condition |
 |---|---|---|
-| Available input power at 60 GHz, 100 ohm differential | -9 dBm | vcc 2.375 to 2.625 V, -40 to 125 C |
+| Available input power at 60 GHz, 100 ohm differential | 0 dBm | vcc 2.375 to 2.625 V, -40 to 125 C |
 
-The rating is the highest pcomp level at which the peak VCB of every RF device stays below BVCBO (3.8 V) at every corner of the CI run and at the crossings fast_hot_low and skew_fast_hot (`make crossing_pcomp`, run after the output core's last bias change). pcomp steps the drive through -30 dBm and then -21 to +3 dBm in 3 dB steps, with levels of 1.5 ns. At fast_cold the output cascode's peak VCB is 3.71 V at -9 dBm and 4.07 V at -6 dBm, so the rating is set by fast_cold. The crossing of 3.8 V lies between those two levels and is not resolved further. At tt, slow_hot and slow_cold the output cascode stays below BVCBO up to the +3 dBm top level, and at fast_hot_low and skew_fast_hot up to 0 dBm (3.82 and 3.85 V at +3 dBm). Note that the rating lies below the input at P1dB at slow_hot (-5.27 dBm), fast_hot_low (-8.04 dBm) and skew_fast_hot (-8.22 dBm). No supply or en overvoltage was run, so no rating is stated for them.
+The rating is the highest pcomp level at which the peak VCB of every RF device stays below BVCBO (3.8 V) at every corner of the CI run and at the crossings fast_hot_low and skew_fast_hot (`make crossing_pcomp`, 2026-12-23, extracted compact output_core). pcomp steps the drive through -30 dBm and then -21 to +3 dBm in 3 dB steps, with levels of 1.5 ns. At fast_cold the output cascode's peak VCB is 3.76 V at 0 dBm and 3.85 V at +3 dBm, so the rating is set by fast_cold, and the crossing of 3.8 V lies between those two levels and is not resolved further. At every other corner and crossing the output cascode stays below BVCBO up to the +3 dBm top level (at most 3.45 V, skew_fast_hot). The rating lies above the input at P1dB at every corner and crossing (-2.94 dBm at slow_hot, -5.45 dBm at fast_hot_low and -5.93 dBm at skew_fast_hot). No supply or en overvoltage was run, so no rating is stated for them.
 
-The peak VCB of the output cascode at every level is given in the next table. The first four columns are from the CI run and the last two from `make crossing_pcomp`, all on the PA with the extracted output_core.
+The peak VCB of the output cascode at every level is given in the next table. The first four columns are from the CI run and the last two from `make crossing_pcomp`, all on the PA with the extracted compact output_core.
 
 | Input (dBm) | tt | slow_hot | slow_cold | fast_cold | fast_hot_low | skew_fast_hot |
 |---|---|---|---|---|---|---|
-| -30 | 1.24 | 1.14 | 1.17 | 1.36 | 1.20 | 1.21 |
-| -21 | 1.55 | 1.30 | 1.46 | 1.84 | 1.47 | 1.50 |
-| -18 | 1.74 | 1.40 | 1.65 | 2.13 | 1.65 | 1.69 |
-| -15 | 2.01 | 1.53 | 1.90 | 2.53 | 1.89 | 1.94 |
-| -12 | 2.37 | 1.73 | 2.23 | 3.07 | 2.22 | 2.30 |
-| -9 | 2.83 | 1.98 | 2.60 | 3.71 | 2.69 | 2.81 |
-| -6 | 3.27 | 2.31 | 2.87 | 4.07 | 3.21 | 3.31 |
-| -3 | 3.53 | 2.66 | 3.01 | 4.13 | 3.54 | 3.60 |
-| 0 | 3.66 | 2.90 | 3.06 | 4.23 | 3.71 | 3.75 |
-| +3 | 3.74 | 3.03 | 3.09 | 4.31 | 3.82 | 3.85 |
+| -30 | 1.20 | 1.13 | 1.13 | 1.29 | 1.16 | 1.17 |
+| -21 | 1.44 | 1.25 | 1.36 | 1.65 | 1.37 | 1.40 |
+| -18 | 1.59 | 1.33 | 1.50 | 1.88 | 1.50 | 1.55 |
+| -15 | 1.80 | 1.44 | 1.71 | 2.20 | 1.69 | 1.75 |
+| -12 | 2.09 | 1.59 | 1.98 | 2.63 | 1.95 | 2.04 |
+| -9 | 2.49 | 1.80 | 2.33 | 3.18 | 2.30 | 2.44 |
+| -6 | 2.94 | 2.08 | 2.64 | 3.54 | 2.78 | 2.93 |
+| -3 | 3.20 | 2.42 | 2.77 | 3.67 | 3.15 | 3.23 |
+| +0 | 3.32 | 2.69 | 2.82 | 3.76 | 3.32 | 3.37 |
+| +3 | 3.39 | 2.82 | 2.85 | 3.85 | 3.42 | 3.45 |
 
-The peak VCE and VCB of each device class at the rated level and at the top two levels are given in the next table (same runs, in volts). The driver's classes are its lower RF devices and its cascodes, and the output stage's classes are the lower devices and the cascodes of its six cells.
+The peak VCE and VCB of each device class at the rated level and at the top level are given in the next table (same runs, in volts). The driver's classes are its lower RF devices and its cascodes, and the output stage's classes are the lower devices and the cascodes of its six cells.
 
 | Run | Input (dBm) | Driver lower VCE | Driver lower VCB | Driver cascode VCE | Driver cascode VCB | Output lower VCE | Output lower VCB | Output cascode VCE | Output cascode VCB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -9 | 0.73 | -0.10 | 1.88 | 1.07 | 0.71 | -0.08 | 3.56 | 2.83 |
-| slow_hot | -9 | 0.68 | -0.08 | 1.77 | 1.02 | 0.61 | -0.14 | 2.70 | 1.98 |
-| slow_cold | -9 | 0.50 | -0.40 | 1.98 | 1.11 | 0.56 | -0.30 | 3.40 | 2.60 |
-| fast_cold | -9 | 0.76 | -0.11 | 2.04 | 1.17 | 0.88 | 0.04 | 4.37 | 3.71 |
-| fast_hot_low | -9 | 0.73 | 0.00 | 1.75 | 1.03 | 0.70 | 0.00 | 3.33 | 2.69 |
-| skew_fast_hot | -9 | 0.73 | 0.00 | 1.76 | 1.04 | 0.72 | 0.02 | 3.44 | 2.81 |
-| tt | 0 | 0.82 | 0.10 | 2.20 | 1.43 | 0.82 | 0.13 | 4.18 | 3.66 |
-| slow_hot | 0 | 0.78 | 0.11 | 1.93 | 1.25 | 0.72 | 0.05 | 3.47 | 2.90 |
-| slow_cold | 0 | 0.59 | -0.21 | 2.10 | 1.29 | 0.66 | -0.17 | 3.76 | 3.06 |
-| fast_cold | 0 | 0.86 | 0.08 | 2.50 | 1.68 | 1.13 | 0.32 | 4.59 | 4.23 |
-| fast_hot_low | 0 | 0.83 | 0.20 | 2.07 | 1.41 | 0.83 | 0.22 | 4.11 | 3.71 |
-| skew_fast_hot | 0 | 0.83 | 0.20 | 2.10 | 1.43 | 0.82 | 0.22 | 4.15 | 3.75 |
-| tt | +3 | 0.86 | 0.20 | 2.31 | 1.55 | 0.86 | 0.17 | 4.21 | 3.74 |
-| slow_hot | +3 | 0.82 | 0.21 | 2.01 | 1.35 | 0.72 | 0.09 | 3.56 | 3.03 |
-| slow_cold | +3 | 0.62 | -0.13 | 2.14 | 1.35 | 0.67 | -0.15 | 3.79 | 3.09 |
-| fast_cold | +3 | 0.90 | 0.18 | 2.66 | 1.84 | 1.20 | 0.40 | 4.62 | 4.31 |
-| fast_hot_low | +3 | 0.88 | 0.30 | 2.23 | 1.57 | 0.88 | 0.28 | 4.16 | 3.82 |
-| skew_fast_hot | +3 | 0.88 | 0.31 | 2.25 | 1.59 | 0.86 | 0.26 | 4.19 | 3.85 |
+| tt | +0 | 0.82 | 0.09 | 2.19 | 1.42 | 0.85 | 0.06 | 3.84 | 3.32 |
+| slow_hot | +0 | 0.77 | 0.10 | 1.91 | 1.22 | 0.71 | -0.01 | 3.31 | 2.69 |
+| slow_cold | +0 | 0.59 | -0.22 | 2.08 | 1.26 | 0.61 | -0.25 | 3.55 | 2.82 |
+| fast_cold | +0 | 0.85 | 0.08 | 2.48 | 1.66 | 1.17 | 0.28 | 4.12 | 3.76 |
+| fast_hot_low | +0 | 0.83 | 0.19 | 2.05 | 1.38 | 0.83 | 0.15 | 3.75 | 3.32 |
+| skew_fast_hot | +0 | 0.83 | 0.20 | 2.08 | 1.41 | 0.84 | 0.15 | 3.77 | 3.37 |
+| tt | +3 | 0.86 | 0.19 | 2.29 | 1.53 | 0.89 | 0.10 | 3.85 | 3.39 |
+| slow_hot | +3 | 0.81 | 0.20 | 2.00 | 1.32 | 0.73 | 0.03 | 3.39 | 2.82 |
+| slow_cold | +3 | 0.61 | -0.14 | 2.11 | 1.30 | 0.62 | -0.24 | 3.57 | 2.85 |
+| fast_cold | +3 | 0.89 | 0.18 | 2.63 | 1.80 | 1.22 | 0.33 | 4.15 | 3.85 |
+| fast_hot_low | +3 | 0.87 | 0.30 | 2.20 | 1.54 | 0.90 | 0.21 | 3.77 | 3.42 |
+| skew_fast_hot | +3 | 0.88 | 0.31 | 2.22 | 1.55 | 0.89 | 0.20 | 3.78 | 3.45 |
 
-Only the output cascode comes near BVCBO. The highest VCB of the other classes over every level and run is 1.84 V (driver cascode), 0.40 V (output lower device) and 0.31 V (driver lower device). The lower devices stay below BVCEO (1.4 V) at every level, with at most 1.20 V (output, fast_cold, +3 dBm). Both cascodes stand above BVCEO even at idle (1.67 to 2.24 V at -30 dBm) and reach 4.62 V (output) and 2.66 V (driver). This is allowed because each cascode base is held at low impedance by its follower, its 100 ohm feed and its local bypass, so the limit that applies is BVCBO (Krivane design notes, note 11). A negative peak VCB means that the base-collector junction stays forward-biased through the whole cycle. At slow_cold the driver's lower devices idle at 0.43 V of VCE with the junction forward-biased by up to 0.51 V. The figures cover the RF devices only, and the bias devices (references, helpers, bleeds, VBE multipliers and followers) are not included.
+Only the output cascode comes near BVCBO. The highest VCB of the other classes over every level and run is 1.80 V (driver cascode), 0.33 V (output lower device) and 0.31 V (driver lower device). The lower devices stay below BVCEO (1.4 V) at every level, with at most 1.22 V (output, fast_cold, +3 dBm). Both cascodes stand above BVCEO even at idle (1.66 to 2.18 V at -30 dBm) and reach 4.16 V (output) and 2.63 V (driver). This is allowed because each cascode base is held at low impedance by its follower, its feed and its local bypass, so the limit that applies is BVCBO (Krivane design notes, note 11). A negative peak VCB means that the base-collector junction stays forward-biased through the whole cycle. At slow_cold the driver's lower devices idle at 0.43 V of VCE with the junction forward-biased by up to 0.51 V. The figures cover the RF devices only, and the bias devices (references, helpers, bleeds, VBE multipliers and followers) are not included.
 
 ## 10. Mismatch
 
@@ -319,22 +317,22 @@ The imbalance bench was run on 20 mismatch samples with fixed seeds at tt (CI ru
 
 | Figure | Least | Mean | Greatest | Spread |
 |---|---|---|---|---|
-| Amplitude imbalance, magnitude (dB) | 0.0002 | | 0.0080 (sample 5) | |
-| Phase imbalance, magnitude (deg) | 0.016 | | 0.594 (sample 5) | |
-| Output stage idle current (mA) | 15.47 | 17.24 | 19.18 | sigma over mean 6.76 % |
+| Amplitude imbalance, magnitude (dB) | 0.0005 | | 0.0131 (sample 8) | |
+| Phase imbalance, magnitude (deg) | 0.012 | | 0.252 (sample 8) | |
+| Output stage idle current (mA) | 17.28 | 20.79 | 22.05 | sigma over mean 4.99 % |
 
 The kit's mismatch model draws the area of every npn13G2 instance with a 10 % sigma whatever its Nx. The single Nx = 1 reference device of the output mirror therefore sets most of the current spread, and a larger reference device would not narrow it (Krivane design notes, note 16).
 
-The mirror ratio of the drawn core is held by its own bench (signoff run signoff/output_core.toml in the same CI run), which runs the extracted output_core alone with the DC resistance of its surrounding windings and emitter returns, en high and 650 uA into the reference. The ratio is the collector current of the six RF cells over the reference, averaged from 50 to 60 ns. The results are given in the next table. Mismatch was not simulated in this run.
+The mirror ratio of the drawn core is held by its own bench (signoff run signoff/output_core.toml in the same CI run), which runs the extracted output_core alone with the DC resistance of its surrounding windings and emitter returns, en high and 830 uA into the reference. The ratio is the collector current of the six RF cells over the reference, averaged from 50 to 60 ns. The results are given in the next table. Mismatch was not simulated in this run.
 
 | Corner | Mirror ratio | RF current (mA) | Drift between the last two 10 ns windows (%) |
 |---|---|---|---|
-| tt | 25.56 | 16.61 | -0.16 |
-| slow_hot | 25.62 | 16.65 | -0.08 |
-| slow_cold | 25.23 | 16.40 | -0.18 |
-| fast_cold | 25.47 | 16.56 | -0.24 |
+| tt | 25.19 | 20.90 | -0.13 |
+| slow_hot | 25.31 | 21.01 | -0.06 |
+| slow_cold | 24.81 | 20.59 | -0.15 |
+| fast_cold | 25.02 | 20.77 | -0.22 |
 
-The band of the row is 22.5 to 26, and every corner is met with at least 0.38 of margin to its upper limit (slow_hot).
+The band of the row is 22.5 to 26, and every corner is met with at least 0.69 of margin to its upper limit (slow_hot).
 
 ## 11. Lumped Estimates
 
@@ -379,50 +377,51 @@ The resistance is at DC; most of it is in the via stacks. The estimate leaves ou
 
 The extracted netlist is flat, so these figures cannot sit in it. `make percell` writes a copy of the schematic core with every cell's figures in series with its device terminals, at their estimate and at twice it, its odd-mode resistors between the base terminals of the cells that they join, and the extracted wiring capacitance lumped on its nets, and runs idle and negres at fast_cold on both (`make percell`, 2026-12-23, schematic core with the estimates). At the estimate the PA decays in 0.227 ns and the lowest cascode-emitter real part is 3.99 ohm; at twice the estimate it decays in 0.2225 ns and the real part is 3.88 ohm. In both the slowest mode is the 10 GHz bias mode. Without the odd-mode resistors the copy at twice the estimate rang at 346.6 GHz, with the outer cells of each half opposed and the busses at a null. The idle bench's kicks land on the busses, at that mode's null; a kick into one outer cell's collector alone, in a scratch copy at twice the estimate, decays at 334 GHz with a fitted Q of about 54 with the resistors, and grows to a sustained 0.44 V without them. At three times the estimate the copy rings at 300.6 GHz, so the margin on the path estimates lies between two and three (Krivane design notes, note 26).
 
-The estimates were swept outside CI on the PA with the extracted output_core and the schematic driver (Krivane Runs Outside CI, sections 4 to 7). Every sweep ran with the output core's earlier bias (1.9 kohm reference collector resistor, 23 ohm replica ballast, 7 kohm follower pull-down) and has not been repeated with the present bias. The sweeps ran at fast_cold only, except the winding scale at tt, and without drive, so they say nothing of P1dB, PAE or stress. Their results are summarised in the next table.
+The estimates were swept outside CI on the PA with the extracted compact output_core and the schematic driver (Krivane Runs Outside CI, sections 4 to 7, 2026-12-23, present bias and tuning). The sweeps ran at fast_cold, except the supply source at all four corners and the winding scale at tt, and without drive, so they say nothing of P1dB, PAE or stress. Their results are summarised in the next table.
 
 | Target | Benches | What was moved | Result |
 |---|---|---|---|
-| `sweep_strap`, `sweep_strap_edge` | sparam, idle | each half's strap, 0 to 60 pH | Every locked row and every row of the project holds up to 12.5 pH. The 54 to 66 GHz droop goal is missed from 10 pH (3.19 dB). k_diff and gain_flatness are missed from 15 pH (K -21.4, droop 3.70 dB), ringdown from 35 pH and idle_settled from 40 pH. |
-| `sweep_emitter` | sparam, idle | each half's return, 0 to 20 pH and 0 to 2 ohm | Every locked row and every row of the project holds. The idle supply current falls by 4.6 mA from 0 to 2 ohm. |
-| `sweep_supply`, `feed_limit` | sparam, idle, loop, enable | source inductance at vcc, 0 to 1 nH | Every stability row holds, so the limit is at least 1 nH. |
+| `sweep_strap`, `sweep_strap_edge` | sparam, idle | the driver's strap a half, 0 to 60 pH | Every locked row and every row of the project holds to 60 pH, twelve times the estimate; K_diff falls from 704 to 196 and the stretch droop stays within 2.12 dB. |
+| `sweep_emitter` | sparam, idle | each half's return, 0 to 20 pH and 0 to 2 ohm | Every locked row and every row of the project holds. The idle supply current falls by 6.4 mA from 0 to 2 ohm. |
+| `sweep_supply`, `feed_limit` | sparam, idle, loop, enable | source inductance at vcc, 0 to 1 nH, all four corners | Every stability row holds, so the limit is at least 1 nH. |
 | `sweep_feed` | sparam, idle | each tap feed, 0 to 200 pH, ideal source at vcc | Every stability row holds, down to taps tied straight to the source. |
-| `sweep_winding` | sparam | every winding inductance, scaled by 0.93 and 1.07 | Every locked row of the bench holds at tt, with droops of 1.40 dB (0.93) and 1.02 dB (1.07). |
+| `sweep_winding` | sparam | every winding inductance, scaled by 0.93 and 1.07 | Every locked row of the bench holds at tt, with droops of 1.78 dB (0.93) and 1.37 dB (1.07). |
 
-Of the estimates, only the strap reaches a locked row within its sweep, at three times its estimate. The input-match goal is missed at every point of every sweep.
+No estimate reaches a locked row within its sweep. The quiescent power read at fast_cold (81.2 mW) is printed as missed at every point, a row that the specification judges at tt only, and the input-match goal is missed at every point of every sweep.
 
 ## 12. Layout
 
-output_core is drawn by layout/output_core.tcl in Magic from the kit's PCells. The npn13G2 devices are the kit's KLayout PCells (Nx = 4 and Nx = 1), because the kit's fixed npn13G2 cell has one emitter only. The two halves are mirror images about the differential axis, the six ballast resistors are one cell placed with one orientation, and the mirror reference and its replica ballast sit on the axis. The driver and the transformers are not drawn.
+output_core is drawn by layout/output_core.tcl in Magic from the kit's PCells. The npn13G2 devices are the kit's KLayout PCells (Nx = 4 and Nx = 1), because the kit's fixed npn13G2 cell has one emitter only. Each half has three unit cells at a 13 um pitch (40, 53 and 66 um from the axis), each a lower device with its ballast of four 10 um wide, 0.5 um long rppd segments under it and a flipped cascode device above it, whose base rises on a stack to TopMetal1 a few micrometres from the cell's own bypass (a 16 um cap_rfcmim with an rppd and cap_rfcmim damper). Four rsil resistors of about 25 ohm join the lower bases of neighbouring cells (Krivane design notes, note 26). The output bus runs on Metal3 to TopMetal2 and the input bus on Metal4 to TopMetal1, both fed from the middle cell, the emitter bus on Metal1 to Metal3 under the ballasts, and a ground shield lies between the output and input busses. The two halves are mirror images about the differential axis, and the mirror reference and its replica ballast sit on the axis. The driver and the transformers are not drawn.
 
 The sign-off of the core in the CI run (signoff run signoff/output_core.toml) gave the results in the next table.
 
 | Check | Result |
 |---|---|
-| Area | 27,728 um2 |
+| Area | 39,200 um2 |
 | DRC, the kit's KLayout deck | clean |
-| LVS, netgen | clean |
+| LVS, netgen | clean; the four odd-mode rsil resistors have both ends on one net in the schematic and the extraction, so netgen drops them, and tests/test_percell.py checks their leads on the built GDS |
 | Extraction | capacitance only (Magic), passed |
 | Mirror ratio at every corner | met (section 10) |
+| Worst unit-cell path, layout/estimate.py | 6.46 pH and 0.596 ohm, against the project's rows of 6.5 pH and 0.6 ohm (section 11.1) |
 | Planted ballast-contact fault | caught by LVS |
 | Density rules | not run |
 | Antenna rules | not run |
 | Electromigration | not checked |
 
-The busses that carry the cells' DC are sized at 1 mA of DC per um of width on Metal1 to Metal5, with via arrays across the full width. This sizing is the project's own, because the kit's electromigration rules and per-cut via ratings could not be read on the design machine and were not checked. The signal busses are on Metal4, which extracted lower than Metal5 or TopMetal1 (Krivane design notes, note 14).
+The busses that carry the cells' DC were sized by the project's own rule of 1 mA of DC per um of width, but the compact core's stacked busses have not been rechecked segment by segment against it, and the kit's electromigration rules and per-cut via ratings could not be read on the design machine and were not checked (signoff/pending).
 
-The extracted capacitance on the core's main nets is given in the next table. It is summed from the extracted output_core netlist of the `crossing_pcomp` run and includes coupling to other nets.
+The extracted capacitance on the core's main nets is given in the next table. It is summed from the extracted output_core netlist of `signoff extract signoff/output_core.toml` (2026-12-23) and includes coupling to other nets.
 
 | Net | Capacitance (fF) |
 |---|---|
-| out_p, out_n (output collectors, X3 primary) | 16.5 each |
-| in_p, in_n (output bases, X2 secondary) | 15.4 each |
-| emit_p, emit_n | 56.9, 54.7 |
-| cb_p, cb_n | 30.1, 35.9 |
-| bias | 16.8 |
-| ref | 24.7 |
-| vcc | 24.4 |
+| out_p, out_n (output collectors, X3 primary) | 41.9 each |
+| in_p, in_n (output bases, X2 secondary) | 36.7 each |
+| emit_p, emit_n | 63.9 each |
+| cb_p, cb_n (with the cells' bypass leads) | 95.9, 90.9 |
+| bias | 18.2 |
+| ref | 25.9 |
+| vcc | 24.8 |
 
-The bias devices stand in one row under a channel of Metal3 tracks that is not symmetric, so cb_n carries 35.9 fF against 30.1 fF on cb_p. The layout of output_core is shown below.
+The layout of output_core is shown below.
 
 ![output_core layout](output_core_layout.png)

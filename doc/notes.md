@@ -251,7 +251,7 @@ Attempts, each idle at fast_cold on the copy at twice the estimates and pcomp at
 | ideal odd-mode resistors: 50 ohm between the collectors of cells 1 and 3, 50 ohm or 20 ohm between neighbouring cells' collectors, cascode bases or lower bases, 100 ohm between neighbouring lower bases | 0.221 ns each, quiet | |
 | an rsil of 25 ohm (w = l = 0.5 um) between neighbouring cells' lower bases | 0.221 ns, quiet | 8.03 % |
 
-Fix: four rsil resistors of w = l = 0.5 um (about 25 ohm), one in each gap between two ballast columns, just under the lower devices. Each lies rotated with its heads facing the two cells, and a Metal2 lead takes each head to its cell's base stack. When the cells move together these resistors carry nothing, so sparam and pcomp do not move; in the odd mode each outer cell sees about 25 ohm across its base paths. The schematic draws every cell's base on in_p, so both ends of each resistor are in_p there and in the extraction, and netgen drops such a device from LVS; layout/percell.py puts each between the base terminals of the two cells that it joins, and tests/test_percell.py checks on the built GDS that each drawn resistor's leads reach the base strips of two neighbouring cells. With them, `make percell` (2026-12-23) gives a ring-down of 0.227 ns at the estimate and 0.2225 ns at twice it, both the 10 GHz bias mode, with the lowest cascode-emitter real part at 3.99 and 3.88 ohm.
+Fix: four rsil resistors of w = l = 0.5 um (about 25 ohm), one in each gap between two ballast columns, just under the lower devices. Each lies rotated with its heads facing the two cells, and a Metal2 lead takes each head to its cell's base stack. When the cells move together these resistors carry nothing; their Metal2 leads add 1.0 fF to each input bus (36.7 fF against 35.7 fF), and PAE at P1dB at slow_hot on the extracted core went from 8.39 % (single bench before them) to 8.33 % (CI run with them). In the odd mode each outer cell sees about 25 ohm across its base paths. The schematic draws every cell's base on in_p, so both ends of each resistor are in_p there and in the extraction, and netgen drops such a device from LVS; layout/percell.py puts each between the base terminals of the two cells that it joins, and tests/test_percell.py checks on the built GDS that each drawn resistor's leads reach the base strips of two neighbouring cells. With them, `make percell` (2026-12-23) gives a ring-down of 0.227 ns at the estimate and 0.2225 ns at twice it, both the 10 GHz bias mode, with the lowest cascode-emitter real part at 3.99 and 3.88 ohm.
 
 The idle bench kicks the busses, which sit at this mode's null, so its kicks reach the mode only through the numerical asymmetry from which it grew. In a scratch copy of the run at twice the estimates, a 0.25 fC kick was put into the collector of cell 1 of the p half alone, at 4.2 ns, and the difference of the collectors of cells 1 and 3 was read at its fundamental in 0.2 ns windows: without the odd-mode resistors it grew from 2.5 mV to 0.44 V by 5.2 ns and stayed there, at 347 GHz; with them it fell from 0.65 mV to 2 pV by 5.2 ns at 334 GHz, about 34 dB in each 0.2 ns, a fitted Q of about 54. The margin is finite: with the estimates at three times their figures, the copy with the resistors rings at 300.6 GHz and never decays (idle at fast_cold, scratch folder, 2026-12-23).
 
@@ -264,3 +264,18 @@ The first whole CI run of the compact core with its odd-mode resistors (`.ci/run
 Cause: the flat extracted compact core brings 488 wiring capacitors and 124 devices into every bench, 24 of them ballast segments, and ngspice's default sparse solver then spends about 16 ms on each time point. In a scratch copy of the function deck at tt, run for 1 ns, the same deck with the option klu took 3.4 s against 48.2 s, with identical output to 1e-13 V. The odd-mode resistors are not the cause: 3 ns of the deck took 187 s with them and 198 s without.
 
 Fix: the spice options of the project's configurations carry klu. Single benches at tt with it (`signoff sim signoff/krivane.toml BENCH --corner tt`, 2026-12-23) took 165 s for function, 95 s for idle and 316 s for pcomp, and gave the failed CI run's idle and pcomp figures at tt to every printed digit. KLU breaks .noise in ngspice, and no bench of the project runs .noise.
+
+With klu, the whole CI run on a clean clone (`.ci/run` with an empty HOME, eight cores, 2026-12-23) passed in 20.3 minutes of wall time and 96 CPU-minutes, with the spec group in 782 s and the faults in 296 s. The time of each run, from the timestamps of its deck and log, is given in the next table.
+
+| Bench | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| sparam | 4 s | 5 s | 13 s | 13 s |
+| negres | 5 s | 6 s | 10 s | 13 s |
+| loop | 2 s | 2 s | 6 s | 3 s |
+| enable | 3 s | 6 s | 4 s | 5 s |
+| function | 194 s | 164 s | 198 s | 197 s |
+| idle | 99 s | 96 s | 103 s | 102 s |
+| pcomp | 345 s | 224 s | 320 s | 511 s |
+| imbalance | at most 4 s a sample, 20 samples at tt | | | |
+
+pcomp at fast_cold is now the longest run and sets the spec group's time.
