@@ -260,4 +260,4 @@ run.
    * - On the extracted compact core, ngspice's default solver took up to 30 minutes for one function run, and the CI run failed its time-outs at 320 CPU-minutes
      - high
      - The configurations' spice options carry klu, which gives the same figures at tt to every printed digit (note 27)
-     - the whole CI run on a clean clone: 20.3 minutes of wall time and 96 CPU-minutes on eight cores
+     - the whole CI run on a clean clone: 20.3 and 24.0 minutes of wall time and 96 and 134 CPU-minutes on eight cores in two runs

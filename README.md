@@ -51,7 +51,7 @@ The output stage core (output_core) is drawn and extracted, and every bench of t
 | Electrothermal loop gain of a unit cell, full drive | 0.147 (slow_hot) | | project, at most 0.4 at slow_hot | met |
 | Output P1dB of the fitted model at 60 GHz (dBm) | 8.49 (slow_hot) | | project, at least 6 at slow_hot | met |
 
-The margins of the binding rows at their worst corner are 2.52 dB on Sdd21, 1.52 dB on the droop, 2.53 dB on P1dB and 0.33 points on PAE. The PAE margin is smaller than what the cells' own paths take: a copy of the schematic core with every cell's estimated path inductance and resistance, which the flat extraction leaves out, reads 8.04 % (Krivane design notes, note 26). At the +3 dBm top level of pcomp at slow_hot the output cascode keeps 0.98 V to BVCBO (3.8 V) and stands 1.99 V above BVCEO (1.4 V), which its low-impedance base allows. Of the planted faults, interstage_retune (droop 3.94 dB at fast_cold), shared_strap (ring-down 3.5 ns at fast_cold, 84.3 GHz) and mirror_ratio (the model's own P1dB 5.36 dBm at slow_hot) are caught, and shared_strap_damped is a listed miss on the compact core (signoff/pending). The whole CI run took 20.3 minutes of wall time and 96 CPU-minutes on eight cores.
+The margins of the binding rows at their worst corner are 2.52 dB on Sdd21, 1.52 dB on the droop, 2.53 dB on P1dB and 0.33 points on PAE. The PAE margin is smaller than what the cells' own paths take: a copy of the schematic core with every cell's estimated path inductance and resistance, which the flat extraction leaves out, reads 8.04 % (Krivane design notes, note 26). At the +3 dBm top level of pcomp at slow_hot the output cascode keeps 0.98 V to BVCBO (3.8 V) and stands 1.99 V above BVCEO (1.4 V), which its low-impedance base allows. Of the planted faults, interstage_retune (droop 3.94 dB at fast_cold), shared_strap (ring-down 3.5 ns at fast_cold, 84.3 GHz) and mirror_ratio (the model's own P1dB 5.36 dBm at slow_hot) are caught, and shared_strap_damped is a listed miss on the compact core (signoff/pending). Two whole CI runs of this version on a clean clone took 20.3 and 24.0 minutes of wall time and 96 and 134 CPU-minutes on eight cores, with the same figures; the machine ran each bench slower in the second (Krivane design notes, note 27).
 
 P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal; `make pcomp-long` repeats pcomp at slow_hot with 16 ns levels and reads 0.015 dB and 0.013 points higher (Krivane Runs Outside CI, section 8), so the CI figure is the lower one. The output reference is 830 uA and the driver reference 1 mA at every corner. The benches run ngspice with the KLU solver, without which the extracted compact core's benches took up to ten times as long (Krivane design notes, note 27).
 

@@ -278,4 +278,4 @@ With klu, the whole CI run on a clean clone (`.ci/run` with an empty HOME, eight
 | pcomp | 345 s | 224 s | 320 s | 511 s |
 | imbalance | at most 4 s a sample, 20 samples at tt | | | |
 
-pcomp at fast_cold is now the longest run and sets the spec group's time.
+pcomp at fast_cold is now the longest run and sets the spec group's time. A second whole CI run on a clean clone of the next commit, which changed only documents, the pending list and one test, passed in 24.0 minutes of wall time and 134 CPU-minutes with the same figures to every printed digit that was compared (P1dB and PAE at slow_hot); each bench ran 1.3 to 2 times longer there (pcomp 408 to 635 s, function 259 to 448 s, idle 120 to 218 s), with nothing else on the machine, so these times vary from run to run by that much.
