@@ -137,30 +137,28 @@ def test_drawn_odd_mode_resistors_join_neighbouring_base_strips():
     # make check builds the layout before the tests; without it this fails
     import klayout.db as db
 
+    from layout import estimate
+
     gds = ROOT / "build" / "layout" / "output_core.gds"
     assert gds.is_file(), "build/layout/output_core.gds missing: run make layout"
+    numbers = estimate.layer_numbers(estimate.kit_file(estimate.LAYER_FILE))
+    regions, dbu = estimate.read_layout(gds, None, numbers)
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.top_cell()
 
-    def region(layer):
-        shapes = db.Region(top.begin_shapes_rec(layout.layer(layer, 0)))
-        shapes.merge()
-        return shapes
+    def strip(side, x):
+        return db.Region(db.DBox(side * x - 5.2, -3.35, side * x + 5.2, -1.02).to_itype(dbu))
 
-    metal2, via1 = region(10), region(19)
     joined = []
-    for inst in top.each_inst():
+    for inst in layout.top_cell().each_inst():
         if inst.cell.name != "rsil_odd":
             continue
         reached = set()
-        for head in db.Region(inst.bbox()) & via1:
-            lead = metal2.interacting(db.Region(head))
-            for side in (1, -1):
-                for cell, x in enumerate(CELL_X, start=1):
-                    strip = db.Box(round(1000 * (side * x - 5.2)), -3350, round(1000 * (side * x + 5.2)), -1020)
-                    if not lead.interacting(db.Region(strip)).is_empty():
-                        reached.add(("p" if side < 0 else "n", cell))
+        for head in db.Region(inst.bbox()) & regions["Via1"]:
+            lead = regions["Metal2"].interacting(db.Region(head))
+            reached |= {("p" if side < 0 else "n", cell) for side in (1, -1)
+                        for cell, x in enumerate(CELL_X, start=1)
+                        if not lead.interacting(strip(side, x)).is_empty()}
         joined.append(tuple(sorted(reached)))
     assert sorted(joined) == [(("n", 1), ("n", 2)), (("n", 2), ("n", 3)),
                               (("p", 1), ("p", 2)), (("p", 2), ("p", 3))]
