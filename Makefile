@@ -7,7 +7,7 @@ CONFIG  := signoff/krivane.toml
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam negres function idle loop enable pcomp imbalance model
 
-.PHONY: all typical test check negres pcomp-long model-records outside crossings sweeps feed_limit
+.PHONY: all typical test check negres pcomp-long mismatch-pcomp model-records outside crossings sweeps feed_limit
 .PHONY: touchstone plots layout layout-plot model paths percell
 
 all: typical
@@ -46,6 +46,16 @@ negres: layout model
 # pcomp at slow_hot with 16 ns levels, against the 1.5 ns levels of CI
 pcomp-long: layout model
 	signoff sim runs/pcomp_long.toml pcomp_long --corner slow_hot --at lvl=16n
+
+# pcomp at slow_hot on the nominal die and ten fixed-seed mismatch samples,
+# four side by side; the rows of runs/mismatch_pcomp.toml judge every sample
+MISMATCH := build/outside/mismatch_pcomp
+
+mismatch-pcomp: layout model
+	@mkdir -p $(dir $(MISMATCH)); \
+	signoff sim -j 4 runs/mismatch_pcomp.toml pcomp --corner slow_hot --samples 10 \
+		--out $(MISMATCH) > $(MISMATCH).log 2>&1; \
+	status=$$?; cat $(MISMATCH).log; exit $$status
 
 # The model at every corner, fitted afresh, through 30 levels of AM-AM and
 # AM-PM and through two tones. signoff sim shortens long lists of figures, so

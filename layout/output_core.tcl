@@ -456,13 +456,13 @@ proc mim {cell top bottom} {
 }
 
 ptap
-resistor rppd_feed       2.0  0.5   cb_p   cb_dc
+resistor rppd_feed       6.0  0.5   cb_p   cb_dc
 resistor rhigh_pulldown  1.0  3.2   cb_dc  gnd
 npn      npn4            vcc  cb_ref cb_dc
-resistor rhigh_feed      0.5  5.0   vcc    cb_ref
-resistor rhigh_share     0.5  3.75  cb_ref cb_mul
+resistor rhigh_feed      0.5  2.5   vcc    cb_ref
+resistor rppd_share      0.5  2.5   cb_ref cb_mul
 npn      npn1            cb_mul cb_mb gnd
-chain    rhigh_upper     0.5  22.0  2 cb_mul cb_mb
+chain    rhigh_upper     0.5  26.0  2 cb_mul cb_mb
 chain    rhigh_lower     0.5  12.5  2 cb_mb  gnd
 chain    rhigh_trickle   0.5  42.25 8 vcc    bias
 npn      npn1            vcc  hb    bias
@@ -475,7 +475,8 @@ chain    rhigh_trickle   0.5  42.25 8 vcc    ref
 chain    rhigh_inverter  0.5  33.5  2 vcc    en_b
 nmos     nmoshv_inverter 1    en    en_b   gnd
 nmos     nmoshv_off      2    en_b  ref    gnd
-resistor rppd_feed       2.0  0.5   cb_n   cb_dc
+ptap
+resistor rppd_feed       6.0  0.5   cb_n   cb_dc
 ptap
 
 # -----------------------------------------------------------------------------

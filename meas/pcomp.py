@@ -142,7 +142,9 @@ def idle(data, start):
     last = mean(time, data["icc"], start - WINDOW, start)
     if last <= 0:
         raise MeasError("no supply current before the drive")
-    return [("icc_idle_ma", last * 1e3), ("idle_drift_pct", (last - first) / last * 100)]
+    output = mean(time, data["i_out"], start - WINDOW, start)
+    return [("icc_idle_ma", last * 1e3), ("idle_drift_pct", (last - first) / last * 100),
+            ("iout_idle_ma", output * 1e3)]
 
 
 # -----------------------------------------------------------------------------
@@ -179,8 +181,10 @@ def stress(data, count, length, start):
     classes = {name: ([data[collector] - data[emitter] for collector, emitter, _ in devices],
                       [data[collector] - data[base] for collector, _, base in devices])
                for name, devices in CLASSES.items()}
-    table, worst_vce, worst_vcb = [], -np.inf, -np.inf
+    table, worst_vce, worst_vcb, levels_vcb = [], -np.inf, -np.inf, []
+    worst_cascode = -np.inf
     for level in range(count):
+        level_vcb = -np.inf
         first, stop = start + level * length, start + (level + 1) * length
         covered(time, first, stop)
         inside = (time >= first) & (time <= stop)
@@ -191,7 +195,23 @@ def stress(data, count, length, start):
             table += [(f"vce_{name}_pk_l{level}", vce_pk), (f"vce_{name}_mn_l{level}", vce_mn),
                       (f"vcb_{name}_pk_l{level}", vcb_pk)]
             worst_vce, worst_vcb = max(worst_vce, vce_pk), max(worst_vcb, vcb_pk)
-    return [("bvceo_margin_v", BVCEO - worst_vce), ("bvcbo_margin_v", BVCBO - worst_vcb)] + table
+            level_vcb = max(level_vcb, vcb_pk)
+            if name == "out_cas":
+                worst_cascode = max(worst_cascode, vcb_pk)
+        levels_vcb.append(level_vcb)
+    summary = [("bvceo_margin_v", BVCEO - worst_vce), ("bvcbo_margin_v", BVCBO - worst_vcb),
+               ("bvcbo_margin_out_cas_v", BVCBO - worst_cascode)]
+    return summary + table, np.array(levels_vcb)
+
+
+def rating(pins, levels_vcb):
+    """Available power of the highest level up to which every RF device's peak
+    VCB stays below BVCBO, in dBm."""
+    below = levels_vcb < BVCBO
+    if not below[0]:
+        raise MeasError(f"peak VCB {levels_vcb[0]:.3f} V passes BVCBO at the first level")
+    last = len(below) - 1 if below.all() else int(np.argmin(below)) - 1
+    return dbm(pins[last])
 
 
 # -----------------------------------------------------------------------------
@@ -361,7 +381,8 @@ def main(argv=None):
         table += [(f"{name}_l{level}{unit}", value) for level, value in enumerate(values)]
     summary = [("psat_dbm", max(dbm(value) for value in rows[:, 1])),
                ("gain_lin_db", dbm(rows[0, 1]) - dbm(rows[0, 0]))]
-    summary += idle(data, start) + stress(data, args.levels, length, start)
+    stressed, levels_vcb = stress(data, args.levels, length, start)
+    summary += idle(data, start) + stressed
     summary += thermal(data, args.levels, length, start, ambient, geometry)
 
     # a failed part still prints the others before the run fails
@@ -373,6 +394,10 @@ def main(argv=None):
                    ("pdc_p1db_mw", pdc * 1e3)] + summary
         summary += [(f"{name}_p1db{unit}", at_point(values, lower, share))
                     for (name, unit), values in output.items()]
+    except MeasError as error:
+        errors.append(str(error))
+    try:
+        summary += [("pin_rated_dbm", rating(rows[:, 0], levels_vcb))]
     except MeasError as error:
         errors.append(str(error))
     try:

@@ -29,8 +29,10 @@ CARD = "model.spice"
 # for the window. The characterisation sweep is shorter and lies between the
 # comparison's levels, so the fit is not taken on the points it is judged on.
 COMPARISON = {"hold": "0.5n"}
-SWEEP = {"lvl": "1n", "hold": "0.5n", "pav1": "-17", "pstep": "2.5"}
-COUNT = 10
+SWEEP = {"lvl": "1n", "hold": "0.5n", "p1": "-13.5", "p2": "-11.25", "p3": "-9.75",
+         "p4": "-8.25", "p5": "-6.75", "p6": "-5.25", "p7": "-3.75", "p8": "-2.25",
+         "p9": "-0.75", "p10": "0.75", "p11": "2.25"}
+COUNT = 12
 T0 = 1e-9
 
 

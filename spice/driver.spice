@@ -16,10 +16,12 @@ XRE2    ex_n    emit_n  gnd     rppd w=20u l=0.5u b=0     $ 10 ohm degeneration 
 XQ4     out_n   cb_n    mid_n   gnd  npn13G2 Nx=4        $ matches lower device
 
 * ----------------------------------------------------------------------------
-* Gain-setting loads
+* Gain-setting load
 * ----------------------------------------------------------------------------
+* The collectors carry no load of their own. A resistor across the X2 primary
+* took drive that the output stage needs at its P1dB, which cost about 1.3
+* points of PAE at slow_hot with 460 ohm.
 XRIN    in_p    in_n    gnd     rppd w=1u l=0.5u b=0      $ 200 ohm across the X1 secondary
-XROUT   out_p   out_n   gnd     rppd w=1u l=1.5u b=0      $ 460 ohm across the X2 primary
 
 * ----------------------------------------------------------------------------
 * Beta-helper mirror

@@ -30,13 +30,14 @@
 * ----------------------------------------------------------------------------
 * X2 and X3 are retuned for the compact core, whose collectors carry about
 * 42 fF a side and whose output bases about 36 fF: X2 is 0.75 of its earlier
-* values and X3's primary 0.63, with its secondary 1.35 times that share,
-* which sets the collector load for P1dB and PAE at slow_hot. The stagger
-* was searched with them (X1 at 60 GHz, X2 at 40 GHz, X3 at 70 GHz), on the
-* extracted core over the four corners (doc/notes.md, compact core).
+* values and X3's primary 0.63. The stagger was searched with them (X1 at
+* 60 GHz, X2 at 40 GHz, X3 at 70 GHz), on the extracted core over the four
+* corners. X3's secondary is 155 pH rather than 115 pH, which lowers the
+* collector load, so that the output cascode's peak VCB at fast_cold and
+* +3 dBm stays within BVCBO at a cost of about 0.35 points of PAE at slow_hot.
 .param lp1_60 = 458.5p ls1_60 = 458.5p
 .param lp2_60 = 240.9p ls2_60 = 96.4p
-.param lp3_60 = 223.3p ls3_60 = 115.3p
+.param lp3_60 = 223.3p ls3_60 = 155p
 .param tune1  = {(60g/f1)**2}
 .param tune2  = {(60g/f2)**2}
 .param tune3  = {(60g/f3)**2}

@@ -125,17 +125,20 @@ XRTRR   vcc     ref     gnd     rhigh w=0.5u l=338u b=0   $ 1 Mohm, trickle with
 * ----------------------------------------------------------------------------
 * Cascode base
 * ----------------------------------------------------------------------------
-* The follower base is held by a VBE multiplier in series with a resistor, so
-* it follows part of the VBE shift and still clears vcc at slow_cold. Each
-* half's cascode base has its own feed resistor, and each cell its own bypass.
-XRCB1   vcc     cb_ref  gnd     rhigh w=0.5u l=5u   b=0   $ 15 kohm feed
-XRCB2   cb_ref  cb_mul  gnd     rhigh w=0.5u l=3.75u b=0  $ 11 kohm, vcc share of cb
+* The follower base is held by a VBE multiplier of about 3.1 VBE, so the
+* cascode base rises at the cold corners, where the gain and the collector
+* swing are largest, and stays near 1.34 V at slow_hot, where PAE falls once
+* it rises. The multiplier runs short of current at slow_cold, which only
+* stops the base from rising further there. Each half's cascode base has its
+* own feed resistor, and each cell its own bypass.
+XRCB1   vcc     cb_ref  gnd     rhigh w=0.5u l=2.5u b=0   $ 7.5 kohm feed
+XRCB2   cb_ref  cb_mul  gnd     rppd w=0.5u l=2.5u b=0    $ 1.5 kohm
 XQMUL   cb_mul  cb_mb   gnd     gnd  npn13G2 Nx=1         $ VBE multiplier
-XRMUA   cb_mul  cb_mb   gnd     rhigh w=0.5u l=44u  b=0   $ 131 kohm upper leg
+XRMUA   cb_mul  cb_mb   gnd     rhigh w=0.5u l=52u  b=0   $ 155 kohm upper leg
 XRMUB   cb_mb   gnd     gnd     rhigh w=0.5u l=25u  b=0   $ 75 kohm lower leg
 XQFOL   vcc     cb_ref  cb_dc   gnd  npn13G2 Nx=4         $ low VBE at 0.1 to 0.35 mA
 XRFOL   cb_dc   gnd     gnd     rhigh w=1u l=3.2u  b=0    $ 4.7 kohm, 300 uA pull-down
-XRCBP   cb_dc   cb_p    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, p half feed
-XRCBN   cb_dc   cb_n    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, n half feed
+XRCBP   cb_dc   cb_p    gnd     rppd w=6u l=0.5u b=0      $ 33 ohm, holds the base as the cascodes saturate
+XRCBN   cb_dc   cb_n    gnd     rppd w=6u l=0.5u b=0      $ 33 ohm, n half feed
 
 .ends output_core

@@ -249,6 +249,14 @@ def test_stress_driver_and_bias(tmp_path, measure):
             worst_vce, worst_vcb = max(worst_vce, vce_pk), max(worst_vcb, vcb_pk)
     assert figures["bvceo_margin_v"] == pytest.approx(1.4 - worst_vce, abs=0.03)
     assert figures["bvcbo_margin_v"] == pytest.approx(3.8 - worst_vcb, abs=0.03)
+    cascode = max(expected_stress(k)["out_cas"][2] for k in range(LEVELS))
+    assert figures["bvcbo_margin_out_cas_v"] == pytest.approx(3.8 - cascode, abs=0.03)
+
+    # the rating is the highest level up to which every peak VCB stays below BVCBO
+    levels_vcb = [max(stress[2] for stress in expected_stress(k).values()) for k in range(LEVELS)]
+    held = [k for k in range(LEVELS) if max(levels_vcb[:k + 1]) < 3.8]
+    assert held, "the synthetic levels must hold at the first level"
+    assert figures["pin_rated_dbm"] == pytest.approx(figures[f"pin_l{held[-1]}_dbm"], abs=1e-9)
 
     # driver swing and compression against the first level
     for k in range(LEVELS):
@@ -262,6 +270,7 @@ def test_stress_driver_and_bias(tmp_path, measure):
 
     # the undriven stretch carries the early current of the fixture
     assert figures["icc_idle_ma"] == pytest.approx(50, abs=1e-3)
+    assert figures["iout_idle_ma"] == pytest.approx(30, abs=1e-3)
     assert figures["idle_drift_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["spur_dbc"] < -80
 
@@ -294,9 +303,10 @@ def test_collectors_and_supply_split(tmp_path, measure):
 
 def test_idle_drift_sign():
     time = np.linspace(0, 3e-9, 3001)
-    data = {"time": time, "icc": 0.02 + 0.001 * time / 1e-9}
+    data = {"time": time, "icc": 0.02 + 0.001 * time / 1e-9, "i_out": 0.012 + 0.0 * time}
     figures = dict(pcomp.idle(data, 3e-9))
     assert figures["icc_idle_ma"] == pytest.approx(22.75, abs=1e-6)
+    assert figures["iout_idle_ma"] == pytest.approx(12, abs=1e-6)
     assert figures["idle_drift_pct"] == pytest.approx((22.75 - 20.25) / 22.75 * 100, abs=1e-4)
     with pytest.raises(pcomp.MeasError):
         pcomp.idle(data, 0.8e-9)
@@ -467,3 +477,12 @@ def test_thermal_needs_temperature(tmp_path, measure, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     code, _, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS[:-2])
     assert code != 0 and "temperature" in error
+
+
+# input rating from the peak VCB of each level
+def test_rating_stops_below_the_first_level_past_bvcbo():
+    pins = 1e-3 * 10 ** (np.array([-30.0, -9.0, -6.0, -3.0, 0.0]) / 10)
+    assert pcomp.rating(pins, np.array([1.2, 3.1, 3.79, 3.81, 3.7])) == pytest.approx(-6.0)
+    assert pcomp.rating(pins, np.array([1.2, 3.1, 3.5, 3.6, 3.7])) == pytest.approx(0.0)
+    with pytest.raises(pcomp.MeasError):
+        pcomp.rating(pins, np.array([3.9, 3.1, 3.5, 3.6, 3.7]))
