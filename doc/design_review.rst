@@ -221,7 +221,7 @@ described in note 21 of the Krivane design notes).
 ======================================
 
 The review of the drawn and modelled IP found the cases below; the fixes are
-described in notes 22 to 25 of the Krivane design notes. Figures are from
+described in notes 22 to 31 of the Krivane design notes. Figures are from
 ``signoff sim`` runs on the extracted compact core unless a row names another
 run.
 
@@ -261,3 +261,27 @@ run.
      - high
      - The configurations' spice options carry klu, which gives the same figures at tt to every printed digit (note 27)
      - the whole CI run on a clean clone: 20.3 and 24.0 minutes of wall time and 96 and 134 CPU-minutes on eight cores in two runs
+   * - Finding 27: at fast_cold the output cascode's peak VCB passed BVCBO (3.8 V) at the +3 dBm top level of pcomp, so the input could not be rated at the drive of the datasheet's own Psat
+     - high
+     - A cascode-base multiplier of about 3.1 VBE fed through 7.5 kohm, which raises the base by about 0.1 V at fast_cold and 0.04 V at slow_hot; 33 ohm cascode-base feeds, so the base no longer sags as the cascodes saturate; X3's secondary at 155 pH, a lower collector load (note 29)
+     - pcomp at every corner (row breakdown_vcb, at every level up to +3 dBm, and pin_rated_dbm); ``make crossing_pcomp`` at fast_hot_low and skew_fast_hot
+   * - Finding 28: PAE at P1dB at slow_hot kept 0.33 points against the 8 % row, less than one sigma of the output bias spread
+     - high
+     - The driver's 460 ohm collector load is removed, because it took the drive that the output stage needs at its P1dB; PAE at P1dB is then worked to at least 9 % at slow_hot (note 28)
+     - pcomp at slow_hot (pae_p1db); ``make mismatch-pcomp`` (runs/mismatch_pcomp.toml, ten fixed-seed samples at slow_hot, rows pae_p1db_mismatch and p1db_mismatch on every sample, output_idle_spread printed)
+   * - Finding 30: the reference inputs had no stated tolerance or compliance, and an output reference above about 700 uA once stopped the first time point
+     - medium
+     - Each reference is characterised from 80 to 120 % of nominal through a PMOS mirror from the vcc pin; the datasheet states the tolerance and the pin voltage (note 31)
+     - ``make reftol`` (runs/reftol.toml: mirror, idle, sparam and pcomp at slow_hot and skew_fast_hot)
+   * - Finding 32: repeated reference instances would move the mirror ratio with temperature or cost about 0.5 points of PAE
+     - high
+     - No change to the single reference; the spread is met by PAE margin, judged on the lowest of ten mismatch samples at slow_hot
+     - ``make mismatch-pcomp``; the output core's mirror_ratio row at every corner
+   * - Finding 34: a short at the collector tap or a cascode base that follows vcc acts too little on the peak VCB
+     - high
+     - Neither is used; the cascode base rises at the cold corners and holds under drive, and the collector load is lower, each judged with PAE at slow_hot on the same netlist (note 29)
+     - pcomp at every corner and at fast_hot_low and skew_fast_hot; the collectors' common-mode impedance at 120 GHz was not probed by a bench of its own
+   * - pcomp stepped 3 dB from -21 dBm, so P1dB and the input rating were interpolated across 3 dB
+     - medium
+     - Twelve levels, 1.5 dB apart from -9 to 0 dBm, the model bench on the same levels (note 30)
+     - pcomp and model at every corner; tests/test_pcomp.py (the rating against levels that pass BVCBO)

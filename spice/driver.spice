@@ -16,12 +16,14 @@ XRE2    ex_n    emit_n  gnd     rppd w=20u l=0.5u b=0     $ 10 ohm degeneration 
 XQ4     out_n   cb_n    mid_n   gnd  npn13G2 Nx=4        $ matches lower device
 
 * ----------------------------------------------------------------------------
-* Gain-setting load
+* Gain-setting loads
 * ----------------------------------------------------------------------------
-* The collectors carry no load of their own. A resistor across the X2 primary
-* took drive that the output stage needs at its P1dB, which cost about 1.3
-* points of PAE at slow_hot with 460 ohm.
+* The collector load is light, because it takes drive that the output stage
+* needs at its P1dB (460 ohm cost about 1.3 points of PAE at slow_hot). Some
+* load stays, because with none the driver's output conductance seen from the
+* output bases turns negative at 60 GHz (-0.37 mS at slow_hot).
 XRIN    in_p    in_n    gnd     rppd w=1u l=0.5u b=0      $ 200 ohm across the X1 secondary
+XROUT   out_p   out_n   gnd     rppd w=1u l=10u b=0       $ 3 kohm across the X2 primary
 
 * ----------------------------------------------------------------------------
 * Beta-helper mirror

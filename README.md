@@ -1,6 +1,6 @@
 # Krivane
 
-Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 60, 40 and 70 GHz, with X2 and X3 rescaled for the drawn compact output core (Krivane design notes, note 25). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 8.2 to 9.3 GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
+Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 3 kohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 60, 40 and 70 GHz, with X2 and X3 rescaled for the drawn compact output core (Krivane design notes, note 25). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 8.2 to 9.3 GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
 
 ```
             iref1   en                      iref2   en

@@ -4,7 +4,7 @@
 
 Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. It has two npn13G2 cascode stages, a driver and an output stage, and each stage is biased by its own beta-helper current mirror from an external reference current. The stages are matched only by three centre-tapped transformers, the input transformer X1, the interstage transformer X2 and the output transformer X3. The output stage (output_core) is drawn and extracted. The driver, the transformers and the lumped estimates of the wiring between blocks are schematics.
 
-The amplifier is widened by staggered tuning. Each transformer resonates with the device capacitance of the node it drives, and the three node resonances are set apart instead of all at 60 GHz. X1 tunes the driver bases to 60 GHz (f1), X2 tunes the output bases to 40 GHz (f2) and X3 tunes the output collectors to 70 GHz (f3). Both windings of a transformer are scaled by (60 GHz / f)^2 from values calibrated for a 60 GHz node resonance, so the product of the three responses stays flat across the band. The gain is set in the driver by 10 ohm of emitter degeneration a half, 200 ohm across its bases and 460 ohm across its collectors. Every tuned node therefore has a low loaded Q, and the stagger holds over process and temperature. The synchronously tuned baseline is the same netlist with f1 = f2 = f3 = 60 GHz. An enable input (en, 1.2 V logic) turns both stages on and off.
+The amplifier is widened by staggered tuning. Each transformer resonates with the device capacitance of the node it drives, and the three node resonances are set apart instead of all at 60 GHz. X1 tunes the driver bases to 60 GHz (f1), X2 tunes the output bases to 40 GHz (f2) and X3 tunes the output collectors to 70 GHz (f3). Both windings of a transformer are scaled by (60 GHz / f)^2 from values calibrated for a 60 GHz node resonance, so the product of the three responses stays flat across the band. The gain is set in the driver by 10 ohm of emitter degeneration a half, 200 ohm across its bases and 3 kohm across its collectors. Every tuned node therefore has a low loaded Q, and the stagger holds over process and temperature. The synchronously tuned baseline is the same netlist with f1 = f2 = f3 = 60 GHz. An enable input (en, 1.2 V logic) turns both stages on and off.
 
 The key figures are given in the next table, from the CI run of 2026-12-23 (signoff run signoff/krivane.toml, extracted compact output_core) over the four corners tt, slow_hot, slow_cold and fast_cold.
 

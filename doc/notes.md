@@ -279,3 +279,45 @@ With klu, the whole CI run on a clean clone (`.ci/run` with an empty HOME, eight
 | imbalance | at most 4 s a sample, 20 samples at tt | | | |
 
 pcomp at fast_cold is now the longest run and sets the spec group's time. A second whole CI run on a clean clone of the next commit, which changed only documents, the pending list and one test, passed in 24.0 minutes of wall time and 134 CPU-minutes with the same figures to every printed digit that was compared (P1dB and PAE at slow_hot); each bench ran 1.3 to 2 times longer there (pcomp 408 to 635 s, function 259 to 448 s, idle 120 to 218 s), with nothing else on the machine, so these times vary from run to run by that much.
+
+## 28. PAE margin at slow_hot
+
+PAE at P1dB at slow_hot was 8.33 % against the 8 % row (CI run of 2026-12-23), while one sigma of the output bias spread is worth about 0.3 to 0.4 points. At P1dB the supply split was 22.3 mA in the output stage, 8.5 mA in the driver and 2.9 mA in references, helpers and cascode-base networks (79.6 mW), and the driver had already compressed by 0.36 dB of the 1 dB. The output stage's fundamental stood at 0.93 of its DC current, so it was limited by current, not by swing. Three attempts followed, each pcomp at slow_hot on the extracted core in scratch copies (`signoff sim signoff/krivane.toml pcomp --corner slow_hot`). The first two used the ten-level drive of that time, under which the unchanged netlist read 8.33 %; the third used the twelve-level drive of note 30, under which it reads 8.38 %.
+
+| Attempt | Range | PAE at P1dB | P1dB | Result |
+|---|---|---|---|---|
+| 1. driver reference | 0.8 mA, 0.8 mA with 880 uA output reference, 1.2 mA | 7.39 %, 7.50 %, 8.56 % | 7.81, 8.06, 8.86 dBm | missed: the driver limits the drive, and 1.2 mA costs 4.3 mW |
+| 2. X3 secondary | 100 pH and 130 pH against 115.3 pH | 8.40 %, 8.11 % | 8.55, 8.44 dBm | missed |
+| 3. resistor across the X2 primary | 700, 1000 and 1500 ohm, and none, against 460 ohm | 8.78 %, 8.99 %, 9.21 %, 9.71 % | 8.72, 8.80, 8.89, 9.08 dBm | met with none |
+
+Cause: the 460 ohm gain-setting load across the driver's collectors took much of the drive that the output stage needs at its P1dB. Without it the driver reaches the same drive at less compression, the gain at slow_hot rises from 12.5 to 14.4 dB, and the sparam rows improve at every corner (worst droop 1.22 dB, band from 54 to 66 GHz within 2.38 dB, lowest differential K 257, all at the four corners in a scratch copy). A lower driver reference without the load (0.8 mA) gave 9.20 %, so the driver keeps its 1 mA. Gain setting stays in the driver's degeneration and the 200 ohm across its bases.
+
+With no load at all the model bench failed at slow_hot: the driver's output, seen from the output bases through X2, had a real part of -7.9 ohm at 60 GHz (-0.37 mS), which the model's resistive stage cannot take. The PA stayed stable (its idle, sparam and function rows held at fast_cold and tt), because the output stage's input conductance there is about 15 mS, but a driver whose output conductance turns negative is a fragile stage, so a light load stays: 3 kohm gives +0.52 mS at slow_hot and +1.0 mS at fast_cold (1.5 kohm gives 1.23 and 1.79 mS). With the breakdown changes of note 29, PAE at P1dB at slow_hot is 9.37 % with no load, 9.11 % with 3 kohm and 8.80 % with 1.5 kohm (scratch copies, 2026-12-23), and 3 kohm is kept.
+
+## 29. Output cascode past BVCBO at +3 dBm
+
+At fast_cold the output cascode's peak VCB reached 3.85 V at the +3 dBm top level of pcomp, and 3.94 V once the driver's collector load was removed (note 28), against BVCBO (3.8 V). At that level the output collector swings from 0.41 to 5.35 V about a 2.59 V average, with 2.52 V of fundamental, 0.44 V of second harmonic in common mode and 0.21 V of third; without the second harmonic its peak would be 0.33 V lower. The cascode saturates at the bottom of the swing (0.07 V of VCE), and its base fell by 57 mV under the drive as the forward-biased base-collector junctions drew current through the 100 ohm feeds. Peak VCB moves by about one volt for each volt of cascode-base voltage at fast_cold.
+
+Each attempt below is pcomp at fast_cold and at slow_hot on the extracted core, in scratch copies, with the twelve-level drive and without the driver's collector load unless stated. The cascode-base voltages are quiescent.
+
+| Attempt | Cascode base, fast_cold and slow_hot | Peak VCB at fast_cold, +3 dBm | PAE at P1dB at slow_hot | Result |
+|---|---|---|---|---|
+| multiplier's upper leg 48 um, with the 460 ohm load | +0.047 V, +0.039 V | 3.80 V | 8.49 % | missed |
+| driver reference 0.8 mA | unchanged | 3.93 V | 9.20 % | missed |
+| multiplier's upper leg 52 um, driver 0.8 mA | about +0.06 V, +0.05 V | 3.86 V | 9.16 % | missed |
+| 7.5 kohm feed, upper leg 52 um | +0.15 V, +0.17 V | 3.81 V | a time-step failure at the top level in the driver; 8.58 % with 33 ohm cascode-base feeds | missed |
+| 7.5 kohm feed, 1.5 kohm share, upper leg 52 um | +0.098 V, +0.04 V | 3.85 V | 9.85 % | missed |
+| the same, X3 secondary 135 pH | as above | 3.78 V | 9.79 % | met by 0.02 V |
+| the same, X3 secondary 155 pH | as above | 3.71 V | 9.50 % | met |
+| the same, 155 pH, 33 ohm cascode-base feeds | as above | 3.69 V | 9.43 % | met, kept |
+| the same, 170 pH, 33 ohm feeds | as above | 3.65 V | 9.17 % | met |
+
+Cause: the cascode base falls with VBE and rises only about 0.22 V from slow_hot to fast_cold, while the gain rises by 10 dB, so at +3 dBm the fast_cold collector is driven deep into saturation. Raising the base at slow_hot by 0.17 V cost about 1.1 points of PAE there, because the cascode then saturates earlier, so the base could only rise where it is not needed for PAE. A DC sweep of the network in the output core's mirror bench (`signoff sim signoff/output_core.toml mirror --schematic`, scratch copy) showed that the vcc share of the old divider moves both corners alike, and that a larger multiplier fed from a smaller resistor gives the widest spread before it runs short of current at the cold corners.
+
+Fix: the cascode-base multiplier is about 3.1 VBE, fed through 7.5 kohm and a 1.5 kohm rppd in place of the 15 and 11 kohm divider, which raises the base by about 0.1 V at fast_cold and 0.04 V at slow_hot. The halves' feeds are 33 ohm, so the base falls only 35 mV under the drive, and X3's secondary is 155 pH, which lowers the collector load. With no driver collector load (`signoff sim signoff/krivane.toml pcomp`, 2026-12-23) the peak VCB at fast_cold was 3.70 V at +3 dBm (margin 0.104 V), and PAE at P1dB at slow_hot 9.37 % at 8.97 dBm; the 3 kohm load of note 28 takes PAE to 9.11 %. The feed resistors grew by 4 um, which moved the core's enable switches more than 20 um from their substrate tie (KLayout LU.b), so a tie was added after them. A row of the project, breakdown_vcb, holds BVCBO less the highest peak VCB of every RF device over every pcomp level at or above zero at every corner.
+
+A short at the X3 tap was not tried, because each collector sees its half-winding before the tap. A common-mode trap at the collectors was not tried either, because it would add capacitance at 60 GHz, which costs about 0.09 points of PAE per femtofarad (note 25).
+
+## 30. pcomp levels
+
+pcomp stepped the drive through -30 dBm and then from -21 to +3 dBm in 3 dB steps, so P1dB and the input rating were interpolated across 3 dB where they matter. The drive now has twelve levels: -30, -15, -12 and -10.5 dBm, then 1.5 dB steps from -9 to 0 dBm, and +3 dBm, each still 1.5 ns. The bench prints pin_rated_dbm, the highest level up to which every RF device's peak VCB stays below BVCBO, and the model bench compares the model and the transistors on the same twelve levels, with its own characterisation sweep placed between them. With the netlist unchanged, PAE at P1dB at slow_hot read 8.38 % and P1dB 8.57 dBm on the twelve levels, against 8.33 % and 8.53 dBm on the ten.
