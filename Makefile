@@ -8,6 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam negres function idle loop enable pcomp imbalance model
 
 .PHONY: all typical test check negres pcomp-long model-records outside crossings sweeps feed_limit
+.PHONY: reftol reftol_decks reftol_nominal reftol_driver reftol_output
 .PHONY: touchstone plots layout layout-plot model paths percell
 
 all: typical
@@ -105,6 +106,39 @@ sweep_supply:  ARGS = sparam idle loop enable --corner tt,slow_hot,slow_cold,fas
                       --at supply_l=0,200p,400p,700p,1n
 sweep_feed:    ARGS = sparam idle --corner fast_cold --at supply_l=0 --at feed_l=0,25p,100p,200p
 sweep_winding: ARGS = sparam --corner tt --at winding_scale=0.93,1,1.07
+
+# -----------------------------------------------------------------------------
+# Reference pins through a real source
+# -----------------------------------------------------------------------------
+# Each reference at 80 to 120 % of nominal, the other at nominal, fed by the
+# PMOS mirror of benches/reference_source.inc from the vcc pin. runs/reftol.py
+# writes the decks from the CI decks, and stops the target if one of them no
+# longer holds the lines that it replaces. The driver has no mirror bench of
+# its own. Each target tables its figures, pin voltages and reference VCE in
+# build/outside/TARGET.md, and fails when a point printed none of them
+# (make -k reftol SIMJ=3 runs three simulations side by side).
+REFTOL_CONFIG  := runs/reftol.toml
+REFTOL_BENCHES := ref_mirror ref_idle ref_sparam ref_pcomp
+REFTOL_CORNERS ?= slow_hot,skew_fast_hot
+REFTOL_SCALES  ?= 0.8,0.9,1.1,1.2
+
+reftol: reftol_nominal reftol_driver reftol_output
+
+reftol_nominal reftol_driver reftol_output: OUTSIDE = $(REFTOL_CONFIG)
+reftol_nominal: ARGS = $(REFTOL_BENCHES) --corner $(REFTOL_CORNERS) --at ref2_scale=1
+reftol_driver:  ARGS = $(filter-out ref_mirror,$(REFTOL_BENCHES)) --corner $(REFTOL_CORNERS) \
+                       --at ref1_scale=$(REFTOL_SCALES)
+reftol_output:  ARGS = $(REFTOL_BENCHES) --corner $(REFTOL_CORNERS) --at ref2_scale=$(REFTOL_SCALES)
+
+# The decks are written afresh on every make, once for all three targets.
+reftol_decks:
+	$(PYTHON) runs/reftol.py --config $(REFTOL_CONFIG)
+
+reftol_nominal reftol_driver reftol_output: layout model reftol_decks
+	$(SIMULATE); \
+	$(PYTHON) runs/reftol.py --summary $(RUNS)/$@/spec > $(RUNS)/$@.md || status=1; \
+	cat $(RUNS)/$@.md; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # One recipe for every run
