@@ -267,7 +267,7 @@ run.
      - pcomp at every corner (row breakdown_vcb, at every level up to +3 dBm, and pin_rated_dbm); ``make crossing_pcomp`` at fast_hot_low and skew_fast_hot
    * - Finding 28: PAE at P1dB at slow_hot kept 0.33 points against the 8 % row, less than one sigma of the output bias spread
      - high
-     - The driver's 460 ohm collector load is removed, because it took the drive that the output stage needs at its P1dB; PAE at P1dB is then worked to at least 9 % at slow_hot (note 28)
+     - The driver's 460 ohm collector load is cut to 3 kohm, because it took the drive that the output stage needs at its P1dB; PAE at P1dB is 9.11 % at slow_hot in the CI run (note 28). Over ten mismatch samples the lowest is 7.73 %, on a sample with 22 % less output current, so the row over mismatch stays open
      - pcomp at slow_hot (pae_p1db); ``make mismatch-pcomp`` (runs/mismatch_pcomp.toml, ten fixed-seed samples at slow_hot, rows pae_p1db_mismatch and p1db_mismatch on every sample, output_idle_spread printed)
    * - Finding 30: the reference inputs had no stated tolerance or compliance, and an output reference above about 700 uA once stopped the first time point
      - medium

@@ -1,6 +1,6 @@
 # Krivane
 
-Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 3 kohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 60, 40 and 70 GHz, with X2 and X3 rescaled for the drawn compact output core (Krivane design notes, note 25). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 8.2 to 9.3 GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
+Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. Two npn13G2 cascode stages, each with a beta-helper current-mirror bias, are matched only by three transformers (input X1, interstage X2, output X3). All gain setting is in the driver (10 ohm of emitter degeneration a half, 200 ohm across its bases and 3 kohm across its collectors), so every tuned node has a low loaded Q. The three transformers are tuned to staggered node resonances of 60, 40 and 70 GHz, with X2 and X3 rescaled for the drawn compact output core (Krivane design notes, notes 25 and 29). The product of their responses stays within 3 dB from 56 to 64 GHz at every corner, with a 3 dB band 17.7 to 21.0 GHz wider than the same netlist with every transformer retuned to 60 GHz (CI run, extracted output core). An enable pin (en, 1.2 V logic) turns both stages on and off.
 
 ```
             iref1   en                      iref2   en
@@ -21,47 +21,48 @@ Each half's cascode base reaches its own damped local bypass through a 5 pH stra
 
 ## 1. Status and results
 
-The output stage core (output_core) is drawn and extracted, and every bench of the PA runs it as extracted (capacitance only, Magic), with the driver, the transformers and the lumped strap, return and feed estimates as schematics. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, from one CI run of `.ci/run` on a clean clone (`signoff run signoff/krivane.toml`, extracted compact output core, 830 uA output reference, 2026-12-23). The listed fault miss and the other open items stand in signoff/pending. The datasheet (Krivane 60 GHz Differential Power Amplifier, in doc/) gives every row at every corner. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
+The output stage core (output_core) is drawn and extracted, and every bench of the PA runs it as extracted (capacitance only, Magic), with the driver, the transformers and the lumped strap, return and feed estimates as schematics. Every locked row that has a bench is met at every corner of the specification (tt, slow_hot, slow_cold, fast_cold), and the PA is quiet with and without drive there. The table below gives the worst and best figures over those corners, from one CI run of `.ci/run` on a clean clone (`signoff run signoff/krivane.toml`, extracted compact output core, 830 uA output reference, commit of 2026-12-23 with the breakdown and PAE changes of Krivane design notes, notes 28 to 30). The listed fault miss and the other open items stand in signoff/pending. The datasheet (Krivane 60 GHz Differential Power Amplifier, in doc/) gives every row at every corner. signoff writes the per-corner table of a whole run to build/signoff/krivane/spec/table.md.
 
 | Figure | Worst (corner) | Best (corner) | Limit | Status |
 |---|---|---|---|---|
-| Sdd21 at 60 GHz (dB) | 12.52 (slow_hot) | 21.86 (fast_cold) | at least 10 | met |
-| Gain droop, 56 to 64 GHz (dB) | 1.48 (slow_hot) | 1.00 (tt) | at most 3 | met |
-| Output P1dB at 60 GHz (dBm) | 8.53 (slow_hot) | | at least 6 at slow_hot | met |
-| PAE at P1dB (%) | 8.33 (slow_hot) | | at least 8 at slow_hot | met |
-| Lowest differential K, 1 to 110 GHz | 486 (slow_cold) | 721 (fast_cold) | above 1 | met |
-| Lowest common-mode K, 1 to 110 GHz | 31750 (fast_cold) | 205007 (slow_hot) | above 1 | met |
-| Quiescent DC power (mW) | 78.0 (tt) | | at most 80 at tt | met |
-| Model P1dB against transistors (dB) | 0.099 (slow_cold) | 0.002 (fast_cold) | at most 1 | met |
-| Transient gain at 60 GHz, -20 dBm (dB) | 12.32 (slow_hot) | 21.83 (fast_cold) | at least 10 | met |
-| Lower phase margin of the mirror loops (deg) | 90.1 (slow_cold) | 104.6 (slow_hot) | at least 45 | met |
-| Bias overshoot after en (%) | 3.92 (fast_cold) | 1.14 (slow_hot) | at most 10 | met |
-| Turn-on time (ns) | 6.53 (slow_cold) | 4.81 (slow_hot) | at most 200 | met |
-| Psat (dBm) | 10.49 (slow_hot) | 13.60 (fast_cold) | stretch, at least 10 | met |
-| Droop, 54 to 66 GHz (dB) | 2.78 (slow_hot) | 1.61 (tt) | stretch, at most 3 | met |
-| Highest Sdd11, 57 to 63 GHz (dB) | -6.57 (fast_cold) | -7.64 (slow_hot) | goal -8 | missed |
-| Bandwidth gained over the baseline (GHz) | 8.20 (fast_cold) | 9.32 (slow_cold) | stretch | printed |
-| Output imbalance, 20 mismatch samples at tt | 0.013 dB, 0.25 deg | | stretch, 0.5 dB and 5 deg | met |
-| Output stage idle current, 20 mismatch samples at tt | 17.3 to 22.1 mA, sigma over mean 4.99 % | | stretch, no limit | printed |
-| Ring-down after a kick, no drive (ns) | 0.222 (fast_cold) | 0.167 (slow_cold) | project, at most 1 | met |
-| Idle supply drift (%) | 6.3e-5 (slow_hot) | | project, at most 0.1 | met |
-| Largest spur beside the carrier (dBc) | -78.5 (fast_cold) | -93.0 (slow_cold) | project, at most -40 | met |
-| Gain change between the function windows (dB) | -0.027 (fast_cold) | | project, within 0.1 | met |
-| Cascode-emitter real part, 1 to 300 GHz, driver strap at twice its estimate (ohm) | 4.05 (fast_cold) | 5.97 (slow_hot) | project, above 0 | met |
-| Electrothermal loop gain of a unit cell, full drive | 0.147 (slow_hot) | | project, at most 0.4 at slow_hot | met |
-| Output P1dB of the fitted model at 60 GHz (dBm) | 8.49 (slow_hot) | | project, at least 6 at slow_hot | met |
+| Sdd21 at 60 GHz (dB) | 14.03 (slow_hot) | 24.03 (fast_cold) | at least 10 | met |
+| Gain droop, 56 to 64 GHz (dB) | 1.08 (slow_hot) | 0.45 (tt) | at most 3 | met |
+| Output P1dB at 60 GHz (dBm) | 8.86 (slow_hot) | | at least 6 at slow_hot | met |
+| PAE at P1dB (%) | 9.11 (slow_hot) | | at least 8 at slow_hot | met |
+| Lowest differential K, 1 to 110 GHz | 284 (slow_cold) | 447 (slow_hot) | above 1 | met |
+| Lowest common-mode K, 1 to 110 GHz | 24308 (fast_cold) | 153924 (slow_hot) | above 1 | met |
+| Quiescent DC power (mW) | 78.5 (tt) | | at most 80 at tt | met |
+| Model P1dB against transistors (dB) | 0.177 (fast_cold) | 0.044 (slow_cold) | at most 1 | met |
+| Transient gain at 60 GHz, -20 dBm (dB) | 13.87 (slow_hot) | 23.89 (fast_cold) | at least 10 | met |
+| Lower phase margin of the mirror loops (deg) | 90.1 (slow_cold) | 104.3 (slow_hot) | at least 45 | met |
+| Bias overshoot after en (%) | 3.93 (fast_cold) | 1.14 (slow_hot) | at most 10 | met |
+| Turn-on time (ns) | 6.59 (slow_cold) | 4.84 (slow_hot) | at most 200 | met |
+| Psat (dBm) | 11.34 (slow_hot) | 14.32 (fast_cold) | stretch, at least 10 | met |
+| Droop, 54 to 66 GHz (dB) | 2.04 (slow_hot) | 0.78 (fast_cold) | stretch, at most 3 | met |
+| Highest Sdd11, 57 to 63 GHz (dB) | -6.58 (fast_cold) | -7.65 (slow_hot) | goal -8 | missed |
+| Bandwidth gained over the baseline (GHz) | 17.75 (fast_cold) | 21.03 (slow_hot) | stretch | printed |
+| Output imbalance, 20 mismatch samples at tt | 0.018 dB, 0.32 deg | | stretch, 0.5 dB and 5 deg | met |
+| Output stage idle current, 20 mismatch samples at tt | 16.6 to 22.8 mA, sigma over mean 6.10 % | | stretch, no limit | printed |
+| Ring-down after a kick, no drive (ns) | 0.219 (fast_cold) | 0.165 (slow_cold) | project, at most 1 | met |
+| Idle supply drift (%) | 2.9e-5 (slow_hot) | | project, at most 0.1 | met |
+| Largest spur beside the carrier (dBc) | -84.5 (slow_hot) | -93.0 (fast_cold) | project, at most -40 | met |
+| Gain change between the function windows (dB) | -0.028 (fast_cold) | | project, within 0.1 | met |
+| Cascode-emitter real part, 1 to 300 GHz, driver strap at twice its estimate (ohm) | 3.92 (fast_cold) | 5.83 (slow_hot) | project, above 0 | met |
+| Electrothermal loop gain of a unit cell, full drive | 0.159 (slow_hot) | | project, at most 0.4 at slow_hot | met |
+| BVCBO less the highest peak VCB of any RF device, every pcomp level to +3 dBm (V) | 0.119 (fast_cold) | 1.054 (slow_hot) | project, at least 0 | met |
+| Output P1dB of the fitted model at 60 GHz (dBm) | 8.81 (slow_hot) | | project, at least 6 at slow_hot | met |
 
-The margins of the binding rows at their worst corner are 2.52 dB on Sdd21, 1.52 dB on the droop, 2.53 dB on P1dB and 0.33 points on PAE. The PAE margin is smaller than what the cells' own paths take: a copy of the schematic core with every cell's estimated path inductance and resistance, which the flat extraction leaves out, reads 8.04 % (Krivane design notes, note 26). At the +3 dBm top level of pcomp at slow_hot the output cascode keeps 0.98 V to BVCBO (3.8 V) and stands 1.99 V above BVCEO (1.4 V), which its low-impedance base allows. Of the planted faults, interstage_retune (droop 3.94 dB at fast_cold), shared_strap (ring-down 3.5 ns at fast_cold, 84.3 GHz) and mirror_ratio (the model's own P1dB 5.36 dBm at slow_hot) are caught, and shared_strap_damped is a listed miss on the compact core (signoff/pending). Two whole CI runs of this version on a clean clone took 20.3 and 24.0 minutes of wall time and 96 and 134 CPU-minutes on eight cores, with the same figures; the machine ran each bench slower in the second (Krivane design notes, note 27).
+The margins of the binding rows at their worst corner are 4.03 dB on Sdd21, 1.92 dB on the droop, 2.86 dB on P1dB and 1.11 points on PAE. The driver keeps only a light 3 kohm collector load, because the 460 ohm load took drive that the output stage needs at its P1dB (Krivane design notes, note 28). The output cascode's base is set by a multiplier of about 3.1 VBE, so it rises at the cold corners, and X3's secondary is 155 pH, so that its peak VCB stays below BVCBO (3.8 V) at every pcomp level up to +3 dBm at every corner, with 0.119 V left at fast_cold (note 29); the input is rated at +3 dBm (datasheet, section 9). pcomp steps 1.5 dB from -9 to 0 dBm (note 30). Of the planted faults, interstage_retune (droop 3.75 dB at fast_cold), shared_strap (ring-down 1.06 ns at fast_cold, 83.4 GHz, Q 58) and mirror_ratio (the model's own P1dB 5.87 dBm at slow_hot) are caught, the last two by small margins, and shared_strap_damped is a listed miss (signoff/pending). The whole CI run on a clean clone took 23.6 minutes of wall time and 99 CPU-minutes on eight cores (note 27).
 
-P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal; `make pcomp-long` repeats pcomp at slow_hot with 16 ns levels and reads 0.015 dB and 0.013 points higher (Krivane Runs Outside CI, section 8), so the CI figure is the lower one. The output reference is 830 uA and the driver reference 1 mA at every corner. The benches run ngspice with the KLU solver, without which the extracted compact core's benches took up to ten times as long (Krivane design notes, note 27).
+Outside CI, pcomp at slow_hot on ten fixed-seed mismatch samples reads a lowest PAE at P1dB of 7.73 %, under the 8 % that the mismatch row asks, on a sample whose output idle current lies 22 % below nominal, and a lowest P1dB of 7.48 dBm (`make mismatch-pcomp`, signoff/pending). The crossings fast_hot_low and skew_fast_hot keep at least 0.426 V to BVCBO at every level (`make crossing_pcomp`). Each reference pin was run from 80 to 120 % of its nominal current through a PMOS mirror from the vcc pin (`make reftol`, datasheet, section 10). P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal; `make pcomp-long` read 0.015 dB and 0.013 points higher on the netlist before note 28 and has not been rerun. The output reference is 830 uA and the driver reference 1 mA at every corner. The benches run ngspice with the KLU solver, without which the extracted compact core's benches took up to ten times as long (note 27).
 
-A Verilog-A model of the PA (model/krivane_pa.va, compiled by OpenVAF) is a cascade of two stages, each with a resistive input and output, a gain, a Rapp curve on the instantaneous voltage and one tank a transformer. The model bench fits it at each corner from AC runs and a short stepped sweep of the whole PA, then runs the model and the transistors through the pcomp drive. Their P1dB figures agree within 0.10 dB at every corner. The model carries almost no AM-PM, while the transistor PA turns its phase by -22 to -60 degrees at the +3 dBm top level (CI run, model bench, PA with the extracted output core), so the model's AM-PM and two-tone records (`make model-records`) do not stand for the transistors there (datasheet, section 8).
+A Verilog-A model of the PA (model/krivane_pa.va, compiled by OpenVAF) is a cascade of two stages, each with a resistive input and output, a gain, a Rapp curve on the instantaneous voltage and one tank a transformer. The model bench fits it at each corner from AC runs and a short stepped sweep of the whole PA, then runs the model and the transistors through the pcomp drive. Their P1dB figures agree within 0.18 dB at every corner. The model carries almost no AM-PM, while the transistor PA turns its phase by -22 to -59 degrees at the +3 dBm top level (CI run, model bench, PA with the extracted output core), so the model's AM-PM and two-tone records (`make model-records`) do not stand for the transistors there (datasheet, section 8).
 
-Sdd21 of the staggered PA and of its synchronously tuned baseline at every corner is plotted below (`make plots`, PA with the extracted output core).
+Sdd21 of the staggered PA and of its synchronously tuned baseline at every corner is plotted below (`make plots`, PA with the extracted output core, drawn from the netlist before note 28 and not redrawn).
 
 ![Sdd21 at every corner](doc/sdd21_corners.png)
 
-The runs outside CI (crossings of the specification's ranges, sweeps of the lumped estimates and of the supply source, and the per-cell paths) are recorded in Krivane Runs Outside CI and the datasheet. The vcc pin holds every stability row with at least 1 nH of source inductance at all four corners (sweep_supply on the compact core, 2026-12-23).
+The runs outside CI (crossings of the specification's ranges, sweeps of the lumped estimates and of the supply source, the per-cell paths, the mismatch samples and the reference tolerance) are recorded in Krivane Runs Outside CI and the datasheet. The sweeps were run on the netlist before notes 28 and 29 and have not been rerun; there the vcc pin held every stability row with at least 1 nH of source inductance at all four corners.
 
 ### 1.1 Drawn output core
 
@@ -72,9 +73,9 @@ The output core is drawn by layout/output_core.tcl from the kit's PCells and sig
 | out_p, out_n (output collectors, X3 primary) | 41.9 each | 12.71 pH, 0.039 ohm |
 | in_p, in_n (output bases, X2 secondary) | 36.7 each | 4.41 pH, 0.030 ohm |
 | emit_p, emit_n | 63.9 each | |
-| cb_p, cb_n | 95.9, 90.9 (with the cells' bypass leads) | |
+| cb_p, cb_n | 96.5, 92.4 (with the cells' bypass leads) | |
 
-The worst unit-cell paths are 6.46 pH and 0.60 ohm (the outer cells' collectors). Extraction is capacitance only, so krivane.spice takes the leads as lumped elements, and `make percell` puts every cell's paths, at their estimate and at twice it, into a copy of the schematic core with the extracted wiring capacitance, where idle at fast_cold decays in 0.227 and 0.2225 ns (datasheet, section 11.1). Four rsil resistors of about 25 ohm join the lower bases of neighbouring cells, so that the outer cells of a half cannot ring against each other through their own paths. The busses that carry the cells' DC are sized by the project's own rule, because the kit's electromigration rules are not checked here (signoff/pending). The npn13G2 devices are the kit's KLayout PCells (Nx = 4 and Nx = 1), because the kit's fixed npn13G2 cell has one emitter only.
+The worst unit-cell paths are 6.46 pH and 0.60 ohm (the outer cells' collectors). Extraction is capacitance only, so krivane.spice takes the leads as lumped elements, and `make percell` puts every cell's paths, at their estimate and at twice it, into a copy of the schematic core with the extracted wiring capacitance, where idle at fast_cold decays in 0.225 and 0.220 ns (`make percell` on the present netlist, datasheet, section 11.1). Four rsil resistors of about 25 ohm join the lower bases of neighbouring cells, so that the outer cells of a half cannot ring against each other through their own paths. The busses that carry the cells' DC are sized by the project's own rule, because the kit's electromigration rules are not checked here (signoff/pending). The npn13G2 devices are the kit's KLayout PCells (Nx = 4 and Nx = 1), because the kit's fixed npn13G2 cell has one emitter only.
 
 ![output_core layout](doc/output_core_layout.png)
 
@@ -90,6 +91,8 @@ The project needs the sign-off command `signoff`, installed on the design machin
 | `make layout-plot` | writes doc/output_core_layout.png from the built GDS |
 | `make model` | compiles model/krivane_pa.va with OpenVAF into build/model/krivane_pa.osdi |
 | `make pcomp-long` | pcomp at slow_hot with 16 ns levels, outside CI |
+| `make mismatch-pcomp` | pcomp at slow_hot on the nominal die and ten fixed-seed mismatch samples (runs/mismatch_pcomp.toml), outside CI |
+| `make -k -j3 reftol SIMJ=2` | each reference pin at 80 to 120 % of nominal through a PMOS mirror from the vcc pin, mirror, idle, sparam and pcomp at slow_hot and skew_fast_hot (runs/reftol.toml), outside CI |
 | `make model-records` | fits the model at every corner and runs it through 30 levels of AM-AM and AM-PM and through two tones, outside CI, keeping each corner's figures in build/records/CORNER.txt |
 | `make negres` | the cascode-emitter bench at fast_cold, outside CI |
 | `make -k -j3 outside` | the crossings and sweeps outside CI (runs/outside.toml), recorded in Krivane Runs Outside CI |

@@ -280,6 +280,8 @@ With klu, the whole CI run on a clean clone (`.ci/run` with an empty HOME, eight
 
 pcomp at fast_cold is now the longest run and sets the spec group's time. A second whole CI run on a clean clone of the next commit, which changed only documents, the pending list and one test, passed in 24.0 minutes of wall time and 134 CPU-minutes with the same figures to every printed digit that was compared (P1dB and PAE at slow_hot); each bench ran 1.3 to 2 times longer there (pcomp 408 to 635 s, function 259 to 448 s, idle 120 to 218 s), with nothing else on the machine, so these times vary from run to run by that much.
 
+The whole CI run of the breakdown and PAE changes (notes 28 to 30), with twelve pcomp levels, passed on a clean clone (`.ci/run` with an empty HOME, eight cores, 2026-12-23) in 23.6 minutes of wall time and 99 CPU-minutes, with the spec group in 1009 s and the faults in 263 s. Two scratch runs and one reference-tolerance run of the earlier netlist shared the machine for the first minutes. pcomp took 361 to 587 s a corner and the model bench, which runs the PA through the same twelve levels, 420 to 781 s; at fast_cold the model bench is now the longest run.
+
 ## 28. PAE margin at slow_hot
 
 PAE at P1dB at slow_hot was 8.33 % against the 8 % row (CI run of 2026-12-23), while one sigma of the output bias spread is worth about 0.3 to 0.4 points. At P1dB the supply split was 22.3 mA in the output stage, 8.5 mA in the driver and 2.9 mA in references, helpers and cascode-base networks (79.6 mW), and the driver had already compressed by 0.36 dB of the 1 dB. The output stage's fundamental stood at 0.93 of its DC current, so it was limited by current, not by swing. Three attempts followed, each pcomp at slow_hot on the extracted core in scratch copies (`signoff sim signoff/krivane.toml pcomp --corner slow_hot`). The first two used the ten-level drive of that time, under which the unchanged netlist read 8.33 %; the third used the twelve-level drive of note 30, under which it reads 8.38 %.
@@ -292,7 +294,9 @@ PAE at P1dB at slow_hot was 8.33 % against the 8 % row (CI run of 2026-12-23), w
 
 Cause: the 460 ohm gain-setting load across the driver's collectors took much of the drive that the output stage needs at its P1dB. Without it the driver reaches the same drive at less compression, the gain at slow_hot rises from 12.5 to 14.4 dB, and the sparam rows improve at every corner (worst droop 1.22 dB, band from 54 to 66 GHz within 2.38 dB, lowest differential K 257, all at the four corners in a scratch copy). A lower driver reference without the load (0.8 mA) gave 9.20 %, so the driver keeps its 1 mA. Gain setting stays in the driver's degeneration and the 200 ohm across its bases.
 
-With no load at all the model bench failed at slow_hot: the driver's output, seen from the output bases through X2, had a real part of -7.9 ohm at 60 GHz (-0.37 mS), which the model's resistive stage cannot take. The PA stayed stable (its idle, sparam and function rows held at fast_cold and tt), because the output stage's input conductance there is about 15 mS, but a driver whose output conductance turns negative is a fragile stage, so a light load stays: 3 kohm gives +0.52 mS at slow_hot and +1.0 mS at fast_cold (1.5 kohm gives 1.23 and 1.79 mS). With the breakdown changes of note 29, PAE at P1dB at slow_hot is 9.37 % with no load, 9.11 % with 3 kohm and 8.80 % with 1.5 kohm (scratch copies, 2026-12-23), and 3 kohm is kept.
+With no load at all the model bench failed at slow_hot: the driver's output, seen from the output bases through X2, had a real part of -7.9 ohm at 60 GHz (-0.37 mS), which the model's resistive stage cannot take. The PA stayed stable (its idle, sparam and function rows held at fast_cold and tt), because the output stage's input conductance there is about 15 mS, but a driver whose output conductance turns negative is a fragile stage, so a light load stays: 3 kohm gives +0.52 mS at slow_hot and +1.0 mS at fast_cold (1.5 kohm gives 1.23 and 1.79 mS). With the breakdown changes of note 29, PAE at P1dB at slow_hot is 9.37 % with no load, 9.11 % with 3 kohm and 8.80 % with 1.5 kohm (scratch copies, 2026-12-23), and 3 kohm is kept. The CI run then reads 9.11 % and 8.86 dBm at slow_hot.
+
+Over ten fixed-seed mismatch samples at slow_hot (`make mismatch-pcomp`, 2026-12-23), the lowest PAE at P1dB is 7.73 %, on a sample whose output idle current lies 22 % below the nominal die's; the other nine read 8.50 to 9.26 %. The same seeds on the netlist without the 3 kohm load drew other samples, whose lowest was 8.69 %. The PAE row over mismatch is therefore missed by 0.27 points on one sample and stays open (signoff/pending). Holding it needs either more PAE on the nominal die (about 0.3 points at this spread) or a narrower output current spread, which repeated reference instances give only at about 0.5 points of PAE (design review table, finding 32).
 
 ## 29. Output cascode past BVCBO at +3 dBm
 
@@ -321,3 +325,11 @@ A short at the X3 tap was not tried, because each collector sees its half-windin
 ## 30. pcomp levels
 
 pcomp stepped the drive through -30 dBm and then from -21 to +3 dBm in 3 dB steps, so P1dB and the input rating were interpolated across 3 dB where they matter. The drive now has twelve levels: -30, -15, -12 and -10.5 dBm, then 1.5 dB steps from -9 to 0 dBm, and +3 dBm, each still 1.5 ns. The bench prints pin_rated_dbm, the highest level up to which every RF device's peak VCB stays below BVCBO, and the model bench compares the model and the transistors on the same twelve levels, with its own characterisation sweep placed between them. With the netlist unchanged, PAE at P1dB at slow_hot read 8.38 % and P1dB 8.57 dBm on the twelve levels, against 8.33 % and 8.53 dBm on the ten.
+
+## 31. Reference tolerance and the failed first time point
+
+Every bench feeds the reference pins from ideal current sources. `make reftol` instead feeds each pin from a 1:1 sg13_hv_pmos mirror whose output device hangs on the vcc pin (benches/reference_source.inc), programmed by an ideal current, and runs each reference at 80, 90, 110 and 120 % of nominal with the other at nominal, at slow_hot and skew_fast_hot, through the mirror, idle, sparam and pcomp benches. runs/reftol.py writes these decks from the CI decks, replacing only the reference-source lines, and stops if one of those lines is missing. At nominal the real source gives the ideal source's figures (mirror ratio 25.307 against 25.308 at slow_hot). Without a nodeset on the mirror's gate the operating point once failed with NaN from the HBT self-heating (driver pin at 110 %, skew_fast_hot), so the bench's source starts its gate at 1.45 V; the solved points are unchanged by it.
+
+Raising the output reference to about 950 uA earlier stopped the first time point of pcomp. Cause: the output core's reference device saturates. Its 1.2 kohm collector resistor leaves it 0.21 V of VCE at 1.1 mA and 0.18 V at 1.15 mA at slow_hot, with its base-collector junction forward by 0.69 V; its base current rises from 3.8 uA at 830 uA to 18 uA, the helper lifts the bias line, and the output stage draws 39 mA instead of about 29 mA (mirror ratio 34). From that operating point the transient cannot take its first step at any step size from 1 fs to 2 ps, with KLU or the sparse solver, with gear or trap integration, or with more iterations, while a transient that ramps the reference from 1.1 to 1.2 mA passes the same state. Self-heating off, the enable state, the ideal source and the driver's reference (which ngspice names) were ruled out one by one, and a 1.03 kohm collector resistor at 1.15 mA gives 0.33 V of VCE and converges. `signoff sim runs/outside.toml pcomp --corner skew_fast_hot,slow_hot --at iref_output=1.05m,1.1m,1.15m` (scratch copies of the netlist before notes 28 and 29, whose mirror is the present one, 2026-12-23) completes at 1.05 and 1.1 mA and fails at the first time point at 1.15 mA (138 %) at both corners. At 120 % (996 uA) the reference keeps 0.31 V of VCE at slow_hot and 0.24 V at skew_fast_hot, so the failure lies about 15 % above the characterised range.
+
+The tolerance is set by two rows: PAE at P1dB at slow_hot falls with either reference below nominal, and the output core's mirror ratio rises with the output reference towards the top of its 22.5 to 26 band. The figures of the present netlist are in Krivane Runs Outside CI, section 11, and the stated tolerance is in the datasheet, section 10. The reference collector resistor was not changed.

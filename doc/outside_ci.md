@@ -2,7 +2,7 @@
 
 Krivane is judged in CI at the four corners of the specification (tt, slow_hot, slow_cold and fast_cold). The runs recorded here take the same PA to crossings of the specification's ranges that no locked corner covers, and sweep the lumped estimates that extraction cannot give (Krivane 60 GHz Power Amplifier: Architecture, sections 3.2 and 6, called Architecture below). Every figure is from the PA with the extracted output_core (capacitance-only extraction by Magic) and the schematic driver, and every figure comes from `signoff sim` through the make target named beside it. The outside targets build the layout first (`make layout`). Each run uses the kit's corner libraries and seed 1, so a rerun reproduces it exactly.
 
-The configuration runs/outside.toml includes the project's sign-off configuration, so the benches, their post steps, the extracted output_core and the rows that judge them are those of CI. It adds the crossing corners and stays outside signoff/, where CI would run it. The sweeps move instance parameters of the krivane subcircuit through parameters of the sparam, idle, loop and enable benches. Their defaults are the netlist's values (5 pH strap, 10 pH and 0.3 ohm emitter return, 50 pH feed, winding scale 1, 200 pH at the vcc pin), so the CI netlist is unchanged, and a unit test holds the defaults to the top's. Every run recorded here was made on 2026-12-23 on the compact output core, with its odd-mode resistors, the 830 uA output reference (1.2 kohm reference collector resistor, 29 ohm replica ballast), the present tuning (X1 at 60 GHz, X2 at 40 GHz, X3 at 70 GHz) and the KLU solver.
+The configuration runs/outside.toml includes the project's sign-off configuration, so the benches, their post steps, the extracted output_core and the rows that judge them are those of CI. It adds the crossing corners and stays outside signoff/, where CI would run it. The sweeps move instance parameters of the krivane subcircuit through parameters of the sparam, idle, loop and enable benches. Their defaults are the netlist's values (5 pH strap, 10 pH and 0.3 ohm emitter return, 50 pH feed, winding scale 1, 200 pH at the vcc pin), so the CI netlist is unchanged, and a unit test holds the defaults to the top's. Every run recorded here was made on 2026-12-23 on the compact output core, with its odd-mode resistors, the 830 uA output reference (1.2 kohm reference collector resistor, 29 ohm replica ballast), the stagger of X1 at 60 GHz, X2 at 40 GHz and X3 at 70 GHz, and the KLU solver. Sections 3, 10 and 11 are from the present netlist. Sections 2 and 4 to 9 were run on the netlist before Krivane design notes 28 and 29, which had a 460 ohm collector load on the driver, the earlier cascode-base network of the output core (15 and 11 kohm divider, 131 kohm upper leg, 100 ohm feeds), X3's secondary at 115.3 pH and ten pcomp levels, and they have not been rerun on the present netlist.
 
 ## 1. Commands
 
@@ -23,6 +23,8 @@ The runs are repeated by the make targets in the next table. `make -k -j3 outsid
 | `sweep_winding` | sparam | tt | every winding inductance, scaled by 0.93, 1 and 1.07 |
 | `feed_limit` | none, reads the last `sweep_supply` run, which prints it too | | largest inductance at the vcc pin with every stability row held |
 | `pcomp-long` | pcomp with 16 ns levels | slow_hot | level length |
+| `mismatch-pcomp` | pcomp on the nominal die and ten fixed-seed mismatch samples | slow_hot | mismatch |
+| `reftol` (`reftol_nominal`, `reftol_driver`, `reftol_output`) | mirror (output reference only), idle, sparam and pcomp, each reference pin fed by a PMOS mirror from the vcc pin | slow_hot, skew_fast_hot | each reference at 80, 90, 110 and 120 % of nominal |
 | `model-records` | the model, fitted afresh, through 30 levels and two tones | tt, slow_hot, slow_cold, fast_cold | drive level |
 | `touchstone` | sparam, written as .s4p files into build/touchstone | tt, slow_hot, slow_cold, fast_cold | |
 | `crossings`, `sweeps`, `outside` | the groups above | | |
@@ -74,55 +76,58 @@ The lowest Sdd21 of all runs is 11.70 dB at skew_slow_hot. It keeps 1.70 dB over
 
 ## 3. Compression Fast and Hot at the Lowest Supply
 
-At fast_hot_low the cascode devices have the highest current gain and the most heat, so their avalanche base current is largest there. skew_fast_hot has the same HBT, temperature and supply with the passives at wcs, so pcomp is run there too. The summary figures are given in the next table (extracted compact output_core with the schematic driver, 830 uA output reference, `make crossing_pcomp`, 2026-12-23). The P1dB, PAE and electrothermal rows are stated at slow_hot only, and are judged here for reference.
+At fast_hot_low the cascode devices have the highest current gain and the most heat, so their avalanche base current is largest there. skew_fast_hot has the same HBT, temperature and supply with the passives at wcs, so pcomp is run there too. The summary figures are given in the next table (extracted compact output_core with the schematic driver, present netlist, `make crossing_pcomp`, 2026-12-23). The P1dB, PAE and electrothermal rows are stated at slow_hot only, and are judged here for reference.
 
 | Figure | fast_hot_low | skew_fast_hot | Limit |
 |---|---|---|---|
-| P1dB, p1db_dbm (dBm) | 10.66 | 11.03 | at least 6 at slow_hot |
-| PAE at P1dB, pae_p1db_pct (%) | 13.39 | 14.59 | at least 8 at slow_hot |
-| Psat, psat_dbm (dBm) | 12.51 | 12.52 | stretch, at least 10 |
-| Gain at the first level, gain_lin_db (dB) | 17.11 | 17.96 |  |
-| Available input power at P1dB, pin_p1db_dbm (dBm) | -5.45 | -5.93 |  |
-| DC power at P1dB, pdc_p1db_mw (mW) | 84.9 | 85.2 |  |
-| Idle supply current, icc_idle_ma (mA) | 30.09 | 30.42 |  |
-| Largest spur beside the carrier, spur_dbc (dBc) | -89.0 | -89.9 |  |
-| Electrothermal loop gain at the top level, etherm_gain_top | 0.189 | 0.187 | at most 0.4 at slow_hot |
-| BVCEO margin, bvceo_margin_v (V) | -2.37 | -2.38 |  |
-| BVCBO margin, bvcbo_margin_v (V) | 0.379 | 0.349 |  |
+| P1dB, p1db_dbm (dBm) | 11.03 | 11.31 | at least 6 at slow_hot |
+| PAE at P1dB, pae_p1db_pct (%) | 14.42 | 15.32 | at least 8 at slow_hot |
+| Psat, psat_dbm (dBm) | 13.42 | 13.38 | stretch, at least 10 |
+| Gain at the first level, gain_lin_db (dB) | 19.02 | 19.41 |  |
+| Available input power at P1dB, pin_p1db_dbm (dBm) | -6.99 | -7.10 |  |
+| DC power at P1dB, pdc_p1db_mw (mW) | 86.5 | 86.9 |  |
+| Idle supply current, icc_idle_ma (mA) | 30.23 | 30.47 |  |
+| Largest spur beside the carrier, spur_dbc (dBc) | -86.0 | -91.7 |  |
+| Electrothermal loop gain at the top level, etherm_gain_top | 0.220 | 0.208 | at most 0.4 at slow_hot |
+| BVCEO margin, bvceo_margin_v (V) | -2.24 | -2.27 |  |
+| BVCBO margin, bvcbo_margin_v (V) | 0.453 | 0.426 | at least 0 (breakdown_vcb) |
+| Input rating, pin_rated_dbm (dBm) | +3 | +3 |  |
 
-The stress figures of each level at fast_hot_low are given in the next table (same run). VCE and VCB are peak values over the level. A cascode base current is the time-averaged sum over a half's cascode devices, positive into the base. Only the p half is given.
+The stress figures of each level at fast_hot_low are given in the next table (same run). VCE and VCB are peak values over the level. The output cascode base current is the time-averaged sum over the p half's cascode devices, positive into the base.
 
-| Level | Input (dBm) | Output (dBm) | Gain (dB) | DC power (mW) | Output cascode VCE (V) | Output cascode VCB (V) | Output lower device VCE, lowest (V) | Driver cascode VCB (V) | Driver cascode base (uA) | Output cascode base (uA) | cb2_p (V) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | -30 | -12.89 | 17.11 | 75.4 | 1.92 | 1.16 | 0.519 | 0.90 | 2.00 | -17.2 | 1.312 |
-| 1 | -21 | -3.90 | 17.10 | 75.7 | 2.12 | 1.37 | 0.501 | 0.92 | 2.05 | -28.9 | 1.316 |
-| 2 | -18 | -0.91 | 17.09 | 76.0 | 2.24 | 1.50 | 0.493 | 0.93 | 2.11 | -40.7 | 1.319 |
-| 3 | -15 | 2.05 | 17.05 | 76.6 | 2.42 | 1.69 | 0.480 | 0.95 | 2.22 | -60.6 | 1.325 |
-| 4 | -12 | 4.98 | 16.98 | 77.9 | 2.66 | 1.95 | 0.464 | 0.97 | 2.46 | -89.0 | 1.334 |
-| 5 | -9 | 7.83 | 16.83 | 80.3 | 2.99 | 2.30 | 0.440 | 1.01 | 2.92 | -116.6 | 1.344 |
-| 6 | -6 | 10.42 | 16.42 | 84.2 | 3.42 | 2.78 | 0.398 | 1.07 | 3.83 | -100.9 | 1.338 |
-| 7 | -3 | 11.73 | 14.73 | 88.0 | 3.69 | 3.15 | 0.316 | 1.20 | 5.43 | -23.2 | 1.301 |
-| 8 | 0 | 12.24 | 12.24 | 93.6 | 3.75 | 3.32 | 0.269 | 1.38 | 7.63 | 18.5 | 1.280 |
-| 9 | 3 | 12.51 | 9.51 | 101.6 | 3.77 | 3.42 | 0.245 | 1.54 | 10.66 | 33.6 | 1.267 |
+| Level | Input (dBm) | Output (dBm) | Gain (dB) | DC power (mW) | Output cascode VCE (V) | Output cascode VCB (V) | Output lower device VCE, lowest (V) | Driver cascode VCB (V) | Output cascode base (uA) | cb2_p (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | -30 | -10.98 | 19.02 | 75.7 | 1.89 | 1.13 | 0.551 | 0.90 | -11.6 | 1.348 |
+| 1 | -15 | 3.87 | 18.87 | 77.6 | 2.44 | 1.72 | 0.495 | 0.97 | -53.6 | 1.357 |
+| 2 | -12 | 6.72 | 18.72 | 79.5 | 2.69 | 1.99 | 0.476 | 1.00 | -74.5 | 1.362 |
+| 3 | -10.5 | 8.11 | 18.61 | 81.0 | 2.85 | 2.16 | 0.463 | 1.02 | -81.8 | 1.364 |
+| 4 | -9 | 9.45 | 18.45 | 83.1 | 3.03 | 2.37 | 0.442 | 1.05 | -82.0 | 1.364 |
+| 5 | -7.5 | 10.70 | 18.20 | 85.6 | 3.23 | 2.60 | 0.414 | 1.08 | -70.2 | 1.361 |
+| 6 | -6 | 11.67 | 17.67 | 88.2 | 3.41 | 2.82 | 0.378 | 1.13 | -41.3 | 1.352 |
+| 7 | -4.5 | 12.31 | 16.81 | 90.9 | 3.52 | 2.99 | 0.341 | 1.19 | -11.0 | 1.341 |
+| 8 | -3 | 12.70 | 15.70 | 93.9 | 3.58 | 3.10 | 0.309 | 1.27 | 15.1 | 1.333 |
+| 9 | -1.5 | 12.97 | 14.47 | 97.5 | 3.61 | 3.19 | 0.286 | 1.37 | 30.5 | 1.327 |
+| 10 | +0 | 13.16 | 13.16 | 101.8 | 3.62 | 3.25 | 0.269 | 1.48 | 40.7 | 1.322 |
+| 11 | +3 | 13.42 | 10.42 | 111.4 | 3.64 | 3.35 | 0.247 | 1.67 | 53.4 | 1.313 |
 
 The same figures at skew_fast_hot are given in the next table (same target).
 
-| Level | Input (dBm) | Output (dBm) | Gain (dB) | DC power (mW) | Output cascode VCE (V) | Output cascode VCB (V) | Output lower device VCE, lowest (V) | Driver cascode VCB (V) | Driver cascode base (uA) | Output cascode base (uA) | cb2_p (V) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | -30 | -12.04 | 17.96 | 76.2 | 1.93 | 1.17 | 0.512 | 0.90 | 2.04 | -17.7 | 1.311 |
-| 1 | -21 | -3.04 | 17.96 | 76.5 | 2.15 | 1.40 | 0.494 | 0.92 | 2.09 | -32.3 | 1.317 |
-| 2 | -18 | -0.05 | 17.95 | 76.8 | 2.29 | 1.55 | 0.488 | 0.93 | 2.15 | -46.6 | 1.323 |
-| 3 | -15 | 2.93 | 17.93 | 77.6 | 2.48 | 1.75 | 0.477 | 0.95 | 2.27 | -69.9 | 1.333 |
-| 4 | -12 | 5.88 | 17.88 | 79.1 | 2.75 | 2.04 | 0.463 | 0.98 | 2.50 | -101.0 | 1.350 |
-| 5 | -9 | 8.77 | 17.77 | 81.8 | 3.12 | 2.44 | 0.445 | 1.02 | 2.98 | -123.7 | 1.368 |
-| 6 | -6 | 11.01 | 17.01 | 85.1 | 3.55 | 2.93 | 0.384 | 1.09 | 3.95 | -76.5 | 1.343 |
-| 7 | -3 | 11.92 | 14.92 | 88.5 | 3.73 | 3.23 | 0.294 | 1.23 | 5.54 | -8.2 | 1.290 |
-| 8 | 0 | 12.31 | 12.31 | 93.9 | 3.77 | 3.37 | 0.251 | 1.41 | 7.78 | 23.2 | 1.267 |
-| 9 | 3 | 12.52 | 9.52 | 101.3 | 3.78 | 3.45 | 0.230 | 1.55 | 10.70 | 32.0 | 1.252 |
+| Level | Input (dBm) | Output (dBm) | Gain (dB) | DC power (mW) | Output cascode VCE (V) | Output cascode VCB (V) | Output lower device VCE, lowest (V) | Driver cascode VCB (V) | Output cascode base (uA) | cb2_p (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | -30 | -10.59 | 19.41 | 76.3 | 1.93 | 1.17 | 0.519 | 0.90 | -16.2 | 1.320 |
+| 1 | -15 | 4.31 | 19.31 | 78.2 | 2.50 | 1.78 | 0.462 | 0.97 | -64.9 | 1.335 |
+| 2 | -12 | 7.19 | 19.19 | 80.2 | 2.77 | 2.07 | 0.449 | 1.00 | -86.3 | 1.346 |
+| 3 | -10.5 | 8.59 | 19.09 | 81.9 | 2.93 | 2.25 | 0.441 | 1.02 | -91.6 | 1.353 |
+| 4 | -9 | 9.93 | 18.93 | 83.9 | 3.12 | 2.46 | 0.424 | 1.05 | -88.0 | 1.353 |
+| 5 | -7.5 | 11.09 | 18.59 | 86.3 | 3.32 | 2.70 | 0.390 | 1.08 | -69.6 | 1.345 |
+| 6 | -6 | 11.91 | 17.91 | 88.6 | 3.48 | 2.90 | 0.346 | 1.14 | -38.2 | 1.327 |
+| 7 | -4.5 | 12.42 | 16.92 | 90.8 | 3.58 | 3.05 | 0.306 | 1.21 | -9.7 | 1.311 |
+| 8 | -3 | 12.75 | 15.75 | 93.5 | 3.62 | 3.15 | 0.277 | 1.29 | 10.0 | 1.300 |
+| 9 | -1.5 | 12.98 | 14.48 | 96.6 | 3.65 | 3.23 | 0.256 | 1.39 | 25.4 | 1.293 |
+| 10 | +0 | 13.15 | 13.15 | 100.4 | 3.66 | 3.29 | 0.242 | 1.49 | 35.6 | 1.288 |
+| 11 | +3 | 13.38 | 10.38 | 109.0 | 3.67 | 3.37 | 0.223 | 1.66 | 43.5 | 1.279 |
 
-The output cascode's base current is reversed by avalanche already at idle (about -17 uA a half) and is most negative at -9 dBm (-116.6 uA in the p half at fast_hot_low, -123.7 uA at skew_fast_hot). The two halves then push about 233 and 247 uA into the output stage's cascode-base network, whose follower has a 4.7 kohm pull-down of about 300 uA, so the follower stays on: cb2_p moves between 1.267 and 1.344 V at fast_hot_low and between 1.252 and 1.368 V at skew_fast_hot, against 1.31 V at idle. This is nearer the pull-down's current than on the first core (165 and 174 uA), because the compact core runs 830 uA of reference against 650 uA. Above -6 dBm the lower devices run out of VCE (lowest 0.40 and 0.38 V at -6 dBm and falling), and the base current turns back towards zero.
-
-The output cascode's peak VCB stays below BVCBO (3.8 V) at every level at both crossings, with 3.42 V at fast_hot_low and 3.45 V at skew_fast_hot at the +3 dBm top level, so these crossings no longer bound the absolute maximum input power; fast_cold does (datasheet, section 9). The peak VCE exceeds BVCEO (1.4 V) even at idle (1.92 and 1.93 V), which the low-impedance cascode base allows (Krivane design notes, note 11). The driver's cascode also sits above BVCEO at idle (1.66 and 1.67 V) and reaches 2.20 and 2.22 V at the top level. The largest spurs (-89.0 and -89.9 dBc) stay far inside the -40 dBc that the project holds the function bench to, and the electrothermal loop gain stays at 0.189 or below against the 0.4 held at slow_hot.
+The output cascode's peak VCB stays below BVCBO (3.8 V) at every level at both crossings, with 3.35 V at fast_hot_low and 3.37 V at skew_fast_hot at the +3 dBm top level, so the input rating of +3 dBm holds there (datasheet, section 9). The output cascode's base current is reversed by avalanche at the middle levels (most negative -82.0 uA in the p half at fast_hot_low and -91.6 uA at skew_fast_hot), which the follower's 300 uA pull-down takes. The peak VCE of the output cascode exceeds BVCEO (1.4 V) even at idle, which the low-impedance cascode base allows (Krivane design notes, note 11). The largest spurs (-86.0 and -91.7 dBc) stay far inside the -40 dBc that the project holds the function bench to.
 
 ## 4. Cascode-Base Strap
 
@@ -231,7 +236,58 @@ Three things limit these records. The model carries almost no AM-PM, because its
 
 On the 1 dB grid the model's P1dB lies within 0.3 dB of its P1dB on the pcomp grid (the model bench of the CI run gives 10.37, 8.49, 8.83 and 11.82 dBm). The transistors were not run on a 1 dB grid.
 
-## 10. Not Run
+## 10. Mismatch at slow_hot
+
+`make mismatch-pcomp` runs pcomp at slow_hot on the nominal die and on ten mismatch samples with the fixed seeds of signoff (runs/mismatch_pcomp.toml, present netlist, 2026-12-23). Its rows hold PAE at P1dB at or above 8 % and P1dB at or above 6 dBm on every sample, and print the spread of the output stage's idle current. The results are given in the next table.
+
+| Run | P1dB (dBm) | PAE at P1dB (%) | Input at P1dB (dBm) | Output stage idle current (mA) | BVCBO margin (V) |
+|---|---|---|---|---|---|
+| nominal | 8.86 | 9.11 | -4.13 | 21.04 | 1.054 |
+| sample 1 | 8.50 | 8.77 | -4.56 | 20.29 | 1.084 |
+| sample 2 | 8.55 | 8.69 | -4.13 | 20.73 | 1.044 |
+| sample 3 | 8.80 | 8.80 | -3.59 | 21.98 | 1.044 |
+| sample 4 | 8.85 | 8.84 | -3.70 | 22.31 | 1.062 |
+| sample 5 | 8.92 | 9.14 | -4.07 | 21.35 | 1.056 |
+| sample 6 | 8.96 | 9.26 | -4.26 | 20.60 | 1.028 |
+| sample 7 | 7.48 | 7.73 | -5.36 | 16.38 | 1.132 |
+| sample 8 | 8.86 | 9.03 | -4.17 | 21.15 | 1.043 |
+| sample 9 | 8.70 | 8.91 | -4.44 | 19.77 | 1.056 |
+| sample 10 | 8.78 | 8.50 | -4.02 | 23.00 | 1.043 |
+
+The lowest PAE at P1dB is 7.73 % (sample 7) and the lowest P1dB 7.48 dBm (sample 7), so the P1dB row holds on every sample and the PAE row is missed on sample 7, by 0.27 points. The output stage's idle current runs from 16.4 to 23.0 mA, a sigma over mean of 8.8 % over the ten samples. PAE follows the idle current, as the single Nx = 1 reference device of the output mirror sets most of its spread (Krivane design notes, note 16).
+
+Sample 7 draws an output idle current 22 % below the nominal die's, at about 0.06 points of PAE per percent of current. The draws of a sample follow the order of the netlist's devices, so they changed when the driver took its 3 kohm collector load: on the netlist without that load (9.37 % on the nominal die, `make mismatch-pcomp` on an earlier commit of 2026-12-23), the lowest of the ten samples was 8.69 % and the idle current ran from 19.7 to 23.9 mA. The PAE row over mismatch stays open in signoff/pending.
+
+## 11. Reference Tolerance
+
+`make -k -j3 reftol SIMJ=2` feeds each reference pin from a 1:1 sg13_hv_pmos mirror whose output device hangs on the vcc pin (benches/reference_source.inc, programmed by an ideal current), in place of the ideal sources of the CI benches. runs/reftol.py writes the decks from the CI decks and replaces only their reference-source lines. Each reference ran at 80, 90, 110 and 120 % of nominal with the other at nominal, and both at nominal, at slow_hot and skew_fast_hot, through the output core's mirror bench (output reference only), idle, sparam and pcomp (runs/reftol.toml, present netlist, 2026-12-23). Each target keeps its whole tables in build/outside/TARGET.md. The figures that bear on the rows are given in the next table. The pin voltage is the highest over the idle window and every pcomp level, the source headroom is the least voltage left across the mirror's output device, and the reference VCE is the least VCE of the stage's reference device under drive.
+
+| Pin | Corner | Current | P1dB (dBm) | PAE at P1dB (%) | Sdd21 (dB) | Droop (dB) | Ring-down (ns) | Idle DC power (mW) | Mirror ratio | Highest pin voltage (V) | Least source headroom (V) | Least reference VCE (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| iref1 | slow_hot | 80 % | 8.24 | 8.33 | 13.50 | 1.05 | 0.236 | 70.8 |  | 1.58 | 0.78 | 0.73 |
+| iref1 | slow_hot | 90 % | 8.58 | 8.79 | 13.80 | 1.06 | 0.232 | 73.0 |  | 1.60 | 0.76 | 0.66 |
+| iref1 | slow_hot | 100 % | 8.85 | 9.10 | 14.02 | 1.08 | 0.228 | 75.2 |  | 1.62 | 0.74 | 0.58 |
+| iref1 | slow_hot | 110 % | 9.04 | 9.27 | 14.19 | 1.09 | 0.226 | 77.4 |  | 1.63 | 0.73 | 0.51 |
+| iref1 | slow_hot | 120 % | 9.15 | 9.29 | 14.32 | 1.11 | 0.224 | 79.6 |  | 1.65 | 0.71 | 0.43 |
+| iref1 | skew_fast_hot | 80 % | 11.04 | 15.16 | 18.70 | 0.74 | 0.220 | 71.9 |  | 1.54 | 0.84 | 0.58 |
+| iref1 | skew_fast_hot | 90 % | 11.19 | 15.28 | 19.09 | 0.74 | 0.215 | 74.1 |  | 1.56 | 0.82 | 0.50 |
+| iref1 | skew_fast_hot | 100 % | 11.31 | 15.33 | 19.41 | 0.73 | 0.211 | 76.3 |  | 1.57 | 0.81 | 0.42 |
+| iref1 | skew_fast_hot | 110 % | 11.42 | 15.32 | 19.68 | 0.72 | 0.208 | 78.5 |  | 1.58 | 0.79 | 0.35 |
+| iref1 | skew_fast_hot | 120 % | 11.51 | 15.26 | 19.91 | 0.70 | 0.206 | 80.8 |  | 1.60 | 0.78 | 0.28 |
+| iref2 | slow_hot | 80 % | 7.57 | 7.81 | 13.73 | 1.09 | 0.236 | 64.1 | 24.96 | 1.57 | 0.79 | 0.67 |
+| iref2 | slow_hot | 90 % | 8.38 | 8.74 | 13.90 | 1.08 | 0.232 | 69.6 | 25.16 | 1.58 | 0.78 | 0.57 |
+| iref2 | slow_hot | 100 % | 8.85 | 9.10 | 14.02 | 1.08 | 0.228 | 75.2 | 25.37 | 1.60 | 0.76 | 0.48 |
+| iref2 | slow_hot | 110 % | 9.18 | 9.22 | 14.10 | 1.07 | 0.225 | 80.8 | 25.60 | 1.62 | 0.75 | 0.38 |
+| iref2 | slow_hot | 120 % | 9.40 | 9.09 | 14.14 | 1.07 | 0.215 | 87.1 | 26.00 | 1.63 | 0.73 | 0.29 |
+| iref2 | skew_fast_hot | 80 % | 10.09 | 13.22 | 18.92 | 0.72 | 0.217 | 64.8 | 25.42 | 1.54 | 0.83 | 0.54 |
+| iref2 | skew_fast_hot | 90 % | 10.84 | 14.62 | 19.20 | 0.72 | 0.214 | 70.5 | 25.71 | 1.55 | 0.82 | 0.44 |
+| iref2 | skew_fast_hot | 100 % | 11.31 | 15.33 | 19.41 | 0.73 | 0.211 | 76.3 | 26.01 | 1.56 | 0.81 | 0.34 |
+| iref2 | skew_fast_hot | 110 % | 11.66 | 15.68 | 19.58 | 0.73 | 0.208 | 82.3 | 26.36 | 1.58 | 0.79 | 0.24 |
+| iref2 | skew_fast_hot | 120 % | 11.97 | 15.71 | 19.73 | 0.73 | 0.216 | 89.9 | 27.27 | 1.59 | 0.78 | 0.18 |
+
+The PAE and P1dB rows are judged at slow_hot only. Over 80 to 120 %, every row of the specification that these benches judge holds for iref1 at every point and for iref2 from 90 to 120 %; at 80 % of iref2, PAE at P1dB at slow_hot falls to 7.81 %. Sdd21, droop and ring-down hold at every point. The output core's mirror ratio, which a row of the project holds within 22.5 to 26 at the four corners of the specification, reads 26.00 at slow_hot at 120 % and, at skew_fast_hot, 26.01 already at nominal and 27.27 at 120 %, so the core's band is not held at that crossing. The driver pin reaches 1.65 V and the output pin 1.63 V, and the source keeps at least 0.71 V across its output device. At 120 % the output reference device keeps 0.29 V of VCE under drive at slow_hot and 0.18 V at skew_fast_hot; it saturates, and the first time point fails, from about 138 % (Krivane design notes, note 31).
+
+## 12. Not Run
 
 The following were not run, and nothing above stands for them.
 
@@ -240,4 +296,6 @@ The following were not run, and nothing above stands for them.
 - The strap, emitter-return, feed and winding sweeps at corners other than fast_cold (tt for the windings); the supply sweep ran at all four.
 - The loop and enable benches in the strap, emitter-return, feed and winding sweeps.
 - Any of these runs with the cells' own path estimates of layout/estimate.py: the per-cell copy of the schematic core runs idle and negres at fast_cold only (`make percell`, datasheet, section 11.1).
+- Sections 2 and 4 to 9 on the present netlist, and the crossings other than fast_hot_low and skew_fast_hot through pcomp.
+- The reference tolerance runs at any corner other than slow_hot and skew_fast_hot, and with both references off nominal at once.
 - Any run with the driver extracted, because the driver is not drawn. Every figure above carries the driver's schematic wire-load estimates.
