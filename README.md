@@ -58,7 +58,7 @@ Outside CI, pcomp at slow_hot on ten fixed-seed mismatch samples reads a lowest 
 
 A Verilog-A model of the PA (model/krivane_pa.va, compiled by OpenVAF) is a cascade of two stages, each with a resistive input and output, a gain, a Rapp curve on the instantaneous voltage and one tank a transformer. The model bench fits it at each corner from AC runs and a short stepped sweep of the whole PA, then runs the model and the transistors through the pcomp drive. Their P1dB figures agree within 0.18 dB at every corner. The model carries almost no AM-PM, while the transistor PA turns its phase by -22 to -59 degrees at the +3 dBm top level (CI run, model bench, PA with the extracted output core), so the model's AM-PM and two-tone records (`make model-records`) do not stand for the transistors there (datasheet, section 8).
 
-Sdd21 of the staggered PA and of its synchronously tuned baseline at every corner is plotted below (`make plots`, PA with the extracted output core, drawn from the netlist before note 28 and not redrawn).
+Sdd21 of the staggered PA and of its synchronously tuned baseline at every corner is plotted below (`make plots`, PA with the extracted output core, present netlist, 2026-12-23).
 
 ![Sdd21 at every corner](doc/sdd21_corners.png)
 

@@ -143,7 +143,7 @@ pcomp steps the drive through twelve levels of 1.5 ns: -30, -15, -12 and -10.5 d
 
 The input power at P1dB lies below the absolute maximum input power of section 9 at every corner.
 
-Output power and PAE against available input power at slow_hot are plotted below (`make plots`, pcomp bench at slow_hot, 2026-12-23, PA with the extracted output_core). The plot was drawn from the netlist before notes 28 and 29 and has not been redrawn, so it shows 8.53 dBm and 8.33 % at P1dB.
+Output power and PAE against available input power at slow_hot are plotted below (`make plots`, pcomp bench at slow_hot, 2026-12-23, PA with the extracted output_core, present netlist). The run gives the figures of the CI run.
 
 ![Output power and PAE at slow_hot](pcomp_slow_hot.png)
 
@@ -179,7 +179,7 @@ The sparam bench runs the staggered PA and the synchronously tuned baseline side
 | Droop 56 to 64 GHz, staggered (dB) | 0.45 | 1.08 | 0.88 | 0.53 |
 | Droop 54 to 66 GHz, staggered (dB) | 1.05 | 2.04 | 1.75 | 0.78 |
 
-Sdd21 of the staggered PA and of its baseline at every corner is plotted below (`make plots`, sparam bench at every corner, 2026-12-23, PA with the extracted compact output_core). The plot was drawn from the netlist before Krivane design notes 28 and 29, with the 460 ohm driver collector load, and has not been redrawn.
+Sdd21 of the staggered PA and of its baseline at every corner is plotted below (`make plots`, sparam bench at every corner, 2026-12-23, PA with the extracted compact output_core, present netlist).
 
 ![Sdd21 at every corner](sdd21_corners.png)
 
