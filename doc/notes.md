@@ -296,7 +296,7 @@ Cause: the 460 ohm gain-setting load across the driver's collectors took much of
 
 With no load at all the model bench failed at slow_hot: the driver's output, seen from the output bases through X2, had a real part of -7.9 ohm at 60 GHz (-0.37 mS), which the model's resistive stage cannot take. The PA stayed stable (its idle, sparam and function rows held at fast_cold and tt), because the output stage's input conductance there is about 15 mS, but a driver whose output conductance turns negative is a fragile stage, so a light load stays: 3 kohm gives +0.52 mS at slow_hot and +1.0 mS at fast_cold (1.5 kohm gives 1.23 and 1.79 mS). With the breakdown changes of note 29, PAE at P1dB at slow_hot is 9.37 % with no load, 9.11 % with 3 kohm and 8.80 % with 1.5 kohm (scratch copies, 2026-12-23), and 3 kohm is kept. The CI run then reads 9.11 % and 8.86 dBm at slow_hot.
 
-Over ten fixed-seed mismatch samples at slow_hot (`make mismatch-pcomp`, 2026-12-23), the lowest PAE at P1dB is 7.73 %, on a sample whose output idle current lies 22 % below the nominal die's; the other nine read 8.50 to 9.26 %. The same seeds on the netlist without the 3 kohm load drew other samples, whose lowest was 8.69 %. The PAE row over mismatch is therefore missed by 0.27 points on one sample and stays open (signoff/pending). Holding it needs either more PAE on the nominal die (about 0.3 points at this spread) or a narrower output current spread, which repeated reference instances give only at about 0.5 points of PAE (design review table, finding 32).
+Over ten fixed-seed mismatch samples at slow_hot (`make mismatch-pcomp`, 2026-12-23), the lowest PAE at P1dB is 7.73 %, on a sample whose output idle current lies 22 % below the nominal die's; the other nine read 8.50 to 9.26 %. The same seeds on the netlist without the 3 kohm load drew other samples, whose lowest was 8.69 %. The PAE row over mismatch is therefore missed by 0.27 points on one sample and stays open (signoff/pending). Holding it needs either more PAE on the nominal die (about 0.3 points at this spread) or a narrower output current spread, which repeated reference instances give only at about 0.5 points of PAE (design review table, finding 32). One attempt was run in a scratch copy with X3's secondary at 135 pH and the 3 kohm load: PAE at P1dB at slow_hot reads 9.39 % on the nominal die and 8.03 % at its lowest over the same ten seeds (sample 7), while the breakdown margin falls to 0.056 V at fast_cold and 0.361 V at skew_fast_hot (`signoff sim` of pcomp with `--samples 10`, and at fast_cold and skew_fast_hot, 2026-12-23). Both rows would then hold, each by a few hundredths, and the change was not taken into the netlist.
 
 ## 29. Output cascode past BVCBO at +3 dBm
 
