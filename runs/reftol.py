@@ -32,6 +32,21 @@ class DeckChanged(Exception):
 # mirror reference device: (figure prefix, collector, emitter), whose VCE
 # shows how near saturation the reference runs. window is the quiescent
 # stretch of a transient, or None for the operating point.
+PA_PINS    = [("ref1", "vs", "iref1", "vr1"), ("ref2", "vs", "iref2", "vr2")]
+PA_DEVICES = [("ref1", "xpa.xdrv.ref_c", "xpa.xdrv.ref_ex"), ("ref2", "xpa.xout.ref_c", "xpa.xout.ref_ex")]
+
+
+def pa_sources(sense1, sense2):
+    """Replacements of a PA deck whose ideal sources run from vsup through
+    the sense nodes sense1 and sense2."""
+    return {
+        f"vr1 vsup {sense1} 0":              "vr1 r1d iref1 0",
+        f"ir1 {sense1} iref1 {{iref_driver}}": "xrs1 vs r1d 0 reference_source iout={ref1_scale*iref_driver}",
+        f"vr2 vsup {sense2} 0":              "vr2 r2d iref2 0",
+        f"ir2 {sense2} iref2 {{iref_output}}": "xrs2 vs r2d 0 reference_source iout={ref2_scale*iref_output}",
+    }
+
+
 DECKS = {
     "core_mirror": {
         "replace": {
@@ -44,28 +59,18 @@ DECKS = {
         "window":   ("50n", "60n"),
     },
     "idle": {
-        "replace": {
-            "vr1 vsup r1s 0":              "vr1 r1d iref1 0",
-            "ir1 r1s iref1 {iref_driver}": "xrs1 vs r1d 0 reference_source iout={ref1_scale*iref_driver}",
-            "vr2 vsup r2s 0":              "vr2 r2d iref2 0",
-            "ir2 r2s iref2 {iref_output}": "xrs2 vs r2d 0 reference_source iout={ref2_scale*iref_output}",
-        },
+        "replace":  pa_sources("r1s", "r2s"),
         "anchors":  ["vcc vs vcc_pa 0"],
-        "pins":     [("ref1", "vs", "iref1", "vr1"), ("ref2", "vs", "iref2", "vr2")],
-        "devices":  [("ref1", "xpa.xdrv.ref_c", "xpa.xdrv.ref_ex"), ("ref2", "xpa.xout.ref_c", "xpa.xout.ref_ex")],
+        "pins":     PA_PINS,
+        "devices":  PA_DEVICES,
         "analysis": "tran 1p 18n 0 0.25p",
         "window":   ("2n", "4n"),
     },
     "pcomp": {
-        "replace": {
-            "vr1 vsup r1 0":              "vr1 r1d iref1 0",
-            "ir1 r1 iref1 {iref_driver}": "xrs1 vs r1d 0 reference_source iout={ref1_scale*iref_driver}",
-            "vr2 vsup r2 0":              "vr2 r2d iref2 0",
-            "ir2 r2 iref2 {iref_output}": "xrs2 vs r2d 0 reference_source iout={ref2_scale*iref_output}",
-        },
+        "replace":  pa_sources("r1", "r2"),
         "anchors":  ["vcc vs vcc_pa 0"],
-        "pins":     [("ref1", "vs", "iref1", "vr1"), ("ref2", "vs", "iref2", "vr2")],
-        "devices":  [("ref1", "xpa.xdrv.ref_c", "xpa.xdrv.ref_ex"), ("ref2", "xpa.xout.ref_c", "xpa.xout.ref_ex")],
+        "pins":     PA_PINS,
+        "devices":  PA_DEVICES,
         "analysis": "run",
         "window":   ("0", "1n"),
     },
@@ -82,7 +87,7 @@ DECKS = {
         },
         "anchors":  ["vcca vsa vcc_pa 0", "vccb vsb vcc_bl 0"],
         "pins":     [("ref1", "vsa", "iref1a", "vr1a"), ("ref2", "vsa", "iref2a", "vr2a")],
-        "devices":  [("ref1", "xpa.xdrv.ref_c", "xpa.xdrv.ref_ex"), ("ref2", "xpa.xout.ref_c", "xpa.xout.ref_ex")],
+        "devices":  PA_DEVICES,
         "analysis": "op",
         "window":   None,
     },
