@@ -52,7 +52,7 @@ The output stage core (output_core) is drawn and extracted, and every bench of t
 | BVCBO less the highest peak VCB of any RF device, every pcomp level to +3 dBm (V) | 0.119 (fast_cold) | 1.054 (slow_hot) | project, at least 0 | met |
 | Output P1dB of the fitted model at 60 GHz (dBm) | 8.81 (slow_hot) | | project, at least 6 at slow_hot | met |
 
-The margins of the binding rows at their worst corner are 4.03 dB on Sdd21, 1.92 dB on the droop, 2.86 dB on P1dB and 1.11 points on PAE. The driver keeps only a light 3 kohm collector load, because the 460 ohm load took drive that the output stage needs at its P1dB (Krivane design notes, note 28). The output cascode's base is set by a multiplier of about 3.1 VBE, so it rises at the cold corners, and X3's secondary is 155 pH, so that its peak VCB stays below BVCBO (3.8 V) at every pcomp level up to +3 dBm at every corner, with 0.119 V left at fast_cold (note 29); the input is rated at +3 dBm (datasheet, section 9). pcomp steps 1.5 dB from -9 to 0 dBm (note 30). Of the planted faults, interstage_retune (droop 3.75 dB at fast_cold), shared_strap (ring-down 1.06 ns at fast_cold, 83.4 GHz, Q 58) and mirror_ratio (the model's own P1dB 5.87 dBm at slow_hot) are caught, the last two by small margins, and shared_strap_damped is a listed miss (signoff/pending). The whole CI run on a clean clone took 23.6 minutes of wall time and 99 CPU-minutes on eight cores (note 27).
+The margins of the binding rows at their worst corner are 4.03 dB on Sdd21, 1.92 dB on the droop, 2.86 dB on P1dB and 1.11 points on PAE. The driver keeps only a light 3 kohm collector load, because the 460 ohm load took drive that the output stage needs at its P1dB (Krivane design notes, note 28). The output cascode's base is set by a multiplier of about 3.1 VBE, so it rises at the cold corners, and X3's secondary is 155 pH, so that its peak VCB stays below BVCBO (3.8 V) at every pcomp level up to +3 dBm at every corner, with 0.119 V left at fast_cold (note 29); the input is rated at +3 dBm (datasheet, section 9). pcomp steps 1.5 dB from -9 to 0 dBm (note 30). Of the planted faults, interstage_retune (droop 3.75 dB at fast_cold), shared_strap (ring-down 1.06 ns at fast_cold, 83.4 GHz, Q 58) and mirror_ratio (the model's own P1dB 5.87 dBm at slow_hot) are caught, the last two by small margins, and shared_strap_damped is a listed miss (signoff/pending). Two whole CI runs on clean clones took 23.6 and 19.4 minutes of wall time and 99 and 91 CPU-minutes on eight cores, with the same figures; the second had the locked limits beside the clone, and its lock check passed (note 27).
 
 Outside CI, pcomp at slow_hot on ten fixed-seed mismatch samples reads a lowest PAE at P1dB of 7.73 %, under the 8 % that the mismatch row asks, on a sample whose output idle current lies 22 % below nominal, and a lowest P1dB of 7.48 dBm (`make mismatch-pcomp`, signoff/pending). The crossings fast_hot_low and skew_fast_hot keep at least 0.426 V to BVCBO at every level (`make crossing_pcomp`). Each reference pin was run from 80 to 120 % of its nominal current through a PMOS mirror from the vcc pin at slow_hot and skew_fast_hot (`make reftol`): the specification's rows hold for iref1 over -20 to +20 % and for iref2 over -10 to +20 %, with the pins at 1.65 V at most, while the output core's mirror ratio leaves its band at skew_fast_hot (datasheet, section 10.2, signoff/pending). P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal; `make pcomp-long` read 0.015 dB and 0.013 points higher on the netlist before note 28 and has not been rerun. The output reference is 830 uA and the driver reference 1 mA at every corner. The benches run ngspice with the KLU solver, without which the extracted compact core's benches took up to ten times as long (note 27).
 

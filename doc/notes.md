@@ -280,7 +280,7 @@ With klu, the whole CI run on a clean clone (`.ci/run` with an empty HOME, eight
 
 pcomp at fast_cold is now the longest run and sets the spec group's time. A second whole CI run on a clean clone of the next commit, which changed only documents, the pending list and one test, passed in 24.0 minutes of wall time and 134 CPU-minutes with the same figures to every printed digit that was compared (P1dB and PAE at slow_hot); each bench ran 1.3 to 2 times longer there (pcomp 408 to 635 s, function 259 to 448 s, idle 120 to 218 s), with nothing else on the machine, so these times vary from run to run by that much.
 
-The whole CI run of the breakdown and PAE changes (notes 28 to 30), with twelve pcomp levels, passed on a clean clone (`.ci/run` with an empty HOME, eight cores, 2026-12-23) in 23.6 minutes of wall time and 99 CPU-minutes, with the spec group in 1009 s and the faults in 263 s. Two scratch runs and one reference-tolerance run of the earlier netlist shared the machine for the first minutes. pcomp took 361 to 587 s a corner and the model bench, which runs the PA through the same twelve levels, 420 to 781 s; at fast_cold the model bench is now the longest run.
+The whole CI run of the breakdown and PAE changes (notes 28 to 30), with twelve pcomp levels, passed on a clean clone (`.ci/run` with an empty HOME, eight cores, 2026-12-23) in 23.6 minutes of wall time and 99 CPU-minutes, with the spec group in 1009 s and the faults in 263 s. Two scratch runs and one reference-tolerance run of the earlier netlist shared the machine for the first minutes. pcomp took 361 to 587 s a corner and the model bench, which runs the PA through the same twelve levels, 420 to 781 s; at fast_cold the model bench is now the longest run. A second run on a clean clone of the next commits, which changed documents, plots, the pending list and the tolerance-deck script only, with the locked limits beside the clone, passed in 19.4 minutes and 91 CPU-minutes with every row's figure the same and its lock check passed.
 
 ## 28. PAE margin at slow_hot
 
