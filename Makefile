@@ -8,8 +8,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := sparam negres function idle loop enable pcomp imbalance model
 
 .PHONY: all typical test check negres pcomp-long mismatch-pcomp model-records outside crossings sweeps feed_limit
-.PHONY: reftol reftol_decks reftol_nominal reftol_driver reftol_output
-.PHONY: touchstone plots layout layout-plot model paths percell
+.PHONY: reftol reftol_tt reftol_decks reftol_nominal reftol_driver reftol_output
+.PHONY: reftol_tt_nominal reftol_tt_driver reftol_tt_output
+.PHONY: vswr touchstone plots layout layout-plot model paths percell
 
 all: typical
 
@@ -96,7 +97,9 @@ crossing_%:    ARGS = $(SHORT) --corner $*
 
 # Avalanche base current is largest fast and hot at the lowest supply, and
 # skew_fast_hot adds the weakest pull-down of the cascode-base followers.
-crossing_pcomp: ARGS = pcomp --corner fast_hot_low,skew_fast_hot
+# skew_fast_cold has the most gain at the highest supply, so the deepest
+# saturation at the top level.
+crossing_pcomp: ARGS = pcomp --corner fast_hot_low,skew_fast_hot,skew_fast_cold
 
 # -----------------------------------------------------------------------------
 # Estimate sweeps
@@ -127,27 +130,74 @@ sweep_winding: ARGS = sparam --corner tt --at winding_scale=0.93,1,1.07
 # its own. Each target tables its figures, pin voltages and reference VCE in
 # build/outside/TARGET.md, and fails when a point printed none of them
 # (make -k reftol SIMJ=3 runs three simulations side by side).
-REFTOL_CONFIG  := runs/reftol.toml
-REFTOL_BENCHES := ref_mirror ref_idle ref_sparam ref_pcomp
-REFTOL_CORNERS ?= slow_hot,skew_fast_hot
-REFTOL_SCALES  ?= 0.8,0.9,1.1,1.2
+REFTOL_CONFIG     := runs/reftol.toml
+REFTOL_BENCHES    := ref_mirror ref_idle ref_sparam ref_pcomp
+REFTOL_CORNERS    ?= slow_hot,skew_fast_hot
+REFTOL_SCALES     ?= 0.8,0.9,1.1,1.2
+REFTOL_TARGETS    := reftol_nominal reftol_driver reftol_output
 
-reftol: reftol_nominal reftol_driver reftol_output
+# At tt only quiescent power and the output core's mirror ratio are wanted,
+# so the tt targets run the mirror and idle benches alone, and leave out
+# sparam and pcomp. runs/reftol_tt.toml judges quiescent power there against
+# the 80 mW row. make reftol_tt runs the tt targets only.
+REFTOL_TT_CONFIG  := runs/reftol_tt.toml
+REFTOL_TT_BENCHES := ref_mirror ref_idle
+REFTOL_TT_TARGETS := reftol_tt_nominal reftol_tt_driver reftol_tt_output
 
-reftol_nominal reftol_driver reftol_output: OUTSIDE = $(REFTOL_CONFIG)
+reftol: $(REFTOL_TARGETS) $(REFTOL_TT_TARGETS)
+
+reftol_tt: $(REFTOL_TT_TARGETS)
+
+$(REFTOL_TARGETS): OUTSIDE = $(REFTOL_CONFIG)
 reftol_nominal: ARGS = $(REFTOL_BENCHES) --corner $(REFTOL_CORNERS) --at ref2_scale=1
 reftol_driver:  ARGS = $(filter-out ref_mirror,$(REFTOL_BENCHES)) --corner $(REFTOL_CORNERS) \
                        --at ref1_scale=$(REFTOL_SCALES)
 reftol_output:  ARGS = $(REFTOL_BENCHES) --corner $(REFTOL_CORNERS) --at ref2_scale=$(REFTOL_SCALES)
 
-# The decks are written afresh on every make, once for all three targets.
-reftol_decks:
-	$(PYTHON) runs/reftol.py --config $(REFTOL_CONFIG)
+$(REFTOL_TT_TARGETS): OUTSIDE = $(REFTOL_TT_CONFIG)
+reftol_tt_nominal: ARGS = $(REFTOL_TT_BENCHES) --corner tt --at ref2_scale=1
+reftol_tt_driver:  ARGS = $(filter-out ref_mirror,$(REFTOL_TT_BENCHES)) --corner tt \
+                          --at ref1_scale=$(REFTOL_SCALES)
+reftol_tt_output:  ARGS = $(REFTOL_TT_BENCHES) --corner tt --at ref2_scale=$(REFTOL_SCALES)
 
-reftol_nominal reftol_driver reftol_output: layout model reftol_decks
+# The decks are written afresh on every make, once for all the targets.
+reftol_decks:
+	$(PYTHON) runs/reftol.py --config $(REFTOL_CONFIG) --config $(REFTOL_TT_CONFIG)
+
+$(REFTOL_TARGETS) $(REFTOL_TT_TARGETS): layout model reftol_decks
 	$(SIMULATE); \
 	$(PYTHON) runs/reftol.py --summary $(RUNS)/$@/spec > $(RUNS)/$@.md || status=1; \
 	cat $(RUNS)/$@.md; \
+	exit $$status
+
+# -----------------------------------------------------------------------------
+# Mismatched load
+# -----------------------------------------------------------------------------
+# pcomp into a differential load of VSWR 2 (make vswr VSWR="2 1.5" for more)
+# at eight phases of its reflection at 60 GHz, at every corner of the
+# specification (VSWR_CORNERS), three runs side by side. runs/vswr.py writes
+# the decks from benches/pcomp.sp with a short drive through the same
+# stepped-drive include (five levels from -9 to +3 dBm, 3 dB apart, 1.5 ns
+# each), and stops the target if pcomp no longer holds its two load lines.
+# The post script prints stress figures only, because it reads output power
+# into 50 ohm. The table of every point and of the worst phases goes to
+# build/outside/vswr.md, and the target fails when a point printed no margin
+# or rating. One VSWR at four corners takes about 35 CPU-minutes.
+VSWR         ?= 2
+VSWR_CORNERS ?= $(SPEC_CORNERS)
+VSWR_CONFIG  := runs/vswr.toml
+VSWR_J       ?= 3
+
+vswr: layout model
+	@mkdir -p $(RUNS); status=0; \
+	for vswr in $(VSWR); do \
+		benches=$$($(PYTHON) -m runs.vswr --vswr $$vswr) || exit 1; \
+		signoff sim -j $(VSWR_J) -D vswr=$$vswr $(VSWR_CONFIG) $$benches --corner $(VSWR_CORNERS) \
+			--out $(RUNS)/vswr_$$vswr > $(RUNS)/vswr_$$vswr.log 2>&1 || status=1; \
+		cat $(RUNS)/vswr_$$vswr.log; \
+	done; \
+	$(PYTHON) -m runs.vswr --summary $(VSWR:%=$(RUNS)/vswr_%/spec) > $(RUNS)/vswr.md || status=1; \
+	cat $(RUNS)/vswr.md; \
 	exit $$status
 
 # -----------------------------------------------------------------------------
@@ -181,7 +231,7 @@ sweep_supply:
 # signoff sim shortens a long list of figures, so every level's are printed
 crossing_pcomp:
 	$(SIMULATE); \
-	for corner in fast_hot_low skew_fast_hot; do \
+	for corner in fast_hot_low skew_fast_hot skew_fast_cold; do \
 		echo "pcomp $$corner, every figure:"; \
 		cat $(RUNS)/$@/spec/pcomp/$$corner/post.log || status=1; \
 	done; \
@@ -272,21 +322,34 @@ paths: $(LAYOUT)/output_core.gds
 		--table $(LAYOUT)/output_paths.md > $(LAYOUT)/output_paths.txt
 	@cat $(LAYOUT)/output_paths.txt
 
-# The schematic core with every cell's path estimates at 1 and 2 times and the
-# extracted wiring capacitance, through idle and negres at fast_cold.
-PERCELL := build/percell
+# The schematic core with every cell's paths, their couplings and the
+# extracted wiring capacitance, through idle and negres at fast_cold at 1, 2
+# and 3 times the estimates. Only 1x and 2x must be quiet, and 3x is kept as
+# a record of the margin that does not set the exit status. The copy carries
+# the outer-collector kick at 18 ns that runs/percell.toml names.
+PERCELL        := build/percell
+PERCELL_SCALES := 1 2 3
+PERCELL_QUIET  := 1 2
 
 percell: layout model
 	@mkdir -p $(PERCELL)
-	python3 layout/estimate.py $(LAYOUT)/output_core.gds layout/paths.toml > $(PERCELL)/figures.txt
+	python3 layout/estimate.py $(LAYOUT)/output_core.gds layout/paths.toml --couplings 0.1 > $(PERCELL)/figures.txt
 	signoff extract signoff/output_core.toml
 	@status=0; \
-	for scale in 1 2; do \
+	for scale in $(PERCELL_SCALES); do \
 		python3 layout/percell.py --extracted build/extracted/output_core.spice \
-			--figures $(PERCELL)/figures.txt --scale $$scale \
+			--figures $(PERCELL)/figures.txt --scale $$scale --kick-ns 18 \
 			--out $(PERCELL)/x$$scale/output_core.spice || exit 1; \
+		result=0; \
 		signoff sim -D scale=$$scale -j 2 runs/percell.toml idle negres --corner fast_cold \
-			--out $(PERCELL)/runs_x$$scale > $(PERCELL)/x$$scale.log 2>&1 || status=1; \
+			--out $(PERCELL)/runs_x$$scale > $(PERCELL)/x$$scale.log 2>&1 || result=1; \
 		cat $(PERCELL)/x$$scale.log; \
+		case " $(PERCELL_QUIET) " in *" $$scale "*) [ $$result = 0 ] || status=1;; esac; \
+	done; \
+	for scale in $(PERCELL_SCALES); do \
+		printf 'x%s: ' $$scale; \
+		grep -o 'ringdown_ns=[^,]*\|ringdown_ghz=[^,]*\|ringdown_q=[^,]*\|re_out_ohm=[^,]*' \
+			$(PERCELL)/x$$scale.log | tr '\n' ' '; \
+		echo; \
 	done; \
 	exit $$status

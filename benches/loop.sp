@@ -49,10 +49,10 @@ set wr_vecnames
 set wr_singlescale
 save iref1 iref2 v.xpa.vhb1#branch v.xpa.vhb2#branch
 
-foreach device xq1 xq2 xq3 xq4 xqref xqhlp xqbld xqmul xqfol
+foreach device xq1 xq2 xq3 xq4 xqref xqhlp xqbld xqst1 xqst2 xqst3 xqfol
   altermod xpa.xdrv.$device:npn13g2_nx_vbic cth = 1
 end
-foreach device xqlp1 xqlp2 xqlp3 xqcp1 xqcp2 xqcp3 xqln1 xqln2 xqln3 xqcn1 xqcn2 xqcn3 xqref xqhlp xqbld xqmul xqfol
+foreach device xqlp1 xqlp2 xqlp3 xqcp1 xqcp2 xqcp3 xqln1 xqln2 xqln3 xqcn1 xqcn2 xqcn3 xqref xqhlp xqbld xqst1 xqst2 xqst3 xqfol
   altermod xpa.xout.$device:npn13g2_nx_vbic cth = 1
 end
 

@@ -63,6 +63,36 @@ save @q.xpa.xdrv.xq3.qnpn13g2[ib] @q.xpa.xdrv.xq4.qnpn13g2[ib]
 save @q.xpa.xout.xqcp1.qnpn13g2[ib] @q.xpa.xout.xqcp2.qnpn13g2[ib] @q.xpa.xout.xqcp3.qnpn13g2[ib]
 save @q.xpa.xout.xqcn1.qnpn13g2[ib] @q.xpa.xout.xqcn2.qnpn13g2[ib] @q.xpa.xout.xqcn3.qnpn13g2[ib]
 
+* ----------------------------------------------------------------------------
+* Stress probes, the vectors of the stress table in meas/pcomp.py (STRESS)
+* ----------------------------------------------------------------------------
+* Every base current and net of that table that the deck does not write
+* under a name of its own, grouped by class. A device renamed there is renamed
+* here, and the post fails on a class whose vectors are missing.
+set stress = (
++ @q.xpa.xdrv.xq1.qnpn13g2[ib] @q.xpa.xdrv.xq2.qnpn13g2[ib]
++ @q.xpa.xdrv.xq3.qnpn13g2[ib] @q.xpa.xdrv.xq4.qnpn13g2[ib]
++ @q.xpa.xout.xqlp1.qnpn13g2[ib] @q.xpa.xout.xqlp2.qnpn13g2[ib] @q.xpa.xout.xqlp3.qnpn13g2[ib]
++ @q.xpa.xout.xqln1.qnpn13g2[ib] @q.xpa.xout.xqln2.qnpn13g2[ib] @q.xpa.xout.xqln3.qnpn13g2[ib]
++ @q.xpa.xout.xqcp1.qnpn13g2[ib] @q.xpa.xout.xqcp2.qnpn13g2[ib] @q.xpa.xout.xqcp3.qnpn13g2[ib]
++ @q.xpa.xout.xqcn1.qnpn13g2[ib] @q.xpa.xout.xqcn2.qnpn13g2[ib] @q.xpa.xout.xqcn3.qnpn13g2[ib]
++ @q.xpa.xdrv.xqref.qnpn13g2[ib] xpa.xdrv.ref_c xpa.bias1 xpa.xdrv.ref_ex
++ @q.xpa.xdrv.xqhlp.qnpn13g2[ib] xpa.xdrv.hlp_c xpa.hb1
++ @q.xpa.xdrv.xqbld.qnpn13g2[ib] xpa.xdrv.bleed
++ @q.xpa.xdrv.xqst1.qnpn13g2[ib] @q.xpa.xdrv.xqst2.qnpn13g2[ib] @q.xpa.xdrv.xqst3.qnpn13g2[ib]
++ xpa.xdrv.cb_mul xpa.xdrv.cb_s1 xpa.xdrv.cb_s2
++ @q.xpa.xdrv.xqfol.qnpn13g2[ib] xpa.xdrv.cb_ref xpa.xdrv.cb_dc
++ xpa.xdrv.en_b en
++ @q.xpa.xout.xqref.qnpn13g2[ib] xpa.xout.ref_c xpa.bias2 xpa.xout.ref_ex
++ @q.xpa.xout.xqhlp.qnpn13g2[ib] xpa.xout.hlp_c xpa.hb2
++ @q.xpa.xout.xqbld.qnpn13g2[ib] xpa.xout.bleed
++ @q.xpa.xout.xqst1.qnpn13g2[ib] @q.xpa.xout.xqst2.qnpn13g2[ib] @q.xpa.xout.xqst3.qnpn13g2[ib]
++ xpa.xout.cb_mul xpa.xout.cb_s1 xpa.xout.cb_s2
++ @q.xpa.xout.xqfol.qnpn13g2[ib] xpa.xout.cb_ref xpa.xout.cb_dc
++ xpa.xout.en_b
++ )
+save $stress
+
 run
 
 let icc   = i(vcc)
@@ -123,6 +153,6 @@ wrdata pcomp.txt es_p es_n out_p out_n vcc icc iref1 iref2
 + out_mid_p1 out_mid_p2 out_mid_p3 out_mid_n1 out_mid_n2 out_mid_n3
 + cb1_p cb1_n cb2_p cb2_n tap3 i_out i_drv icol_p icol_n
 + avg_istrap_cb1p_ua avg_istrap_cb1n_ua
-+ avg_ib_cb1p_ua avg_ib_cb1n_ua avg_ib_cb2p_ua avg_ib_cb2n_ua
++ avg_ib_cb1p_ua avg_ib_cb1n_ua avg_ib_cb2p_ua avg_ib_cb2n_ua $stress
 .endc
 .end

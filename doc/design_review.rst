@@ -236,7 +236,7 @@ run.
    * - Finding 26: the first core's outer cells reached their ports through 42 um of thin metal (about 33 pH on the cascode-base bar), which no simulation held; with the estimates in a copy of the schematic core, idle at fast_cold never decayed (a sustained mode at 210.9 GHz, 259.8 GHz with the cascode-base bar alone)
      - high
      - Compact core: cells at a 13 um pitch with segmented ballasts under them, busses fed from the middle cell on thick metal, each cascode base bypassed beside its cell; layout/estimate.py gives each cell's paths and the core's leads from the GDS, krivane.spice takes the leads, and layout/percell.py puts the cells' paths into a copy of the schematic core
-     - the reproduction in note 22; the output core's rows cell_path_inductance and cell_path_resistance; tests/test_estimate.py (a bar and two parallel bars against their closed forms, a missing and a garbled GDS); ``make percell`` (idle and negres at fast_cold at 1 and 2 times the estimates); idle, sparam and negres at every corner
+     - the reproduction in note 22; the output core's rows cell_path_inductance and cell_path_resistance; tests/test_estimate.py (a bar and two parallel bars against their closed forms, a missing and a garbled GDS); ``make percell`` (idle and negres at fast_cold at 1, 2 and 3 times the estimates); idle, sparam and negres at every corner
    * - Finding 29: the driver's cascode-base dampers and the tap dampers were drawn at 0.25 um, half the kit's minimum rppd length
      - medium
      - 75 um and 30 um wide at 0.5 um, which keeps their resistance
@@ -256,7 +256,7 @@ run.
    * - With every cell's path estimates at twice their figures, the outer cells of a half rang against each other at 346.6 GHz, with the busses at a null where no bypass or load damps them
      - high
      - Four rsil resistors of about 25 ohm join the lower bases of neighbouring cells; in phase they carry nothing (note 26)
-     - ``make percell`` (idle and negres at fast_cold, estimates at 1 and 2 times); tests/test_percell.py checks on the built GDS that each resistor's leads reach two neighbouring base strips
+     - ``make percell`` (idle and negres at fast_cold, estimates at 1, 2 and 3 times); tests/test_percell.py checks on the built GDS that each resistor's leads reach two neighbouring base strips
    * - On the extracted compact core, ngspice's default solver took up to 30 minutes for one function run, and the CI run failed its time-outs at 320 CPU-minutes
      - high
      - The configurations' spice options carry klu, which gives the same figures at tt to every printed digit (note 27)
@@ -285,3 +285,19 @@ run.
      - medium
      - Twelve levels, 1.5 dB apart from -9 to 0 dBm, the model bench on the same levels (note 30)
      - pcomp and model at every corner; tests/test_pcomp.py (the rating against levels that pass BVCBO)
+   * - Finding 37: quiescent power at tt held on the nominal die only (78.49 mW), while six of the twenty mismatch samples drew more than 80 mW, and PAE at slow_hot read 7.73 % on the lowest of ten samples
+     - high
+     - Both stages' bias rises with temperature (an rsil emitter resistor on the driver's reference, an rsil leg in the output core's replica), the output reference is 760 uA, X3's secondary 135 pH and the driver's collector load 3.9 kohm. Lowering the idle current alone, and a stiffer bias line for a class-AB rise, were tried and recorded (note 34)
+     - the imbalance bench (quiescent power of every sample from a transient, row pdc_quiescent_mismatch with samples = 20); ``make mismatch-pcomp``; ``make reftol_tt`` (row 6 at tt with each reference at 80 to 120 %)
+   * - Finding 38: the cascode-base multipliers ran past BVCEO from a 50 kohm base source with avalanche base current, and the stress table left out every bias device
+     - medium
+     - Three diode-connected devices and a share resistor in place of each multiplier, and a collector resistor in each beta helper, whose base the reference loop holds at about 100 ohm (note 33)
+     - pcomp at every corner and ``make crossing_pcomp`` print the peak VCE, peak VCB and least base current of every device class, bias devices and enable switches included (tests/test_pcomp.py)
+   * - Finding 39: the per-cell copy joined each cell's three bypasses at one node through the cell's own path, left out the TopMetal1 bar between the cascode bases and the coupling of the collector plate above it, and kicked only the busses, which sit at the null of the mode between the outer cells
+     - low
+     - Each bypass and damper on its own cell's cascode base, the bar segments (5.72 pH, 0.072 ohm) between the stacks, K elements for each outer collector over its bar segment (k = +0.348) and for every other pair of paths at |k| of 0.2 or more, and a kick into one outer collector in every idle run of the copy. Without the couplings the copy oscillates at twice the estimates (note 32)
+     - ``make percell`` at 1, 2 and 3 times the estimates, 1 and 2 times quiet; tests/test_estimate.py (two coupled bars in both senses against Grover's closed form, the pieces of the cascode base against the cell path on the built GDS); tests/test_percell.py (each bypass on its own cascode base, the bar, the K elements and their signs, missing and garbled figures)
+   * - Finding 40: the specification's later works were absent from the pending list
+     - medium
+     - signoff/pending lists the transformer model fitted to drawn geometry and the power-combined variant under keys with no colon
+     - reading signoff/pending against the specification

@@ -3,6 +3,7 @@
 # =============================================================================
 # Run with a python3 that has the klayout module:
 #   python3 layout/estimate.py build/layout/output_core.gds PATHS.toml --spice OUT.spice
+#   python3 layout/estimate.py build/layout/output_core.gds PATHS.toml --couplings 0.01
 
 import argparse
 import itertools
@@ -20,7 +21,7 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 LAYER_FILE = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 STACK_FILE = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
-KINDS = ("cell", "port")
+KINDS = ("cell", "port", "link")
 MU0_4PI = 0.1       # mu0 / 4 pi in pH per um
 FAR = 10.0          # bar gap, in cross-section sizes, beyond which bars are filaments
 
@@ -203,13 +204,13 @@ def read_paths(filename):
         if not isinstance(path, dict):
             raise EstimateError(f"path {number}: is not a table")
         name = path.get("name")
-        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z0-9_]+", name):
-            raise EstimateError(f"path {number}: name must be letters, digits and _")
+        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z0-9]+(_[A-Za-z0-9]+)*", name):
+            raise EstimateError(f"path {number}: name must be letters and digits joined by single _")
         unknown = set(path) - {"name", "kind", "mirror", "legs", "net"}
         if unknown:
             raise EstimateError(f"path {name}: unknown keys {', '.join(sorted(unknown))}")
         if path.get("kind") not in KINDS:
-            raise EstimateError(f"path {name}: kind must be cell or port")
+            raise EstimateError(f"path {name}: kind must be cell, port or link")
         if not isinstance(path.get("mirror", False), bool):
             raise EstimateError(f"path {name}: mirror must be true or false")
         if not isinstance(path.get("legs"), list) or not path["legs"]:
@@ -334,7 +335,7 @@ def estimate_path(path, regions, dbu, conductors, vias):
                                  rpv, dbu, sign)
         resistance += value
         bars += bar if isinstance(bar, list) else [bar]
-    return inductance(bars), resistance
+    return inductance(bars), resistance, bars
 
 
 # -----------------------------------------------------------------------------
@@ -391,6 +392,12 @@ def inductance(bars):
     return total
 
 
+def coupling(first_bars, second_bars):
+    """Mutual inductance of two paths, each with its current from its start to its end."""
+    return math.fsum(first[3] * second[3] * first[4] * second[4] * mutual(first, second)
+                     for first in first_bars for second in second_bars if first[2] == second[2])
+
+
 # -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
@@ -409,6 +416,17 @@ def write_table(filename, gds, results):
              "| --- | --- | ---: | ---: |"]
     lines += [f"| {name} | {kind} | {value:.2f} | {resistance:.4f} |" for name, kind, value, resistance in results]
     Path(filename).write_text("\n".join(lines) + "\n")
+
+
+def couplings(results, bars, floor):
+    """M and k of every pair of paths that couple by at least the floor."""
+    figures = []
+    for (first, _, first_l, _), (second, _, second_l, _) in itertools.combinations(results, 2):
+        value = coupling(bars[first], bars[second])
+        factor = value / math.sqrt(first_l * second_l)
+        if abs(factor) >= floor:
+            figures += [(f"{first}__{second}_m_ph", value), (f"{first}__{second}_k", factor)]
+    return figures
 
 
 def netlist_nets(filename, top):
@@ -442,7 +460,11 @@ def main(argv=None):
     arguments.add_argument("--spice", help="SPICE include of the port paths")
     arguments.add_argument("--table", help="Markdown table of every path")
     arguments.add_argument("--netlist", help="netlist whose nets the paths must name")
+    arguments.add_argument("--couplings", type=float, metavar="K",
+                           help="also print M and k of every pair of paths with |k| of K or more")
     args = arguments.parse_args(argv)
+    if args.couplings is not None and not 0 < args.couplings < 1:
+        raise EstimateError("--couplings needs a coupling factor between 0 and 1")
 
     numbers = layer_numbers(kit_file(LAYER_FILE))
     conductors, vias = read_stack(kit_file(STACK_FILE))
@@ -455,9 +477,9 @@ def main(argv=None):
                 raise EstimateError(f"path {path['name']}: net {path['net'] or '(none)'} "
                                     f"is not in {args.netlist}")
 
-    results = []
+    results, bars = [], {}
     for path in paths:
-        value, resistance = estimate_path(path, regions, dbu, conductors, vias)
+        value, resistance, bars[path["name"]] = estimate_path(path, regions, dbu, conductors, vias)
         results.append((path["name"], path["kind"], value, resistance))
     cells = [result for result in results if result[1] == "cell"]
     if not cells:
@@ -469,6 +491,8 @@ def main(argv=None):
     for name, _, value, resistance in results:
         figures += [(f"{name}_l_ph", value), (f"{name}_r_ohm", resistance)]
     figures += [("cell_l_max_ph", worst_l[2]), ("cell_r_max_ohm", worst_r[3])]
+    if args.couplings is not None:
+        figures += couplings(results, bars, args.couplings)
     for name, value in figures:
         if not math.isfinite(value):
             raise EstimateError(f"{name} is not a finite number")

@@ -45,7 +45,7 @@ proc pair {cell x y} {
 # Every bias net has one Metal3 track in the channel under the RF cells.
 # Pins reach their track by a Metal2 riser, and tap refuses a riser that
 # overlaps another net's.
-set nets {gnd bias ref cb_p cb_n vcc hb en en_b ref_rc bleed cb_ref cb_mul cb_mb cb_dc}
+set nets {gnd bias ref cb_p cb_n vcc hb en en_b ref_rc bleed cb_ref cb_mul cb_s1 cb_s2 cb_dc hlp_c}
 set top -23.0
 set index 0
 foreach net $nets {
@@ -325,7 +325,7 @@ damper [expr {$outer - 8.0}] [expr {$side + 16.0}] $stop
 # -----------------------------------------------------------------------------
 # Mirror reference on the axis
 # -----------------------------------------------------------------------------
-place rppd_replica -3.5 -5.0
+place rppd_replica -12.5 -5.0
 place npn1 0 0
 place rppd_collector -0.5 5.0
 
@@ -343,11 +343,13 @@ drop ref 4.0 9.8
 rect m1 -4.4 -1.9 -0.5 -1.02
 drop bias -4.0 -1.5
 
-# replica ballast to ground, with substrate taps
-rect m1 -4.33 -7.5 4.33 -5.13
-place ptap -3.8 -7.4
-place ptap 2.8 -7.4
-drop gnd 0 -6.5
+# replica ballast, then its rsil leg to ground, with substrate taps
+rect m1 -0.48 -7.03 0.48 -5.13
+place rsil_replica -0.5 -8.2
+rect m1 -4.33 -10.8 4.33 -8.27
+place ptap -3.8 -10.7
+place ptap 2.8 -10.7
+drop gnd 0 -9.6
 
 # cascode-base feeds, from the bottom edge of the inner bypass plates down
 # to Metal2 risers
@@ -460,15 +462,16 @@ resistor rppd_feed       6.0  0.5   cb_p   cb_dc
 resistor rhigh_pulldown  1.0  3.2   cb_dc  gnd
 npn      npn4            vcc  cb_ref cb_dc
 resistor rhigh_feed      0.5  2.5   vcc    cb_ref
-resistor rppd_share      0.5  2.5   cb_ref cb_mul
-npn      npn1            cb_mul cb_mb gnd
-chain    rhigh_upper     0.5  26.0  2 cb_mul cb_mb
-chain    rhigh_lower     0.5  12.5  2 cb_mb  gnd
+resistor rppd_share      1.0  2.5   cb_ref cb_mul
+npn      npn1            cb_mul cb_mul cb_s1
+npn      npn1            cb_s1  cb_s1  cb_s2
+npn      npn1            cb_s2  cb_s2  gnd
 chain    rhigh_trickle   0.5  42.25 8 vcc    bias
-npn      npn1            vcc  hb    bias
+npn      npn1            hlp_c hb    bias
 resistor rppd_bleed      1.0  1.5   bias   bleed
 npn      npn1            bleed bleed gnd
 ptap
+resistor rppd_helper     0.5  4.0   vcc    hlp_c
 mim      cmim_comp       ref  ref_rc
 resistor rppd_zero       2.0  1.5   ref_rc gnd
 chain    rhigh_trickle   0.5  42.25 8 vcc    ref

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.signal import butter, hilbert, sosfiltfilt
 
 from meas.cli import MeasError, emit, folder, load, parser, real, run
-from meas.dcpower import COLUMNS, dc_power
+from meas.dcpower import COLUMNS, dc_power, drift_pct
 from meas.wave import clean, covered, mean, uniform
 
 # -----------------------------------------------------------------------------
@@ -168,16 +168,12 @@ def main(argv=None):
     if stop > kicks[0][1]:
         raise MeasError("the supply window reaches into the first kick")
     icc = real(data, "icc")
-    middle = (start + stop) / 2
-    early, late = mean(time, icc, start, middle), mean(time, icc, middle, stop)
-    if late == 0:
-        raise MeasError("no supply current in the supply window")
 
     # A drifting supply is printed, not refused, so that a PA which oscillates
     # on its own still reads its ring-down. A row holds the drift.
     figures = [("pdc_mw", dc_power(data, start, stop) * 1e3),
                ("icc_ma", mean(time, icc, start, stop) * 1e3),
-               ("icc_drift_pct", abs(late - early) / abs(late) * 100)]
+               ("icc_drift_pct", drift_pct(data, start, stop))]
 
     # each kick moves its own node
     for (node, kick), column in zip(kicks, kicked):

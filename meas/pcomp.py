@@ -3,6 +3,7 @@
 # =============================================================================
 
 import os
+import sys
 
 import numpy as np
 
@@ -14,6 +15,17 @@ from meas.wave import covered, dbm, extreme, gain, mean, phasor
 WINDOW = 0.5e-9
 BVCEO = 1.4
 BVCBO = 3.8
+
+# The kit's npn13G2 card checks VCE against 1.6 V (vce_max), an operating
+# limit rather than BVCEO, so margins stay against the 1.4 V of BVCEO.
+
+# hv NMOS: SG13G2 Process Specification Rev. 1.2, section 2.4 (HV-NMOS),
+# gives VGS at most 3.3 V and no VDS maximum beyond BVDSS (at least 5.3 V), so
+# VDS is held to the 3.3 V supply of the thick oxide (section 1). The model
+# card's SOA checks are lower, 3.0 V on VDS and VGS (sg13g2_moshv_parm.lib).
+HV_VDS_MAX = 3.3
+HV_VGS_MAX = 3.3
+
 SIDES = ("p", "n")
 CELLS = (1, 2, 3)
 
@@ -31,18 +43,76 @@ SILICON_K = 148.0
 SILICON_EXPONENT = 1.3
 
 # -----------------------------------------------------------------------------
-# Devices by class, as (collector, emitter, base) columns
+# Stress table
 # -----------------------------------------------------------------------------
-CLASSES = {
-    "drv_lo":  [(f"drv_mid_{side}", f"drv_ex_{side}", f"drv_base_{side}") for side in SIDES],
-    "drv_cas": [(f"drv_col_{side}", f"drv_mid_{side}", f"cb1_{side}") for side in SIDES],
-    "out_lo":  [(f"out_mid_{side}{cell}", f"out_ex_{side}{cell}", f"out_base_{side}")
-                for side in SIDES for cell in CELLS],
-    "out_cas": [(f"out_col_{side}", f"out_mid_{side}{cell}", f"cb2_{side}")
-                for side in SIDES for cell in CELLS],
+# One row a device. A bipolar row is (instance, collector, base, emitter) and a
+# switch row (instance, drain, gate, source). Nets are columns of pcomp.txt:
+# the deck's own names for the RF nodes and the vcc pin, ngspice's names for
+# the rest, and 0 for ground. A port takes the name of the net outside its
+# subcircuit, so a stage's bias line is xpa.bias1 or xpa.bias2. The reference
+# pins' names are taken by the current columns, so each pin is read at hb1 or
+# hb2, across its 0 V loop-break source. A bipolar's base current is the kit
+# device's own ib. The stress block of benches/pcomp.sp saves every name here
+# that the deck does not write under a name of its own, so a renamed device is
+# renamed in both places. Extraction renumbers the core's MOS devices, so a
+# switch's instance is a label and only its nets are read.
+RF, BIAS, SWITCH = "rf", "bias", "switch"
+GROUND = "0"
+KIT_DEVICE = "qnpn13g2"
+
+
+def bias_classes(stage, block, line):
+    """The bias devices of one stage, whose networks are drawn alike: mirror
+    reference, beta helper, bleed diode, cascode-base diodes and follower, and
+    the two enable switches. line numbers the stage's bias line and reference
+    pin at the top."""
+    inner = f"xpa.{block}"
+    bias, pin = f"xpa.bias{line}", f"xpa.hb{line}"
+    return {
+        f"{stage}_ref": (BIAS,   [(f"{inner}.xqref", f"{inner}.ref_c",  bias,               f"{inner}.ref_ex")]),
+        f"{stage}_hlp": (BIAS,   [(f"{inner}.xqhlp", f"{inner}.hlp_c",  pin,                bias)]),
+        f"{stage}_bld": (BIAS,   [(f"{inner}.xqbld", f"{inner}.bleed",  f"{inner}.bleed",   GROUND)]),
+        f"{stage}_stk": (BIAS,   [(f"{inner}.xqst1", f"{inner}.cb_mul", f"{inner}.cb_mul",  f"{inner}.cb_s1"),
+                                  (f"{inner}.xqst2", f"{inner}.cb_s1",  f"{inner}.cb_s1",   f"{inner}.cb_s2"),
+                                  (f"{inner}.xqst3", f"{inner}.cb_s2",  f"{inner}.cb_s2",   GROUND)]),
+        f"{stage}_fol": (BIAS,   [(f"{inner}.xqfol", "vcc",             f"{inner}.cb_ref",  f"{inner}.cb_dc")]),
+        f"{stage}_inv": (SWITCH, [(f"{inner}.xminv", f"{inner}.en_b",   "en",               GROUND)]),
+        f"{stage}_off": (SWITCH, [(f"{inner}.xmoff", pin,               f"{inner}.en_b",    GROUND)]),
+    }
+
+
+STRESS = {
+    # driver RF pair and cascodes
+    "drv_lo":  (RF, [(f"xpa.xdrv.xq{number}", f"drv_mid_{side}", f"drv_base_{side}", f"drv_ex_{side}")
+                     for number, side in ((1, "p"), (2, "n"))]),
+    "drv_cas": (RF, [(f"xpa.xdrv.xq{number}", f"drv_col_{side}", f"cb1_{side}", f"drv_mid_{side}")
+                     for number, side in ((3, "p"), (4, "n"))]),
+
+    # output cells
+    "out_lo":  (RF, [(f"xpa.xout.xql{side}{cell}", f"out_mid_{side}{cell}", f"out_base_{side}",
+                      f"out_ex_{side}{cell}") for side in SIDES for cell in CELLS]),
+    "out_cas": (RF, [(f"xpa.xout.xqc{side}{cell}", f"out_col_{side}", f"cb2_{side}",
+                      f"out_mid_{side}{cell}") for side in SIDES for cell in CELLS]),
+
+    # bias of each stage
+    **bias_classes("drv", "xdrv", 1),
+    **bias_classes("out", "xout", 2),
 }
+
+
+def base_current(instance):
+    return f"@q.{instance}.{KIT_DEVICE}[ib]"
+
+
+def class_columns(role, devices):
+    names = {net for device in devices for net in device[1:] if net != GROUND}
+    if role != SWITCH:
+        names |= {base_current(device[0]) for device in devices}
+    return names
+
+
 CASCODE_BASES = ("cb1_p", "cb1_n", "cb2_p", "cb2_n")
-NODES = sorted({name for devices in CLASSES.values() for device in devices for name in device}
+NODES = sorted({net for role, devices in STRESS.values() if role == RF for device in devices for net in device[1:]}
                | {"tap3", "icol_p", "icol_n", "i_out", "i_drv"})
 
 COLUMNS = ("es_p", "es_n", "out_p", "out_n") + DC_COLUMNS + tuple(NODES)
@@ -175,33 +245,114 @@ def collectors(data, count, length, start, frequency):
 # -----------------------------------------------------------------------------
 # Device stress
 # -----------------------------------------------------------------------------
+def stress_data(data):
+    """Per class, the VCE, VCB and base current (uA) of each bipolar device or
+    the VDS and VGS of each switch, failing on any class whose vectors the run
+    did not write."""
+    missing = {name: sorted(column for column in class_columns(role, devices) if column not in data)
+               for name, (role, devices) in STRESS.items()}
+    missing = {name: columns for name, columns in missing.items() if columns}
+    if missing:
+        listing = "; ".join(f"{name} needs {', '.join(columns)}" for name, columns in missing.items())
+        raise MeasError(f"pcomp.txt lacks stress columns ({listing}), "
+                        "save them in the stress block of benches/pcomp.sp")
+
+    ground = np.zeros_like(data["time"])
+
+    def net(name):
+        return ground if name == GROUND else real(data, name)
+
+    classes = {}
+    for name, (role, devices) in STRESS.items():
+        across = [net(high) - net(low) for _, high, _, low in devices]
+        if role == SWITCH:
+            gate = [net(control) - net(low) for _, _, control, low in devices]
+            classes[name] = (role, across, gate, None)
+            continue
+
+        # A base current that reads exactly zero throughout is not a device's
+        # own, so it fails rather than passing as no reversal.
+        currents = []
+        for instance, *_ in devices:
+            values = real(data, base_current(instance))
+            if not np.any(values):
+                raise MeasError(f"stress class {name}: {base_current(instance)} is zero throughout")
+            currents.append(values * 1e6)
+        junction = [net(high) - net(control) for _, high, control, _ in devices]
+        classes[name] = (role, across, junction, currents)
+    return classes
+
+
 def stress(data, count, length, start):
-    """Peak VCE and VCB, and lowest VCE, of each class over each whole level."""
+    """Peak VCE and VCB and lowest VCE of each bipolar class over each whole
+    level, its least base current in each level's window, the worst of each
+    over every level, and the peak VDS and VGS of each switch over the record.
+
+    The kit device's ib carries its junction charge currents in a transient,
+    which swing by hundreds of microamperes at 60 GHz. Each base current is
+    therefore averaged over the window, which leaves its DC part, the current
+    that the bias network must source or sink.
+    """
     time = data["time"]
-    classes = {name: ([data[collector] - data[emitter] for collector, emitter, _ in devices],
-                      [data[collector] - data[base] for collector, _, base in devices])
-               for name, devices in CLASSES.items()}
-    table, worst_vce, worst_vcb, levels_vcb = [], -np.inf, -np.inf, []
-    worst_cascode = -np.inf
+    classes = stress_data(data)
+    bipolar = {name: entry for name, entry in classes.items() if entry[0] != SWITCH}
+    table, levels_vcb = [], []
+    worst = {name: [-np.inf, -np.inf, np.inf] for name in bipolar}
     for level in range(count):
         level_vcb = -np.inf
         first, stop = start + level * length, start + (level + 1) * length
         covered(time, first, stop)
         inside = (time >= first) & (time <= stop)
-        for name, (vce, vcb) in classes.items():
+        for name, (role, vce, vcb, ib) in bipolar.items():
             vce_pk = max(value[inside].max() for value in vce)
             vce_mn = min(value[inside].min() for value in vce)
             vcb_pk = max(value[inside].max() for value in vcb)
+            ib_mn = min(mean(time, value, stop - WINDOW, stop) for value in ib)
             table += [(f"vce_{name}_pk_l{level}", vce_pk), (f"vce_{name}_mn_l{level}", vce_mn),
-                      (f"vcb_{name}_pk_l{level}", vcb_pk)]
-            worst_vce, worst_vcb = max(worst_vce, vce_pk), max(worst_vcb, vcb_pk)
-            level_vcb = max(level_vcb, vcb_pk)
-            if name == "out_cas":
-                worst_cascode = max(worst_cascode, vcb_pk)
+                      (f"vcb_{name}_pk_l{level}", vcb_pk), (f"ib_{name}_mn_l{level}_ua", ib_mn)]
+            worst[name] = [max(worst[name][0], vce_pk), max(worst[name][1], vcb_pk), min(worst[name][2], ib_mn)]
+            if role == RF:
+                level_vcb = max(level_vcb, vcb_pk)
         levels_vcb.append(level_vcb)
-    summary = [("bvceo_margin_v", BVCEO - worst_vce), ("bvcbo_margin_v", BVCBO - worst_vcb),
-               ("bvcbo_margin_out_cas_v", BVCBO - worst_cascode)]
-    return summary + table, np.array(levels_vcb)
+
+    # RF margins
+    rf = [worst[name] for name in bipolar if bipolar[name][0] == RF]
+    summary = [("bvceo_margin_v", BVCEO - max(vce for vce, _, _ in rf)),
+               ("bvcbo_margin_v", BVCBO - max(vcb for _, vcb, _ in rf)),
+               ("bvcbo_margin_out_cas_v", BVCBO - worst["out_cas"][1])]
+
+    # every class over every level
+    for name, (vce, vcb, ib) in worst.items():
+        summary += [(f"pk_vce_{name}_v", vce), (f"pk_vcb_{name}_v", vcb), (f"min_ib_{name}_ua", ib)]
+    bias = [name for name in bipolar if bipolar[name][0] == BIAS]
+    highest = max(bias, key=lambda name: worst[name][0])
+    least = min(bias, key=lambda name: worst[name][2])
+    summary += [("bias_vce_max_v", worst[highest][0]), ("bias_ib_min_ua", worst[least][2])]
+
+    # enable switches over the whole record
+    switches = {name: entry for name, entry in classes.items() if entry[0] == SWITCH}
+    for name, (_, vds, vgs, _) in switches.items():
+        summary += [(f"pk_vds_{name}_v", max(value.max() for value in vds)),
+                    (f"pk_vgs_{name}_v", max(value.max() for value in vgs))]
+    figures = dict(summary)
+    summary += [("hv_vds_margin_v", HV_VDS_MAX - max(figures[f"pk_vds_{name}_v"] for name in switches)),
+                ("hv_vgs_margin_v", HV_VGS_MAX - max(figures[f"pk_vgs_{name}_v"] for name in switches))]
+    notes = [f"highest bias VCE {worst[highest][0]:.4g} V in {highest}",
+             f"least bias base current {worst[least][2]:.4g} uA in {least}"]
+    return summary + table, np.array(levels_vcb), notes
+
+
+def headroom(data, count, length, start):
+    """Least VCE of the output lower devices in each level's window, at the
+    negative peak of the collector swing."""
+    time = data["time"]
+    devices = STRESS["out_lo"][1]
+    least = []
+    for level in range(count):
+        first, stop = start + (level + 1) * length - WINDOW, start + (level + 1) * length
+        least.append(min(extreme(time, data[collector] - data[emitter], first, stop, np.min)
+                         for _, collector, _, emitter in devices))
+    return np.array(least)
 
 
 def rating(pins, levels_vcb):
@@ -349,6 +500,8 @@ def main(argv=None):
     arguments.add_argument("--pitch-um", type=float, required=True, help="cell pitch within a half")
     arguments.add_argument("--stack-um", type=float, required=True, help="lower to cascode device of a cell")
     arguments.add_argument("--halves-um", type=float, required=True, help="middle cell of one half to the other's")
+    arguments.add_argument("--stress-only", action="store_true",
+                           help="no output power, gain, P1dB, PAE or spurs, for loads other than 50 ohm")
     args = arguments.parse_args(argv)
     ambient = ambient_temperature(args.temp_c)
     geometry = cell_geometry(args)
@@ -361,11 +514,18 @@ def main(argv=None):
     length, start, frequency = args.level_ns * 1e-9, args.start_ns * 1e-9, args.freq_ghz * 1e9
     rows = levels(data, args.levels, length, start, frequency)
 
+    # Output power is read as the fundamental of out_p and out_n into 50 ohm
+    # each. Into any other load that is not the delivered power, so
+    # --stress-only prints no figure taken from it.
+    delivered = not args.stress_only
+
     # per level and extra columns
     table = []
     for level, (pin, pout, pdc) in enumerate(rows):
-        table += [(f"pin_l{level}_dbm", dbm(pin)), (f"pout_l{level}_dbm", dbm(pout)),
-                  (f"gain_l{level}_db", dbm(pout) - dbm(pin)), (f"pdc_l{level}_mw", pdc * 1e3)]
+        table.append((f"pin_l{level}_dbm", dbm(pin)))
+        if delivered:
+            table += [(f"pout_l{level}_dbm", dbm(pout)), (f"gain_l{level}_db", dbm(pout) - dbm(pin))]
+        table.append((f"pdc_l{level}_mw", pdc * 1e3))
     for name in data:
         for prefix, function in EXTRAS.items():
             if name.startswith(prefix):
@@ -379,32 +539,40 @@ def main(argv=None):
     output = collectors(data, args.levels, length, start, frequency)
     for (name, unit), values in output.items():
         table += [(f"{name}_l{level}{unit}", value) for level, value in enumerate(values)]
-    summary = [("psat_dbm", max(dbm(value) for value in rows[:, 1])),
-               ("gain_lin_db", dbm(rows[0, 1]) - dbm(rows[0, 0]))]
-    stressed, levels_vcb = stress(data, args.levels, length, start)
+    summary = []
+    if delivered:
+        summary = [("psat_dbm", max(dbm(value) for value in rows[:, 1])),
+                   ("gain_lin_db", dbm(rows[0, 1]) - dbm(rows[0, 0]))]
+    stressed, levels_vcb, notes = stress(data, args.levels, length, start)
     summary += idle(data, start) + stressed
     summary += thermal(data, args.levels, length, start, ambient, geometry)
 
     # a failed part still prints the others before the run fails
     errors = []
-    try:
-        p1db, pin, pae, pdc = compression(rows)
-        lower, share = crossing(rows)
-        summary = [("p1db_dbm", p1db), ("pin_p1db_dbm", pin), ("pae_p1db_pct", pae),
-                   ("pdc_p1db_mw", pdc * 1e3)] + summary
-        summary += [(f"{name}_p1db{unit}", at_point(values, lower, share))
-                    for (name, unit), values in output.items()]
-    except MeasError as error:
-        errors.append(str(error))
+    if delivered:
+        try:
+            p1db, pin, pae, pdc = compression(rows)
+            lower, share = crossing(rows)
+            summary = [("p1db_dbm", p1db), ("pin_p1db_dbm", pin), ("pae_p1db_pct", pae),
+                       ("pdc_p1db_mw", pdc * 1e3)] + summary
+            summary += [(f"{name}_p1db{unit}", at_point(values, lower, share))
+                        for (name, unit), values in output.items()]
+            summary += [("out_lo_vce_min_p1db_v",
+                         at_point(headroom(data, args.levels, length, start), lower, share))]
+        except MeasError as error:
+            errors.append(str(error))
     try:
         summary += [("pin_rated_dbm", rating(rows[:, 0], levels_vcb))]
     except MeasError as error:
         errors.append(str(error))
-    try:
-        summary += spurs(data, args.levels, length, start, frequency)
-    except MeasError as error:
-        errors.append(f"spurs: {error}")
+    if delivered:
+        try:
+            summary += spurs(data, args.levels, length, start, frequency)
+        except MeasError as error:
+            errors.append(f"spurs: {error}")
     emit(summary + table)
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
     if errors:
         raise MeasError("; ".join(errors))
 

@@ -3,7 +3,6 @@
 # =============================================================================
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 from meas.cli import MeasError
 
@@ -38,6 +37,11 @@ def uniform(time, values, start, stop, step):
 
 def phasor(time, values, start, stop, frequency):
     # peak phasor of the fundamental, single-bin DFT over whole periods
+
+    # scipy is imported here, not at the top, because its import costs about
+    # a second of CPU in every post step that needs only means
+    from scipy.interpolate import CubicSpline
+
     time, values = clean(time, values)
     covered(time, start, stop)
     periods = frequency * (stop - start)

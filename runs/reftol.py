@@ -11,6 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CI_CONFIGS = ("signoff/krivane.toml", "signoff/output_core.toml")
+CI_LIMITS = ("signoff/krivane.limits.toml",)
+ROW_LIMITS = ("min", "max", "unit", "corners", "samples", "statistic")
 INCLUDE = "benches/reference_source.inc"
 SCALES = ("ref1_scale", "ref2_scale")
 
@@ -198,11 +200,22 @@ def ci_benches():
     return benches
 
 
+def ci_rows():
+    rows = {}
+    for config in CI_CONFIGS + CI_LIMITS:
+        for row in tomllib.loads((ROOT / config).read_text()).get("spec", []):
+            rows.setdefault(row["figure"], []).append(row)
+    return rows
+
+
 def check_config(config, out):
-    """Each bench of the variant configuration runs a written deck with its CI post script."""
+    """Each bench of the variant configuration runs a written deck with its CI
+    post script, and each row holds a variant figure to the limits of a CI row
+    on the same figure of the CI bench."""
     ci = ci_benches()
     problems = []
-    for bench in tomllib.loads(Path(config).read_text()).get("bench", []):
+    settings = tomllib.loads(Path(config).read_text())
+    for bench in settings.get("bench", []):
         deck = Path(bench.get("deck", ""))
         if deck.parent != out or deck.stem not in DECKS:
             problems.append(f"{bench['name']}: deck {deck} is not one that this script writes")
@@ -212,6 +225,18 @@ def check_config(config, out):
             problems.append(f"{bench['name']}: no CI bench runs benches/{deck.name}")
         elif bench.get("post") != original.get("post"):
             problems.append(f"{bench['name']}: post differs from the CI bench {original['name']}")
+
+    # ref_idle.pdc_mw answers to a CI row on idle.pdc_mw
+    rows = ci_rows()
+    for row in settings.get("spec", []):
+        bench, _, figure = row.get("figure", "").partition(".")
+        if not bench.startswith("ref_"):
+            problems.append(f"{row['name']}: figure {row.get('figure')} is not one of a variant bench")
+            continue
+        limits = {key: row.get(key) for key in ROW_LIMITS}
+        originals = rows.get(f"{bench[4:]}.{figure}", [])
+        if not any(limits == {key: original.get(key) for key in ROW_LIMITS} for original in originals):
+            problems.append(f"{row['name']}: no CI row holds {bench[4:]}.{figure} to the same limits")
     return problems
 
 
@@ -270,7 +295,8 @@ def summary(spec):
 # -----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--config", default="runs/reftol.toml")
+    parser.add_argument("--config", action="append", help="variant configuration to check "
+                        "(repeatable, default runs/reftol.toml)")
     parser.add_argument("--out", default="build/reftol")
     parser.add_argument("--summary", metavar="SPEC", help="table the figures of a run's spec folder")
     parser.add_argument("decks", nargs="*", default=sorted(DECKS))
@@ -283,7 +309,9 @@ def main(argv=None):
         return 0 if complete else 1
 
     out = Path(args.out)
-    problems = check_config(args.config, out)
+    problems = []
+    for config in args.config or ["runs/reftol.toml"]:
+        problems += check_config(config, out)
     written = {}
     for name in args.decks:
         if name not in DECKS:

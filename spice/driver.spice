@@ -21,21 +21,26 @@ XQ4     out_n   cb_n    mid_n   gnd  npn13G2 Nx=4        $ matches lower device
 * The collector load is light, because it takes drive that the output stage
 * needs at its P1dB (460 ohm cost about 1.3 points of PAE at slow_hot). Some
 * load stays, because with none the driver's output conductance seen from the
-* output bases turns negative at 60 GHz (-0.37 mS at slow_hot).
+* output bases turns negative at 60 GHz (-0.37 mS at slow_hot). The rppd
+* below is about 3.9 kohm by the kit's sheet and head resistance.
 XRIN    in_p    in_n    gnd     rppd w=1u l=0.5u b=0      $ 200 ohm across the X1 secondary
-XROUT   out_p   out_n   gnd     rppd w=1u l=10u b=0       $ 3 kohm across the X2 primary
+XROUT   out_p   out_n   gnd     rppd w=1u l=15u b=0       $ 3.9 kohm across the X2 primary
 
 * ----------------------------------------------------------------------------
 * Beta-helper mirror
 * ----------------------------------------------------------------------------
 * The reference runs at the RF devices' current density, one quarter of their
-* area, with a replica of their degeneration. A collector resistor holds its
-* VCE near the RF pair's, because a reference at two VBE heats more and
-* overshoots the stage current by 10% at fast_cold as it warms after en.
+* area. Its emitter resistor is an rsil, whose 3100 ppm/K raises the stage
+* current with temperature (about 6.9 mA at 27 C and 7.8 mA at slow_hot), so
+* the quiescent power at the typical corner and the gain spread over
+* temperature both fall. A collector resistor holds its VCE near the RF
+* pair's, because a reference at two VBE heats more and overshoots the stage
+* current by 10% at fast_cold as it warms after en.
 XRCOL   ref     ref_c   gnd     rppd w=1u l=3u b=0        $ 850 ohm, reference VCE near the RF pair's
 XQREF   ref_c   bias    ref_ex  gnd  npn13G2 Nx=1        $ one quarter of an RF device
-XRREF   ref_ex  gnd     gnd     rppd w=5.2u l=0.5u b=0    $ 39 ohm, 4x degeneration less heating offset
-XQHLP   vcc     hb      bias    gnd  npn13G2 Nx=1        $ carries bleed plus base currents
+XRREF   ref_ex  gnd     gnd     rsil w=1u l=2.8u b=0      $ 29 ohm, 3100 ppm/K tilts the stage current up with temperature
+XRHLP   vcc     hlp_c   gnd     rppd w=0.5u l=4u b=0      $ 2.4 kohm, keeps the helper's VCB below avalanche
+XQHLP   hlp_c   hb      bias    gnd  npn13G2 Nx=1        $ carries bleed plus base currents
 
 * bleed
 XRBLD   bias    bleed   gnd     rppd w=1u l=1.5u b=0      $ 460 ohm, sets about 100 uA
@@ -62,13 +67,15 @@ XRTRR   vcc     ref     gnd     rhigh w=0.5u l=338u b=0   $ 1 Mohm, trickle with
 * ----------------------------------------------------------------------------
 * Cascode base
 * ----------------------------------------------------------------------------
-* Each half's cascode base is fed through its own resistor, so the halves meet
-* only at the follower and each keeps its own bypass outside the block.
+* The follower base sits on three diodes and a share resistor, fed from vcc,
+* as in the output core. Each half's cascode base is fed through its own
+* resistor, so the halves meet only at the follower and each keeps its own
+* bypass outside the block.
 XRCB1   vcc     cb_ref  gnd     rhigh w=0.5u l=5u   b=0   $ 15 kohm feed
-XRCB2   cb_ref  cb_mul  gnd     rhigh w=0.5u l=3.75u b=0  $ 11 kohm, vcc share of cb
-XQMUL   cb_mul  cb_mb   gnd     gnd  npn13G2 Nx=1        $ VBE multiplier
-XRMUA   cb_mul  cb_mb   gnd     rhigh w=0.5u l=60u  b=0   $ 178 kohm upper leg, cb near 1.6 V
-XRMUB   cb_mb   gnd     gnd     rhigh w=0.5u l=25u  b=0   $ 75 kohm lower leg
+XRCB2   cb_ref  cb_mul  gnd     rhigh w=0.5u l=5.8u b=0   $ 16 kohm share, cb near 1.45 V at slow_hot
+XQST1   cb_mul  cb_mul  cb_s1   gnd  npn13G2 Nx=1        $ diode stack
+XQST2   cb_s1   cb_s1   cb_s2   gnd  npn13G2 Nx=1
+XQST3   cb_s2   cb_s2   gnd     gnd  npn13G2 Nx=1
 XQFOL   vcc     cb_ref  cb_dc   gnd  npn13G2 Nx=4        $ low VBE at 0.1 to 0.35 mA
 XRFOL   cb_dc   gnd     gnd     rhigh w=1u l=4.8u  b=0    $ 7 kohm, 200 uA pull-down
 XRCBP   cb_dc   cb_p    gnd     rppd w=2u l=0.5u b=0      $ 100 ohm, p half feed

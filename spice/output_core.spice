@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * Each cell has its own cascode-base bypass and damper beside it, so its
 * strap is a few micrometres of drawn metal.
-XQLP1   mid_p1  in_p    ex_p1   gnd  npn13G2 Nx=4         $ 2.4 mA idle, 8.4 mA peak under ikf
+XQLP1   mid_p1  in_p    ex_p1   gnd  npn13G2 Nx=4         $ 3.4 mA idle at tt, 3.6 mA at slow_hot
 XRBP1A  ex_p1   emit_p  gnd          rppd w=10u l=0.5u b=0  $ four 20 ohm segments, 5 ohm ballast
 XRBP1B  ex_p1   emit_p  gnd          rppd w=10u l=0.5u b=0
 XRBP1C  ex_p1   emit_p  gnd          rppd w=10u l=0.5u b=0
@@ -87,16 +87,20 @@ XRON23  in_n    in_n    gnd          rsil w=0.5u l=0.5u b=0
 * ----------------------------------------------------------------------------
 * The reference is one quarter of a cell at about the same current density. A
 * collector resistor holds its VCE near the cells', because a reference at two
-* VBE heats more. The replica ballast is 29 ohm against the 20 ohm of four
-* cell ballasts, which sets the RF pair near 25 times the 830 uA reference
-* for P1dB and PAE at slow_hot (31 ohm put it above 26 at 800 uA).
-* The resistor must leave the reference out of saturation at slow_hot, where
-* VBE is lowest and rppd highest: 1.9 kohm left 0.18 V of VCE there at 650 uA,
-* and 1.2 kohm at 830 uA drops about what 1.4 kohm did at 650 uA.
-XRCOL   ref     ref_c   gnd     rppd w=1u l=4.2u b=0      $ 1.2 kohm, the drop of 1.4 kohm at 650 uA
+* VBE heats more. The replica ballast is an rppd at the cells' sheet in series
+* with an rsil, whose 3100 ppm/K raises the replica's drop with temperature,
+* so the ratio rises from about 22.8 at -40 C to 24.2 at 27 C and 25.5 at
+* 125 C with the 760 uA reference. That keeps the quiescent power at the
+* typical corner low and the current that PAE needs at slow_hot, within the
+* core's 22.5 to 26 band. The collector resistor must leave the reference out
+* of saturation at slow_hot, where VBE is lowest and rppd highest: 1.9 kohm
+* left 0.18 V of VCE there at 650 uA.
+XRCOL   ref     ref_c   gnd     rppd w=1u l=4.2u b=0      $ 1.2 kohm
 XQREF   ref_c   bias    ref_ex  gnd  npn13G2 Nx=1         $ one quarter of a cell
-XRREF   ref_ex  gnd     gnd     rppd w=7.0u l=0.5u b=0    $ 29 ohm, 4x cell ballast plus heating offset
-XQHLP   vcc     hb      bias    gnd  npn13G2 Nx=1         $ carries bleed plus base currents
+XRREF   ref_ex  rep_m   gnd     rppd w=25u l=0.5u b=0     $ 8 ohm at the cells' sheet
+XRRSL   rep_m   gnd     gnd     rsil w=1u l=1.1u b=0      $ 16 ohm, 3100 ppm/K tilts the ratio up with temperature
+XRHLP   vcc     hlp_c   gnd     rppd w=0.5u l=4u b=0      $ 2.4 kohm, keeps the helper's VCB below avalanche
+XQHLP   hlp_c   hb      bias    gnd  npn13G2 Nx=1         $ carries bleed plus base currents
 
 * bleed
 * The bleed is a diode-connected device rather than a plain resistor, so with
@@ -125,17 +129,16 @@ XRTRR   vcc     ref     gnd     rhigh w=0.5u l=338u b=0   $ 1 Mohm, trickle with
 * ----------------------------------------------------------------------------
 * Cascode base
 * ----------------------------------------------------------------------------
-* The follower base is held by a VBE multiplier of about 3.1 VBE, so the
-* cascode base rises at the cold corners, where the gain and the collector
-* swing are largest, and stays near 1.34 V at slow_hot, where PAE falls once
-* it rises. The multiplier runs short of current at slow_cold, which only
-* stops the base from rising further there. Each half's cascode base has its
-* own feed resistor, and each cell its own bypass.
+* The follower base sits on three diodes and a share resistor, fed from vcc,
+* so the cascode base falls with VBE at hot corners and rises towards vcc
+* where the diodes run short of current at the cold ones. Each diode has its
+* collector on its base, so none of them sees avalanche. Each half's cascode
+* base has its own feed resistor, and each cell its own bypass.
 XRCB1   vcc     cb_ref  gnd     rhigh w=0.5u l=2.5u b=0   $ 7.5 kohm feed
-XRCB2   cb_ref  cb_mul  gnd     rppd w=0.5u l=2.5u b=0    $ 1.5 kohm
-XQMUL   cb_mul  cb_mb   gnd     gnd  npn13G2 Nx=1         $ VBE multiplier
-XRMUA   cb_mul  cb_mb   gnd     rhigh w=0.5u l=52u  b=0   $ 155 kohm upper leg
-XRMUB   cb_mb   gnd     gnd     rhigh w=0.5u l=25u  b=0   $ 75 kohm lower leg
+XRCB2   cb_ref  cb_mul  gnd     rppd w=1u l=2.5u b=0      $ 0.72 kohm share
+XQST1   cb_mul  cb_mul  cb_s1   gnd  npn13G2 Nx=1         $ diode stack
+XQST2   cb_s1   cb_s1   cb_s2   gnd  npn13G2 Nx=1
+XQST3   cb_s2   cb_s2   gnd     gnd  npn13G2 Nx=1
 XQFOL   vcc     cb_ref  cb_dc   gnd  npn13G2 Nx=4         $ low VBE at 0.1 to 0.35 mA
 XRFOL   cb_dc   gnd     gnd     rhigh w=1u l=3.2u  b=0    $ 4.7 kohm, 300 uA pull-down
 XRCBP   cb_dc   cb_p    gnd     rppd w=6u l=0.5u b=0      $ 33 ohm, holds the base as the cascodes saturate

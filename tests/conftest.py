@@ -17,9 +17,15 @@ def write_wrdata(path, scale, vectors):
         else:
             names.append(name)
             columns.append(values)
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    for row in np.column_stack(columns):
-        lines.append(" ".join(f"{value: .10e}" for value in row))
+    with open(path, "w") as handle:
+        handle.write(" ".join(f"{name:<17}" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="% .10e", delimiter=" ")
+
+
+def garble(path, line, old, new):
+    """Spoil one number of a written record in place, as a truncated write would."""
+    lines = path.read_text().splitlines()
+    lines[line] = lines[line].replace(old, new, 1)
     path.write_text("\n".join(lines) + "\n")
 
 

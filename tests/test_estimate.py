@@ -193,6 +193,70 @@ def test_bars_side_by_side_share_the_current(tmp_path, run_estimate, distance):
     assert figures["p_down_l_ph"] == pytest.approx(figures["p_both_l_ph"], rel=1e-6)
 
 
+@pytest.mark.parametrize("distance", [10.0, 40.0])
+def test_coupling_of_two_bars_in_both_senses(tmp_path, run_estimate, distance):
+    gds = draw(tmp_path, [BAR, ("Metal3", (0, distance - 1, 100, distance + 1))])
+    paths = write_paths(tmp_path, [
+        ("p_near", "cell", [metal("Metal3", (0, 0), (100, 0))]),
+        ("p_far", "link", [metal("Metal3", (0, distance), (100, distance))]),
+        ("p_back", "link", [metal("Metal3", (100, distance), (0, distance))])])
+    code, figures, error = run_estimate([gds, paths, "--couplings", "0.01"])
+    assert code == 0, error
+
+    # Grover's two parallel filaments, l = 100 um
+    mutual = filament_mutual(100, distance)
+    assert figures["p_near__p_far_m_ph"] == pytest.approx(mutual, rel=0.03)
+    assert figures["p_near__p_back_m_ph"] == pytest.approx(-mutual, rel=0.03)
+    factor = figures["p_near__p_far_m_ph"] / math.sqrt(figures["p_near_l_ph"] * figures["p_far_l_ph"])
+    assert figures["p_near__p_far_k"] == pytest.approx(factor, rel=1e-5)
+    assert figures["p_near__p_back_k"] == pytest.approx(-factor, rel=1e-5)
+
+    # a bar and its own reverse share every flux line
+    assert figures["p_far__p_back_k"] == pytest.approx(-1, rel=1e-9)
+
+
+def test_coupling_of_a_path_with_itself_is_its_inductance():
+    bars = [((0, -1, 0), (30, 1, 0.49), 0, 1, 1.0), ((30, -1, 0), (31, 40, 0.49), 1, 1, 1.0),
+            ((0, 39, 0), (30, 41, 0.49), 0, -1, 1.0), ((0, 20, 0), (30, 22, 0.49), 0, 1, 0.5)]
+    assert estimate.coupling(bars, bars) == pytest.approx(estimate.inductance(bars), rel=1e-12)
+    assert estimate.coupling(bars[:1], bars[1:2]) == 0
+
+
+def test_couplings_are_printed_above_the_floor_only(tmp_path, run_estimate):
+    gds = draw(tmp_path, [BAR, ("Metal3", (0, 9, 100, 11)), ("Metal3", (0, 399, 100, 401))])
+    paths = write_paths(tmp_path, [
+        ("p_near", "cell", [metal("Metal3", (0, 0), (100, 0))]),
+        ("p_next", "cell", [metal("Metal3", (0, 10), (100, 10))]),
+        ("p_away", "cell", [metal("Metal3", (0, 400), (100, 400))])])
+    code, figures, error = run_estimate([gds, paths, "--couplings", "0.05"])
+    assert code == 0, error
+    assert "p_near__p_next_k" in figures and "p_near__p_away_k" not in figures
+    code, figures, error = run_estimate([gds, paths])
+    assert code == 0 and not any("__" in name for name in figures)
+    for floor in ("0", "1", "-0.2"):
+        code, figures, error = run_estimate([gds, paths, "--couplings", floor])
+        assert code != 0 and not figures and "--couplings" in error
+
+
+def test_link_paths_are_in_no_limit(tmp_path, run_estimate):
+    gds = draw(tmp_path, [BAR])
+    paths = write_paths(tmp_path, [("p1_short", "cell", [metal("Metal3", (0, 0), (10, 0))]),
+                                   ("p1_long", "link", [metal("Metal3", (0, 0), (100, 0))])])
+    spice, table = tmp_path / "estimate.spice", tmp_path / "estimate.md"
+    code, figures, error = run_estimate([gds, paths, "--spice", spice, "--table", table])
+    assert code == 0, error
+    assert figures["cell_l_max_ph"] == figures["p1_short_l_ph"] < figures["p1_long_l_ph"]
+    assert figures["cell_r_max_ohm"] == figures["p1_short_r_ohm"]
+    assert "p1_long" not in spice.read_text() and "| p1_long | link |" in table.read_text()
+
+
+def test_double_underscore_in_a_name_fails(tmp_path, run_estimate):
+    gds = draw(tmp_path, [BAR])
+    paths = write_paths(tmp_path, [("p1__bar", "cell", [metal("Metal3", (0, 0), (100, 0))])])
+    code, figures, error = run_estimate([gds, paths])
+    assert code != 0 and not figures and "single _" in error
+
+
 def test_parallel_copy_off_the_metal_fails(tmp_path, run_estimate):
     gds = draw(tmp_path, [BAR])
     paths = write_paths(tmp_path, [("p_both", "cell", [metal("Metal3", (0, 0), (100, 0)) | {"parallel": [0.0, 10.0]}])])
@@ -403,6 +467,38 @@ def test_command_line(tmp_path):
 # -----------------------------------------------------------------------------
 # The committed port paths
 # -----------------------------------------------------------------------------
+def built_figures():
+    gds = ROOT / "build" / "layout" / "output_core.gds"
+    assert gds.is_file(), "build/layout/output_core.gds missing: run make layout"
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "estimate.py"), str(gds),
+                             str(ROOT / "layout" / "paths.toml"), "--couplings", "0.1"],
+                            check=True, capture_output=True, text=True, cwd=ROOT)
+    return printed_figures(result.stdout)
+
+
+def test_cascode_base_pieces_add_up_to_the_cell_path():
+    # make check builds the layout before the tests; without it this fails
+    figures = built_figures()
+    for side in ("p", "n"):
+        for cell in (1, 2, 3):
+            name = f"{side}{cell}_cascode"
+            for unit in ("l_ph", "r_ohm"):
+                pieces = figures[f"{name}_stack_{unit}"] + figures[f"{name}_strap_{unit}"]
+                assert pieces == pytest.approx(figures[f"{name}_base_{unit}"], rel=2e-5)
+
+
+def test_collector_couples_to_the_bar_beneath_it():
+    # make check builds the layout before the tests; without it this fails
+    figures = built_figures()
+    conductors, _ = estimate.read_stack(estimate.kit_file(estimate.STACK_FILE))
+    for tag in ("p1", "p3", "n1", "n3"):
+        bar = f"{tag}_cascode_bar"
+        assert figures[f"{bar}_r_ohm"] == pytest.approx(conductors["TopMetal1"][2] * 13 / 3.25, rel=1e-5)
+        assert 4 < figures[f"{bar}_l_ph"] < 8
+        assert 1.5 < figures[f"{tag}_collector__{bar}_m_ph"] < 3
+        assert 0.25 < figures[f"{tag}_collector__{bar}_k"] < 0.5
+
+
 def test_committed_port_paths_match_the_built_layout(tmp_path):
     # make check builds the layout before the tests; without it this fails
     gds = ROOT / "build" / "layout" / "output_core.gds"

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from conftest import write_wrdata
+from conftest import garble, write_wrdata
 from meas import idle
 from meas.dcpower import dc_power
 
@@ -246,10 +246,7 @@ def test_missing_file_fails(tmp_path, measure):
 
 def test_garbled_file_fails(tmp_path, measure):
     write_idle(tmp_path, {"r_vb1": lambda t: ringing(t, KICKS[0], 60e9, 10)})
-    path = tmp_path / "idle.txt"
-    lines = path.read_text().splitlines()
-    lines[400] = lines[400].replace("e-", "x-", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "idle.txt", 400, "e-", "x-")
     assert "garbled" in fails(measure, tmp_path)
 
 

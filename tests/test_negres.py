@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from conftest import write_wrdata
+from conftest import garble, write_wrdata
 from meas import negres
 
 FREQUENCY = np.linspace(1e9, 300e9, 300)
@@ -116,10 +116,7 @@ def test_missing_file_fails(tmp_path, measure):
 
 def test_garbled_file_fails(tmp_path, measure):
     write_all(tmp_path)
-    path = tmp_path / "negres_out.txt"
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e+", "x+", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "negres_out.txt", 100, "e+", "x+")
     assert "garbled" in fails(measure, tmp_path)
 
 

@@ -2,6 +2,9 @@
 # test_pcomp.py  tests of compression, PAE, stress and spurs
 # =============================================================================
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy.optimize import brentq
@@ -9,6 +12,7 @@ from scipy.optimize import brentq
 from conftest import write_wrdata
 from meas import pcomp
 
+ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 60e9
 LEVEL = 1e-9
 START = 2e-9
@@ -25,8 +29,22 @@ def uneven_time(stop, seed=1):
     return time[time <= stop + 2e-12]
 
 
-def stepped(folder, hold=HOLD, lines=(), drop=()):
+# Writing a record takes seconds, so each variant is written once a session.
+RECORDS = {}
+
+
+def stepped(folder, hold=HOLD, lines=(), drop=(), excursions=(), scale=None, ripple=None, zero=()):
     """Differential sine with tanh envelope compression, unity small-signal voltage gain."""
+    key = (hold, lines, drop, excursions, scale, ripple, zero)
+    if key not in RECORDS:
+        write_record(folder, *key)
+        RECORDS[key] = (folder / "pcomp.txt").read_bytes()
+    (folder / "pcomp.txt").write_bytes(RECORDS[key])
+    levels = X0 * 10 ** (np.arange(LEVELS) / 20)
+    return levels, levels * VSAT
+
+
+def write_record(folder, hold, lines, drop, excursions, scale, ripple, zero):
     time = uneven_time(START + LEVELS * LEVEL + hold)
     level = np.clip(np.floor((time - START) / LEVEL), 0, LEVELS - 1)
     x = X0 * 10 ** (level / 20)
@@ -47,6 +65,9 @@ def stepped(folder, hold=HOLD, lines=(), drop=()):
         "pk_swing": np.where(late, 0.9 + 0.01 * level, 2.0),
     }
     columns.update(nodes(time, level, late))
+    columns.update(stress_columns(time, level, late, excursions, scale, ripple))
+    for name in zero:
+        columns[name] = np.zeros_like(time)
 
     # lines of the spur tests, under the held top level only
     held = time > START + LEVELS * LEVEL
@@ -66,8 +87,6 @@ def stepped(folder, hold=HOLD, lines=(), drop=()):
     for name in drop:
         del columns[name]
     write_wrdata(folder / "pcomp.txt", ("time", time), columns)
-    levels = X0 * 10 ** (np.arange(LEVELS) / 20)
-    return levels, levels * VSAT
 
 
 # -----------------------------------------------------------------------------
@@ -131,6 +150,74 @@ def nodes(time, level, late):
 
 def currents(k):
     return 0.005 + 0.0005 * k, 0.004 + 0.0006 * k
+
+
+# -----------------------------------------------------------------------------
+# Bias and switch nets and every base current
+# -----------------------------------------------------------------------------
+# The nets that only the stress table reads are numbered in name order, and
+# net i sits at 0.2 + 0.15 i V, rising 2 i mV a level. In the window of each
+# level every RF device draws 10 uA less 0.2 uA a level, and bias class j a
+# steady 1 + 0.5 j uA. Before the window every base current is -20 uA, so a
+# wrong window shows, and its step at each window's end moves a mean by a few
+# hundredths of a microampere. An excursion holds one device's base current
+# at a value through a level, and a ripple adds a 60 GHz sine of zero mean.
+EARLY_IB_UA = -20.0
+
+
+def bias_nets():
+    own = set(pcomp.COLUMNS) | {pcomp.GROUND}
+    return sorted({net for role, devices in pcomp.STRESS.values() if role != pcomp.RF
+                   for device in devices for net in device[1:]} - own)
+
+
+def classes_of(role):
+    return [name for name, (kind, _) in pcomp.STRESS.items() if kind == role]
+
+
+def net_value(name, k, scale=None):
+    if name == pcomp.GROUND:
+        return 0.0
+    if name == "vcc":
+        return VCC
+    index = bias_nets().index(name)
+    value = 0.2 + 0.15 * index + 0.002 * index * k
+    return value * (scale[1] if scale and scale[0] == name else 1)
+
+
+def steady_ib_ua(name, k):
+    if pcomp.STRESS[name][0] == pcomp.RF:
+        return 10 - 0.2 * k
+    return 1 + 0.5 * classes_of(pcomp.BIAS).index(name)
+
+
+def stress_columns(time, level, late, excursions=(), scale=None, ripple=None):
+    k = level.astype(int)
+    columns = {name: net_value(name, k, scale) + 0 * time for name in bias_nets()}
+    for name, (role, devices) in pcomp.STRESS.items():
+        if role == pcomp.SWITCH:
+            continue
+        for instance, *_ in devices:
+            columns[pcomp.base_current(instance)] = np.where(late, steady_ib_ua(name, k), EARLY_IB_UA) * 1e-6
+    for instance, at_level, value_ua in excursions:
+        column = pcomp.base_current(instance)
+        columns[column] = np.where(k == at_level, value_ua * 1e-6, columns[column])
+    if ripple:
+        instance, at_level, amplitude_ua = ripple
+        column = pcomp.base_current(instance)
+        columns[column] = columns[column] + np.where(k == at_level, sine(time, amplitude_ua * 1e-6, 0.4), 0)
+    return columns
+
+
+def expected_bias(name, k, scale=None):
+    """Peak VCE and VCB of a bias class, or VDS and VGS of a switch, at level k."""
+    role, devices = pcomp.STRESS[name]
+    value = lambda net: net_value(net, k, scale)
+    if role == pcomp.SWITCH:
+        return (max(value(drain) - value(source) for _, drain, _, source in devices),
+                max(value(gate) - value(source) for _, _, gate, source in devices))
+    return (max(value(collector) - value(emitter) for _, collector, _, emitter in devices),
+            max(value(collector) - value(base) for _, collector, base, _ in devices))
 
 
 def expected_stress(k):
@@ -252,6 +339,14 @@ def test_stress_driver_and_bias(tmp_path, measure):
     cascode = max(expected_stress(k)["out_cas"][2] for k in range(LEVELS))
     assert figures["bvcbo_margin_out_cas_v"] == pytest.approx(3.8 - cascode, abs=0.03)
 
+    # each RF class over every level, base currents in the level's window
+    for name in expected_stress(0):
+        assert figures[f"pk_vce_{name}_v"] == pytest.approx(max(expected_stress(k)[name][0] for k in range(LEVELS)), abs=0.03)
+        assert figures[f"pk_vcb_{name}_v"] == pytest.approx(max(expected_stress(k)[name][2] for k in range(LEVELS)), abs=0.03)
+        for k in range(LEVELS):
+            assert figures[f"ib_{name}_mn_l{k}_ua"] == pytest.approx(10 - 0.2 * k, abs=0.05)
+        assert figures[f"min_ib_{name}_ua"] == pytest.approx(10 - 0.2 * (LEVELS - 1), abs=0.05)
+
     # the rating is the highest level up to which every peak VCB stays below BVCBO
     levels_vcb = [max(stress[2] for stress in expected_stress(k).values()) for k in range(LEVELS)]
     held = [k for k in range(LEVELS) if max(levels_vcb[:k + 1]) < 3.8]
@@ -300,6 +395,9 @@ def test_collectors_and_supply_split(tmp_path, measure):
     assert figures["col_i1_i0_p1db"] == pytest.approx(np.interp(level, np.arange(LEVELS), ratio), rel=1e-3)
     assert figures["col_swing_p1db_v"] == pytest.approx(0.4 + 0.05 * level, rel=1e-3)
 
+    # the hot cell's lower device at its negative peak, 0.64 V less its swing
+    assert figures["out_lo_vce_min_p1db_v"] == pytest.approx(0.64 - 0.25 - 0.005 * level, abs=0.012)
+
 
 def test_idle_drift_sign():
     time = np.linspace(0, 3e-9, 3001)
@@ -334,6 +432,149 @@ def test_short_hold_fails_but_prints(tmp_path, measure):
     code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
     assert code != 0 and "too short" in error
     assert "p1db_dbm" in figures and "spur_dbc" not in figures
+
+
+# -----------------------------------------------------------------------------
+# Bias devices and enable switches
+# -----------------------------------------------------------------------------
+def test_bias_and_switch_stress(tmp_path, measure):
+    stepped(tmp_path)
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code == 0, error
+
+    bias = classes_of(pcomp.BIAS)
+    for name in bias:
+        for k in range(LEVELS):
+            vce, vcb = expected_bias(name, k)
+            assert figures[f"vce_{name}_pk_l{k}"] == pytest.approx(vce, abs=1e-9)
+            assert figures[f"vcb_{name}_pk_l{k}"] == pytest.approx(vcb, abs=1e-9)
+            assert figures[f"ib_{name}_mn_l{k}_ua"] == pytest.approx(steady_ib_ua(name, k), abs=0.05)
+        assert figures[f"pk_vce_{name}_v"] == pytest.approx(max(expected_bias(name, k)[0] for k in range(LEVELS)))
+        assert figures[f"pk_vcb_{name}_v"] == pytest.approx(max(expected_bias(name, k)[1] for k in range(LEVELS)))
+        assert figures[f"min_ib_{name}_ua"] == pytest.approx(steady_ib_ua(name, 0), abs=0.05)
+    highest = max(bias, key=lambda name: figures[f"pk_vce_{name}_v"])
+    assert figures["bias_vce_max_v"] == pytest.approx(max(expected_bias(highest, k)[0] for k in range(LEVELS)))
+    assert figures["bias_ib_min_ua"] == pytest.approx(1.0, abs=0.05)
+    notes = [line for line in error.splitlines() if line.startswith("note: ")]
+    assert notes[0].endswith(f"V in {highest}") and notes[1].endswith(f"uA in {bias[0]}")
+
+    # the switches over the whole record, against 3.3 V
+    switches = classes_of(pcomp.SWITCH)
+    assert switches
+    for name in switches:
+        assert figures[f"pk_vds_{name}_v"] == pytest.approx(max(expected_bias(name, k)[0] for k in range(LEVELS)))
+        assert figures[f"pk_vgs_{name}_v"] == pytest.approx(max(expected_bias(name, k)[1] for k in range(LEVELS)))
+    assert figures["hv_vds_margin_v"] == pytest.approx(3.3 - max(figures[f"pk_vds_{name}_v"] for name in switches))
+    assert figures["hv_vgs_margin_v"] == pytest.approx(3.3 - max(figures[f"pk_vgs_{name}_v"] for name in switches))
+
+    # the bias devices stay out of the RF margins and the rating
+    rf = [expected_stress(k) for k in range(LEVELS)]
+    assert figures["bvceo_margin_v"] == pytest.approx(1.4 - max(row[0] for level in rf for row in level.values()), abs=0.03)
+
+
+@pytest.mark.parametrize("order", [(-3.0, -2.0), (-2.0, -3.0)])
+def test_least_base_current_in_a_class(tmp_path, measure, order):
+    first, second = (instance for instance, *_ in pcomp.STRESS["drv_cas"][1])
+    stepped(tmp_path, excursions=((first, 5, order[0]), (second, 9, order[1])))
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code == 0, error
+    assert figures["ib_drv_cas_mn_l5_ua"] == pytest.approx(order[0], abs=0.05)
+    assert figures["ib_drv_cas_mn_l9_ua"] == pytest.approx(order[1], abs=0.05)
+    assert figures["min_ib_drv_cas_ua"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["ib_drv_cas_mn_l6_ua"] == pytest.approx(10 - 0.2 * 6, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(-0.6, -0.4), (-0.4, -0.6)])
+def test_least_bias_base_current_names_its_class(tmp_path, measure, order):
+    driver, output = pcomp.STRESS["drv_stk"][1][0][0], pcomp.STRESS["out_stk"][1][0][0]
+    stepped(tmp_path, excursions=((driver, 3, order[0]), (output, 11, order[1])))
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code == 0, error
+    assert figures["min_ib_drv_stk_ua"] == pytest.approx(order[0], abs=0.05)
+    assert figures["min_ib_out_stk_ua"] == pytest.approx(order[1], abs=0.05)
+    assert figures["bias_ib_min_ua"] == pytest.approx(-0.6, abs=0.05)
+    worst = "drv_stk" if order[0] < order[1] else "out_stk"
+    note = next(line for line in error.splitlines() if "least bias base current" in line)
+    assert note.endswith(f"uA in {worst}")
+
+
+def test_ripple_on_a_base_current_is_no_reversal(tmp_path, measure):
+    # a 100 uA charge-current ripple of zero mean leaves the steady 1 uA
+    instance = pcomp.STRESS[classes_of(pcomp.BIAS)[0]][1][0][0]
+    stepped(tmp_path, ripple=(instance, 7, 100.0))
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code == 0, error
+    assert figures[f"ib_{classes_of(pcomp.BIAS)[0]}_mn_l7_ua"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_doubled_voltage_shows(tmp_path, measure):
+    name = next(name for name in classes_of(pcomp.BIAS)
+                if all(emitter == pcomp.GROUND for *_, emitter in pcomp.STRESS[name][1]))
+    collector = pcomp.STRESS[name][1][0][1]
+    stepped(tmp_path)
+    _, plain, _ = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    stepped(tmp_path, scale=(collector, 2.0))
+    code, doubled, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code == 0, error
+    assert doubled[f"pk_vce_{name}_v"] == pytest.approx(2 * plain[f"pk_vce_{name}_v"], rel=1e-9)
+    assert doubled[f"vce_{name}_pk_l4"] == pytest.approx(2 * plain[f"vce_{name}_pk_l4"], rel=1e-9)
+    assert doubled[f"pk_vcb_{name}_v"] == pytest.approx(max(expected_bias(name, k, (collector, 2.0))[1]
+                                                            for k in range(LEVELS)))
+
+
+def small_record(drop=(), zero=()):
+    """Every column of the stress table over 11 points, each at 1."""
+    time = np.linspace(0, 1e-9, 11)
+    names = set().union(*(pcomp.class_columns(role, devices) for role, devices in pcomp.STRESS.values()))
+    data = {name: np.ones_like(time) for name in names - set(drop)}
+    data.update({name: np.zeros_like(time) for name in zero})
+    return dict(data, time=time)
+
+
+def test_missing_class_fails(tmp_path, measure):
+    column = pcomp.base_current(pcomp.STRESS["drv_stk"][1][0][0])
+    stepped(tmp_path, drop=(column,))
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code != 0 and not figures
+    assert f"drv_stk needs {column}" in error and "benches/pcomp.sp" in error
+
+
+@pytest.mark.parametrize("name", list(pcomp.STRESS))
+def test_every_class_needs_its_columns(name):
+    for column in sorted(pcomp.class_columns(*pcomp.STRESS[name])):
+        owners = [other for other, entry in pcomp.STRESS.items() if column in pcomp.class_columns(*entry)]
+        with pytest.raises(pcomp.MeasError) as failure:
+            pcomp.stress_data(small_record(drop=(column,)))
+        for owner in owners:
+            assert f"{owner} needs {column}" in str(failure.value)
+
+
+def test_zero_base_current_fails():
+    column = pcomp.base_current(pcomp.STRESS["out_fol"][1][0][0])
+    with pytest.raises(pcomp.MeasError, match="out_fol.*zero throughout"):
+        pcomp.stress_data(small_record(zero=(column,)))
+    assert pcomp.stress_data(small_record())["out_fol"][0] == pcomp.BIAS
+
+
+def deck_names():
+    """Names of the stress block's list and of the deck's wrdata line."""
+    text = (ROOT / "benches" / "pcomp.sp").read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    listed = re.search(r"^set stress = \((.*?)\)\s*$", joined, re.MULTILINE)
+    written = re.search(r"^wrdata pcomp\.txt (.*)$", joined, re.MULTILINE)
+    assert listed and written, "the deck has no stress list or no wrdata line"
+    assert re.search(r"^save \$stress$", joined, re.MULTILINE), "the stress list is not saved"
+    return set(listed.group(1).split()), written.group(1).split()
+
+
+def test_stress_block_matches_the_table():
+    listed, written = deck_names()
+    assert "$stress" in written
+    own = set(written) - {"$stress"}
+    needed = set().union(*(pcomp.class_columns(role, devices) for role, devices in pcomp.STRESS.values()))
+    assert needed - own - listed == set(), "save these in the stress block"
+    assert listed - needed == set(), "the stress block saves what no class reads"
+    assert listed & own == set(), "the stress block repeats a column of the deck"
 
 
 # -----------------------------------------------------------------------------
@@ -486,3 +727,56 @@ def test_rating_stops_below_the_first_level_past_bvcbo():
     assert pcomp.rating(pins, np.array([1.2, 3.1, 3.5, 3.6, 3.7])) == pytest.approx(0.0)
     with pytest.raises(pcomp.MeasError):
         pcomp.rating(pins, np.array([3.9, 3.1, 3.5, 3.6, 3.7]))
+
+
+# -----------------------------------------------------------------------------
+# Stress alone, for a load other than 50 ohm
+# -----------------------------------------------------------------------------
+POWER = re.compile(r"^(pout_|gain_|psat|pae_|spur_)|p1db")
+
+
+def test_stress_only_prints_no_output_power(tmp_path, measure):
+    stepped(tmp_path)
+    code, everything, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS)
+    assert code == 0, error
+    code, figures, error = measure(pcomp.main, ["--dir", str(tmp_path)] + ARGS + ["--stress-only"])
+    assert code == 0, error
+    assert not [name for name in figures if POWER.search(name)]
+    assert all(POWER.search(name) for name in set(everything) - set(figures))
+    assert figures == {name: everything[name] for name in figures}
+    assert "bvcbo_margin_v" in figures and "pin_rated_dbm" in figures
+
+
+def test_stress_only_needs_no_compression_or_spur_record(tmp_path, measure):
+    # five levels never compress by 1 dB, and the spur record runs into the next levels
+    _, emf = stepped(tmp_path, hold=2e-9)
+    count = 5
+    args = ["--dir", str(tmp_path), "--levels", str(count)] + ARGS[2:]
+    code, _, error = measure(pcomp.main, args)
+    assert code != 0 and "1 dB" in error and "spurs:" in error
+
+    code, figures, error = measure(pcomp.main, args + ["--stress-only"])
+    assert code == 0, error
+    for k in range(count):
+        assert figures[f"pin_l{k}_dbm"] == pytest.approx(10 * np.log10(emf[k] ** 2 / 800 * 1e3), abs=0.01)
+    levels_vcb = [max(stress[2] for stress in expected_stress(k).values()) for k in range(count)]
+    assert figures["bvcbo_margin_v"] == pytest.approx(3.8 - max(levels_vcb), abs=0.03)
+    held = [k for k in range(count) if max(levels_vcb[:k + 1]) < 3.8]
+    assert figures["pin_rated_dbm"] == pytest.approx(figures[f"pin_l{held[-1]}_dbm"], abs=1e-9)
+
+
+def test_stress_only_missing_and_garbled_input(tmp_path, measure):
+    args = ["--dir", str(tmp_path)] + ARGS + ["--stress-only"]
+    code, figures, _ = measure(pcomp.main, args)
+    assert code != 0 and not figures
+
+    stepped(tmp_path, drop=("cb2_n",))
+    code, figures, error = measure(pcomp.main, args)
+    assert code != 0 and not figures and "cb2_n" in error
+
+    stepped(tmp_path)
+    text = (tmp_path / "pcomp.txt").read_text().splitlines()
+    text[5000] = text[5000].replace("e-", "x-", 1)
+    (tmp_path / "pcomp.txt").write_text("\n".join(text))
+    code, figures, error = measure(pcomp.main, args)
+    assert code != 0 and not figures and "garbled" in error

@@ -2,6 +2,7 @@
 # test_reftol.py  tests of the real reference-source deck writer
 # =============================================================================
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -84,6 +85,54 @@ def test_writer_writes_nothing_on_a_changed_deck(tmp_path, monkeypatch, capsys):
 # -----------------------------------------------------------------------------
 def test_committed_config_matches_ci():
     assert reftol.check_config(ROOT / "runs" / "reftol.toml", Path("build/reftol")) == []
+
+
+def test_committed_tt_config_matches_ci():
+    assert reftol.check_config(ROOT / "runs" / "reftol_tt.toml", Path("build/reftol")) == []
+
+
+def test_tt_config_judges_quiescent_power_at_tt_only():
+    settings = tomllib.loads((ROOT / "runs" / "reftol_tt.toml").read_text())
+    assert settings["include"] == "runs/reftol.toml"
+    rows = {row["figure"]: row for row in settings["spec"]}
+    assert rows["ref_idle.pdc_mw"]["max"] == 80
+    assert rows["ref_idle.pdc_mw"]["corners"] == ["tt"]
+
+
+def test_corner_configs_hold_no_rows():
+    # signoff sim --corner replaces every row's corners, so a row here would
+    # be judged at slow_hot and skew_fast_hot as well
+    assert "spec" not in tomllib.loads((ROOT / "runs" / "reftol.toml").read_text())
+
+
+def row_config(tmp_path, figure, limit):
+    config = tmp_path / "reftol_tt.toml"
+    config.write_text(f'[[spec]]\nname = "row"\nfigure = "{figure}"\nmax = {limit}\n'
+                      'unit = "mW"\ncorners = ["tt"]\nreason = "typical only"\n')
+    return config
+
+
+def test_loosened_row_is_refused(tmp_path):
+    problems = reftol.check_config(row_config(tmp_path, "ref_idle.pdc_mw", 85), Path("build/reftol"))
+    assert problems and "same limits" in problems[0]
+
+
+def test_row_on_a_ci_figure_is_refused(tmp_path):
+    problems = reftol.check_config(row_config(tmp_path, "idle.pdc_mw", 80), Path("build/reftol"))
+    assert problems and "variant bench" in problems[0]
+
+
+def test_row_without_a_ci_row_is_refused(tmp_path):
+    problems = reftol.check_config(row_config(tmp_path, "ref_idle.icc_ma", 80), Path("build/reftol"))
+    assert problems and "no CI row" in problems[0]
+
+
+def test_writer_refuses_a_loosened_row(tmp_path, capsys):
+    out = tmp_path / "out"
+    config = row_config(tmp_path, "ref_idle.pdc_mw", 85)
+    assert reftol.main(["--config", str(config), "--out", str(out)]) == 1
+    assert "same limits" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_changed_post_is_refused(tmp_path):

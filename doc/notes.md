@@ -333,3 +333,75 @@ Every bench feeds the reference pins from ideal current sources. `make reftol` i
 Raising the output reference to about 950 uA earlier stopped the first time point of pcomp. Cause: the output core's reference device saturates. Its 1.2 kohm collector resistor leaves it 0.21 V of VCE at 1.1 mA and 0.18 V at 1.15 mA at slow_hot, with its base-collector junction forward by 0.69 V; its base current rises from 3.8 uA at 830 uA to 18 uA, the helper lifts the bias line, and the output stage draws 39 mA instead of about 29 mA (mirror ratio 34). From that operating point the transient cannot take its first step at any step size from 1 fs to 2 ps, with KLU or the sparse solver, with gear or trap integration, or with more iterations, while a transient that ramps the reference from 1.1 to 1.2 mA passes the same state. Self-heating off, the enable state, the ideal source and the driver's reference (which ngspice names) were ruled out one by one, and a 1.03 kohm collector resistor at 1.15 mA gives 0.33 V of VCE and converges. `signoff sim runs/outside.toml pcomp --corner skew_fast_hot,slow_hot --at iref_output=1.05m,1.1m,1.15m` (scratch copies of the netlist before notes 28 and 29, whose mirror is the present one, 2026-12-23) completes at 1.05 and 1.1 mA and fails at the first time point at 1.15 mA (138 %) at both corners. At 120 % (996 uA) the reference keeps 0.31 V of VCE at slow_hot and 0.24 V at skew_fast_hot, so the failure lies about 15 % above the characterised range.
 
 The tolerance is set by two rows: PAE at P1dB at slow_hot falls with either reference below nominal, and the output core's mirror ratio rises with the output reference towards the top of its 22.5 to 26 band. The figures of the present netlist are in Krivane Runs Outside CI, section 11, and the stated tolerance is in the datasheet, section 10. The reference collector resistor was not changed.
+
+## 32. The per-cell copy as drawn
+
+The per-cell copy of note 23 joined each cell's bypass and damper to one node of its half through the cell's whole cascode-base path, carried no coupling between paths, and was kicked only on the busses. The drawing differs in three ways. Each cell's bypass and damper hang on its own cascode base, a few micrometres from the top of its stack. The three stacks of a half meet on one TopMetal1 bar, 3.25 um wide, with 13 um of it between each outer cell and the middle one. The TopMetal2 collector plate runs directly over that bar. In the mode in which the outer cells of a half ring against each other the busses sit at a null, so the kicks on them reach that mode only through numerical asymmetry.
+
+layout/percell.py now splits each cell's cascode-base path into its via stack and its strap to the bypass, joins the outer cells' stacks to the middle one through the bar (new link paths of layout/paths.toml, 5.72 pH and 0.072 ohm a segment), and puts each bypass and damper at the end of its own cell's strap. layout/estimate.py prints the mutual inductance and coupling factor of every pair of paths (`--couplings`), and the copy carries a K element for each outer collector over its bar segment (2.12 pH, k = +0.348) and for every other pair of its paths at |k| of 0.2 or more. Each inductor of the copy has its first node at its path's far end, so that k keeps the sign of the estimated M. A two-inductor ngspice deck confirmed the convention: with a positive k, a rising current into the first node of one inductor raises the first node of the other. The copy itself carries a 0.25 fC kick into the collector of cell 1 of the p half at 18 ns, and benches/idle_percell.sp, a copy of the idle bench that runs to 21.5 ns, records the difference of the outer collectors and of the outer cascode bases of that half. Every device outside the unit cells is taken from spice/output_core.spice as it stands, so the copy follows the bias network as it changes.
+
+With these, `make percell` (2026-12-24, present netlist) decays in 0.2255, 0.2233 and 0.2215 ns at one, two and three times the estimates, each time on the 10 GHz bias mode, and the outer collectors' difference falls by 40 dB within 26 ps of the kick. Without its couplings, though, the copy as drawn oscillates at twice the estimates, where the earlier copy was quiet. Scratch copies of the run, idle at fast_cold, gave the results in the next table.
+
+| Copy | 1x | 2x | 3x |
+|---|---|---|---|
+| as drawn, with the couplings (`make percell`) | 0.2255 ns | 0.2233 ns | 0.2215 ns |
+| as drawn, no K element | 0.22425 ns | oscillates, 342.8 GHz | oscillates, 292.6 GHz |
+| as drawn, collector-to-bar couplings reversed in sign | 0.22575 ns | oscillates, 329.2 GHz | oscillates, 301.3 GHz |
+| as drawn, collector-to-bar couplings only | | 0.22025 ns | |
+| as drawn, collector-to-bar couplings at half their k | | 0.2235 ns | |
+| earlier copy, bypasses joined at one node, with the same kick | | | oscillates, 300.6 GHz |
+
+So the quiet run at twice the estimates rests on the coupling of each outer collector to the bar beneath it, with the sign that the geometry gives. That coupling is a closed-form estimate of a plate over a bar. The plate is taken as a uniform bar as wide as the plate at the middle of the segment (15.3 um), and the bar is capped at 3.25 um where it merges into the middle bypass's lead. An electromagnetic solver would be the check of both, and none is installed here. The middle cell's strap (0.02 pH) is a short run across the full bar, which the estimate takes as 51 um wide.
+
+## 33. Bias devices in avalanche
+
+Both stages set their cascode base from a VBE multiplier, a single npn13G2 with a 155 or 178 kohm upper leg and a 75 kohm lower leg. The multiplier device sat at 1.9 to 2.4 V of VCE, above BVCEO, from a base source of about 50 kohm, and its base current was reversed by avalanche at every corner (-0.18 to -0.63 uA), which lowered the cascode base by 28 to 97 mV through the upper leg. No corner of the kit spreads the avalanche parameters, so that setting had no stated tolerance. The stress table of pcomp, which now covers every device class, also showed the beta helpers of both stages at 1.54 to 1.80 V of VCE, with a VCB of 0.78 to 0.91 V and their base current reversed at fast_cold (-0.10 uA in the driver, -0.20 uA in the output core, window averages, `signoff sim signoff/krivane.toml pcomp` on the netlist before this note).
+
+Each multiplier is now three diode-connected npn13G2 Nx=1 devices under a share resistor (0.72 kohm rppd in the output core, 16 kohm rhigh in the driver), fed from vcc through the existing 7.5 and 15 kohm feeds. A diode has its collector on its base, so it has no VCB and no avalanche, and its setting does not depend on a base current. The share resistors were chosen so that each cascode base keeps its earlier voltage at slow_hot and fast_cold, where PAE and the breakdown margin were tuned (note 29). Each helper has a 2.4 kohm rppd in its collector, which takes its VCB down to 0.06 to 0.54 V and its VCE to 1.40 V at most. The helper's base hangs on the reference pin, which the mirror loop holds at 94 ohm (driver) and 104 ohm (output core) at fast_cold (AC impedance at 1 kHz to 1 MHz, scratch run), so BVCBO applies to it rather than BVCEO. The cascode-base followers run at about 1 V of VCE from base sources of a few kohm, below BVCEO.
+
+The operating point of the PA with the new networks is given in the next table (operating points of the present netlist, extracted output core, `signoff sim` of a scratch bench, 2026-12-24). The least base current is that of every bias bipolar of both stages.
+
+| Corner | Output cascode base (V) | Driver cascode base (V) | Helper VCB, driver and output (V) | Helper VCE, driver and output (V) | Least bias base current (nA) |
+|---|---|---|---|---|---|
+| tt | 1.490 | 1.564 | 0.30, 0.37 | 1.11, 1.18 | 211 |
+| slow_hot | 1.333 | 1.447 | 0.08, 0.11 | 0.82, 0.86 | 733 |
+| slow_cold | 1.487 | 1.493 | 0.06, 0.13 | 0.94, 1.01 | 178 |
+| fast_cold | 1.612 | 1.666 | 0.48, 0.54 | 1.34, 1.40 | 38 |
+| fast_hot_low | 1.350 | 1.460 | 0.32, 0.42 | 1.04, 1.13 | 227 |
+| skew_fast_cold | 1.600 | 1.666 | 0.43, 0.50 | 1.29, 1.36 | 39 |
+| skew_fast_hot | 1.325 | 1.458 | 0.25, 0.36 | 0.96, 1.06 | 208 |
+
+The output cascode base is within 5 mV of its earlier value at tt, slow_hot and fast_cold, and 55 mV higher at slow_cold, where the diodes still conduct a little while the multiplier had run out of current. The output core was redrawn with the diodes, the helper resistor and the reference of note 34, and is SIGNOFF PASS in its own configuration. The first redraw stopped in layout/output_core.tcl with a ground riser meeting the cb_p riser: the two extra diodes and the helper resistor lengthen the bias row by 12.6 um, which moved the substrate tie after the bleed onto the inner cascode-base feed at x = -21.8 um. The helper resistor now stands after that tie, before the compensation capacitor, so the tie lands 4.5 um clear.
+
+Under drive, the stress table of pcomp shows one case left. At the +3 dBm top level at fast_cold and skew_fast_cold, the output helper's base current, averaged over the level's window, falls below zero, while it stays positive at every lower level and at every level of the other corners and crossings. Three attempts were run on scratch copies (pcomp at fast_cold and skew_fast_cold, 2026-12-24), each recorded in the next table.
+
+| Attempt | Helper's peak VCB at the top level (V) | Least helper base current (uA) | Cost |
+|---|---|---|---|
+| 1.5 kohm in the helper's collector | 0.59 | -0.077 | |
+| 2.4 kohm (kept) | 0.46 to 0.59 | -0.060 | none seen |
+| 3.5 kohm | 0.39 to 0.46 | -0.051 | the helper's VCE falls to 0.16 V at the top level at slow_hot |
+| 2.4 kohm with the output core's bleed doubled (230 ohm) | | -0.033 | PAE at slow_hot 0.04 points lower |
+
+At -40 C the helper's current gain is so high that its base current at the top level, where the cells' rectified base current lifts the bias line and its own current falls, is only a few tens of nanoamperes, and a small avalanche current at a VCB of 0.4 to 0.6 V outweighs it. The base sits on the reference pin at about 100 ohm, so the leak moves the bias by microvolts, and BVCBO is the limit that applies. The shortfall is listed in signoff/pending, and 2.4 kohm is kept without the larger bleed.
+
+The output lower devices keep 0.381 V of VCE at the negative peak at the P1dB drive at slow_hot (CI run of 2026-12-24), against the 0.4 V of the output stage's budget, and 0.414 V at slow_cold, where the diodes now hold the cascode base 55 mV higher than the multiplier did. A share resistor of 5 um in place of 2.5 um in the output core raises the cascode base by 17 mV at slow_hot and gives 0.398 V, with P1dB 0.03 dB and PAE 0.06 points lower (8.68 dBm and 9.25 %, pcomp at slow_hot on a scratch copy with the core redrawn and extracted, 2026-12-24). The 0.4 V would therefore cost about 0.04 dB and 0.07 points, and the shortfall is kept.
+
+## 34. Quiescent power and PAE over mismatch
+
+Quiescent power at tt read 78.49 mW against the 80 mW of row 6, and the imbalance bench's twenty fixed-seed samples at tt put it between 66.8 and 82.9 mW, seven of them above 80 mW. PAE at P1dB at slow_hot read 7.73 % on the lowest of ten samples of `make mismatch-pcomp`. Both follow the output stage's current, which PAE needs and row 6 caps, and whose spread of 6 to 10 % is set mostly by the single reference device (the kit draws the area of every instance with a 10 % sigma). The attempts below were each run in scratch copies with `signoff sim` on the extracted core, pcomp at slow_hot and the imbalance bench at tt with its twenty samples, 2026-12-24.
+
+| Attempt | Quiescent power at tt | Highest of 20 samples at tt | PAE at P1dB, slow_hot | P1dB, slow_hot | Result |
+|---|---|---|---|---|---|
+| 1. output reference at 600 and 700 uA, against 830 uA | | | 7.06 %, 8.22 % | 6.87, 7.94 dBm | missed: PAE falls with the idle current |
+| 2. a 100 pF capacitor on the output bias line (ideal, scratch only), 600 and 830 uA | | | 7.11 %, 9.10 % | 6.90, 8.86 dBm | no change: the bias line's impedance does not hold the current back |
+| 3. driver reference at 0.8 mA | | | 8.34 % | 8.25 dBm | missed: the driver limits the drive |
+| 4. X3 secondary 135 pH, driver collector load about 5.3 kohm | 78.49 mW | | 9.62 % | 9.07 dBm | PAE gained; breakdown margin at fast_cold 0.045 V |
+| 5. bias rising with temperature in both stages, diode stacks, 135 pH, 3.9 kohm load, 830 uA | 74.17 mW | 83.76 mW, four samples above 80 | 9.56 % | 9.08 dBm | missed on the samples; lowest PAE of ten samples 9.12 % |
+| 6. as 5, output reference 790 uA | | 80.60 mW | | | missed |
+| 7. as 5, output reference 760 uA | 69.45 mW | 78.24 mW | 9.30 % | 8.71 dBm | met; lowest PAE of ten samples 8.59 %, lowest P1dB 8.12 dBm, kept |
+
+The output stage behaves as a class-A stage at these levels. With a 600 uA reference its supply current rose only from 14.9 to 16.6 mA by P1dB, and its gain fell steadily from the lowest level on, so a lower idle current with the DC rising under drive, the lever that the plan named, lost PAE in proportion to the current (attempts 1 and 2). A stiff bias line changed nothing, so the helper's impedance is not what limits the rise.
+
+What holds both rows is the temperature of the bias. The driver's reference now has an rsil emitter resistor, and the output core's replica an rsil leg in series with its rppd. The rsil's 3100 ppm/K raises each replica's drop with temperature, so each stage's current rises from the cold to the hot corners. The current that PAE needs at slow_hot is kept while the current at 27 C, where row 6 is judged, falls (the driver from 7.7 to about 6.9 mA, the output stage from 21.0 to 18.3 mA with the 760 uA reference). The output core's mirror ratio, held by its own row within 22.5 and 26, now reads about 22.7 at fast_cold, 24.1 at tt and 25.5 at slow_hot, so that band bounds how far the tilt can go. Gain at the cold corners falls too, which lowers the overdrive at +3 dBm there and leaves room for the higher collector load of X3's 135 pH secondary within BVCBO.
+
+The twenty samples of the extracted core at tt spread wider than those of the schematic core with the same seeds (9.6 % against 7.0 % sigma over mean of the output current with the 830 uA reference), because the extracted netlist orders its devices differently and so draws other samples. With 760 uA the highest sample reads 78.24 mW, a margin of 1.76 mW; with 790 uA one sample passes 80 mW. The kept netlist's figures in the table are those of the CI run of 2026-12-24 and of `make mismatch-pcomp` on it, which add each beta helper's 2.4 kohm collector resistor of note 33.

@@ -2,7 +2,7 @@
 
 Krivane is judged in CI at the four corners of the specification (tt, slow_hot, slow_cold and fast_cold). The runs recorded here take the same PA to crossings of the specification's ranges that no locked corner covers, and sweep the lumped estimates that extraction cannot give (Krivane 60 GHz Power Amplifier: Architecture, sections 3.2 and 6, called Architecture below). Every figure is from the PA with the extracted output_core (capacitance-only extraction by Magic) and the schematic driver, and every figure comes from `signoff sim` through the make target named beside it. The outside targets build the layout first (`make layout`). Each run uses the kit's corner libraries and seed 1, so a rerun reproduces it exactly.
 
-The configuration runs/outside.toml includes the project's sign-off configuration, so the benches, their post steps, the extracted output_core and the rows that judge them are those of CI. It adds the crossing corners and stays outside signoff/, where CI would run it. The sweeps move instance parameters of the krivane subcircuit through parameters of the sparam, idle, loop and enable benches. Their defaults are the netlist's values (5 pH strap, 10 pH and 0.3 ohm emitter return, 50 pH feed, winding scale 1, 200 pH at the vcc pin), so the CI netlist is unchanged, and a unit test holds the defaults to the top's. Every run recorded here was made on 2026-12-23 on the compact output core, with its odd-mode resistors, the 830 uA output reference (1.2 kohm reference collector resistor, 29 ohm replica ballast), the stagger of X1 at 60 GHz, X2 at 40 GHz and X3 at 70 GHz, and the KLU solver. Sections 3, 10 and 11 are from the present netlist. Sections 2 and 4 to 9 were run on the netlist before Krivane design notes 28 and 29, which had a 460 ohm collector load on the driver, the earlier cascode-base network of the output core (15 and 11 kohm divider, 131 kohm upper leg, 100 ohm feeds), X3's secondary at 115.3 pH and ten pcomp levels, and they have not been rerun on the present netlist.
+The configuration runs/outside.toml includes the project's sign-off configuration, so the benches, their post steps, the extracted output_core and the rows that judge them are those of CI. It adds the crossing corners and stays outside signoff/, where CI would run it. The sweeps move instance parameters of the krivane subcircuit through parameters of the sparam, idle, loop and enable benches. Their defaults are the netlist's values (5 pH strap, 10 pH and 0.3 ohm emitter return, 50 pH feed, winding scale 1, 200 pH at the vcc pin), so the CI netlist is unchanged, and a unit test holds the defaults to the top's. The present netlist has the compact output core with its odd-mode resistors, both stages' bias rising with temperature (an rsil in the driver's reference emitter and an rsil leg in the output core's replica), cascode bases set by three diodes and a share resistor in each stage, 2.4 kohm in each beta helper's collector, the 760 uA output reference, a 3.9 kohm collector load on the driver, X3's secondary at 135 pH, the stagger of X1 at 60 GHz, X2 at 40 GHz and X3 at 70 GHz, and the KLU solver (Krivane design notes, notes 33 and 34). Sections 3, 10, 11 and 12 name the netlist that each of their runs used. Sections 2 and 4 to 9 were run on 2026-12-23 on the netlist before Krivane design notes 28 and 29, which had a 460 ohm collector load on the driver, the earlier cascode-base network of the output core (15 and 11 kohm divider, 131 kohm upper leg, 100 ohm feeds), X3's secondary at 115.3 pH, the 830 uA output reference and ten pcomp levels, and they have not been rerun on the present netlist.
 
 ## 1. Commands
 
@@ -14,7 +14,7 @@ The runs are repeated by the make targets in the next table. `make -k -j3 outsid
 | `crossing_fast_hot_low` | sparam, loop, enable, idle | fast_hot_low | |
 | `crossing_skew_slow_hot`, `crossing_skew_slow_cold` | sparam, loop, enable, idle | skew_slow_hot, skew_slow_cold | |
 | `crossing_skew_fast_cold`, `crossing_skew_fast_hot` | sparam, loop, enable, idle | skew_fast_cold, skew_fast_hot | |
-| `crossing_pcomp` | pcomp, every level's figures | fast_hot_low, skew_fast_hot | |
+| `crossing_pcomp` | pcomp, every level's figures | fast_hot_low, skew_fast_hot, skew_fast_cold | |
 | `sweep_strap` | sparam, idle | fast_cold | each half's driver cascode-base strap, 0 to 60 pH |
 | `sweep_strap_edge` | sparam, idle | fast_cold | the strap at 12.5, 15, 17.5 and 35 pH |
 | `sweep_emitter` | sparam, idle | fast_cold | each half's emitter return, 0 to 20 pH and 0 to 2 ohm |
@@ -25,6 +25,8 @@ The runs are repeated by the make targets in the next table. `make -k -j3 outsid
 | `pcomp-long` | pcomp with 16 ns levels | slow_hot | level length |
 | `mismatch-pcomp` | pcomp on the nominal die and ten fixed-seed mismatch samples | slow_hot | mismatch |
 | `reftol` (`reftol_nominal`, `reftol_driver`, `reftol_output`) | mirror (output reference only), idle, sparam and pcomp, each reference pin fed by a PMOS mirror from the vcc pin | slow_hot, skew_fast_hot | each reference at 80, 90, 110 and 120 % of nominal |
+| `reftol_tt` (`reftol_tt_nominal`, `reftol_tt_driver`, `reftol_tt_output`, part of `reftol`) | mirror (output reference only) and idle, with quiescent power judged against 80 mW | tt | each reference at 80, 90, 110 and 120 % of nominal |
+| `vswr` | pcomp with a short drive (-9 to +3 dBm, 3 dB apart), stress figures only | tt, slow_hot, slow_cold, fast_cold (`VSWR_CORNERS`) | VSWR of the load (`VSWR`) and the phase of its reflection, 0 to 315 degrees |
 | `model-records` | the model, fitted afresh, through 30 levels and two tones | tt, slow_hot, slow_cold, fast_cold | drive level |
 | `touchstone` | sparam, written as .s4p files into build/touchstone | tt, slow_hot, slow_cold, fast_cold | |
 | `crossings`, `sweeps`, `outside` | the groups above | | |
@@ -74,60 +76,82 @@ Every locked row and every row of the project that these benches judge is met at
 
 The lowest Sdd21 of all runs is 11.70 dB at skew_slow_hot. It keeps 1.70 dB over the row but lies 1.30 dB under the 13 dB that the gain budget holds at slow_hot (Architecture, section 4). Its wide droop of 2.72 dB is the largest of the crossings. The lowest loop margin is 85.3 degrees at skew_fast_cold, in the driver's loop, whose gain is highest there because of the fast HBT, and the highest Sdd11 (-6.42 dB) and the least bandwidth gained (7.67 GHz) are also found there. The output mirror's loop gain is 53.8 dB or more at every crossing, so the reference does not saturate at skew_fast_hot with the present bias.
 
-## 3. Compression Fast and Hot at the Lowest Supply
+## 3. Compression at the Crossings
 
-At fast_hot_low the cascode devices have the highest current gain and the most heat, so their avalanche base current is largest there. skew_fast_hot has the same HBT, temperature and supply with the passives at wcs, so pcomp is run there too. The summary figures are given in the next table (extracted compact output_core with the schematic driver, present netlist, `make crossing_pcomp`, 2026-12-23). The P1dB, PAE and electrothermal rows are stated at slow_hot only, and are judged here for reference.
+At fast_hot_low the cascode devices have the highest current gain and the most heat, so their avalanche base current is largest there. skew_fast_hot has the same HBT, temperature and supply with the passives at wcs. skew_fast_cold (fast HBT, slow passives, 2.625 V, -40 C) has the most gain at the highest supply, so it is driven deepest into saturation at the top level. The summary figures are given in the next table (extracted output_core with the schematic driver, present netlist, `make crossing_pcomp`, 2026-12-24). The P1dB, PAE and electrothermal rows are stated at slow_hot only, and are judged here for reference.
 
-| Figure | fast_hot_low | skew_fast_hot | Limit |
+| Figure | fast_hot_low | skew_fast_hot | skew_fast_cold |
 |---|---|---|---|
-| P1dB, p1db_dbm (dBm) | 11.03 | 11.31 | at least 6 at slow_hot |
-| PAE at P1dB, pae_p1db_pct (%) | 14.42 | 15.32 | at least 8 at slow_hot |
-| Psat, psat_dbm (dBm) | 13.42 | 13.38 | stretch, at least 10 |
-| Gain at the first level, gain_lin_db (dB) | 19.02 | 19.41 |  |
-| Available input power at P1dB, pin_p1db_dbm (dBm) | -6.99 | -7.10 |  |
-| DC power at P1dB, pdc_p1db_mw (mW) | 86.5 | 86.9 |  |
-| Idle supply current, icc_idle_ma (mA) | 30.23 | 30.47 |  |
-| Largest spur beside the carrier, spur_dbc (dBc) | -86.0 | -91.7 |  |
-| Electrothermal loop gain at the top level, etherm_gain_top | 0.220 | 0.208 | at most 0.4 at slow_hot |
-| BVCEO margin, bvceo_margin_v (V) | -2.24 | -2.27 |  |
-| BVCBO margin, bvcbo_margin_v (V) | 0.453 | 0.426 | at least 0 (breakdown_vcb) |
-| Input rating, pin_rated_dbm (dBm) | +3 | +3 |  |
+| P1dB, p1db_dbm (dBm) | 10.78 | 11.03 | 10.20 |
+| PAE at P1dB, pae_p1db_pct (%) | 14.40 | 15.19 | 13.12 |
+| Psat, psat_dbm (dBm) | 13.08 | 13.06 | 13.89 |
+| Gain at the first level, gain_lin_db (dB) | 19.12 | 19.58 | 23.91 |
+| Available input power at P1dB, pin_p1db_dbm (dBm) | -7.33 | -7.55 | -12.71 |
+| DC power at P1dB, pdc_p1db_mw (mW) | 81.8 | 82.4 | 79.4 |
+| Idle supply current, icc_idle_ma (mA) | 28.42 | 28.74 | 24.52 |
+| Largest spur beside the carrier, spur_dbc (dBc) | -87.0 | -88.2 | -89.3 |
+| Electrothermal loop gain at the top level, etherm_gain_top | 0.221 | 0.210 | 0.323 |
+| BVCBO margin, bvcbo_margin_v (V) | 0.403 | 0.377 | 0.072 |
+| Input rating, pin_rated_dbm (dBm) | +3 | +3 | +3 |
+| Least VCE of the output lower devices at P1dB, out_lo_vce_min_p1db_v (V) | 0.409 | 0.386 | 0.547 |
+| Highest VCE of a bias device, bias_vce_max_v (V) | 1.131 | 1.131 | 1.437 |
+| Least base current of a bias device, bias_ib_min_ua (uA) | 0.025 | 0.017 | -0.060 |
 
 The stress figures of each level at fast_hot_low are given in the next table (same run). VCE and VCB are peak values over the level. The output cascode base current is the time-averaged sum over the p half's cascode devices, positive into the base.
 
 | Level | Input (dBm) | Output (dBm) | Gain (dB) | DC power (mW) | Output cascode VCE (V) | Output cascode VCB (V) | Output lower device VCE, lowest (V) | Driver cascode VCB (V) | Output cascode base (uA) | cb2_p (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | -30 | -10.98 | 19.02 | 75.7 | 1.89 | 1.13 | 0.551 | 0.90 | -11.6 | 1.348 |
-| 1 | -15 | 3.87 | 18.87 | 77.6 | 2.44 | 1.72 | 0.495 | 0.97 | -53.6 | 1.357 |
-| 2 | -12 | 6.72 | 18.72 | 79.5 | 2.69 | 1.99 | 0.476 | 1.00 | -74.5 | 1.362 |
-| 3 | -10.5 | 8.11 | 18.61 | 81.0 | 2.85 | 2.16 | 0.463 | 1.02 | -81.8 | 1.364 |
-| 4 | -9 | 9.45 | 18.45 | 83.1 | 3.03 | 2.37 | 0.442 | 1.05 | -82.0 | 1.364 |
-| 5 | -7.5 | 10.70 | 18.20 | 85.6 | 3.23 | 2.60 | 0.414 | 1.08 | -70.2 | 1.361 |
-| 6 | -6 | 11.67 | 17.67 | 88.2 | 3.41 | 2.82 | 0.378 | 1.13 | -41.3 | 1.352 |
-| 7 | -4.5 | 12.31 | 16.81 | 90.9 | 3.52 | 2.99 | 0.341 | 1.19 | -11.0 | 1.341 |
-| 8 | -3 | 12.70 | 15.70 | 93.9 | 3.58 | 3.10 | 0.309 | 1.27 | 15.1 | 1.333 |
-| 9 | -1.5 | 12.97 | 14.47 | 97.5 | 3.61 | 3.19 | 0.286 | 1.37 | 30.5 | 1.327 |
-| 10 | +0 | 13.16 | 13.16 | 101.8 | 3.62 | 3.25 | 0.269 | 1.48 | 40.7 | 1.322 |
-| 11 | +3 | 13.42 | 10.42 | 111.4 | 3.64 | 3.35 | 0.247 | 1.67 | 53.4 | 1.313 |
+| 0 | -30.0 | -10.88 | 19.12 | 71.3 | 1.90 | 1.14 | 0.558 | 0.91 | -12.0 | 1.351 |
+| 1 | -15.0 | 3.94 | 18.94 | 73.3 | 2.48 | 1.76 | 0.501 | 0.98 | -54.2 | 1.360 |
+| 2 | -12.0 | 6.79 | 18.79 | 75.4 | 2.75 | 2.06 | 0.481 | 1.01 | -73.0 | 1.364 |
+| 3 | -10.5 | 8.16 | 18.66 | 77.0 | 2.92 | 2.24 | 0.466 | 1.03 | -77.9 | 1.366 |
+| 4 | -9.0 | 9.49 | 18.49 | 79.1 | 3.11 | 2.46 | 0.444 | 1.06 | -74.5 | 1.365 |
+| 5 | -7.5 | 10.69 | 18.19 | 81.6 | 3.31 | 2.70 | 0.413 | 1.09 | -56.5 | 1.359 |
+| 6 | -6.0 | 11.55 | 17.55 | 84.0 | 3.47 | 2.90 | 0.375 | 1.14 | -24.5 | 1.349 |
+| 7 | -4.5 | 12.09 | 16.59 | 86.7 | 3.56 | 3.06 | 0.338 | 1.21 | 3.8 | 1.338 |
+| 8 | -3.0 | 12.43 | 15.43 | 89.9 | 3.61 | 3.16 | 0.309 | 1.29 | 25.6 | 1.330 |
+| 9 | -1.5 | 12.67 | 14.17 | 93.9 | 3.62 | 3.24 | 0.288 | 1.39 | 42.6 | 1.324 |
+| 10 | -0.0 | 12.85 | 12.85 | 98.5 | 3.63 | 3.30 | 0.271 | 1.49 | 51.6 | 1.319 |
+| 11 | 3.0 | 13.08 | 10.08 | 108.4 | 3.65 | 3.40 | 0.248 | 1.68 | 62.7 | 1.310 |
 
-The same figures at skew_fast_hot are given in the next table (same target).
+The same figures at skew_fast_cold are given in the next table (same target).
 
 | Level | Input (dBm) | Output (dBm) | Gain (dB) | DC power (mW) | Output cascode VCE (V) | Output cascode VCB (V) | Output lower device VCE, lowest (V) | Driver cascode VCB (V) | Output cascode base (uA) | cb2_p (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | -30 | -10.59 | 19.41 | 76.3 | 1.93 | 1.17 | 0.519 | 0.90 | -16.2 | 1.320 |
-| 1 | -15 | 4.31 | 19.31 | 78.2 | 2.50 | 1.78 | 0.462 | 0.97 | -64.9 | 1.335 |
-| 2 | -12 | 7.19 | 19.19 | 80.2 | 2.77 | 2.07 | 0.449 | 1.00 | -86.3 | 1.346 |
-| 3 | -10.5 | 8.59 | 19.09 | 81.9 | 2.93 | 2.25 | 0.441 | 1.02 | -91.6 | 1.353 |
-| 4 | -9 | 9.93 | 18.93 | 83.9 | 3.12 | 2.46 | 0.424 | 1.05 | -88.0 | 1.353 |
-| 5 | -7.5 | 11.09 | 18.59 | 86.3 | 3.32 | 2.70 | 0.390 | 1.08 | -69.6 | 1.345 |
-| 6 | -6 | 11.91 | 17.91 | 88.6 | 3.48 | 2.90 | 0.346 | 1.14 | -38.2 | 1.327 |
-| 7 | -4.5 | 12.42 | 16.92 | 90.8 | 3.58 | 3.05 | 0.306 | 1.21 | -9.7 | 1.311 |
-| 8 | -3 | 12.75 | 15.75 | 93.5 | 3.62 | 3.15 | 0.277 | 1.29 | 10.0 | 1.300 |
-| 9 | -1.5 | 12.98 | 14.48 | 96.6 | 3.65 | 3.23 | 0.256 | 1.39 | 25.4 | 1.293 |
-| 10 | +0 | 13.15 | 13.15 | 100.4 | 3.66 | 3.29 | 0.242 | 1.49 | 35.6 | 1.288 |
-| 11 | +3 | 13.38 | 10.38 | 109.0 | 3.67 | 3.37 | 0.223 | 1.66 | 43.5 | 1.279 |
+| 0 | -30.0 | -6.09 | 23.91 | 68.9 | 2.13 | 1.25 | 0.669 | 0.97 | -12.5 | 1.601 |
+| 1 | -15.0 | 8.35 | 23.35 | 74.9 | 3.12 | 2.29 | 0.578 | 1.05 | -31.3 | 1.605 |
+| 2 | -12.0 | 10.77 | 22.77 | 80.8 | 3.50 | 2.72 | 0.535 | 1.08 | -21.2 | 1.603 |
+| 3 | -10.5 | 11.78 | 22.28 | 84.1 | 3.69 | 2.96 | 0.504 | 1.10 | -10.0 | 1.599 |
+| 4 | -9.0 | 12.45 | 21.45 | 87.0 | 3.81 | 3.15 | 0.470 | 1.14 | 3.6 | 1.595 |
+| 5 | -7.5 | 12.86 | 20.36 | 90.5 | 3.88 | 3.29 | 0.438 | 1.20 | 16.4 | 1.589 |
+| 6 | -6.0 | 13.11 | 19.11 | 94.9 | 3.88 | 3.38 | 0.414 | 1.27 | 22.1 | 1.583 |
+| 7 | -4.5 | 13.31 | 17.81 | 101.0 | 3.86 | 3.43 | 0.397 | 1.36 | 28.1 | 1.577 |
+| 8 | -3.0 | 13.50 | 16.50 | 108.5 | 3.86 | 3.51 | 0.369 | 1.46 | 30.4 | 1.571 |
+| 9 | -1.5 | 13.64 | 15.14 | 116.6 | 3.88 | 3.57 | 0.328 | 1.58 | 30.1 | 1.565 |
+| 10 | -0.0 | 13.75 | 13.75 | 124.9 | 3.91 | 3.63 | 0.291 | 1.71 | 30.9 | 1.561 |
+| 11 | 3.0 | 13.89 | 10.89 | 141.2 | 3.96 | 3.73 | 0.247 | 1.96 | 22.8 | 1.556 |
 
-The output cascode's peak VCB stays below BVCBO (3.8 V) at every level at both crossings, with 3.35 V at fast_hot_low and 3.37 V at skew_fast_hot at the +3 dBm top level, so the input rating of +3 dBm holds there (datasheet, section 9). The output cascode's base current is reversed by avalanche at the middle levels (most negative -82.0 uA in the p half at fast_hot_low and -91.6 uA at skew_fast_hot), which the follower's 300 uA pull-down takes. The peak VCE of the output cascode exceeds BVCEO (1.4 V) even at idle, which the low-impedance cascode base allows (Krivane design notes, note 11). The largest spurs (-86.0 and -91.7 dBc) stay far inside the -40 dBc that the project holds the function bench to.
+The peak VCE, the peak VCB (both in volts) and the least base current (in uA, averaged over each level's 0.5 ns window and taken at the worst level) of every device class are given in the next table (same runs). The bias classes are each stage's mirror reference (ref), beta helper (hlp), bleed diode (bld), cascode-base diode stack (stk) and follower (fol).
+
+| Class | fast_hot_low | skew_fast_hot | skew_fast_cold |
+|---|---|---|---|
+| drv_lo | 0.86, 0.29, 5.53 | 0.86, 0.30, 5.77 | 0.94, 0.25, 1.32 |
+| drv_cas | 2.34, 1.68, 1.46 | 2.33, 1.67, 1.61 | 2.79, 1.96, -2.18 |
+| out_lo | 1.08, 0.36, 4.45 | 1.02, 0.31, 4.57 | 1.44, 0.55, 1.23 |
+| out_cas | 3.65, 3.40, -26 | 3.68, 3.42, -28.4 | 3.96, 3.73, -10.5 |
+| drv_ref | 0.85, 0.07, 1.32 | 0.70, -0.08, 1.3 | 1.01, 0.10, 0.313 |
+| drv_hlp | 1.06, 0.33, 0.295 | 0.98, 0.25, 0.278 | 1.32, 0.45, 0.0527 |
+| drv_bld | 0.73, 0.00, 0.261 | 0.72, 0.00, 0.243 | 0.87, 0.00, 0.0428 |
+| drv_stk | 0.63, 0.00, 0.0254 | 0.61, 0.00, 0.017 | 0.78, 0.00, 0.00199 |
+| drv_fol | 0.96, 0.27, 0.379 | 0.97, 0.29, 0.231 | 1.04, 0.19, 0.0543 |
+| out_ref | 0.81, 0.05, 0.986 | 0.67, -0.09, 0.994 | 1.02, 0.12, 0.223 |
+| out_hlp | 1.13, 0.42, 0.255 | 1.07, 0.36, 0.24 | 1.44, 0.56, -0.0602 |
+| out_bld | 0.72, 0.00, 0.22 | 0.71, 0.00, 0.203 | 0.87, 0.00, 0.0223 |
+| out_stk | 0.67, 0.00, 0.0716 | 0.65, 0.00, 0.0502 | 0.81, 0.00, -0.00255 |
+| out_fol | 1.10, 0.37, 0.341 | 1.13, 0.42, 0.108 | 1.13, 0.25, 0.0337 |
+| en switches, peak VDS and VGS | 1.55, 1.08 | 1.56, 1.08 | 1.82, 1.32 |
+
+The output cascode's peak VCB stays below BVCBO (3.8 V) at every level at the three crossings, with 3.73 V at skew_fast_cold at the +3 dBm top level, so the input rating of +3 dBm holds there (datasheet, section 9). The output cascode's base current is reversed by avalanche at the middle levels, which the follower's 300 uA pull-down takes, and its peak VCE exceeds BVCEO (1.4 V) even at idle, which the low-impedance cascode base allows (Krivane design notes, note 11). Every bias device keeps a positive base current at every level of fast_hot_low and skew_fast_hot. At skew_fast_cold the output core's helper reads -0.060 uA at the +3 dBm top level only, where its own base current is a few tens of nanoamperes at -40 C and a small avalanche current outweighs it (Krivane design notes, note 33), and the output stack's last diode -0.003 uA, which is the charge of its node settling within the window, because a diode has no VCB and so no avalanche. The en switches stay at or below 1.82 V of VDS and 1.32 V of VGS. The largest spurs stay far inside the -40 dBc that the project holds the function bench to.
 
 ## 4. Cascode-Base Strap
 
@@ -238,56 +262,87 @@ On the 1 dB grid the model's P1dB lies within 0.3 dB of its P1dB on the pcomp gr
 
 ## 10. Mismatch at slow_hot
 
-`make mismatch-pcomp` runs pcomp at slow_hot on the nominal die and on ten mismatch samples with the fixed seeds of signoff (runs/mismatch_pcomp.toml, present netlist, 2026-12-23). Its rows hold PAE at P1dB at or above 8 % and P1dB at or above 6 dBm on every sample, and print the spread of the output stage's idle current. The results are given in the next table.
+`make mismatch-pcomp` runs pcomp at slow_hot on the nominal die and on ten mismatch samples with the fixed seeds of signoff (runs/mismatch_pcomp.toml, present netlist, 2026-12-24). Its rows hold PAE at P1dB at or above 8 % and P1dB at or above 6 dBm on every sample, and print the spread of the output stage's idle current. The results are given in the next table.
 
 | Run | P1dB (dBm) | PAE at P1dB (%) | Input at P1dB (dBm) | Output stage idle current (mA) | BVCBO margin (V) |
 |---|---|---|---|---|---|
-| nominal | 8.86 | 9.11 | -4.13 | 21.04 | 1.054 |
-| sample 1 | 8.50 | 8.77 | -4.56 | 20.29 | 1.084 |
-| sample 2 | 8.55 | 8.69 | -4.13 | 20.73 | 1.044 |
-| sample 3 | 8.80 | 8.80 | -3.59 | 21.98 | 1.044 |
-| sample 4 | 8.85 | 8.84 | -3.70 | 22.31 | 1.062 |
-| sample 5 | 8.92 | 9.14 | -4.07 | 21.35 | 1.056 |
-| sample 6 | 8.96 | 9.26 | -4.26 | 20.60 | 1.028 |
-| sample 7 | 7.48 | 7.73 | -5.36 | 16.38 | 1.132 |
-| sample 8 | 8.86 | 9.03 | -4.17 | 21.15 | 1.043 |
-| sample 9 | 8.70 | 8.91 | -4.44 | 19.77 | 1.056 |
-| sample 10 | 8.78 | 8.50 | -4.02 | 23.00 | 1.043 |
+| nominal | 8.71 | 9.30 | -4.50 | 19.37 | 0.992 |
+| sample 1 | 8.42 | 8.97 | -4.56 | 19.07 | 0.999 |
+| sample 2 | 8.75 | 9.18 | -4.11 | 20.68 | 0.989 |
+| sample 3 | 8.71 | 9.15 | -4.21 | 20.29 | 0.983 |
+| sample 4 | 8.29 | 8.68 | -4.66 | 18.82 | 1.035 |
+| sample 5 | 8.12 | 8.59 | -4.90 | 17.57 | 1.041 |
+| sample 6 | 8.56 | 9.02 | -5.18 | 18.84 | 0.985 |
+| sample 7 | 9.34 | 9.61 | -3.65 | 23.54 | 0.905 |
+| sample 8 | 8.44 | 8.93 | -4.93 | 18.59 | 0.997 |
+| sample 9 | 8.85 | 9.36 | -4.66 | 19.55 | 0.971 |
+| sample 10 | 8.15 | 8.67 | -4.64 | 17.32 | 1.018 |
 
-The lowest PAE at P1dB is 7.73 % (sample 7) and the lowest P1dB 7.48 dBm (sample 7), so the P1dB row holds on every sample and the PAE row is missed on sample 7, by 0.27 points. The output stage's idle current runs from 16.4 to 23.0 mA, a sigma over mean of 8.8 % over the ten samples. PAE follows the idle current, as the single Nx = 1 reference device of the output mirror sets most of its spread (Krivane design notes, note 16).
-
-Sample 7 draws an output idle current 22 % below the nominal die's, at about 0.06 points of PAE per percent of current. The draws of a sample follow the order of the netlist's devices, so they changed when the driver took its 3 kohm collector load: on the netlist without that load (9.37 % on the nominal die, `make mismatch-pcomp` on an earlier commit of 2026-12-23), the lowest of the ten samples was 8.69 % and the idle current ran from 19.7 to 23.9 mA. The PAE row over mismatch stays open in signoff/pending.
+The lowest PAE at P1dB is 8.59 % (sample 5) and the lowest P1dB 8.12 dBm (sample 5), so both rows hold on every sample, PAE with 0.59 points to spare. The output stage's idle current runs from 17.3 to 23.5 mA, a sigma over mean of 9.2 % over the ten samples, and PAE follows it at about 0.04 points per percent of current, less than the 0.06 of the earlier netlist, whose lowest sample read 7.73 % with a current 22 % below nominal (Krivane design notes, note 28). The draws of a sample follow the order of the netlist's devices, so these ten samples are not those of the earlier record.
 
 ## 11. Reference Tolerance
 
-`make -k -j3 reftol SIMJ=2` feeds each reference pin from a 1:1 sg13_hv_pmos mirror whose output device hangs on the vcc pin (benches/reference_source.inc, programmed by an ideal current), in place of the ideal sources of the CI benches. runs/reftol.py writes the decks from the CI decks and replaces only their reference-source lines. Each reference ran at 80, 90, 110 and 120 % of nominal with the other at nominal, and both at nominal, at slow_hot and skew_fast_hot, through the output core's mirror bench (output reference only), idle, sparam and pcomp (runs/reftol.toml, present netlist, 2026-12-23). Each target keeps its whole tables in build/outside/TARGET.md. The figures that bear on the rows are given in the next table. The pin voltage is the highest over the idle window and every pcomp level, the source headroom is the least voltage left across the mirror's output device, and the reference VCE is the least VCE of the stage's reference device under drive.
+`make -k -j3 reftol SIMJ=2` feeds each reference pin from a 1:1 sg13_hv_pmos mirror whose output device hangs on the vcc pin (benches/reference_source.inc, programmed by an ideal current), in place of the ideal sources of the CI benches. runs/reftol.py writes the decks from the CI decks and replaces only their reference-source lines. Each reference runs at 80, 90, 110 and 120 % of nominal with the other at nominal. The targets reftol_driver and reftol_output were run at slow_hot only on the present netlist (`REFTOL_CORNERS=slow_hot`, 2026-12-24), through the output core's mirror bench (output reference only), idle, sparam and pcomp. Each target keeps its whole tables in build/outside/TARGET.md. The figures that bear on the rows are given in the next table. The pin voltage is the highest over the idle window and every pcomp level, the source headroom is the least voltage left across the mirror's output device, and the reference VCE is the least VCE of the stage's reference device under drive. The nominal point is that of the CI run (P1dB 8.71 dBm, PAE 9.30 %).
 
 | Pin | Corner | Current | P1dB (dBm) | PAE at P1dB (%) | Sdd21 (dB) | Droop (dB) | Ring-down (ns) | Idle DC power (mW) | Mirror ratio | Highest pin voltage (V) | Least source headroom (V) | Least reference VCE (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| iref1 | slow_hot | 80 % | 8.24 | 8.33 | 13.50 | 1.05 | 0.236 | 70.8 |  | 1.58 | 0.78 | 0.73 |
-| iref1 | slow_hot | 90 % | 8.58 | 8.79 | 13.80 | 1.06 | 0.232 | 73.0 |  | 1.60 | 0.76 | 0.66 |
-| iref1 | slow_hot | 100 % | 8.85 | 9.10 | 14.02 | 1.08 | 0.228 | 75.2 |  | 1.62 | 0.74 | 0.58 |
-| iref1 | slow_hot | 110 % | 9.04 | 9.27 | 14.19 | 1.09 | 0.226 | 77.4 |  | 1.63 | 0.73 | 0.51 |
-| iref1 | slow_hot | 120 % | 9.15 | 9.29 | 14.32 | 1.11 | 0.224 | 79.6 |  | 1.65 | 0.71 | 0.43 |
-| iref1 | skew_fast_hot | 80 % | 11.04 | 15.16 | 18.70 | 0.74 | 0.220 | 71.9 |  | 1.54 | 0.84 | 0.58 |
-| iref1 | skew_fast_hot | 90 % | 11.19 | 15.28 | 19.09 | 0.74 | 0.215 | 74.1 |  | 1.56 | 0.82 | 0.50 |
-| iref1 | skew_fast_hot | 100 % | 11.31 | 15.33 | 19.41 | 0.73 | 0.211 | 76.3 |  | 1.57 | 0.81 | 0.42 |
-| iref1 | skew_fast_hot | 110 % | 11.42 | 15.32 | 19.68 | 0.72 | 0.208 | 78.5 |  | 1.58 | 0.79 | 0.35 |
-| iref1 | skew_fast_hot | 120 % | 11.51 | 15.26 | 19.91 | 0.70 | 0.206 | 80.8 |  | 1.60 | 0.78 | 0.28 |
-| iref2 | slow_hot | 80 % | 7.57 | 7.81 | 13.73 | 1.09 | 0.236 | 64.1 | 24.96 | 1.57 | 0.79 | 0.67 |
-| iref2 | slow_hot | 90 % | 8.38 | 8.74 | 13.90 | 1.08 | 0.232 | 69.6 | 25.16 | 1.58 | 0.78 | 0.57 |
-| iref2 | slow_hot | 100 % | 8.85 | 9.10 | 14.02 | 1.08 | 0.228 | 75.2 | 25.37 | 1.60 | 0.76 | 0.48 |
-| iref2 | slow_hot | 110 % | 9.18 | 9.22 | 14.10 | 1.07 | 0.225 | 80.8 | 25.60 | 1.62 | 0.75 | 0.38 |
-| iref2 | slow_hot | 120 % | 9.40 | 9.09 | 14.14 | 1.07 | 0.215 | 87.1 | 26.00 | 1.63 | 0.73 | 0.29 |
-| iref2 | skew_fast_hot | 80 % | 10.09 | 13.22 | 18.92 | 0.72 | 0.217 | 64.8 | 25.42 | 1.54 | 0.83 | 0.54 |
-| iref2 | skew_fast_hot | 90 % | 10.84 | 14.62 | 19.20 | 0.72 | 0.214 | 70.5 | 25.71 | 1.55 | 0.82 | 0.44 |
-| iref2 | skew_fast_hot | 100 % | 11.31 | 15.33 | 19.41 | 0.73 | 0.211 | 76.3 | 26.01 | 1.56 | 0.81 | 0.34 |
-| iref2 | skew_fast_hot | 110 % | 11.66 | 15.68 | 19.58 | 0.73 | 0.208 | 82.3 | 26.36 | 1.58 | 0.79 | 0.24 |
-| iref2 | skew_fast_hot | 120 % | 11.97 | 15.71 | 19.73 | 0.73 | 0.216 | 89.9 | 27.27 | 1.59 | 0.78 | 0.18 |
+| iref1 | slow_hot | 80 % | 8.10 | 8.56 | 13.73 | 1.12 | 0.261 | 66.7 |  | 1.59 | 0.78 | 0.73 |
+| iref1 | slow_hot | 90 % | 8.44 | 9.00 | 14.02 | 1.13 | 0.257 | 68.8 |  | 1.60 | 0.76 | 0.66 |
+| iref1 | slow_hot | 110 % | 8.87 | 9.41 | 14.40 | 1.16 | 0.251 | 73.2 |  | 1.64 | 0.73 | 0.51 |
+| iref1 | slow_hot | 120 % | 8.95 | 9.34 | 14.53 | 1.18 | 0.249 | 75.5 |  | 1.65 | 0.71 | 0.43 |
+| iref2 | slow_hot | 80 % | 7.20 | 7.57 | 13.89 | 1.16 | 0.261 | 60.9 | 25.11 | 1.56 | 0.80 | 0.74 |
+| iref2 | slow_hot | 90 % | 8.00 | 8.47 | 14.09 | 1.15 | 0.257 | 65.9 | 25.31 | 1.58 | 0.79 | 0.64 |
+| iref2 | slow_hot | 110 % | 9.10 | 9.57 | 14.33 | 1.15 | 0.250 | 76.2 | 25.72 | 1.61 | 0.76 | 0.47 |
+| iref2 | slow_hot | 120 % | 9.38 | 9.62 | 14.39 | 1.14 | 0.247 | 81.5 | 25.94 | 1.62 | 0.74 | 0.38 |
 
-The PAE and P1dB rows are judged at slow_hot only. Over 80 to 120 %, every row of the specification that these benches judge holds for iref1 at every point and for iref2 from 90 to 120 %; at 80 % of iref2, PAE at P1dB at slow_hot falls to 7.81 %. Sdd21, droop and ring-down hold at every point. The output core's mirror ratio, which a row of the project holds within 22.5 to 26 at the four corners of the specification, reads 26.00 at slow_hot at 120 % and, at skew_fast_hot, 26.01 already at nominal and 27.27 at 120 %, so the core's band is not held at that crossing. The driver pin reaches 1.65 V and the output pin 1.63 V, and the source keeps at least 0.71 V across its output device. At 120 % the output reference device keeps 0.29 V of VCE under drive at slow_hot and 0.18 V at skew_fast_hot; it saturates, and the first time point fails, from about 138 % (Krivane design notes, note 31).
+The PAE and P1dB rows are judged at slow_hot only. Every row of the specification that these benches judge holds for iref1 at every point and for iref2 from 90 to 120 %; at 80 % of iref2, PAE at P1dB at slow_hot falls to 7.57 % and P1dB to 7.20 dBm. Sdd21, droop and ring-down hold at every point, and the output core's mirror ratio stays within 22.5 to 26.
 
-## 12. Not Run
+`make reftol_tt` runs the same points at tt through the mirror and idle benches, with quiescent power judged against the 80 mW of row 6 (runs/reftol_tt.toml, present netlist, 2026-12-24). The results are given in the next table.
+
+| Pin | Current | Quiescent DC power (mW) | Mirror ratio | Voltage of the varied pin (V) |
+|---|---|---|---|---|
+| both | 100 % | 69.31 | 24.09 | 1.72 (iref1), 1.69 (iref2) |
+| iref1 | 80 % | 65.33 | | 1.70 |
+| iref1 | 90 % | 67.31 | | 1.71 |
+| iref1 | 110 % | 71.34 | | 1.73 |
+| iref1 | 120 % | 73.39 | | 1.74 |
+| iref2 | 80 % | 59.37 | 23.77 | 1.67 |
+| iref2 | 90 % | 64.30 | 23.93 | 1.68 |
+| iref2 | 110 % | 74.41 | 24.27 | 1.70 |
+| iref2 | 120 % | 79.59 | 24.46 | 1.71 |
+
+Row 6 holds at tt at every point on the nominal die, with 0.41 mW left at 120 % of iref2. The mismatch samples were run at the nominal references only (section 10 and the imbalance bench), so a reference above nominal eats into the 1.76 mW that the highest of the twenty samples leaves. skew_fast_hot, where the earlier netlist's mirror ratio read 26.01 at nominal and 27.27 at 120 %, was not rerun on the present netlist, and neither was the nominal point of reftol_nominal.
+
+## 12. Load Mismatch
+
+`make vswr` runs pcomp into a mismatched differential load at eight phases of its reflection, 45 degrees apart at 60 GHz, at the four corners of the specification (runs/vswr.toml). Each side of the load is a resistor of 50 ohm times the VSWR behind an ideal lossless 50 ohm line (ngspice T element), so out_p, out_n and the differential output see the same reflection. The phase is that of the reflection coefficient at the output pins against 50 ohm, and the line's delay sets it (6.25 ps for 90 degrees). The line also turns the reflection at the harmonics, by two and three times the phase, which is one of many harmonic terminations that a real load can present. runs/vswr.py writes the decks from benches/pcomp.sp, replacing only its two load lines, and stops if either is missing.
+
+The drive is the top of pcomp's, five levels of 1.5 ns from -9 to +3 dBm, 3 dB apart, through the same stepped-drive include. It starts at -9 dBm because switching the carrier on lifts the first level's peak VCB by about 60 mV above its settled value (fast_cold, 50 ohm). Into 50 ohm at fast_cold, the same levels from -6 dBm read 3.729 V of peak VCB at +3 dBm and a margin of 0.071 V, as did the full pcomp at that corner on the same netlist (3.729 V and 0.0708 V). The output power that pcomp reads at out_p and out_n assumes 50 ohm loads, so into a mismatched load it is not the delivered power. The post step therefore runs with --stress-only, and no output power, gain, P1dB, PAE or spur figure is printed or recorded here. The margin (bvcbo_margin_v) and the rating (pin_rated_dbm) come from node voltages and from the available power of the source, so they hold into any load.
+
+The line's own breakpoints are switched off (rel=10 abs=10), because with them the runs stopped with timestep too small. With that setting, a line of a whole turn ahead of 100 ohm read the same margin as 100 ohm alone within 0.4 mV, and a 90 degree line read within 1.6 mV of a 24-section LC ladder of the same delay (fast_cold, VSWR 2).
+
+The worst phase at each corner is given in the next table. The fast_cold rows are from the present netlist (2026-12-24). The tt, slow_hot and slow_cold rows are from the same target on the netlist before Krivane design notes 33 and 34 (830 uA output reference, 1.5 kohm in the helpers' collectors, 2026-12-24), and were not rerun, because they keep at least 0.200 V into 2:1. The rating steps with the 3 dB levels, so the input at which the highest peak VCB reaches BVCBO, interpolated in dB between the two levels around it, is given beside it.
+
+| VSWR | Corner | Least margin over phase (V) | Phase (deg) | pin_rated_dbm there (dBm) | BVCBO reached there, interpolated (dBm) |
+|---|---|---|---|---|---|
+| 2 | tt | 0.200 | 45 | +3 | not reached |
+| 2 | slow_hot | 0.639 | 45 | +3 | not reached |
+| 2 | slow_cold | 0.672 | 45 | +3 | not reached |
+| 2 | fast_cold | -0.199 | 45 | -3 | -2.3 |
+| 1.5 | tt | 0.301 | 45 | +3 | not reached |
+| 1.5 | slow_hot | 0.753 | 45 | +3 | not reached |
+| 1.5 | slow_cold | 0.767 | 45 | +3 | not reached |
+| 1.5 | fast_cold | -0.100 | 45 | 0 | +0.1 |
+| 1.2 | fast_cold | -0.006 | 45 | 0 | +2.8 |
+| 1.1 | fast_cold | 0.034 | 45 | +3 | not reached |
+
+At every corner and VSWR the least margin lies at 45 degrees and the largest at 180 or 225 degrees. On the earlier netlist a trigonometric interpolation of the eight phases put the worst near 30 degrees, at most 5 mV below the figure at 45 degrees. The output cascode sets the margin at every point, and it comes near BVCBO at fast_cold only. There the margin runs from 0.034 V over phase at 1.1:1 and from -0.199 to 0.499 V at 2:1.
+
+Into 2:1 at fast_cold, peak VCB passes BVCBO at +3 dBm from 315 to 90 degrees and at 0 dBm from 0 to 90 degrees, and every RF device stays within BVCBO up to -3 dBm at every phase. Into 1.5:1 and 1.2:1 the rating is 0 dBm at the worst phase. Into 1.1:1, +3 dBm holds at every phase with 0.034 V left. The +3 dBm rating thus holds into a mismatch of VSWR 1.1:1 at any phase, and not into 1.2:1.
+
+`make vswr` took about 34 CPU-minutes and 12 minutes of wall time for each VSWR at four corners, three runs side by side. At fast_cold alone (`VSWR_CORNERS=fast_cold`) each VSWR takes about 8.5 CPU-minutes.
+
+## 13. Not Run
 
 The following were not run, and nothing above stands for them.
 
@@ -296,6 +351,7 @@ The following were not run, and nothing above stands for them.
 - The strap, emitter-return, feed and winding sweeps at corners other than fast_cold (tt for the windings); the supply sweep ran at all four.
 - The loop and enable benches in the strap, emitter-return, feed and winding sweeps.
 - Any of these runs with the cells' own path estimates of layout/estimate.py: the per-cell copy of the schematic core runs idle and negres at fast_cold only (`make percell`, datasheet, section 11.1).
-- Sections 2 and 4 to 9 on the present netlist, and the crossings other than fast_hot_low and skew_fast_hot through pcomp.
-- The reference tolerance runs at any corner other than slow_hot and skew_fast_hot, and with both references off nominal at once.
+- Sections 2 and 4 to 9 on the present netlist, and the crossings other than fast_hot_low, skew_fast_hot and skew_fast_cold through pcomp.
+- The reference tolerance runs at any corner other than slow_hot and tt on the present netlist (skew_fast_hot only on the earlier one), and with both references off nominal at once.
+- pcomp into a mismatched load at the crossings, at VSWR 1.1 and 1.2 at corners other than fast_cold, at tt, slow_hot and slow_cold on the present netlist, with levels finer than 3 dB or above +3 dBm, or with harmonic terminations other than those of the line. Output power and PAE into a mismatched load were not taken.
 - Any run with the driver extracted, because the driver is not drawn. Every figure above carries the driver's schematic wire-load estimates.
