@@ -10,7 +10,7 @@ BENCHES := sparam negres function idle loop enable pcomp imbalance model
 .PHONY: all typical test check negres pcomp-long mismatch-pcomp model-records outside crossings sweeps feed_limit
 .PHONY: reftol reftol_tt reftol_decks reftol_nominal reftol_driver reftol_output
 .PHONY: reftol_tt_nominal reftol_tt_driver reftol_tt_output
-.PHONY: vswr touchstone plots layout layout-plot model paths percell
+.PHONY: vswr touchstone plots layout layout-plot model paths percell xfmr-size xfmr-fit xfmr-plot
 
 all: typical
 
@@ -25,12 +25,15 @@ typical: layout model
 # -----------------------------------------------------------------------------
 # Unit tests, then every configuration
 # -----------------------------------------------------------------------------
-# Configurations are the files that are not locked limits.
+# Configurations are the files that are not locked limits. signoff cannot
+# extract a drawn winding, so the windings' own model prints their figures.
 test:
 	$(PYTHON) -m pytest -q tests
 
 check: layout model test
 	@status=0; \
+	echo "drawn windings, quasi-static model (layout/xfmr_model.py):"; \
+	$(PYTHON_EXE) layout/xfmr_model.py fit $(LAYOUT) layout/xfmr.toml || status=1; \
 	for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \
@@ -293,8 +296,9 @@ plots: touchstone
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT     := build/layout
+XFMR_GDS   := $(LAYOUT)/xfmr_x1.gds $(LAYOUT)/xfmr_x2.gds $(LAYOUT)/xfmr_x3.gds
 
-layout: $(LAYOUT)/output_core.gds
+layout: $(LAYOUT)/output_core.gds $(XFMR_GDS)
 
 $(LAYOUT)/devices.gds: layout/devices.py
 	@mkdir -p $(LAYOUT)
@@ -310,6 +314,33 @@ $(LAYOUT)/output_core.gds: layout/output_core.tcl $(LAYOUT)/devices.gds
 
 layout-plot: $(LAYOUT)/output_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/output_core_layout.png
+
+# -----------------------------------------------------------------------------
+# Transformer windings
+# -----------------------------------------------------------------------------
+# layout/xfmr.py draws X1, X2 and X3 from layout/xfmr.toml, which xfmr-size
+# writes by a search for each winding's tuned inductance times its scale. The
+# scales were searched on the PA with the fitted windings (Krivane design
+# notes, notes 35 and 36).
+# xfmr-fit writes the fitted values that krivane.spice takes with fitted = 1;
+# both generated files are committed, and a unit test checks that the fit of
+# the drawn windings still gives the committed values.
+XFMR_SCALE           := 0.55,0.7,0.85
+XFMR_SECONDARY_SCALE := 0.55,0.7,1.05
+
+$(XFMR_GDS) &: layout/xfmr.py layout/xfmr.toml
+	@mkdir -p $(LAYOUT)
+	$(PYTHON_EXE) layout/xfmr.py layout/xfmr.toml $(LAYOUT)
+
+xfmr-size:
+	$(PYTHON_EXE) layout/xfmr_model.py size layout/xfmr.toml --scale $(XFMR_SCALE) \
+		--secondary-scale $(XFMR_SECONDARY_SCALE)
+
+xfmr-fit: $(XFMR_GDS)
+	$(PYTHON_EXE) layout/xfmr_model.py fit $(LAYOUT) layout/xfmr.toml --spice spice/xfmr_fitted.spice
+
+xfmr-plot: $(XFMR_GDS)
+	$(PYTHON_EXE) layout/plot_xfmr.py layout/xfmr.toml doc/xfmr_layout.png
 
 # -----------------------------------------------------------------------------
 # Drawn path estimates

@@ -11,6 +11,7 @@
 .param return_r      = 0.3
 .param feed_l        = 50p
 .param winding_scale = 1
+.param xfmr_fitted   = 0
 
 * ----------------------------------------------------------------------------
 * Supply, references and enable
@@ -35,6 +36,7 @@ rlp   out_p 0  50
 rln   out_n 0  50
 xpa   in_p in_n out_p out_n vcc_pa 0 iref1 iref2 en krivane
 + lstrap={strap_l} lemit={return_l} remit={return_r} lfeed={feed_l} lscale={winding_scale}
++ fitted={xfmr_fitted}
 
 * ----------------------------------------------------------------------------
 * Current kicks, 0.25 fC each, 3.5 ns apart

@@ -27,9 +27,10 @@ ren   enl   en      500
 * ----------------------------------------------------------------------------
 * PA and loads
 * ----------------------------------------------------------------------------
+.param xfmr_fitted = 0
 rlp   out_p 0     50
 rln   out_n 0     50
-xpa   in_p in_n out_p out_n vcc_pa 0 iref1 iref2 en krivane
+xpa   in_p in_n out_p out_n vcc_pa 0 iref1 iref2 en krivane fitted={xfmr_fitted}
 
 * KLU runs this deck about four times faster than the default sparse solver
 .option klu

@@ -11,6 +11,7 @@
 .param return_r      = 0.3
 .param feed_l        = 50p
 .param winding_scale = 1
+.param xfmr_fitted   = 0
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -43,7 +44,7 @@ ra2  a2  pa2  50
 ra3  a3  pa3  50
 ra4  a4  pa4  50
 xpa  pa1 pa2 pa3 pa4 vcc_pa 0 iref1a iref2a en krivane
-+ lstrap={strap_l} lemit={return_l} remit={return_r} lfeed={feed_l} lscale={winding_scale}
++ lstrap={strap_l} lemit={return_l} remit={return_r} lfeed={feed_l} lscale={winding_scale} fitted={xfmr_fitted}
 
 * ----------------------------------------------------------------------------
 * Synchronously tuned baseline
@@ -57,7 +58,7 @@ rb2  b2  pb2  50
 rb3  b3  pb3  50
 rb4  b4  pb4  50
 xbl  pb1 pb2 pb3 pb4 vcc_bl 0 iref1b iref2b en krivane f1=60g f2=60g f3=60g
-+ lstrap={strap_l} lemit={return_l} remit={return_r} lfeed={feed_l} lscale={winding_scale}
++ lstrap={strap_l} lemit={return_l} remit={return_r} lfeed={feed_l} lscale={winding_scale} fitted={xfmr_fitted}
 
 * ----------------------------------------------------------------------------
 * One port driven at a time, 2 V EMF so the incident wave is 1

@@ -301,3 +301,37 @@ run.
      - medium
      - signoff/pending lists the transformer model fitted to drawn geometry and the power-combined variant under keys with no colon
      - reading signoff/pending against the specification
+
+7. Drawn transformer windings
+=============================
+
+The later work of the specification drew the three transformers and fitted
+their values to the drawn geometry. The finding of the plan's review that
+bears on it, and the faults that the drawn windings showed, are given below;
+notes 35 and 36 of the Krivane design notes describe them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 36: a conductor-only quasi-static model gives a Q near 50 for one TopMetal2 turn and would credit the PA with about 3 dB of gain that substrate and proximity losses take back
+     - high
+     - The model has no substrate or proximity loss, so the PA with the fitted windings keeps the specification's Q of 10; the conductor-only Q (43 to 64 for the drawn set) is printed as an upper bound with the frequency up to which each winding is a tenth of a wavelength
+     - tests/test_xfmr_model.py (a bar's partial inductance and two parallel bars in both senses against their closed forms, a square loop within 5 % of Grover's, a bar's resistance at DC and at 60 GHz, missing and garbled GDS); the fit's table in ``make check``
+   * - Single turns at the PA's tuned inductances are 130 to 210 um across and carry 100 to 440 fF between the windings and to the substrate against the lumped 15 to 30 fF; the PA with them peaked at 30.5 GHz with 0.96 dB of Sdd21 at 60 GHz, and the windings' common modes, coupled by 0.6 to 0.8, took its common-mode K below 1
+     - high
+     - X2 a two-turn primary, X3's secondary slotted, each winding sized for a searched share of its tuned inductance (0.55, 0.7 and 0.85 of X1, X2 and X3); the xfmr subcircuit carries the geometry's common-mode coupling (kcm) and each winding's own half-winding coupling
+     - signoff/krivane_fitted.toml (sparam and idle at every corner, pcomp at slow_hot); tests/test_xfmr.py (kcm in the subcircuit)
+   * - The first sized secondaries of X2 and X3 were 88 and 36 um wide, past Slt.c (30 um of TopMetal1 without slits)
+     - medium
+     - X2's two-turn primary needs a narrower secondary, and X3's secondary carries a row of 3 by 8 um slits along its centre line and one at each corner
+     - drc of signoff/xfmr.toml on the three windings
+   * - signoff cannot extract a drawn winding (Magic shorts its ports, and an own netlist with an inductor or an xfmr subcircuit is refused), so lvs, pex and the windings' rows cannot run
+     - medium
+     - The model reads each winding from the GDS as a chain of drawn paths and vias between its port labels with its tap at the midpoint, and fails otherwise; tool rows in signoff/pending
+     - tests/test_xfmr_model.py (a missing via, a broken bridge, a slanted segment, a moved tap, a stray polygon, a missing label)
+

@@ -21,9 +21,13 @@
 * drawn leads of the output core between its busses and its port pins
 .include spice/output_paths.spice
 
+* transformer values fitted to the drawn windings, taken with fitted = 1
+.include spice/xfmr_fitted.spice
+
 .subckt krivane in_p in_n out_p out_n vcc gnd iref1 iref2 en
 + f1=60g f2=40g f3=70g
 + lstrap=5p rstrap=0.1 lemit=10p remit=0.3 lfeed=50p rfeed=0.2 wdamp=75u lscale=1
++ fitted=0
 
 * ----------------------------------------------------------------------------
 * Transformer values at 60 GHz
@@ -53,8 +57,10 @@
 * Input transformer
 * ----------------------------------------------------------------------------
 X1 in_p in_n gnd drv_in_p drv_in_n bias1 gnd xfmr
-+ lp={lp1_60*tune1*lscale} ls={ls1_60*tune1*lscale} rdcp={rdc1p} rdcs={rdc1s}
-+ cww=15f csubp=4f csubs=8f
++ lp={lp1_60*tune1*lscale*(fitted ? x1_lpr : 1)} ls={ls1_60*tune1*lscale*(fitted ? x1_lsr : 1)}
++ k={fitted ? x1_k : 0.74} khp={fitted ? x1_khp : 0.2} khs={fitted ? x1_khs : 0.2} kcm={fitted ? x1_kcm : 0}
++ rdcp={fitted ? x1_rdcp : rdc1p} rdcs={fitted ? x1_rdcs : rdc1s}
++ cww={fitted ? x1_cww : 15e-15} csubp={fitted ? x1_csubp : 4e-15} csubs={fitted ? x1_csubs : 8e-15}
 
 * ----------------------------------------------------------------------------
 * Driver
@@ -103,8 +109,10 @@ Re1n   e1n_r   gnd     {remit}
 * Interstage transformer
 * ----------------------------------------------------------------------------
 X2 drv_out_p drv_out_n tap2 x2_p x2_n bias2 gnd xfmr
-+ lp={lp2_60*tune2*lscale} ls={ls2_60*tune2*lscale} rdcp={rdc2p} rdcs={rdc2s}
-+ cww=15f csubp=4f csubs=8f
++ lp={lp2_60*tune2*lscale*(fitted ? x2_lpr : 1)} ls={ls2_60*tune2*lscale*(fitted ? x2_lsr : 1)}
++ k={fitted ? x2_k : 0.74} khp={fitted ? x2_khp : 0.2} khs={fitted ? x2_khs : 0.2} kcm={fitted ? x2_kcm : 0}
++ rdcp={fitted ? x2_rdcp : rdc2p} rdcs={fitted ? x2_rdcs : rdc2s}
++ cww={fitted ? x2_cww : 15e-15} csubp={fitted ? x2_csubp : 4e-15} csubs={fitted ? x2_csubs : 8e-15}
 
 * damped tap bypass and supply feed
 XRt2   tap2    tap2_d  gnd  rppd w=30u l=0.5u b=0
@@ -142,8 +150,10 @@ Re2n   e2n_r   gnd     {remit}
 * Output transformer
 * ----------------------------------------------------------------------------
 X3 x3_p x3_n tap3 out_p out_n gnd gnd xfmr
-+ lp={lp3_60*tune3*lscale} ls={ls3_60*tune3*lscale} rdcp={rdc3p} rdcs={rdc3s}
-+ cww=20f csubp=4f csubs=10f
++ lp={lp3_60*tune3*lscale*(fitted ? x3_lpr : 1)} ls={ls3_60*tune3*lscale*(fitted ? x3_lsr : 1)}
++ k={fitted ? x3_k : 0.74} khp={fitted ? x3_khp : 0.2} khs={fitted ? x3_khs : 0.2} kcm={fitted ? x3_kcm : 0}
++ rdcp={fitted ? x3_rdcp : rdc3p} rdcs={fitted ? x3_rdcs : rdc3s}
++ cww={fitted ? x3_cww : 20e-15} csubp={fitted ? x3_csubp : 4e-15} csubs={fitted ? x3_csubs : 10e-15}
 
 * damped tap bypass and supply feed
 XRt3   tap3    tap3_d  gnd  rppd w=30u l=0.5u b=0

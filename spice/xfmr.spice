@@ -3,9 +3,12 @@
 * ============================================================================
 *
 * Each winding is split at its centre tap into two half-windings. The halves of
-* one winding couple by kh, and every primary half couples to every secondary
-* half by kx, so a common-mode current fed from a tap sees no coupling to the
-* other winding while the differential coupling is exactly k at f0.
+* the primary couple by khp and those of the secondary by khs. Each primary
+* half couples to the secondary half beside it by kx + kd/2 and to the other by
+* kx - kd/2, so the differential coupling is exactly k at f0 and the coupling
+* between the windings' common modes, fed from their taps, is kcm. The lumped
+* form has kcm = 0; a broadside pair has a large kcm, which the drawn windings'
+* model gives.
 *
 * lp and ls are the end-to-end differential inductances at f0. The winding loss
 * is a DC resistance (top-metal estimate, rdcp and rdcs end to end) plus a
@@ -13,7 +16,7 @@
 * differential Q of each winding is q at f0.
 
 .subckt xfmr p_p p_n p_ct s_p s_n s_ct gnd
-+ lp=200p ls=100p k=0.74 q=10 f0=60g kh=0.2
++ lp=200p ls=100p k=0.74 q=10 f0=60g khp=0.2 khs=0.2 kcm=0
 + rdcp=0.4 rdcs=0.3 cww=20f csubp=5f csubs=2f
 
 * skin branches
@@ -24,9 +27,10 @@
 .param lsks   = {rsks/w0}
 
 * coupled half-windings
-.param lcp    = {(lp - lskp)/(2*(1+kh))}
-.param lcs    = {(ls - lsks)/(2*(1+kh))}
+.param lcp    = {(lp - lskp)/(2*(1+khp))}
+.param lcs    = {(ls - lsks)/(2*(1+khs))}
 .param kx     = {k*sqrt(lp*ls)/(4*sqrt(lcp*lcs))}
+.param kd     = {kcm*sqrt((1-khp)*(1-khs))}
 
 * primary, p_p to p_ct and p_ct to p_n
 Lpa  p_p   pa1   {lcp}
@@ -49,12 +53,12 @@ Rksb sb2   s_n   {rsks}
 Lksb sb2   s_n   {lsks}
 
 * coupling
-Kpp  Lpa Lpb {kh}
-Kss  Lsa Lsb {kh}
-Kaa  Lpa Lsa {kx}
-Kab  Lpa Lsb {kx}
-Kba  Lpb Lsa {kx}
-Kbb  Lpb Lsb {kx}
+Kpp  Lpa Lpb {khp}
+Kss  Lsa Lsb {khs}
+Kaa  Lpa Lsa {kx + kd/2}
+Kab  Lpa Lsb {kx - kd/2}
+Kba  Lpb Lsa {kx - kd/2}
+Kbb  Lpb Lsb {kx + kd/2}
 
 * interwinding capacitance estimate
 Cwa  p_p   s_p   {cww/4}

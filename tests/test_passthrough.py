@@ -42,7 +42,7 @@ def test_instance_defaults_match_the_top(bench):
     assert instances
     for line in instances:
         passed = dict(re.findall(r"(\w+)=\{(\w+)\}", line))
-        assert set(passed) == {"lstrap", "lemit", "remit", "lfeed", "lscale"}
+        assert set(passed) == {"lstrap", "lemit", "remit", "lfeed", "lscale", "fitted"}
         for name, param in passed.items():
             assert params[param] == defaults[name], (bench, name)
 

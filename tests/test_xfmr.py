@@ -114,3 +114,50 @@ def test_missing_model_fails(tmp_path):
     (tmp_path / "xfmr.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "xfmr.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0 or not (tmp_path / "port1.txt").exists()
+
+
+COMMON_DECK = """* xfmr common-mode Z-matrix at 60 GHz
+.include {model}
+ip 0 pc dc 0 ac 0
+is 0 sc dc 0 ac 0
+rpp pp 0 1e-3
+rpn pn 0 1e-3
+rsp sp 0 1e-3
+rsn sn 0 1e-3
+x1 pp pn pc sp sn sc 0 xfmr lp=200p ls=80p {extra}
+.control
+set wr_singlescale
+alter ip ac = 1
+ac lin 1 60g 60g
+wrdata port1.txt v(pc) v(sc)
+alter ip ac = 0
+alter is ac = 1
+ac lin 1 60g 60g
+wrdata port2.txt v(pc) v(sc)
+.endc
+.end
+"""
+
+
+def common_zmatrix(tmp_path, extra):
+    deck = COMMON_DECK.format(model=ROOT / "spice" / "xfmr.spice", extra=extra)
+    (tmp_path / "common.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "common.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    columns = []
+    for name in ("port1.txt", "port2.txt"):
+        row = np.loadtxt(tmp_path / name)
+        columns.append([row[1] + 1j * row[2], row[3] + 1j * row[4]])
+    return np.array(columns).T
+
+
+def test_common_mode_coupling_is_kcm(tmp_path):
+    # with the skin branches made small the taps see the coupled halves alone
+    lossless = "q=1e4 rdcp=1e-4 rdcs=1e-4 cww=0 csubp=0 csubs=0 khp=-0.1 khs=-0.15"
+    for kcm in (0.0, 0.7):
+        z = common_zmatrix(tmp_path, f"{lossless} kcm={kcm}")
+        coupling = z[0, 1].imag / np.sqrt(z[0, 0].imag * z[1, 1].imag)
+        assert coupling == pytest.approx(kcm, abs=0.005)
+    # the differential coupling is still k
+    z = zmatrix(tmp_path, "200p", "80p", extra="cww=0 csubp=0 csubs=0 khp=-0.1 khs=-0.15 kcm=0.7")
+    assert z[0, 1].imag / np.sqrt(z[0, 0].imag * z[1, 1].imag) == pytest.approx(K, rel=0.01)

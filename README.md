@@ -80,6 +80,20 @@ The worst unit-cell paths are 6.46 pH and 0.60 ohm (the outer cells' collectors)
 
 ![output_core layout](doc/output_core_layout.png)
 
+### 1.2 Drawn transformer windings
+
+As the specification's later work, the three transformers are drawn by layout/xfmr.py in KLayout, TopMetal2 over TopMetal1, and modelled from the drawn paths by layout/xfmr_model.py: partial self and mutual inductance of every bar, sheet and skin-effect resistance and plate and fringe capacitance from the kit's layer stack. X1 and X3 are one turn over one turn and X2 a two-turn primary over one turn. They are DRC clean (signoff/xfmr.toml), and signoff cannot extract a winding, so its lvs, pex and rows stand as tool rows in signoff/pending, with the model's own checks in their place. The windings couple by 0.719, 0.573 and 0.638 against the specification's 0.74, and carry 64 to 132 fF between the windings, against the lumped 15 to 20 fF, so each is sized for a searched share of its tuned inductance. The PA with the fitted values keeps the specification's Q of 10, because the model has no substrate or proximity loss (its conductor-only Q of 43 to 64 is an upper bound). Its rows beside the lumped PA's are given in the next table (CI run, signoff run signoff/krivane_fitted.toml, sparam and idle at every corner, pcomp at slow_hot). The datasheet, section 13, and Krivane design notes, notes 35 and 36, give the geometry, the model's figures and the attempts.
+
+| Figure | Lumped PA | PA with the fitted windings | Limit | Status |
+|---|---|---|---|---|
+| Sdd21 at 60 GHz, worst corner (dB) | 14.24 (slow_hot) | 13.76 (slow_hot) | at least 10 | met |
+| Droop, 56 to 64 GHz, worst corner (dB) | 1.15 (slow_hot) | 1.50 (fast_cold) | at most 3 | met |
+| Lowest common-mode K, 1 to 110 GHz | 139760 (fast_cold) | 1214 (fast_cold) | above 1 | met |
+| Output P1dB at slow_hot (dBm) | 8.71 | 8.39 | at least 6 | met |
+| PAE at P1dB at slow_hot (%) | 9.30 | 8.53 | at least 8 | met |
+
+![Drawn transformer windings](doc/xfmr_layout.png)
+
 ## 2. Commands
 
 The project needs the sign-off command `signoff`, installed on the design machine, ngspice and OpenVAF. The last line of `signoff run` is the verdict, and only SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
@@ -88,8 +102,11 @@ The project needs the sign-off command `signoff`, installed on the design machin
 |---|---|
 | `make` | builds the layout and the model and runs each bench at the typical corner, printing its figures |
 | `make check` | runs the unit tests (pytest), builds the layout and the model, then runs `signoff run` on every configuration in signoff/, and prints the pending list |
-| `make layout` | draws output_core into build/layout/output_core.gds (Magic, the kit's PCells through $PYTHON_EXE with the klayout module) |
+| `make layout` | draws output_core into build/layout/output_core.gds (Magic, the kit's PCells through $PYTHON_EXE with the klayout module) and the transformer windings into build/layout/xfmr_x1.gds to xfmr_x3.gds (KLayout) |
 | `make layout-plot` | writes doc/output_core_layout.png from the built GDS |
+| `make xfmr-size` | searches each transformer's geometry for its share of the tuned inductances (`XFMR_SCALE`) and writes layout/xfmr.toml, outside CI |
+| `make xfmr-fit` | fits the transformer values to the drawn windings and writes spice/xfmr_fitted.spice |
+| `make xfmr-plot` | writes doc/xfmr_layout.png of the three drawn windings |
 | `make model` | compiles model/krivane_pa.va with OpenVAF into build/model/krivane_pa.osdi |
 | `make pcomp-long` | pcomp at slow_hot with 16 ns levels, outside CI |
 | `make mismatch-pcomp` | pcomp at slow_hot on the nominal die and ten fixed-seed mismatch samples (runs/mismatch_pcomp.toml), outside CI |
@@ -116,7 +133,7 @@ The project tree is laid out as follows.
 | model/ | the Verilog-A model, its fit, the model bench and the long records, with their decks |
 | plots/ | plot scripts of the datasheet figures, one a plot |
 | tests/ | unit tests of the measurement code and of the transformer model, test inputs in tests/cases/, planted faults in tests/faults/ |
-| layout/ | the Magic script of output_core, the device script and the layout plot script |
+| layout/ | the Magic script of output_core, the device script, the path estimates, the transformer windings' drawing script, geometry and quasi-static model, and the layout plot scripts |
 | runs/ | configurations of the runs outside CI |
-| signoff/ | krivane.toml, the locked limits copy krivane.limits.toml, output_core.toml, and the pending list |
+| signoff/ | krivane.toml, the locked limits copy krivane.limits.toml, output_core.toml, xfmr.toml (the drawn windings), krivane_fitted.toml (the PA with the fitted windings), and the pending list |
 | doc/ | the datasheet, design review table, design notes, the record of the runs outside CI and the plots |

@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. It has two npn13G2 cascode stages, a driver and an output stage, and each stage is biased by its own beta-helper current mirror from an external reference current. The stages are matched only by three centre-tapped transformers, the input transformer X1, the interstage transformer X2 and the output transformer X3. The output stage (output_core) is drawn and extracted. The driver, the transformers and the lumped estimates of the wiring between blocks are schematics.
+Krivane is a wideband 60 GHz differential power amplifier IP on IHP SG13G2. It has two npn13G2 cascode stages, a driver and an output stage, and each stage is biased by its own beta-helper current mirror from an external reference current. The stages are matched only by three centre-tapped transformers, the input transformer X1, the interstage transformer X2 and the output transformer X3. The output stage (output_core) is drawn and extracted. The driver, the transformers and the lumped estimates of the wiring between blocks are schematics. The transformers are also drawn, as the specification's later work, and a variant of the PA runs with values fitted to their geometry (section 13).
 
 The amplifier is widened by staggered tuning. Each transformer resonates with the device capacitance of the node it drives, and the three node resonances are set apart instead of all at 60 GHz. X1 tunes the driver bases to 60 GHz (f1), X2 tunes the output bases to 40 GHz (f2) and X3 tunes the output collectors to 70 GHz (f3). Both windings of a transformer are scaled by (60 GHz / f)^2 from values calibrated for a 60 GHz node resonance, so the product of the three responses stays flat across the band. The gain is set in the driver by 10 ohm of emitter degeneration a half, 200 ohm across its bases and 3.9 kohm across its collectors. Every tuned node therefore has a low loaded Q, and the stagger holds over process and temperature. The synchronously tuned baseline is the same netlist with f1 = f2 = f3 = 60 GHz. An enable input (en, 1.2 V logic) turns both stages on and off.
 
@@ -512,3 +512,66 @@ The extracted capacitance on the core's main nets is given in the next table. It
 The layout of output_core is shown below.
 
 ![output_core layout](output_core_layout.png)
+
+## 13. Drawn Transformer Windings
+
+The three transformers are drawn by layout/xfmr.py in KLayout as broadside windings, the primary on TopMetal2 over the secondary on TopMetal1, 2.8 um below it, and modelled from the drawn paths by layout/xfmr_model.py. This is the specification's later work. The PA of sections 1 to 12 keeps the lumped transformers, and the PA with the fitted windings is a variant of its own (signoff/krivane_fitted.toml). Every figure in this section is from the CI run of 2026-12-24 on a clean clone unless it names another run, with the drawn windings of layout/xfmr.toml and the extracted output core.
+
+### 13.1 Geometry
+
+Each winding is square and centre tapped, and each primary's ports leave downwards through a gap in its outer turn. X1 and X3 are one turn over one turn. X2's primary has two turns over a one-turn secondary, which its 2.5 to 1 ratio needs, and its turns swap at the top on a TopMetal1 bridge through two 3 by 3 arrays of TopVia2 cuts, inside the gap through which the secondary's ports leave upwards. Every secondary's ports leave upwards, beside the primary's tap or around the bridge, and its tap leaves downwards. A secondary wider than 30 um would carry a row of slits along its centre line (Slt.c); the drawn set needs none. The primary widths follow the DC that each carries at the project's 1 mA of DC per um: none in X1, the driver's 4 mA a half in X2, the output stage's 14 mA a half at P1dB in X3, whose tap carries both halves on 28 um.
+
+Each winding pair was sized by `make xfmr-size`, which solves the outer size and the secondary width for a share of the PA's tuned inductances and picks the secondary's offset for the coupling nearest 0.74. The shares (0.55 of X1's, 0.7 of X2's, and 0.85 of X3's primary with 1.05 of its secondary) were searched on the PA with the fitted windings, because the drawn windings carry far more capacitance than the lumped ones (section 13.3). The geometry and the sign-off areas are given in the next table.
+
+| Transformer | Turns | Outer size (um) | Primary width (um) | Secondary width (um) | Secondary offset inwards (um) | Lp, Ls drawn (pH) | Share of the tuned Lp, Ls | Area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| X1 | 1 over 1 | 127.79 | 12 | 13.59 | 0 | 252.2, 252.2 | 0.55, 0.55 | 19,327 |
+| X2 | 2 over 1 | 88.49 | 6 | 13.96 | -8 (under the outer turn) | 379.5, 151.8 | 0.70, 0.70 | 11,232 |
+| X3 | 1 over 1 | 95.98 | 16 | 28.80 | 4 | 139.4, 104.1 | 0.85, 1.05 | 12,172 |
+
+The windings are DRC clean in the kit's KLayout deck (`signoff run signoff/xfmr.toml`). signoff cannot extract a drawn winding, because Magic takes it as one wire and shorts its ports, and it refuses an own netlist that holds an inductor or the xfmr subcircuit, so lvs, pex and the configuration's rows are open with tool rows in signoff/pending. In their place the model reads each winding from the GDS as one chain of drawn paths from its plus to its minus port label, changing layer only at TopVia2 cuts, with its tap at the chain's midpoint, and it fails on anything else.
+
+![Drawn transformer windings, X1, X2 and X3 from left to right](xfmr_layout.png)
+
+### 13.2 Model
+
+The model is quasi-static. Each straight piece of a winding is a rectangular bar with uniform current, every via a vertical bar, and the inductance is the sum of the partial self-inductance of every bar and the mutual inductance of every pair of parallel bars, by the exact rectangular-bar forms of layout/estimate.py (Hoer and Love, and Grover's filament form for distant bars). Each winding is cut at its midpoint, which gives the coupling between its two halves, and the windings' couplings give k and the coupling between their common modes. The resistance is the kit's sheet resistance over each piece's length and width, less any slits, with a skin-effect area at 60 GHz from the kit's thickness and resistivity, and TopVia2's resistance a cut. The capacitance is a plate and fringe form over the kit's oxide (Sakurai and Tamaru), between the windings' overlap and from each winding's exposed area to the substrate. The layer stack is read from the kit's typical ITF file.
+
+The model's figures for the drawn set are given in the next table (`make xfmr-fit`, also printed by `make check`).
+
+| Figure | X1 | X2 | X3 |
+|---|---|---|---|
+| Lp, Ls (pH) | 252.2, 252.2 | 379.5, 151.8 | 139.4, 104.1 |
+| k, against the specification's 0.74 | 0.719 | 0.573 | 0.638 |
+| Half-winding coupling, primary and secondary | -0.069, -0.070 | 0.260, -0.095 | -0.124, -0.196 |
+| Common-mode coupling between the windings | -0.747 | -0.331 | -0.699 |
+| DC resistance, primary and secondary (ohm) | 0.439, 0.655 | 1.323, 0.440 | 0.233, 0.259 |
+| Resistance at 60 GHz, primary and secondary (ohm) | 1.485, 1.539 | 3.356, 1.034 | 0.820, 0.622 |
+| Conductor-only Q at 60 GHz, primary and secondary, an upper bound | 64.0, 61.8 | 42.6, 55.4 | 64.1, 63.1 |
+| Capacitance between the windings (fF) | 132.4 | 63.8 | 116.7 |
+| Capacitance to the substrate, primary and secondary (fF) | 7.5, 78.1 | 32.9, 53.9 | 10.8, 77.1 |
+| Longest winding at 60 GHz (wavelengths in the oxide) | 0.196 | 0.234 | 0.137 |
+| Frequency up to which the longest winding is a tenth of a wavelength (GHz) | 31 | 26 | 44 |
+
+The xfmr subcircuit takes Lp, Ls, k, each winding's half-winding coupling, the common-mode coupling, the DC resistances and the capacitances from spice/xfmr_fitted.spice, which `make xfmr-fit` writes. A unit test checks that the fit of the drawn windings still gives the committed values. Q stays at the specification's 10, because the model has no loss in the lossy substrate (capacitive or eddy current) and no current crowding on the facing surfaces of the broadside pair. Its conductor-only Q of 43 to 64 is an upper bound, and fitting it would credit the PA with gain that those losses take back. The model also leaves out radiation and the phase along a winding. The windings are 0.14 to 0.23 of a wavelength long at 60 GHz, so the lumped form holds strictly only up to 26 to 44 GHz, and an electromagnetic solver, which is not installed here, would be the check above that. The capacitance is a closed-form estimate and is placed as the lumped form places it (a quarter at each end pair and half between the taps), while on the drawn X1 and X3 the secondary's ends lie under the primary's tap side.
+
+The drawn set reaches k = 0.74 only for X1. A single turn cannot hold 2.5 to 1 at that coupling, and X2's two-turn primary over a secondary under its outer turn couples by 0.57 to 0.60. X3's 16 um primary and the 30 um limit on its secondary hold it to 0.64 (signoff/pending).
+
+### 13.3 The PA with the fitted windings
+
+The variant runs the PA with every transformer value from the fitted windings: sparam and idle at every corner and pcomp at slow_hot, where the specification states P1dB and PAE (signoff/krivane_fitted.toml, rows of the project at the specification's limits). Its rows beside those of the lumped PA (section 5.1) are given in the next table.
+
+| Row | Limit | Corner | Lumped PA | PA with the fitted windings |
+|---|---|---|---|---|
+| Sdd21 at 60 GHz (dB) | at least 10 | tt, slow_hot, slow_cold, fast_cold | 19.79, 14.24, 19.26, 23.39 | 19.10, 13.76, 18.81, 22.55 |
+| Droop, 56 to 64 GHz (dB) | at most 3 | tt, slow_hot, slow_cold, fast_cold | 0.65, 1.15, 0.90, 0.78 | 1.42, 1.12, 1.04, 1.50 |
+| Lowest differential K, 1 to 110 GHz | above 1 | worst (corner) | 279.1 (slow_cold) | 339.7 (slow_cold) |
+| Lowest common-mode K, 1 to 110 GHz | above 1 | worst (corner) | 139760 (fast_cold) | 1214 (fast_cold) |
+| Ring-down after a kick, no drive (ns) | at most 1 | worst (corner) | 0.266 (fast_cold) | 0.245 (fast_cold), the 10 GHz bias mode |
+| Output P1dB (dBm) | at least 6 | slow_hot | 8.71 | 8.39 |
+| PAE at P1dB (%) | at least 8 | slow_hot | 9.30 | 8.53 |
+| Psat (dBm) | stretch, at least 10 | slow_hot | 11.14 | 10.45 |
+| BVCBO less the highest peak VCB, every pcomp level (V) | at least 0 | slow_hot | 0.992 | 0.939 |
+
+Every row holds on the variant, with 3.76 dB on Sdd21, 1.50 dB on the droop, 2.39 dB on P1dB and 0.53 points on PAE at the worst corner. The breakdown row at fast_cold, where it binds on the lumped PA, was not run on the variant, because pcomp runs there at slow_hot only. The common-mode K is smaller than the lumped PA's, because the drawn windings couple their common modes by 0.33 to 0.75 where the lumped form has none, but it stays above 1000. At the output collectors that coupling and X3's own half-winding coupling of -0.12 move the common-mode resonance of the collectors and X3 from 98.5 GHz (125 ohm) to 45.5 GHz (34 ohm), and the common-mode impedance at 120 GHz falls from 41 to 6 ohm (a scratch ngspice run of X3 alone, collectors joined with 42 fF each, tap grounded, 50 ohm on each output, 2026-12-24). The pcomp transient of the variant at slow_hot is quiet before the drive (below 1 pV peak to peak at the output), and in each driven window no line away from the carrier's harmonics rises above -59 dB of the carrier, the window's own skirt (scratch spectrum of the CI run's waveform). The attempts that led to this set, including those that missed, are in Krivane design notes, notes 35 and 36.
+

@@ -405,3 +405,41 @@ The output stage behaves as a class-A stage at these levels. With a 600 uA refer
 What holds both rows is the temperature of the bias. The driver's reference now has an rsil emitter resistor, and the output core's replica an rsil leg in series with its rppd. The rsil's 3100 ppm/K raises each replica's drop with temperature, so each stage's current rises from the cold to the hot corners. The current that PAE needs at slow_hot is kept while the current at 27 C, where row 6 is judged, falls (the driver from 7.7 to about 6.9 mA, the output stage from 21.0 to 18.3 mA with the 760 uA reference). The output core's mirror ratio, held by its own row within 22.5 and 26, now reads about 22.7 at fast_cold, 24.1 at tt and 25.5 at slow_hot, so that band bounds how far the tilt can go. Gain at the cold corners falls too, which lowers the overdrive at +3 dBm there and leaves room for the higher collector load of X3's 135 pH secondary within BVCBO.
 
 The twenty samples of the extracted core at tt spread wider than those of the schematic core with the same seeds (9.6 % against 7.0 % sigma over mean of the output current with the 830 uA reference), because the extracted netlist orders its devices differently and so draws other samples. With 760 uA the highest sample reads 78.24 mW, a margin of 1.76 mW; with 790 uA one sample passes 80 mW. The kept netlist's figures in the table are those of the CI run of 2026-12-24 and of `make mismatch-pcomp` on it, which add each beta helper's 2.4 kohm collector resistor of note 33.
+
+## 35. Transformer windings drawn on the kit
+
+The lumped transformers of the specification (k = 0.74, Q = 10, 15 to 20 fF between windings and 4 to 10 fF to the substrate) were drawn in KLayout as broadside windings, TopMetal2 over TopMetal1 2.8 um below it, and modelled from the drawn paths (layout/xfmr.py, layout/xfmr_model.py, datasheet, section 13). Each step below was sized by `layout/xfmr_model.py size`, fitted by `layout/xfmr_model.py fit` and run through the variant configuration signoff/krivane_fitted.toml with `signoff sim` on the extracted output core, 2026-12-24.
+
+| Attempt | Windings | k of X1, X2, X3 | Capacitance between windings, to the substrate (fF) | PA with the fitted values | Result |
+|---|---|---|---|---|---|
+| 1. one turn each, at the PA's tuned values, k nearest 0.74 | X1 209 um outer, 16 um over 12 um; X2 213 um, 12 um over an 88 um secondary; X3 106 um, 16 um over 36 um | 0.746, 0.612, 0.609 | 186, 82 and 113; 225, 14 and 436; 116, 10 and 87 | Sdd21 0.96 dB at tt, peak at 30.5 GHz; common-mode K -2.17 at tt and -25.0 at fast_cold, Scc21 up to 29.5 dB; ring-down 0.89 ns at fast_cold at 30.0 GHz | missed; the secondaries of X2 and X3 also fail Slt.c (TopMetal1 wider than 30 um without slits) |
+| 2. X2 a two-turn primary over one turn, X3's secondary slotted, DRC clean, at the tuned values | X1 193 um; X2 107 um, two 6 um turns over 10 um; X3 106 um, 16 um over a slotted 37 um | 0.738, 0.601, 0.602 | 170, 70 and 109; 77, 40 and 57; 131, 10 and 95 | Sdd21 12.6 dB at tt and 17.2 dB at fast_cold, peak at 39 to 41 GHz, droop 9.07 dB at tt; common-mode K above 1000 | missed on the droop |
+| 3. as 2, each winding's inductance scaled (0.55, 0.7 and 0.85 of the tuned values for X1, X2 and X3, the best of about 40 sets) | X1 128 um, 12 um over 13.6 um; X2 88 um, two 6 um turns over 14 um; X3 96 um, 16 um over a slotted 34 um | 0.719, 0.573, 0.576 | 132, 8 and 78; 64, 33 and 54; 117, 10 and 76 | lowest Sdd21 13.55 dB (slow_hot), highest droop 2.35 dB, common-mode K above 1100, ring-down 0.245 ns; P1dB 7.31 dBm and PAE 6.76 % at slow_hot | missed on PAE; X1 and X2 kept, X3 resized in note 36 |
+
+Attempt 1 failed on capacitance. A broadside pair is a plate capacitor of 2.8 um of oxide, about 0.015 fF/um2, and a single turn of 450 to 540 pH is 200 um across, so each winding carried 100 to 440 fF against the 15 to 20 fF of the lumped form, and the node resonances that the stagger sets fell from 40 to 70 GHz to about 30 GHz. The geometry also couples the windings' common modes by 0.6 to 0.8, because each half of a single-turn primary lies over the matching half of the secondary, while the lumped form has none. With both, the common mode of the PA lost its margin (K below 1, a 30 GHz common-mode ring of Q 19 at fast_cold).
+
+A single turn cannot reach the 2.5 to 1 ratio of X2 at k = 0.74. Its secondary must be much wider or much smaller than its primary, and the coupling then falls to about sqrt(Ls/Lp), 0.61 at best. The two-turn primary of attempt 2 reaches the same coupling (0.60) in half the size, with a quarter of the capacitance, and because each of its halves runs on both sides of the turn, its common-mode coupling to the secondary falls to about 0.3. Its turns swap at the top on a TopMetal1 bridge inside the secondary's port gap. X3's secondary needs 34 to 37 um to hold 1.65 to 1 under a 16 um primary, which the output stage's DC (14 mA a half at P1dB, at the project's 1 mA/um) sets, so it is slotted with a row of 3 by 8 um slits along its centre line and one at each corner, which Slt.a, Slt.b and Slt.c accept.
+
+Two slips of the model were found on the way and mended. Attempt 2 ran on a version that lost the slits when it read them back from the GDS, so X3's secondary was taken as solid there. The search of attempt 3 ran on a version that counted the edges of those slits as fringe from X3's primary to the substrate (24 fF against 10 fF once the slits' outline is used). The kept set's figures in the datasheet are from the mended model, and tests/test_xfmr_model.py now reads a slotted winding back from the GDS against its geometry.
+
+Attempt 3 tunes the PA for the windings' own capacitance. Each winding is sized for a fraction of its tuned inductance, which moves its resonance back up, and the fractions were searched over the four corners by sparam on the variant. Smaller X1 windings gained the most, because X1's capacitance loads the driver's input, whose device capacitance alone sets 458 pH. The search kept the fractions with the largest margin on both the lowest Sdd21 and the highest droop over the corners, and PAE at slow_hot was judged afterwards (note 36). The drawn set still couples by 0.57 to 0.72 against the specification's 0.74, and the variant keeps the specification's Q of 10, because the model has no substrate or proximity loss and its conductor-only Q of 43 to 64 is only an upper bound.
+
+## 36. PAE at slow_hot with the fitted windings
+
+With the shares of note 35 (X3 at 0.85 of both its tuned inductances) the PA with the fitted windings met every small-signal row, but pcomp at slow_hot read a P1dB of 7.31 dBm and a PAE at P1dB of 6.76 %, under the 8 % of the PAE row. X3 then coupled by 0.576, and a winding pair with a lower coupling leaves more of its magnetising current in the collectors' load, which lowers the real part that the collectors see. Each attempt below changed X3's shares alone, sized by `layout/xfmr_model.py size` and run through `signoff run signoff/krivane_fitted.toml` in a scratch copy, 2026-12-24.
+
+| X3 shares, primary and secondary | k | Lowest Sdd21 (dB) | Highest droop (dB) | P1dB at slow_hot (dBm) | PAE at P1dB at slow_hot (%) | Result |
+|---|---|---|---|---|---|---|
+| 0.85, 0.85 | 0.576 | 13.55 | 2.35 | 7.31 | 6.76 | missed |
+| 0.85, 0.75 | 0.151 | 5.39 | 6.21 | -3.81 | 0.37 | missed; the secondary needs more than 60 um, so the search falls back to a small inset turn |
+| 0.85, 0.65 | | | | | | no geometry meets both inductances |
+| 0.80, 0.75 | 0.129 | 1.90 | 7.63 | -3.94 | 0.12 | missed, as above |
+| 0.90, 0.80 | 0.379 | 11.69 | 5.50 | 2.35 | 2.14 | missed |
+| 0.85, 0.95 | 0.613 | 13.76 | 1.65 | 7.79 | 7.53 | missed |
+| 0.85, 1.05 | 0.638 | 13.76 | 1.50 | 8.39 | 8.53 | met, kept |
+| 0.85, 1.15 | 0.650 | 13.70 | 1.08 | 8.26 | 8.29 | met |
+| 0.90, 1.05 | 0.634 | 13.98 | 2.33 | 7.60 | 7.27 | missed |
+| 0.80, 1.00 | 0.631 | 12.91 | 2.21 | 8.14 | 7.82 | missed |
+
+A larger secondary against the primary raises X3's coupling and, with the primary near 0.85 of its tuned value, restores the collectors' load. The kept set's secondary is 28.8 um wide, so it needs no slits. Its PAE at P1dB at slow_hot is 8.53 % against the lumped PA's 9.30 %, and P1dB 8.39 dBm against 8.71 dBm, on the same netlist otherwise. The variant was not run over mismatch or through `make reftol`, so its PAE margin of 0.53 points is judged on the nominal die only, against the 0.4 points that one sigma of the output bias spread took on the lumped PA.
+
