@@ -555,7 +555,7 @@ The model's figures for the drawn set are given in the next table (`make xfmr-fi
 
 The xfmr subcircuit takes Lp, Ls, k, each winding's half-winding coupling, the common-mode coupling, the DC resistances and the capacitances from spice/xfmr_fitted.spice, which `make xfmr-fit` writes. A unit test checks that the fit of the drawn windings still gives the committed values. Q stays at the specification's 10, because the model has no loss in the lossy substrate (capacitive or eddy current) and no current crowding on the facing surfaces of the broadside pair. Its conductor-only Q of 43 to 64 is an upper bound, and fitting it would credit the PA with gain that those losses take back. The model also leaves out radiation and the phase along a winding. The windings are 0.14 to 0.23 of a wavelength long at 60 GHz, so the lumped form holds strictly only up to 26 to 44 GHz, and an electromagnetic solver, which is not installed here, would be the check above that. The capacitance is a closed-form estimate and is placed as the lumped form places it (a quarter at each end pair and half between the taps), while on the drawn X1 and X3 the secondary's ends lie under the primary's tap side.
 
-The drawn set reaches k = 0.74 only for X1. A single turn cannot hold 2.5 to 1 at that coupling, and X2's two-turn primary over a secondary under its outer turn couples by 0.57 to 0.60. X3's 16 um primary and the 30 um limit on its secondary hold it to 0.64 (signoff/pending).
+The drawn set reaches k = 0.74 only for X1. A single turn cannot hold 2.5 to 1 at that coupling, and X2's two-turn primary over a secondary under its outer turn couples by 0.57 to 0.60. X3, whose primary must be 16 um wide for its DC, reached 0.65 at most over the shares tried (Krivane design notes, note 36, and signoff/pending).
 
 ### 13.3 The PA with the fitted windings
 
