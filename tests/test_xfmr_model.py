@@ -3,11 +3,14 @@
 # =============================================================================
 
 import math
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from layout import xfmr, xfmr_model
@@ -300,3 +303,48 @@ def test_fitted_parameters_are_current(tmp_path):
     for name in xfmr.NAMES:
         assert abs(float(figures[f"{name}_lp_error_pct"])) < 0.2
         assert 0 < float(figures[f"{name}_k"]) < 1
+
+
+def test_targets_follow_the_top():
+    # the winding targets are the top's 60 GHz values scaled by its default stagger
+    text = (ROOT / "spice" / "krivane.spice").read_text()
+    value = {name: float(number) for name, number in re.findall(r"\b(l[ps][123]_60)\s*=\s*([\d.]+)p", text)}
+    stagger = dict(re.findall(r"\b(f[123])=(\d+)g", text))
+    for index, name in enumerate(xfmr.NAMES, start=1):
+        tune = (60 / float(stagger[f"f{index}"])) ** 2
+        assert xfmr_model.TARGETS[name] == pytest.approx((value[f"lp{index}_60"] * tune, value[f"ls{index}_60"] * tune))
+
+
+WINDING_DECK = """* drawn winding's primary at 1 GHz
+.include {windings}
+ip 0 pp dc 0 ac 1
+rpn pn 0 1e-3
+x1 pp pn pc sp sn sc 0 xfmr_{name}
+rpc pc 0 1e9
+rsp sp 0 1e9
+rsn sn 0 1e9
+rsc sc 0 1e9
+.control
+set wr_singlescale
+ac lin 1 1g 1g
+wrdata primary.txt v(pp)
+.endc
+.end
+"""
+
+
+def test_winding_subcircuits_carry_the_fit(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    fitted = dict(re.findall(r"(\w+)=([-\d.e+]+)", (ROOT / "spice" / "xfmr_fitted.spice").read_text()))
+    for name in xfmr.NAMES:
+        deck = WINDING_DECK.format(windings=ROOT / "spice" / "xfmr_windings.spice", name=name)
+        (tmp_path / "winding.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "winding.sp"], cwd=tmp_path, capture_output=True, text=True,
+                                timeout=60)
+        assert result.returncode == 0, result.stdout + result.stderr
+        row = np.loadtxt(tmp_path / "primary.txt")
+        # far below 60 GHz the capacitance is negligible and the skin branch adds its whole inductance
+        inductance, resistance = float(fitted[f"{name}_lp"]), float(fitted[f"{name}_rdcp"])
+        skin = inductance / 10 - resistance / (2 * math.pi * 60e9)
+        assert row[2] / (2 * math.pi * 1e9) == pytest.approx(inductance + skin, rel=0.01)
