@@ -10,6 +10,7 @@ BENCHES := sparam negres function idle loop enable pcomp imbalance model
 .PHONY: all typical test check negres pcomp-long mismatch-pcomp model-records outside crossings sweeps feed_limit
 .PHONY: reftol reftol_tt reftol_decks reftol_nominal reftol_driver reftol_output
 .PHONY: reftol_tt_nominal reftol_tt_driver reftol_tt_output
+.PHONY: mismatch-fitted
 .PHONY: vswr touchstone plots layout layout-plot model paths percell xfmr-size xfmr-fit xfmr-plot
 
 all: typical
@@ -61,6 +62,18 @@ mismatch-pcomp: layout model
 	signoff sim -j 4 runs/mismatch_pcomp.toml pcomp --corner slow_hot --samples 10 \
 		--out $(MISMATCH) > $(MISMATCH).log 2>&1; \
 	status=$$?; cat $(MISMATCH).log; exit $$status
+
+# The PA with the fitted windings: pcomp at slow_hot on ten samples and idle
+# at tt on twenty, as the lumped PA's mismatch rows are read.
+MISMATCH_FITTED := build/mismatch_fitted
+
+mismatch-fitted: layout model
+	@mkdir -p $(MISMATCH_FITTED); status=0; \
+	signoff sim -j 8 runs/mismatch_fitted.toml pcomp --corner slow_hot --samples 10 \
+		--out $(MISMATCH_FITTED)/pcomp > $(MISMATCH_FITTED)/pcomp.log 2>&1 || status=1; \
+	signoff sim -j 8 runs/mismatch_fitted.toml idle --corner tt --samples 20 \
+		--out $(MISMATCH_FITTED)/idle > $(MISMATCH_FITTED)/idle.log 2>&1 || status=1; \
+	cat $(MISMATCH_FITTED)/pcomp.log $(MISMATCH_FITTED)/idle.log; exit $$status
 
 # The model at every corner, fitted afresh, through 30 levels of AM-AM and
 # AM-PM and through two tones. signoff sim shortens long lists of figures, so

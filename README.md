@@ -82,7 +82,7 @@ The worst unit-cell paths are 6.46 pH and 0.60 ohm (the outer cells' collectors)
 
 ### 1.2 Drawn transformer windings
 
-As the specification's later work, the three transformers are drawn by layout/xfmr.py in KLayout, TopMetal2 over TopMetal1, and modelled from the drawn paths by layout/xfmr_model.py: partial self and mutual inductance of every bar, sheet and skin-effect resistance and plate and fringe capacitance from the kit's layer stack. X1 and X3 are one turn over one turn and X2 a two-turn primary over one turn. They are DRC clean (signoff/xfmr.toml), and signoff cannot extract a winding, so its lvs, pex and rows stand as tool rows in signoff/pending, with the model's own checks in their place. The windings couple by 0.719, 0.573 and 0.638 against the specification's 0.74, and carry 64 to 132 fF between the windings, against the lumped 15 to 20 fF, so each is sized for a searched share of its tuned inductance. The PA with the fitted values keeps the specification's Q of 10, because the model has no substrate or proximity loss (its conductor-only Q of 43 to 64 is an upper bound). Its rows beside the lumped PA's are given in the next table (CI run, signoff run signoff/krivane_fitted.toml, sparam and idle at every corner, pcomp at slow_hot). The datasheet, section 13, and Krivane design notes, notes 35 and 36, give the geometry, the model's figures and the attempts.
+As the specification's later work, the three transformers are drawn by layout/xfmr.py in KLayout, TopMetal2 over TopMetal1, and modelled from the drawn paths by layout/xfmr_model.py: partial self and mutual inductance of every bar, sheet and skin-effect resistance and plate and fringe capacitance from the kit's layer stack. X1 and X3 are one turn over one turn and X2 a two-turn primary over one turn. They are DRC clean (signoff/xfmr.toml), and signoff cannot extract a winding, so its lvs, pex and rows stand as tool rows in signoff/pending, with the model's own checks in their place. The windings couple by 0.719, 0.573 and 0.638 against the specification's 0.74, and carry 64 to 132 fF between the windings, against the lumped 15 to 20 fF, so each is sized for a searched share of its tuned inductance. The PA with the fitted values keeps the specification's Q of 10, because the model has no substrate or proximity loss (its conductor-only Q of 43 to 64 is an upper bound). Its rows beside the lumped PA's are given in the next table (CI run, signoff run signoff/krivane_fitted.toml, sparam and idle at every corner, pcomp at slow_hot, extracted output core, schematic driver and the transformers' fitted lumped form). The datasheet, section 13, and Krivane design notes, notes 35 and 36, give the geometry, the model's figures and the attempts.
 
 | Figure | Lumped PA | PA with the fitted windings | Limit | Status |
 |---|---|---|---|---|
@@ -91,6 +91,7 @@ As the specification's later work, the three transformers are drawn by layout/xf
 | Lowest common-mode K, 1 to 110 GHz | 139760 (fast_cold) | 1214 (fast_cold) | above 1 | met |
 | Output P1dB at slow_hot (dBm) | 8.71 | 8.39 | at least 6 | met |
 | PAE at P1dB at slow_hot (%) | 9.30 | 8.53 | at least 8 | met |
+| PAE at P1dB at slow_hot, lowest of ten mismatch samples (%) | 8.59 | 7.84 (nine ran) | at least 8 | missed on the variant |
 
 ![Drawn transformer windings](doc/xfmr_layout.png)
 
@@ -110,6 +111,7 @@ The project needs the sign-off command `signoff`, installed on the design machin
 | `make model` | compiles model/krivane_pa.va with OpenVAF into build/model/krivane_pa.osdi |
 | `make pcomp-long` | pcomp at slow_hot with 16 ns levels, outside CI |
 | `make mismatch-pcomp` | pcomp at slow_hot on the nominal die and ten fixed-seed mismatch samples (runs/mismatch_pcomp.toml), outside CI |
+| `make mismatch-fitted` | the PA with the fitted windings over the same samples: pcomp at slow_hot on ten and idle at tt on twenty (runs/mismatch_fitted.toml), outside CI |
 | `make -k -j3 reftol SIMJ=2` | each reference pin at 80 to 120 % of nominal through a PMOS mirror from the vcc pin, mirror, idle, sparam and pcomp at slow_hot and skew_fast_hot (runs/reftol.toml), and mirror and idle at tt with quiescent power judged there (runs/reftol_tt.toml, also `make reftol_tt`), outside CI |
 | `make model-records` | fits the model at every corner and runs it through 30 levels of AM-AM and AM-PM and through two tones, outside CI, keeping each corner's figures in build/records/CORNER.txt |
 | `make vswr` | pcomp into a differential load of VSWR 2 (`VSWR="2 1.5"` for more) at eight phases of its reflection at every corner of the specification, with a short drive from -9 to +3 dBm, printing the BVCBO margin and the input rating of every point and the worst phase (runs/vswr.toml), outside CI |

@@ -573,5 +573,5 @@ The variant runs the PA with every transformer value from the fitted windings: s
 | Psat (dBm) | stretch, at least 10 | slow_hot | 11.14 | 10.45 |
 | BVCBO less the highest peak VCB, every pcomp level (V) | at least 0 | slow_hot | 0.992 | 0.939 |
 
-Every row holds on the variant, with 3.76 dB on Sdd21, 1.50 dB on the droop, 2.39 dB on P1dB and 0.53 points on PAE at the worst corner. The breakdown row at fast_cold, where it binds on the lumped PA, was not run on the variant, because pcomp runs there at slow_hot only. The common-mode K is smaller than the lumped PA's, because the drawn windings couple their common modes by 0.33 to 0.75 where the lumped form has none, but it stays above 1000. At the output collectors that coupling and X3's own half-winding coupling of -0.12 move the common-mode resonance of the collectors and X3 from 98.5 GHz (125 ohm) to 45.5 GHz (34 ohm), and the common-mode impedance at 120 GHz falls from 41 to 6 ohm (a scratch ngspice run of X3 alone, collectors joined with 42 fF each, tap grounded, 50 ohm on each output, 2026-12-24). The pcomp transient of the variant at slow_hot is quiet before the drive (below 1 pV peak to peak at the output), and in each driven window no line away from the carrier's harmonics rises above -59 dB of the carrier, the window's own skirt (scratch spectrum of the CI run's waveform). The attempts that led to this set, including those that missed, are in Krivane design notes, notes 35 and 36.
+Every row holds on the variant's nominal die, with 3.76 dB on Sdd21, 1.50 dB on the droop, 2.39 dB on P1dB and 0.53 points on PAE at the worst corner. Over the fixed-seed mismatch samples (`make mismatch-fitted`, 2026-12-24, extracted output core) quiescent power at tt holds on all twenty (78.24 mW at most), but PAE at P1dB at slow_hot falls to 7.84 % on the lowest of the nine samples that ran, under the 8 % of the row, and the operating point of sample 4 does not converge (Krivane design notes, note 36, and signoff/pending). The breakdown row at fast_cold, where it binds on the lumped PA, was not run on the variant, because pcomp runs there at slow_hot only. The common-mode K is smaller than the lumped PA's, because the drawn windings couple their common modes by 0.33 to 0.75 where the lumped form has none, but it stays above 1000. At the output collectors that coupling and X3's own half-winding coupling of -0.12 move the common-mode resonance of the collectors and X3 from 98.5 GHz (125 ohm) to 45.5 GHz (34 ohm), and the common-mode impedance at 120 GHz falls from 41 to 6 ohm (a scratch ngspice run of X3 alone, collectors joined with 42 fF each, tap grounded, 50 ohm on each output, 2026-12-24). The pcomp transient of the variant at slow_hot is quiet before the drive (below 1 pV peak to peak at the output), and in each driven window no line away from the carrier's harmonics rises above -59 dB of the carrier, the window's own skirt (scratch spectrum of the CI run's waveform). The attempts that led to this set, including those that missed, are in Krivane design notes, notes 35 and 36.
 

@@ -426,7 +426,7 @@ Attempt 3 tunes the PA for the windings' own capacitance. Each winding is sized 
 
 ## 36. PAE at slow_hot with the fitted windings
 
-With the shares of note 35 (X3 at 0.85 of both its tuned inductances) the PA with the fitted windings met every small-signal row, but pcomp at slow_hot read a P1dB of 7.31 dBm and a PAE at P1dB of 6.76 %, under the 8 % of the PAE row. X3 then coupled by 0.576, and a winding pair with a lower coupling leaves more of its magnetising current in the collectors' load, which lowers the real part that the collectors see. Each attempt below changed X3's shares alone, sized by `layout/xfmr_model.py size` and run through `signoff run signoff/krivane_fitted.toml` in a scratch copy, 2026-12-24.
+With the shares of note 35 (X3 at 0.85 of both its tuned inductances) the PA with the fitted windings met every small-signal row, but pcomp at slow_hot read a P1dB of 7.31 dBm and a PAE at P1dB of 6.76 %, under the 8 % of the PAE row. X3 then coupled by 0.576, and a winding pair with a lower coupling leaves more of its magnetising current in the collectors' load, which lowers the real part that the collectors see. Each attempt below changed X3's shares alone, sized by `layout/xfmr_model.py size` and run through `signoff run signoff/krivane_fitted.toml` in a scratch copy, on the extracted output core, 2026-12-24.
 
 | X3 shares, primary and secondary | k | Lowest Sdd21 (dB) | Highest droop (dB) | P1dB at slow_hot (dBm) | PAE at P1dB at slow_hot (%) | Result |
 |---|---|---|---|---|---|---|
@@ -440,6 +440,12 @@ With the shares of note 35 (X3 at 0.85 of both its tuned inductances) the PA wit
 | 0.85, 1.15 | 0.650 | 13.70 | 1.08 | 8.26 | 8.29 | met |
 | 0.90, 1.05 | 0.634 | 13.98 | 2.33 | 7.60 | 7.27 | missed |
 | 0.80, 1.00 | 0.631 | 12.91 | 2.21 | 8.14 | 7.82 | missed |
+| 0.87, 1.05 | 0.637 | 13.89 | 1.42 | 8.02 | 7.94 | missed |
+| 0.83, 1.05 | 0.639 | 13.44 | 1.72 | 8.34 | 8.34 | met, less margin |
+| 0.85, 1.00 | 0.628 | 13.74 | 1.53 | 8.09 | 8.01 | met, less margin |
+| 0.85, 1.10 | 0.645 | 13.68 | 1.39 | 8.39 | 8.51 | met, less margin |
 
-A larger secondary against the primary raises X3's coupling and, with the primary near 0.85 of its tuned value, restores the collectors' load. The kept set's secondary is 28.8 um wide, so it needs no slits. Its PAE at P1dB at slow_hot is 8.53 % against the lumped PA's 9.30 %, and P1dB 8.39 dBm against 8.71 dBm, on the same netlist otherwise. The variant was not run over mismatch or through `make reftol`, so its PAE margin of 0.53 points is judged on the nominal die only, against the 0.4 points that one sigma of the output bias spread took on the lumped PA.
+A larger secondary against the primary raises X3's coupling and, with the primary near 0.85 of its tuned value, restores the collectors' load. The kept set's secondary is 28.8 um wide, so it needs no slits. Its PAE at P1dB at slow_hot is 8.53 % against the lumped PA's 9.30 %, and P1dB 8.39 dBm against 8.71 dBm, on the same netlist otherwise. `make mismatch-fitted` (runs/mismatch_fitted.toml, 2026-12-24, extracted output core) then read the variant over the same fixed-seed samples as the lumped PA. Quiescent power at tt holds on all twenty samples (78.24 mW at most, the lumped PA's figure, because the windings change no DC but their few hundred milliohms). PAE at P1dB at slow_hot does not: of ten samples, nine ran, with the lowest at 7.84 % (sample 10) and 8.00 % (sample 5), and P1dB at 7.81 dBm at the lowest. The lumped PA's lowest sample reads 8.59 %, from a nominal 9.30 %, so the variant's 0.53 points of nominal margin are less than the 0.69 points that the samples take. The four nearby shares of X3 in the table, the last four rows, were run after this to find nominal margin, and none passed 8.53 %. The row stays unmet on the variant (signoff/pending).
+
+The operating point of sample 4 does not converge on the variant. ngspice's gmin and source stepping fail, with singular-matrix warnings at the output core's cascode-base follower node (cb_dc) and at the driver helper's thermal node, and the transient's first point then fails. The same sample's deck converges with the lumped PA's winding values (fitted = 0), and also with the fitted values but the lumped windings' DC resistances in place of the drawn ones (0.28 to 0.56 ohm against 0.23 to 1.32 ohm), while setting the common-mode coupling to zero does not help (scratch runs of the sample's deck, 2026-12-24). So a change of a few hundred milliohms in the windings moves the stepping path of this sample's operating point from a solution to none. The cause inside the stepping was not found, and the sample is listed as not measured.
 

@@ -346,6 +346,8 @@ Into 2:1 at fast_cold, peak VCB passes BVCBO at +3 dBm from 315 to 90 degrees an
 
 `make xfmr-size` sizes the three drawn transformer windings for their shares of the PA's tuned inductances (XFMR_SCALE and XFMR_SECONDARY_SCALE in the Makefile) and writes layout/xfmr.toml, whose geometry CI draws and models. It took 35 s (2026-12-24). The shares were searched on the PA with the fitted windings: about 40 sets of shares for X1, X2 and X3 through sparam at every corner, then nine sets of X3's shares through the variant's whole configuration in scratch copies. The figures of each attempt are in Krivane design notes, notes 35 and 36, and the kept set's figures in the datasheet, section 13. The search of note 35 ran on a version of the model that counted the edges of X3's slits as fringe to the substrate, and X3's kept secondary has no slits.
 
+`make mismatch-fitted` runs the PA with the fitted windings over the fixed-seed samples of the lumped PA's mismatch runs: pcomp at slow_hot on ten samples and idle at tt on twenty (runs/mismatch_fitted.toml, 2026-12-24, about 7 minutes on eight cores). Quiescent power at tt holds on all twenty samples, 61.34 to 78.24 mW. PAE at P1dB at slow_hot reads 7.84 % on the lowest of nine samples and 8.00 % on the next, under the 8 % row, with P1dB at least 7.81 dBm, and the operating point of sample 4 does not converge (Krivane design notes, note 36).
+
 ## 14. Not Run
 
 The following were not run, and nothing above stands for them.
@@ -359,4 +361,4 @@ The following were not run, and nothing above stands for them.
 - The reference tolerance runs at any corner other than slow_hot and tt on the present netlist (skew_fast_hot only on the earlier one), and with both references off nominal at once.
 - pcomp into a mismatched load at the crossings, at VSWR 1.1 and 1.2 at corners other than fast_cold, at tt, slow_hot and slow_cold on the present netlist, with levels finer than 3 dB or above +3 dBm, or with harmonic terminations other than those of the line. Output power and PAE into a mismatched load were not taken.
 - Any run with the driver extracted, because the driver is not drawn. Every figure above carries the driver's schematic wire-load estimates.
-- Any run of the PA with the fitted windings at the crossings, over mismatch, through the reference tolerance or through the function, loop and enable benches, and pcomp on it at corners other than slow_hot.
+- Any run of the PA with the fitted windings at the crossings, through the reference tolerance or through the function, loop and enable benches, and pcomp on it at corners other than slow_hot.
