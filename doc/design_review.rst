@@ -273,6 +273,10 @@ run.
      - medium
      - Each reference is characterised from 80 to 120 % of nominal through a PMOS mirror from the vcc pin; the datasheet states the tolerance and the pin voltage (note 31)
      - ``make reftol`` (runs/reftol.toml: mirror, idle, sparam and pcomp at slow_hot and skew_fast_hot)
+   * - The input ratings covered fast HBTs at 125 C and 2.625 V, and the reference tolerance both references high together; each fails there
+     - medium
+     - Conditions narrowed; the failing cases stated in words
+     - not run by the project; datasheet, sections 1, 4, 9 and 10.2, and README
    * - Finding 32: repeated reference instances would move the mirror ratio with temperature or cost about 0.5 points of PAE
      - high
      - No change to the single reference; the spread is met by PAE margin, judged on the lowest of ten mismatch samples at slow_hot

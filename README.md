@@ -53,9 +53,9 @@ The output stage core (output_core) is drawn and extracted, and every bench of t
 | BVCBO less the highest peak VCB of any RF device, every pcomp level to +3 dBm (V) | 0.080 (fast_cold) | 0.992 (slow_hot) | project, at least 0 | met |
 | Output P1dB of the fitted model at 60 GHz (dBm) | 8.69 (slow_hot) | | project, at least 6 at slow_hot | met |
 
-The margins of the binding rows at their worst corner are 4.24 dB on Sdd21, 1.85 dB on the droop, 2.71 dB on P1dB, 1.30 points on PAE and 10.55 mW on quiescent power, which holds on every one of the twenty mismatch samples at tt with 1.76 mW to spare. Both stages' bias rises with temperature: the driver's reference has an rsil emitter resistor and the output core's replica an rsil leg, so the stages draw the current that PAE needs at slow_hot and less at tt, where quiescent power is judged (Krivane design notes, note 34). The cascode bases are set by three diodes and a share resistor in each stage, and each beta helper has a collector resistor, so no bias device runs past BVCEO from a high-impedance base, and only the output helper's base current turns slightly negative, at the +3 dBm top level at fast_cold (note 33). The driver keeps a light 3.9 kohm collector load and X3's secondary is 135 pH. The input is rated at +3 dBm (datasheet, section 9). Of the planted faults, interstage_retune (droop 4.19 dB at fast_cold) and mirror_ratio (the model's own P1dB 5.44 dBm at slow_hot) are caught, and the two shared-strap slips are listed misses (signoff/pending): with the driver's current lower at the cold corners, the undamped slip rings down in 0.44 ns at fast_cold (83.5 GHz, Q 24), inside the 1 ns row. Two whole CI runs on clean clones, the second with the later document and test changes, took 12.4 and 12.8 minutes of wall time and 54 and 55 CPU-minutes on eight cores, with every figure the same. A third, which adds the drawn transformer windings and the PA with their fitted values (section 1.2), took 11.7 minutes and 49 CPU-minutes, with every figure of the lumped PA unchanged.
+The margins of the binding rows at their worst corner are 4.24 dB on Sdd21, 1.85 dB on the droop, 2.71 dB on P1dB, 1.30 points on PAE and 10.55 mW on quiescent power, which holds on every one of the twenty mismatch samples at tt with 1.76 mW to spare. Both stages' bias rises with temperature: the driver's reference has an rsil emitter resistor and the output core's replica an rsil leg, so the stages draw the current that PAE needs at slow_hot and less at tt, where quiescent power is judged (Krivane design notes, note 34). The cascode bases are set by three diodes and a share resistor in each stage, and each beta helper has a collector resistor, so no bias device runs past BVCEO from a high-impedance base, and only the output helper's base current turns slightly negative, at the +3 dBm top level at fast_cold (note 33). The driver keeps a light 3.9 kohm collector load and X3's secondary is 135 pH. The input is rated at +3 dBm (datasheet, section 9). With fast HBTs at 125 C and 2.625 V the output cascode passes BVCBO below +3 dBm into 50 ohm and at -3 dBm into VSWR 2:1, so these ratings fail there, and no rating is stated for fast HBTs at 125 C above 2.375 V. Of the planted faults, interstage_retune (droop 4.19 dB at fast_cold) and mirror_ratio (the model's own P1dB 5.44 dBm at slow_hot) are caught, and the two shared-strap slips are listed misses (signoff/pending): with the driver's current lower at the cold corners, the undamped slip rings down in 0.44 ns at fast_cold (83.5 GHz, Q 24), inside the 1 ns row. Two whole CI runs on clean clones, the second with the later document and test changes, took 12.4 and 12.8 minutes of wall time and 54 and 55 CPU-minutes on eight cores, with every figure the same. A third, which adds the drawn transformer windings and the PA with their fitted values (section 1.2), took 11.7 minutes and 49 CPU-minutes, with every figure of the lumped PA unchanged.
 
-Outside CI, pcomp at slow_hot on ten fixed-seed mismatch samples reads a lowest PAE at P1dB of 8.59 % and a lowest P1dB of 8.12 dBm (`make mismatch-pcomp`). The crossings fast_hot_low, skew_fast_hot and skew_fast_cold keep 0.403, 0.377 and 0.072 V to BVCBO at every level (`make crossing_pcomp`). pcomp prints the peak VCE, peak VCB and least base current of every device class of both stages, bias devices and enable switches included, and every bias base current is positive at every level of every corner and crossing except the output helper's at the +3 dBm top level at fast_cold and skew_fast_cold (-0.06 uA, signoff/pending). Into a mismatched load at any phase of its reflection, every RF device stays within BVCBO up to +3 dBm at VSWR 1.1:1. Into 2:1 the output cascode at fast_cold passes BVCBO from about -2.3 dBm at phases near 45 degrees, so the input is rated at -3 dBm there (`make vswr`, datasheet, section 9.1). Each reference pin was run from 80 to 120 % of its nominal current through a PMOS mirror from the vcc pin at slow_hot and at tt (`make reftol` and `make reftol_tt`): on the nominal die the rows hold for iref1 over -20 to +20 % and for iref2 over -10 to +20 %, with quiescent power at tt at most 79.6 mW and the pins at 1.74 V at most (datasheet, section 10.2). P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal; `make pcomp-long` read 0.015 dB and 0.013 points higher on the netlist before note 28 and has not been rerun. The output reference is 760 uA and the driver reference 1 mA at every corner. The benches run ngspice with the KLU solver, without which the extracted compact core's benches took up to ten times as long (note 27).
+Outside CI, pcomp at slow_hot on ten fixed-seed mismatch samples reads a lowest PAE at P1dB of 8.59 % and a lowest P1dB of 8.12 dBm (`make mismatch-pcomp`). The crossings fast_hot_low, skew_fast_hot and skew_fast_cold keep 0.403, 0.377 and 0.072 V to BVCBO at every level (`make crossing_pcomp`). pcomp prints the peak VCE, peak VCB and least base current of every device class of both stages, bias devices and enable switches included, and every bias base current is positive at every level of every corner and crossing except the output helper's at the +3 dBm top level at fast_cold and skew_fast_cold (-0.06 uA, signoff/pending). Into a mismatched load at any phase of its reflection, every RF device stays within BVCBO up to +3 dBm at VSWR 1.1:1. Into 2:1 the output cascode at fast_cold passes BVCBO from about -2.3 dBm at phases near 45 degrees, so the input is rated at -3 dBm there (`make vswr`, datasheet, section 9.1). Each reference pin was run from 80 to 120 % of its nominal current through a PMOS mirror from the vcc pin at slow_hot and at tt (`make reftol` and `make reftol_tt`): on the nominal die with the other pin at nominal the rows hold for iref1 over -20 to +20 % and for iref2 over -10 to +20 %, with quiescent power at tt at most 79.6 mW and the pins at 1.74 V at most (datasheet, section 10.2); with both pins at the top of their ranges together, quiescent power at tt fails the specification's 80 mW. P1dB and PAE come from 1.5 ns levels, shorter than the thermal time constant, so they are partly isothermal; `make pcomp-long` read 0.015 dB and 0.013 points higher on the netlist before note 28 and has not been rerun. The output reference is 760 uA and the driver reference 1 mA at every corner. The benches run ngspice with the KLU solver, without which the extracted compact core's benches took up to ten times as long (note 27).
 
 A Verilog-A model of the PA (model/krivane_pa.va, compiled by OpenVAF) is a cascade of two stages, each with a resistive input and output, a gain, a Rapp curve on the instantaneous voltage and one tank a transformer. The model bench fits it at each corner from AC runs and a short stepped sweep of the whole PA, then runs the model and the transistors through the pcomp drive. Their P1dB figures agree within 0.25 dB at every corner. The model carries almost no AM-PM, while the transistor PA turns its phase by -25 to -58 degrees at the +3 dBm top level (CI run, model bench, PA with the extracted output core), so the model's AM-PM and two-tone records (`make model-records`) do not stand for the transistors there (datasheet, section 8).
 

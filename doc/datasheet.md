@@ -20,7 +20,7 @@ The key figures are given in the next table, from the CI run of 2026-12-24 (sign
 | Highest quiescent DC power over 20 mismatch samples | 78.2 mW | tt |
 | Model P1dB against transistors | within 0.25 dB | over the four corners (section 8) |
 | Supply | 2.375 to 2.625 V | |
-| Absolute maximum input power | +3 dBm | 2.375 to 2.625 V, -40 to 125 C, 50 ohm load (section 9) |
+| Absolute maximum input power | +3 dBm | vcc 2.375 to 2.625 V, -40 to 125 C, except fast HBTs at 125 C above 2.375 V, 50 ohm load (section 9) |
 
 ## 2. Block Diagram
 
@@ -75,8 +75,8 @@ The IP is characterised under the conditions in the next table. The four corners
 |---|---|---|---|---|---|
 | vcc | 2.375 | 2.5 | 2.625 | V | |
 | Temperature | -40 | 27 | 125 | C | |
-| iref1 | 0.8 | 1 | 1.2 | mA | every row held over this range at tt and slow_hot (section 10.2) |
-| iref2 | 684 | 760 | 912 | uA | every row held over this range at tt and slow_hot (section 10.2) |
+| iref1 | 0.8 | 1 | 1.2 | mA | every row held over this range at tt and slow_hot with the other reference at nominal (section 10.2); with both references at the top of their ranges together, quiescent power at tt fails the specification's 80 mW |
+| iref2 | 684 | 760 | 912 | uA | every row held over this range at tt and slow_hot with the other reference at nominal (section 10.2); with both references at the top of their ranges together, quiescent power at tt fails the specification's 80 mW |
 | en high level | 1.08 | 1.2 | 1.32 | V | follows vcc (1.08 V at 2.375 V, 1.32 V at 2.625 V) |
 | en low level | | 0 | | V | |
 | Source impedance at vcc | | 200 pH and 0.5 ohm in series | | | used by every bench |
@@ -280,11 +280,13 @@ The absolute maximum input power is given in the next table.
 
 | Parameter | Rating | Condition |
 |---|---|---|
-| Available input power at 60 GHz, 100 ohm differential, into 50 ohm a side | +3 dBm | vcc 2.375 to 2.625 V, -40 to 125 C |
-| Available input power into a load of VSWR up to 1.1:1, any phase | +3 dBm | as above (section 9.1) |
-| Available input power into a load of VSWR up to 2:1, any phase | -3 dBm | as above (section 9.1) |
+| Available input power at 60 GHz, 100 ohm differential, into 50 ohm a side | +3 dBm | vcc 2.375 to 2.625 V, -40 to 125 C, except fast HBTs at 125 C above 2.375 V |
+| Available input power into a load of VSWR up to 1.1:1, any phase | +3 dBm | vcc 2.375 to 2.625 V, -40 to 125 C, except fast HBTs at 125 C above 2.375 V (section 9.1) |
+| Available input power into a load of VSWR up to 2:1, any phase | -3 dBm | vcc 2.375 to 2.625 V, -40 to 125 C, except fast HBTs at 125 C above 2.375 V (section 9.1) |
 
 The rating is the highest pcomp level up to which the peak VCB of every RF device stays below BVCBO (3.8 V) at every corner of the CI run and at the crossings fast_hot_low, skew_fast_hot and skew_fast_cold (`make crossing_pcomp`, 2026-12-24), all on the PA with the extracted compact output_core. pcomp's top level is +3 dBm, and every corner and crossing holds there, so the rating is +3 dBm (pin_rated_dbm). The least margin is 0.080 V at fast_cold and 0.072 V at skew_fast_cold, where the output cascode peaks at 3.72 and 3.73 V at +3 dBm; a row of the project (breakdown_vcb) holds the margin at or above zero at every corner. Drive above +3 dBm was not run, so no higher rating is stated. The rating lies above the input at P1dB at every corner and crossing (-4.50 dBm at slow_hot, -7.33 dBm at fast_hot_low and -7.55 dBm at skew_fast_hot). No supply or en overvoltage was run, so no rating is stated for them.
+
+With fast HBTs at 125 C and 2.625 V the output cascode passes BVCBO below +3 dBm into 50 ohm and at -3 dBm into VSWR 2:1, so these ratings fail there, and no rating is stated for fast HBTs at 125 C above 2.375 V.
 
 The peak VCB of the output cascode at every level is given in the next table. The first four columns are from the CI run and the last three from `make crossing_pcomp`, all on the PA with the extracted compact output_core.
 
@@ -384,6 +386,8 @@ Each reference pin was fed from a PMOS mirror whose output device hangs on the v
 |---|---|---|---|---|---|
 | iref1 (driver) | 1 mA | -20 % to +20 % | 65.3 to 73.4 mW | 1.65 V (slow_hot, 120 %, under drive) | at least 0.71 V below vcc was available in every run |
 | iref2 (output stage) | 760 uA | -10 % to +20 % | 64.3 to 79.6 mW | 1.62 V (slow_hot, 120 %, under drive) | at least 0.74 V below vcc was available in every run |
+
+With both references at the top of their ranges together, quiescent power at tt fails the specification's 80 mW.
 
 The low end of iref2 is set by PAE at P1dB at slow_hot, which reads 8.47 % at 90 % and 7.57 % at 80 %, and its high end by quiescent power at tt, which reads 79.6 mW at 120 % on the nominal die. At 80 % of iref1, PAE at slow_hot reads 8.56 %. The output core's mirror ratio stays within its band of 22.5 to 26 at slow_hot (25.11 to 25.94) and at tt (23.77 to 24.46) over the whole range. The quiescent power on the mismatch samples was taken at the nominal references only, so the 1.76 mW that the highest of the twenty samples leaves at tt (section 10) is all the margin that a reference above nominal may take from that row. The crossing skew_fast_hot was not rerun on this netlist; on the netlist before Krivane design notes 33 and 34 the mirror ratio read 26.01 there at nominal, outside the band (signoff/pending). The output reference device saturates, and the first time point of the transient fails, from about 138 % of the earlier 830 uA reference (Krivane design notes, note 31); at 120 % of 760 uA it keeps 0.38 V of VCE under drive at slow_hot. The tolerance runs did not cover slow_cold or fast_cold, where VBE and the pin voltages are higher. One operating point at slow_cold with both pins at 120 % (sparam deck of `make reftol`, scratch run on the netlist before Krivane design notes 28 and 29) put the pins at 1.89 V and 1.86 V, leaving 0.47 V and 0.50 V below vcc, so a user's source needs about 0.45 V of compliance below vcc.
 
