@@ -299,7 +299,7 @@ run.
      - pcomp at every corner and ``make crossing_pcomp`` print the peak VCE, peak VCB and least base current of every device class, bias devices and enable switches included (tests/test_pcomp.py)
    * - Finding 39: the per-cell copy joined each cell's three bypasses at one node through the cell's own path, left out the TopMetal1 bar between the cascode bases and the coupling of the collector plate above it, and kicked only the busses, which sit at the null of the mode between the outer cells
      - low
-     - Each bypass and damper on its own cell's cascode base, the bar segments (5.72 pH, 0.072 ohm) between the stacks, K elements for each outer collector over its bar segment (k = +0.348) and for every other pair of paths at |k| of 0.2 or more, and a kick into one outer collector in every idle run of the copy. Without the couplings the copy oscillates at twice the estimates (note 32)
+     - Each bypass and damper on its own cell's cascode base, the bar segments (5.72 pH, 0.072 ohm) between the stacks, K elements for each outer collector over its bar segment (k = +0.348) and for every other pair of paths at \|k\| of 0.2 or more, and a kick into one outer collector in every idle run of the copy. Without the couplings the copy oscillates at twice the estimates (note 32)
      - ``make percell`` at 1, 2 and 3 times the estimates, 1 and 2 times quiet; tests/test_estimate.py (two coupled bars in both senses against Grover's closed form, the pieces of the cascode base against the cell path on the built GDS); tests/test_percell.py (each bypass on its own cascode base, the bar, the K elements and their signs, missing and garbled figures)
    * - Finding 40: the specification's later works were absent from the pending list
      - medium
